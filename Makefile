@@ -1,0 +1,35 @@
+# boreal-edge receiver lane
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/lane.toml
+CORNER ?= tt
+SIM := build/signoff/lane.sim
+
+BENCHES := channel term sampler_offset sampler_timing pi demux ctle_ac afe_pulse model
+
+.PHONY: lane test unit signoff plots clean $(BENCHES)
+
+# Whole transistor lane at one corner, with its eye plot
+lane:
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+	cp $(SIM).lane/spec/lane/$(CORNER)/eye.png doc/img/eye_$(CORNER).png
+
+# One bench at one corner
+$(BENCHES):
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# Unit tests of the measurement and placement code, then the whole sign-off
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+plots:
+	$(PYTHON) channel/plot_loss.py
+
+clean:
+	rm -rf build

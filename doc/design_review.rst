@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any design work, by reviewers who had no part in it and who worked concrete cases through it. A second review of the plan added three cases (R2-1 to R2-3). Each finding below is kept with its failing case, its severity, the fix and the test or run that covers it. Where that test is not built yet the entry says pending, and the matching item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - high
+     - A flat 16-transition vote, loop step and code decode in one 125 MHz cycle takes 11 to 13 ns at ss_100C_1v60 with a 5 % derate. A second stage lands the code at k+5, past the loop-latency limit of 4 clk250 cycles.
+     - Early-minus-late counts per half-word at clk250, the three candidate codes decoded ahead, and the vote only selects one.
+     - Pending: flow rows flow_setup and flow_hold, loop_latency, and a logic-bench case against the model's vote. The logic is not built yet.
+   * - DR2
+     - high
+     - One-code steps landing 1.4 words after the sample give about 250 ps pp of tracking error at 1 UIpp and 1 MHz, which the first budget undercounted.
+     - Half-code proportional steps in track mode, the code landing 1.1 to 1.4 words after the sample, and a budget line taken from the loop model at the jitter-tolerance point.
+     - Pending: the model bench prints each budget line at every corner, and the jtol row. The model is not built yet.
+   * - DR3
+     - high
+     - A loop model that applies each code on the word boundary is about 70 ps optimistic at 1 UIpp.
+     - The model applies each code where it lands, from the two loop delays measured at the corner.
+     - Pending: a known-answer test (one-code steps landing 40 % into word n+2 limit-cycle over 5 codes, over 3 on the boundary).
+   * - DR4
+     - high
+     - A peak-distortion eye and a 254-bit PRBS7 eye of the same pulse differ by 16 to 40 %, so the model eye-width row would judge the wrong quantity.
+     - The compared model eye superposes the pulse on the same PRBS7 bits at the same phase. Peak distortion stays for the budget and the BER.
+     - The superposition (``boreal.placement.superpose``) has a unit test. Pending: the model_eye_width row, which needs the model.
+   * - DR5
+     - high
+     - The bang-bang loop samples half a UI from the median crossing, 80 to 105 ps after the eye's highest point, so a 150 mVppd eye reads 111 to 122 mVppd where it is sampled.
+     - The front end is designed for 200 mVppd at the eye's middle at ss_hot. The edge offset stays at its reset default of 8 codes at every corner (see R2-1).
+     - The lane prints ``sample_from_eye_peak_ps`` and ``eye_height_mv`` at the data instants. eye_height row at every corner.
+   * - DR6
+     - medium
+     - Codes found without the clock path (clkbuf, pi, c2mos, the StrongARM's clock-to-sample delay) misplace the data sampler by 0.4 to 0.8 UI.
+     - The placement takes the delay from the bench TX to the slicer input from the pulse, and the delay from the bench clock to the sampling instant for every code, from loaded block simulations at the corner.
+     - The lane bench runs both block simulations at its corner, prints ``placement_error_ps`` and ``sample_from_eye_peak_ps``, and the prbs rows judge the result.
+   * - DR7
+     - high
+     - An operating point taken with the TX's first bit charges the AC-coupling capacitors and leaves about -360 mV at the slicer. A short time constant gives ±77 mV of baseline wander.
+     - The bench TX holds zero differential through the operating point and 20 ns of settling, and the coupling time constant is 1 µs (10 nF with 100 Ω).
+     - The lane prints ``slicer_mean_mv`` over the checked bits. prbs_errors_tt row.
+   * - DR8
+     - high
+     - A code step landing just after an output crossing can make a runt of up to 62.5 ps that the divider counts. A +2 step from code 7 flips sel_i while its pair still carries a unit.
+     - A pair's sign changes only on the update after its weight reached zero, and each interpolator unit moves its current over at least 150 ps.
+     - Pending: the pi_step bench (rows pi_min_pulse and pi_slips). The slow unit switches are in the pi cell.
+   * - DR9
+     - high
+     - ss at -40 °C, the highest-threshold point of the range, was judged by no row.
+     - The corner ss_cold is added, and the flow times at ss_n40C_1v60 too.
+     - Every row runs at ss_cold in ``signoff run``. Pending: the flow rows.
+   * - DR10
+     - high
+     - Nothing checks the transistor edge path, so a reversed edge bus leaves every data row met.
+     - The lane compares each edge sample lying between two equal sent bits.
+     - Rows edge_errors and edge_bits at every corner. Pending: the fault that reverses the edge bus.
+   * - DR11
+     - medium
+     - clk125 trails clk250 by one divider stage, which the half-word to word path loses from its hold margin.
+     - The half-word register loads only on the clk250 edge between two clk125 edges, and the SDC gives clk125 its measured skew. The divider now retimes both to clk_d (R2-3), which shrinks that skew.
+     - Pending: flow_hold row, and the logic bench's reset in both phases of clk125.
+   * - R2-1
+     - high
+     - The model picking a new edge offset at each corner gives figures that a shipped part, running the reset default, can't reach.
+     - One fixed edge offset, the reset default of 8 codes, at every corner in the lane placement and later in the model.
+     - The lane bench places the edge interpolator at the data code plus 8 at every corner (``boreal.placement.edge_code``, with a unit test).
+   * - R2-2
+     - high
+     - The interpolator rows and the eye height bind on the extracted interpolator, but one configuration of kind models judges them on the schematic.
+     - A configuration of kind analog for pi with DRC, LVS and its three rows on the extracted netlist, and the lane instantiating that netlist in both positions.
+     - Pending: the pi layout and its configuration. Until then the pi rows and eye_height are figures of the schematic, and the pending key ``pi_extracted`` says so.
+   * - R2-3
+     - high
+     - One clk250 edge rippled through two TSPC stages can't capture four demuxes whose data change 250 ps apart at every corner.
+     - Each demux4 retimes its sampler's bit to clk_d (through clk_db for the data-even and edge-odd samplers), shifts on clk_d, and loads its word on the clk_d edge that the divider's ld marks. Every divider output is retimed to clk_d.
+     - The demux bench and the lane, which checks all 16 bits in their fixed order at each corner.
