@@ -169,13 +169,15 @@ def place(cfg):
     main, side, pda_eye = cursors(grid, pulse, data_delay)
 
     say("clock path delay for each code")
-    clock_delays = np.array(clockpath.code_delays(cfg["header"], cfg["netlist"], cfg["dir"] / "clockpath"))
+    clock_delays = 1e-12 * np.array(clockpath.code_delays(cfg["header"], cfg["netlist"], cfg["dir"] / "clockpath", report=say))
 
     say("sampler aperture")
     aperture = sampler.aperture(cfg["header"], cfg["netlist"], cfg["dir"] / "aperture")
 
+    # the delays count from the I source's mid-swing crossing
     target = T_START + data_delay
-    data_code, error = placement.choose_code(clock_delays + aperture, target)
+    sample_delays = clockpath.REFERENCE_PS * 1e-12 + clock_delays + aperture
+    data_code, error = placement.choose_code(sample_delays, target)
     figures = {
         "pad_delay_ns": pad_delay * 1e9,
         "slicer_delay_ns": data_delay * 1e9,
@@ -202,14 +204,6 @@ def code_sources(prefix, code, vdd):
     return "\n".join(lines)
 
 
-def clock_sources(vdd):
-    lines = []
-    for name, phase in (("cki", 0), ("ckq", 250e-12), ("ckib", 500e-12), ("ckqb", 750e-12)):
-        lines.append(f"v{name} {name}_s 0 pulse(0 {vdd} {phase:.4e} 60p 60p 440p 1n)")
-        lines.append(f"r{name} {name}_s {name} 50")
-    return "\n".join(lines)
-
-
 def lane_deck(cfg, bits, data_code):
     outputs = " ".join(f"{d}{q}" for d in DEMUXES for q in range(4))
     loads = "\n".join(f"cl_{d}{q} {d}{q} 0 15f" for d in DEMUXES for q in range(4))
@@ -222,8 +216,8 @@ def lane_deck(cfg, bits, data_code):
 {front_end(cfg)}
 {tx_sources(tx.bits_to_symbols(bits))}
 
-* bench quadrature clocks through 50 ohm
-{clock_sources(cfg['vdd'])}
+* bench quadrature clocks
+{clockpath.bench_clock_sources()}
 
 * interpolator codes
 {code_sources('d', data_code, cfg['vdd'])}

@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each failure met while building the lane, with its cause and its fix. The runs named are schematic runs at the corner given.
+
+Termination
+-----------
+
+Multiplied kit resistors read as one leg
+   The first termination used ``m=4`` on a kit resistor and measured 199 Ω a side. The kit's poly resistors and MIM capacitors ignore ``m`` in ngspice (the transistors honour it), so the VCM bypass capacitor lost its multiplier the same way. Each leg and each capacitor is now its own instance, and ``m`` appears only on transistors.
+
+Pad common mode off by 50 mV
+   VCM read 1.149 V against 1.200 V at tt. The plain ``diode_pd2nw_05v5`` carries a series resistance of about 1e-11 Ω, and its current near 1 V jumps in steps of 15 to 30 µA from rounding. The pads now use the kit's ESD diode variants, which carry a real series resistance.
+
+Termination resistance outside 45 to 55 Ω
+   The termination reads 42.1 Ω at ff_cold, 59.0 Ω at ss_hot and 55.4 Ω at ss_cold (49.9 Ω at tt). The poly sheet resistance moves about ±14 % between the kit's resistor corners and about 6 % more over temperature, and every kit poly resistor moves the same way. Only a trim (switched parallel legs) can hold the row. It is a stretch row, so it gates nothing, and the trim is not built.
+
+Bias and CTLE
+-------------
+
+Source follower over the reference resistor
+   The first bias cell put a source follower above the reference resistor and did not fit in 1.71 V at ss_cold. It became a common-source loop with separate mirror copies.
+
+Bias loop oscillated
+   The loop relaxation-oscillated at power-up. MIM compensation (0.56 pF to vdd and 0.38 pF to vss) gives 58 to 83° of phase margin over the corners and speeds the start-up.
+
+Second operating point of the bias
+   Widening the mirror pfets created a stable state that drew about 1.8 mA. A w=1.5 l=1 device in series with the feedback transistor caps its current and removes that state. A search with forced node voltages at each corner found no other.
+
+Sampler
+-------
+
+Sampler favoured its previous decision
+   With the NAND latch fed straight from the StrongARM, the sampler read -15 mV of offset with mismatch off. A NAND input's capacitance depends on the latch state. Two inverters now sit in front of each NAND input, and the offset with mismatch off is below 0.1 mV.
+
+Outputs not fully precharged at the slow corners
+   With 1 µm precharge devices the outputs carried memory into the next cycle (-1.4 mV at ss_cold). The output precharge devices are now 2 µm.
+
+Offset sigma of 9 mV
+   The kit scales mismatch up with a geometry factor (1.8 for a 2/0.15 device). The input pair became 4.8/0.25 in two fingers and the cross-coupled NMOS 3/0.15 in two fingers, for a sigma of 6.9 mV over 30 samples.
+
+Clock path
+----------
+
+Multi-finger devices without a model bin
+   Some finger counts fall outside the kit's model bins at one corner only (nf=2 W=4 L=1 at tt, nf=2 W=6 L=0.15 at ff_cold), and pfet_01v8_lvt has no model below L=0.35. The clock cells use whole devices multiplied with ``m``.
+
+Uneven interpolator steps
+   The first interpolator gave steps of 19 to 45 ps, because its pairs switched too hard and its output was too fast. The clkbuf now shapes its output to a 325 to 375 ps rise, the pairs switch only about 60 % of their current, and a 300 fF MIM capacitor on each load sets a pole near 130 ps. The steps are 29 to 34 ps at tt.
+
+Skew between c2mos outputs
+   Two c2mos designs built on current-mirror amplifiers gave 25 to 100 ps between out and outb. Each side is now AC coupled into a self-biased lvt inverter, with a small cross-coupled pair between the two middle nodes (5 ps at tt with equal loads). The regular-threshold version lost its gain at ss_cold.
+
+Steering switches both off during a handover
+   A plain RC on the steering gates handed a unit over in 19 to 40 ps and left both switches off for a moment. Each gate now has its own driver that rises through 16 kΩ and falls through 47 kΩ, so the gate turning on leads the one turning off. The handover takes 192 ps (10 to 90 %) at ff_cold.
+
+Clock bench started off its running point
+   From an operating point with every clock low, the bias line and the c2mos coupling nodes took 3 to 4 ns to settle at ss_cold. The bench clocks now start from vdd/2, and a code's delay is accepted only when the edges after 5.5 ns agree within 1 ps.
+
+Divider and demux
+-----------------
+
+Hold race after the retiming flip-flop
+   With ckin = clk_d, the retiming flop's output moved within about 10 ps of the first shift stage's clock, because its clock buffer is lighter. Two minimum inverters after it restore a hold margin of 58 ps or more.
+
+Skew between the two clock phases of a flip-flop
+   Buffering ck_neg and ck_pos in series gave 45 to 60 ps of skew and 35 ps of shift-register hold at ff_cold. They are now driven in parallel from one node (9 to 32 ps).
+
+Two-finger pfets slow at ff_cold
+   A pfet_01v8 of 5.04 µm in two fingers drives 0.38 mA at ff_cold against 1.08 mA in one finger (0.80 against 0.96 mA at tt). The kit's model bin for a 2.52 µm finger is far off at ff. It delayed clk250's rise by 120 ps. The divider and demux use single-finger pfets only.
+
+Bench comparison that never compared
+   In an ngspice ``.control`` block, ``<`` and ``>`` inside ``let`` and ``if`` are taken as file redirection, so the first demux bench reported no errors without comparing. The bench uses ``lt`` and ``gt``, and a shifted, reversed or swapped word now shows as errors.

@@ -1,0 +1,53 @@
+# boreal-edge
+
+boreal-edge is a 2 Gb/s NRZ receiver slice for a processor's host link, on SKY130 at 1.8 V ±5 % from -40 to 125 °C. A half-rate bang-bang clock and data recovery loop places four StrongARM samplers with two current-mode phase interpolators. The data path is hand-written SPICE on the kit's devices. The design is built for latency, from pad to word and around the loop.
+
+```
+ bench TX: PRBS7, 800 mVppd, 2 x 50 ohm, 80 ps (20-80 %), zero differential until the pattern starts
+   -> 200 fF pads -> AC coupling (1 us) -> coupled RLGC trace, 14.25 dB at 1 GHz
+ padp/padn -> rx_term -> ctle_stage -> ctle_stage -> slp/sln
+                                                        |
+        +----------------+----------------+-------------+----------------+
+    strongarm clk_d   strongarm clk_e   strongarm clk_db   strongarm clk_eb
+    sr_latch          sr_latch          sr_latch           sr_latch
+    demux4            demux4            demux4             demux4
+    (data even)       (edge even)       (data odd)         (edge odd)
+        |  8 data + 8 edge bits, loaded on the clk_d edge that ld marks
+        v
+ bench 1 GHz I/Q -> clkbuf x4 -> pi (data) -> c2mos -> clk_d, clk_db -> clkdiv -> clk500, clk250, clk125, ld
+                             -> pi (edge) -> c2mos -> clk_e, clk_eb
+ rx_bias -> nb_ctle (CTLE tails), nb_pi (interpolator tails)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure comes from the schematic (kit devices with junction areas and estimated wire loads as named capacitors). Nothing is drawn or extracted yet. A transient run proves no low error rate: the lane figures count the bits that were simulated, and ngspice's devices are noiseless in transient.
+
+## Sign-off
+
+The project is judged by `signoff`, a sign-off command installed on the design machines. The project needs it and does not contain it. `signoff run signoff/lane.toml` runs every bench at the corners tt, ss_hot, ss_cold and ff_cold and holds each figure to the specification's limits, which are locked in `signoff/lane.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not met yet, cells and parts not built yet, and faults not written yet, each with its best figure or its reason.
+
+## Use
+
+You need ngspice (45), the SKY130 kit under `$PDK_ROOT`, `signoff`, GNU make and Python 3 with numpy, matplotlib and pytest (`.ci/run` installs the Python packages).
+
+| Command | What it does |
+|---|---|
+| `make lane` | Runs the whole transistor lane at tt: block simulations for the placement, the PRBS7 run and the comparison. It prints the errors, the bits checked, the eye and the energy, and writes `doc/img/eye_tt.png`. `make lane CORNER=ss_hot` runs another corner. |
+| `make test` | Runs the unit tests, then `signoff run signoff/lane.toml` whole. This is what CI runs. |
+| `make BENCH` | Runs one bench at tt through `signoff sim` (channel, term, sampler_offset, sampler_timing, pi, demux, ctle_ac, afe_pulse). |
+| `make plots` | Redraws the channel-loss plot. |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One leaf block a file (rx_term, rx_bias, ctle_stage, strongarm, sr_latch, demux4, clkdiv, clkbuf, pi, c2mos) and the hierarchy files rx_afe, rx_clocks, rx_slice and rx_lane, which only instantiate leaves. |
+| `benches/` | ngspice decks, one a bench, and the command benches (lane, channel, pi). |
+| `channel/` | The board-trace model, its generator and its analysis. |
+| `boreal/` | Python: PRBS7, bench TX waveforms, waveform reading, the lane's measurements, the clock-path sweep and the first-cut placement. |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list. |
+| `doc/` | The design review, the design failures and the plots. |
+| `tests/` | Unit tests of the Python code. |
