@@ -19,9 +19,9 @@ T_START = 20e-9          # zero differential through the operating point and set
 T_STEP = 5e-12
 TX_SWING = 0.4           # each leg's open-circuit swing: 800 mVppd into 100 ohm
 TX_COMMON = 0.9
-BITS_SENT = 300
+BITS_SENT = 280
 BITS_CHECKED = 260
-PIPELINE_TAIL = 40e-9
+PIPELINE_TAIL = 15e-9
 MAX_LAG = 120
 
 # Sampling slot of each word bit, in quarter cycles of clk_d from its load
@@ -325,8 +325,23 @@ def check_lane(cfg, bits, info):
             heights.append(-np.inf)
             continue
         heights.append(measure.eye_height(waves.value_at(t, vec["slicer"], shifted), sent))
-    peak_offset = offsets[int(np.argmax(heights))]
-    width = measure.eye_width(t, vec["slicer"], instants + peak_offset, sent, UI, T_STEP)
+    heights = np.array(heights)
+    peak = int(np.argmax(heights))
+    peak_offset = offsets[peak]
+
+    # measure the width about the middle of the open run that holds the peak
+    lo = peak
+    while lo > 0 and heights[lo - 1] > 0:
+        lo -= 1
+    hi = peak
+    while hi < heights.size - 1 and heights[hi + 1] > 0:
+        hi += 1
+    middle = (offsets[lo] + offsets[hi]) / 2
+    width = measure.eye_width(t, vec["slicer"], instants + middle, sent, UI, T_STEP)
+
+    # the model's eye: the corner's pulse superposed on the same bits, same phase
+    model_t, model_v = placement.superpose(info["grid"], info["pulse"], tx.bits_to_symbols(bits))
+    model_width = measure.eye_width(model_t, model_v, instants - T_START + middle, sent, UI, T_STEP)
 
     plot_eye(t, vec["slicer"], instants, height, cfg)
 
@@ -358,6 +373,8 @@ def check_lane(cfg, bits, info):
         "lag_from_timing_bits": lag - expected,
         "eye_height_mv": height,
         "eye_width_ps": width,
+        "model_eye_width_ps": model_width,
+        "eye_width_error_pct": 100 * abs(model_width - width) / width,
         "sample_from_eye_peak_ps": -peak_offset * 1e12,
         "slicer_mean_mv": mean_mv,
         "energy_pj_per_bit": energy,
