@@ -389,7 +389,7 @@ def plot_eye(t, v, instants, height, cfg):
     import matplotlib.pyplot as plt
 
     span = np.arange(-UI, UI, T_STEP / 2)
-    figure, axes = plt.subplots(figsize=(7, 4.2), dpi=110)
+    figure, axes = plt.subplots(figsize=(7, 4.2), dpi=80)
     for instant in instants:
         axes.plot(span * 1e12, 1e3 * np.interp(instant + span, t, v), color="tab:blue", lw=0.4, alpha=0.35)
     axes.axvline(0, color="k", lw=0.8, ls="--")

@@ -21,7 +21,33 @@ boreal-edge is a 2 Gb/s NRZ receiver slice for a processor's host link, on SKY13
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/lane.toml` of the schematic at the four corners (bench named in each row). None is from the model except where the row says so, and none is from an extracted layout.
+
+| Row (limit) | Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| PRBS7 bit errors (0) | lane | 0 | 0 | 0 | 0 |
+| PRBS7 bits checked (at least 254) | lane | 260 | 260 | 260 | 260 |
+| Edge errors between equal bits (0) | lane | 0 | 0 | 0 | 0 |
+| Edge samples checked (at least 120) | lane | 130 | 130 | 130 | 130 |
+| Eye height at the data instants, mVppd (at least 120) | lane | 465 | 644 | 595 | 359 |
+| Eye width, ps | lane | 460 | 444 | 449 | 459 |
+| Eye width of the model's superposed PRBS7 eye, ps | lane (model) | 462 | 445 | 452 | 462 |
+| Model against transistor eye width, % (at most 20) | lane | 0.40 | 0.36 | 0.62 | 0.75 |
+| Data instant from the eye's highest point, ps | lane | 75 | -85 | 45 | -25 |
+| Mean slicer-input differential, mV | lane | 3.4 | 4.0 | 3.6 | 3.2 |
+| Energy of the analog lane, pJ/bit (at most 28 at tt) | lane | 10.3 | 8.5 | 8.7 | 12.3 |
+| Pad to 4-bit demux word, ns | lane | 5.97 | 6.19 | 6.15 | 5.90 |
+| Data and edge codes placed | lane | 30, 6 | 9, 17 | 26, 2 | 19, 27 |
+| Interpolator monotonic over 32 codes | pi | yes | yes | yes | yes |
+| Interpolator INL, degrees (at most 20) | pi | 0.76 | 2.05 | 1.53 | 4.13 |
+| Largest interpolator step, ps (at most 50) | pi | 34.1 | 38.1 | 33.8 | 39.8 |
+| Sampler offset at 3 sigma, 30 mismatch samples, mV (at most 30) | sampler_offset | 22.3 | | | |
+| Trace loss at 1 GHz, pads excluded, dB (14.0 to 14.5) | channel | 14.25 | | | |
+| Channel pulse against the inverse FFT of S21, % (at most 5) | channel | 0.002 | | | |
+| Pad capacitance, fF (at least 200) | term | 224 | 241 | 234 | 206 |
+| Termination, ohm (45 to 55, stretch) | term | 49.9 | 59.0 | 55.4 | 42.1 |
+
+The lane row judges 260 bits at each corner, which proves no low error rate. The model and loop rows (jitter tolerance, spread-spectrum tracking, lock time), the latency from pad to 16-bit word, the logic and its flow, and the interpolator step bench are not built yet and stand in `signoff/pending`.
 
 Every figure comes from the schematic (kit devices with junction areas and estimated wire loads as named capacitors). Nothing is drawn or extracted yet. A transient run proves no low error rate: the lane figures count the bits that were simulated, and ngspice's devices are noiseless in transient.
 
