@@ -154,8 +154,8 @@ def cursors(grid, pulse, data_delay):
     main = np.interp(data_delay, grid, pulse)
     shifts = [data_delay + k * UI for k in (-2, -1, 1, 2)]
     values = np.interp(shifts, grid, pulse, left=0.0, right=0.0)
-    later = data_delay + np.arange(1, int((grid[-1] - data_delay) / UI)) * UI
-    earlier = data_delay - np.arange(1, int(data_delay / UI)) * UI
+    later = data_delay + np.arange(1, int((grid[-1] - data_delay) / UI) + 1) * UI
+    earlier = data_delay - np.arange(1, int(data_delay / UI) + 1) * UI
     isi = np.sum(np.abs(np.interp(later, grid, pulse))) + np.sum(np.abs(np.interp(earlier, grid, pulse)))
     return main, values, 2 * (main - isi)
 
@@ -298,6 +298,12 @@ def check_lane(cfg, bits, info):
     sent = np.asarray(bits[lag:lag + BITS_CHECKED])
     index = index[:sent.size]
 
+    # The eye is read against the bits that timing puts at the instants, so a
+    # broken word order shows as bit errors and not as a closed eye.
+    if expected < 0 or expected + index.size > len(bits):
+        raise RuntimeError(f"timing puts the first checked bit at {expected}, outside the bits sent")
+    at_instants = np.asarray(bits[expected:expected + index.size])
+
     # edge samples between the checked data bits
     lo, hi = data_slots[index[0]], data_slots[index[-1]]
     pick = (edge_slots > lo) & (edge_slots < hi)
@@ -314,7 +320,7 @@ def check_lane(cfg, bits, info):
     edges_at = np.where(np.abs(slot_time[index] - left) < np.abs(right - slot_time[index]), left, right)
     instants = edges_at + info["aperture"]
     values = waves.value_at(t, vec["slicer"], instants)
-    height = measure.eye_height(values, sent)
+    height = measure.eye_height(values, at_instants)
 
     # the transistor eye's highest point against the data instants
     offsets = np.arange(-UI / 2, UI / 2 + T_STEP / 2, T_STEP)
@@ -324,7 +330,7 @@ def check_lane(cfg, bits, info):
         if shifted[0] < t[0] or shifted[-1] > t[-1]:
             heights.append(-np.inf)
             continue
-        heights.append(measure.eye_height(waves.value_at(t, vec["slicer"], shifted), sent))
+        heights.append(measure.eye_height(waves.value_at(t, vec["slicer"], shifted), at_instants))
     heights = np.array(heights)
     peak = int(np.argmax(heights))
     peak_offset = offsets[peak]
@@ -337,11 +343,11 @@ def check_lane(cfg, bits, info):
     while hi < heights.size - 1 and heights[hi + 1] > 0:
         hi += 1
     middle = (offsets[lo] + offsets[hi]) / 2
-    width = measure.eye_width(t, vec["slicer"], instants + middle, sent, UI, T_STEP)
+    width = measure.eye_width(t, vec["slicer"], instants + middle, at_instants, UI, T_STEP)
 
     # the model's eye: the corner's pulse superposed on the same bits, same phase
     model_t, model_v = placement.superpose(info["grid"], info["pulse"], tx.bits_to_symbols(bits))
-    model_width = measure.eye_width(model_t, model_v, instants - T_START + middle, sent, UI, T_STEP)
+    model_width = measure.eye_width(model_t, model_v, instants - T_START + middle, at_instants, UI, T_STEP)
 
     plot_eye(t, vec["slicer"], instants, height, cfg)
 

@@ -71,3 +71,15 @@ Two-finger pfets slow at ff_cold
 
 Bench comparison that never compared
    In an ngspice ``.control`` block, ``<`` and ``>`` inside ``let`` and ``if`` are taken as file redirection, so the first demux bench reported no errors without comparing. The bench uses ``lt`` and ``gt``, and a shifted, reversed or swapped word now shows as errors.
+
+Lane bench
+----------
+
+Eye width raised on a wide-open eye
+   The first lane run at tt carried every bit, then stopped in the eye width. The width was scanned about the eye's highest point, which sits about 100 ps before the data instant, and the late side did not close within half a UI of it. The width is now measured about the middle of the open run that holds the highest point.
+
+A broken word order read as a closed eye
+   The eye was read against the bits at the lag that the alignment picked. With a wrong data bus that lag is wrong, and the bench reported a closed eye in place of its bit errors. The eye is now read against the bits that the placement's timing puts at each instant.
+
+Peak-distortion eye one cursor short
+   The cursor sums left out the earliest pre-cursor and the latest post-cursor on the grid, so ``pda_eye_mv`` read slightly high. Both ranges now include their last cursor.
