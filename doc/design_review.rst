@@ -81,4 +81,4 @@ The plan was reviewed against the specification before any design work, by revie
      - high
      - One clk250 edge rippled through two TSPC stages can't capture four demuxes whose data change 250 ps apart at every corner.
      - Each demux4 retimes its sampler's bit to clk_d (through clk_db for the data-even and edge-odd samplers), shifts on clk_d, and loads its word on the clk_d edge that the divider's ld marks. Every divider output is retimed to clk_d.
-     - The demux bench and the lane, which checks all 16 bits in their fixed order at each corner.
+     - The lane rows prbs_errors and edge_errors, which check all 16 bits of the words in their fixed order at every corner. The demux bench (``make demux``) reads 64 words at a corner, with no error at the four corners in plain ngspice.
