@@ -6,7 +6,7 @@ CONFIG := signoff/lane.toml
 CORNER ?= tt
 SIM := build/signoff/lane.sim
 
-BENCHES := channel term sampler_offset sampler_timing pi demux ctle_ac afe_pulse model
+BENCHES := channel term sampler_offset sampler_timing pi pi_step demux ctle_ac afe_pulse
 
 .PHONY: lane test unit signoff plots clean $(BENCHES)
 

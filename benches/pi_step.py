@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""Interpolator code step bench."""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from boreal import pistep  # noqa: E402
+from boreal.clockpath import (CODES, EDGE_OFFSET_CODES, ERROR, LOADS, PERIOD_PS,  # noqa: E402
+                              bench_clock_sources, code_controls)
+from boreal.waves import read_wrdata  # noqa: E402
+
+# Codes visited in one round of each run, returning to the first. The I sign
+# flips at code 8 and the Q sign at the wrap, in both directions.
+PATTERNS = {
+    "sel_i": [7, 8, 7, 9, 7, 6, 8, 6],
+    "wrap": [31, 0, 31, 1],
+}
+
+# Update timing
+# Updates come every 1.5 ns, faster than the word clock allows, to keep the
+# run short. A unit moves over in about 0.2 ns, so every setting still
+# settles before the next update.
+INSTANTS = 32
+UPDATE_PS = 1500.0
+SWEEP_PS = PERIOD_PS / INSTANTS
+FIRST_UPDATE_PS = 8000.0
+SETTLE_PS = 6000.0
+TAIL_PS = 6000.0
+CONTROL_EDGE_PS = 100.0
+DIVIDE_RATIO = 4
+
+CONTROLS = ["sel_i", "sel_q"] + [f"w{j}" for j in range(8)]
+
+
+def pattern_updates(codes):
+    """Control settings of one round trip, one per update."""
+    updates = []
+    for code_from, code_to in zip(codes, codes[1:] + codes[:1]):
+        updates += pistep.update_sequence(code_from, code_to)
+    return updates
+
+
+def update_times(count_per_round, rounds=INSTANTS):
+    """Update times in ps, each round delayed by one sweep step more than the last."""
+    return [FIRST_UPDATE_PS + (r * count_per_round + u) * UPDATE_PS + r * SWEEP_PS
+            for r in range(rounds) for u in range(count_per_round)]
+
+
+def landing_instants(times, count_per_round):
+    """Fewest distinct phases in the 1 GHz cycle at which any one update of a round lands."""
+    phases = [{round(at % PERIOD_PS, 3) for at in times[u::count_per_round]}
+              for u in range(count_per_round)]
+    return min(len(phase) for phase in phases)
+
+
+def control_level(setting, name):
+    if name.startswith("w"):
+        return setting["w"][int(name[1:])]
+    return setting[name]
+
+
+def control_sources(start, updates, times):
+    """PWL sources for sel_i, sel_q and w0..w7 moving at each update time."""
+    sources = []
+    for name in CONTROLS:
+        level = control_level(start, name)
+        points = [f"0 {{{level}*vdd}}"]
+        for setting, at in zip(updates, times):
+            new = control_level(setting, name)
+            if new != level:
+                points.append(f"{at:.2f}p {{{level}*vdd}} {at + CONTROL_EDGE_PS:.2f}p {{{new}*vdd}}")
+                level = new
+        lines = [f"Vd{name} d{name} 0 PWL("]
+        lines += [f"+ {point}" for point in points]
+        sources.append("\n".join(lines) + " )")
+    return "\n".join(sources)
+
+
+def bench_deck(name, codes, header, netlist, data_file):
+    """Deck stepping the data interpolator through INSTANTS rounds of one pattern."""
+    per_round = pattern_updates(codes)
+    updates = per_round * INSTANTS
+    times = update_times(len(per_round))
+    stop_ps = times[-1] + TAIL_PS
+    edge = code_controls((codes[0] + EDGE_OFFSET_CODES) % CODES)
+    edge_sources = [f"Vesel_i esel_i 0 {{{edge['sel_i']}*vdd}}",
+                    f"Vesel_q esel_q 0 {{{edge['sel_q']}*vdd}}"]
+    edge_sources += [f"Vew{j} ew{j} 0 {{{w}*vdd}}" for j, w in enumerate(edge["w"])]
+    data_weights = " ".join(f"dw{j}" for j in range(8))
+    edge_weights = " ".join(f"ew{j}" for j in range(8))
+
+    deck = f"""* Interpolator code steps, {name} pattern
+
+* include
+.include {header}
+.include {netlist}
+
+* supply and bias
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Xbias vdd vss nb_ctle nb_pi rx_bias
+
+* bench clocks
+{bench_clock_sources()}
+
+* data interpolator controls
+* Sources switch with 100 ps edges like a logic gate. The interpolator buffers
+* every control input itself, so the edges at its steering gates are its own.
+{control_sources(pistep.setting(codes[0]), updates, times)}
+
+* edge interpolator, held 8 codes after the starting code
+{chr(10).join(edge_sources)}
+
+* clock path
+Xbi cki ki vdd vss clkbuf
+Xbib ckib kib vdd vss clkbuf
+Xbq ckq kq vdd vss clkbuf
+Xbqb ckqb kqb vdd vss clkbuf
+Xpd ki kib kq kqb dsel_i dsel_q {data_weights} nb_pi pdp pdn vdd vss pi
+Xpe ki kib kq kqb esel_i esel_q {edge_weights} nb_pi pep pen vdd vss pi
+Xcd pdp pdn clk_d clk_db vdd vss c2mos
+
+* lane loads on clk_d and clk_db
+Vsa_p sa_p 0 1.25
+Vsa_n sa_n 0 1.24
+Xsd sa_p sa_n clk_d sd_p sd_n vdd vss strongarm
+Xso sa_p sa_n clk_db so_p so_n vdd vss strongarm
+Xdiv clk_d clk500 clk250 clk250b clk125 ld vdd vss clkdiv
+{LOADS}
+
+.tran 5p {stop_ps:.0f}p 0 50p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+linearize v(clk_d) v(clk_db) v(clk250)
+let ckd = v(clk_d)
+let ckdb = v(clk_db)
+let div = v(clk250)
+wrdata {data_file} ckd ckdb div
+.endc
+.end
+"""
+    return deck, {"updates": len(updates), "steps": len(codes) * INSTANTS,
+                  "instants": landing_instants(times, len(per_round)), "stop_ps": stop_ps}
+
+
+def run_pattern(name, codes, header, netlist, vdd, work):
+    """Simulate one pattern and return its figures."""
+    stem = f"step_{name}"
+    data_file = work / f"{stem}.txt"
+    data_file.unlink(missing_ok=True)
+    deck, plan = bench_deck(name, codes, Path(header).resolve(), Path(netlist).resolve(), data_file.name)
+    (work / f"{stem}.sp").write_text(deck)
+
+    # Run ngspice and check its log
+    try:
+        run = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=work, capture_output=True, text=True)
+    except OSError as error:
+        raise RuntimeError(f"ngspice did not run on {name}: {error}") from None
+    log = run.stdout + run.stderr
+    (work / f"{stem}.log").write_text(log)
+    if run.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {name} (exit {run.returncode}), see {work / stem}.log")
+    problem = ERROR.search(log)
+    if problem:
+        raise RuntimeError(f"ngspice reported '{problem.group(0).strip()}' on {name}, "
+                           f"see {work / stem}.log")
+
+    # Read the run and keep the settled part
+    t, vectors = read_wrdata(data_file, ["ckd", "ckdb", "div"])
+    if t[-1] < 0.999 * plan["stop_ps"] * 1e-12:
+        raise RuntimeError(f"{name} stopped at {t[-1] * 1e9:.3f} ns of {plan['stop_ps'] / 1e3:g} ns")
+    keep = t >= SETTLE_PS * 1e-12
+    t = t[keep]
+    level = vdd / 2
+
+    # Measure pulses and divider periods
+    widths = []
+    for clock in ("ckd", "ckdb"):
+        high, low = pistep.pulse_widths(t, vectors[clock][keep], level)
+        widths += [high.min(), low.min()]
+    slips = pistep.divider_slips(t, vectors["ckd"][keep], vectors["div"][keep], level, DIVIDE_RATIO)
+    return dict(plan, min_pulse_ps=min(widths) * 1e12, slips=slips)
+
+
+def main():
+    # Read the corner's files from signoff
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        work = Path(os.environ["SIGNOFF_DIR"]) / "pi_step"
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"pi_step bench: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    except ValueError:
+        print(f"pi_step bench: SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
+        return 2
+    for path, label in ((header, "header"), (netlist, "netlist")):
+        if not Path(path).is_file():
+            print(f"pi_step bench: {label} file {path!r} is missing", file=sys.stderr)
+            return 2
+    work.mkdir(parents=True, exist_ok=True)
+
+    # Step each pattern over every instant
+    results = []
+    try:
+        for name, codes in PATTERNS.items():
+            start = time.monotonic()
+            result = run_pattern(name, codes, header, netlist, vdd, work)
+            results.append(result)
+            print(f"{name}: {result['steps']} steps in {result['updates']} updates, "
+                  f"narrowest pulse {result['min_pulse_ps']:.1f} ps, {result['slips']} slips, "
+                  f"{time.monotonic() - start:.0f} s", file=sys.stderr)
+    except (ValueError, RuntimeError) as error:
+        print(f"pi_step bench failed: {error}", file=sys.stderr)
+        return 1
+
+    # Print the figures
+    print(f"min_pulse_ps = {min(r['min_pulse_ps'] for r in results):.1f}")
+    print(f"divider_slips = {sum(r['slips'] for r in results)}")
+    print(f"steps_applied = {sum(r['steps'] for r in results)}")
+    print(f"updates_applied = {sum(r['updates'] for r in results)}")
+    print(f"instants = {min(r['instants'] for r in results)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,280 @@
+# Interpolator step sequence and clock check tests
+
+import cmath
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from boreal import clockpath, pistep  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location("pi_step", ROOT / "benches" / "pi_step.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+VDD = 1.8
+LEVEL = VDD / 2
+DT = 1e-12
+EDGE = 40e-12
+STEPS = (-2, -1, 1, 2)
+
+
+def phase_deg(setting):
+    """Angle of the ideal summed pair currents of one setting."""
+    q_units = sum(setting["w"])
+    i_sign = -1 if setting["sel_i"] else 1
+    q_sign = -1 if setting["sel_q"] else 1
+    return math.degrees(cmath.phase((8 - q_units) * i_sign + 1j * q_units * q_sign)) % 360
+
+
+def digital(t, edges, start_high=False):
+    """Rail-to-rail wave toggling at each edge time with linear edges of EDGE."""
+    v = np.full_like(t, VDD if start_high else 0.0)
+    for k, at in enumerate(edges):
+        ramp = np.clip((t - at) / EDGE + 0.5, 0, 1)
+        rising = (k % 2 == 0) != start_high
+        v = v + VDD * ramp if rising else v - VDD * ramp
+    return v
+
+
+# Update sequences
+
+@pytest.mark.parametrize("code", range(32))
+@pytest.mark.parametrize("step", STEPS)
+def test_every_step_follows_the_two_update_rule(code, step):
+    target = (code + step) % 32
+    sequence = pistep.update_sequence(code, target)
+    print(f"{code:2d} -> {target:2d}: {[s['code'] for s in sequence]}")
+    assert 1 <= len(sequence) <= 2
+
+    # Check each update against the setting before it
+    before = pistep.setting(code)
+    for after in sequence:
+        weights = pistep.pair_weights(before)
+        for sign in ("sel_i", "sel_q"):
+            if after[sign] != before[sign]:
+                assert weights[sign] == 0, f"{sign} flips with {weights[sign]} units on its pair"
+        moved = sum(a != b for a, b in zip(before["w"], after["w"]))
+        assert moved <= 2
+        assert phase_deg(after) == pytest.approx(phase_deg(clockpath.code_controls(after["code"])))
+        before = after
+
+    # End exactly on the target code
+    assert {key: before[key] for key in ("sel_i", "sel_q", "w")} == clockpath.code_controls(target)
+    assert before["code"] == target
+
+
+@pytest.mark.parametrize("code_from,code_to,expected", [
+    (7, 9, [(8, 0, 0, 8), (9, 1, 0, 7)]),
+    (9, 7, [(8, 1, 0, 8), (7, 0, 0, 7)]),
+    (6, 8, [(8, 0, 0, 8), (8, 1, 0, 8)]),
+    (8, 6, [(6, 0, 0, 6)]),
+    (7, 8, [(8, 0, 0, 8), (8, 1, 0, 8)]),
+    (8, 7, [(7, 0, 0, 7)]),
+    (15, 16, [(16, 1, 0, 0), (16, 1, 1, 0)]),
+    (16, 15, [(15, 1, 0, 1)]),
+    (23, 25, [(24, 1, 1, 8), (25, 0, 1, 7)]),
+    (25, 23, [(24, 0, 1, 8), (23, 1, 1, 7)]),
+    (31, 1, [(0, 0, 1, 0), (1, 0, 0, 1)]),
+    (1, 31, [(0, 0, 0, 0), (31, 0, 1, 1)]),
+    (31, 0, [(0, 0, 1, 0), (0, 0, 0, 0)]),
+    (0, 31, [(31, 0, 1, 1)]),
+    (30, 0, [(0, 0, 1, 0), (0, 0, 0, 0)]),
+    (3, 4, [(4, 0, 0, 4)]),
+    (4, 2, [(2, 0, 0, 2)]),
+])
+def test_boundary_steps_split_at_the_old_sign(code_from, code_to, expected):
+    sequence = pistep.update_sequence(code_from, code_to)
+    assert [(s["code"], s["sel_i"], s["sel_q"], sum(s["w"])) for s in sequence] == expected
+
+
+def test_no_step_needs_no_update():
+    assert pistep.update_sequence(12, 12) == []
+
+
+@pytest.mark.parametrize("code_from,code_to", [
+    (0, 3), (3, 0), (30, 1), (1, 30), (7, 10), (0, 16),
+    (-1, 0), (0, 32), (32, 31), (3.0, 4), (3, 4.0), (True, 1), (None, 1), ("3", 4),
+])
+def test_bad_codes_and_long_steps_raise(code_from, code_to):
+    with pytest.raises(ValueError):
+        pistep.update_sequence(code_from, code_to)
+
+
+# Pulse widths
+
+def runt_clock():
+    """1 GHz clock with one 60 ps high runt 200 ps into a low phase."""
+    t = np.arange(0, 6e-9, DT)
+    edges = [0.25e-9, 0.75e-9, 1.25e-9, 1.75e-9, 1.95e-9, 2.01e-9, 2.25e-9, 2.75e-9,
+             3.25e-9, 3.70e-9, 4.25e-9, 4.75e-9]
+    return t, digital(t, edges)
+
+
+def test_pulse_widths_find_the_runt():
+    t, v = runt_clock()
+    high, low = pistep.pulse_widths(t, v, LEVEL)
+    print(f"high {np.round(high * 1e12, 1)} ps, low {np.round(low * 1e12, 1)} ps")
+    assert high * 1e12 == pytest.approx([500, 500, 60, 500, 450, 500], abs=0.5)
+    assert low * 1e12 == pytest.approx([500, 200, 240, 500, 550], abs=0.5)
+    assert high.min() * 1e12 == pytest.approx(60, abs=0.5)
+    assert low.min() * 1e12 == pytest.approx(200, abs=0.5)
+
+
+def test_pulse_widths_of_the_inverted_clock_swap():
+    t, v = runt_clock()
+    high, low = pistep.pulse_widths(t, VDD - v, LEVEL)
+    assert low.min() * 1e12 == pytest.approx(60, abs=0.5)
+    assert high.min() * 1e12 == pytest.approx(200, abs=0.5)
+    assert len(high) == 5 and len(low) == 6
+
+
+def test_pulse_widths_skip_incomplete_pulses():
+    t = np.arange(0, 2e-9, DT)
+    v = digital(t, [0.3e-9, 0.7e-9, 1.6e-9])
+    high, low = pistep.pulse_widths(t, v, LEVEL)
+    assert high * 1e12 == pytest.approx([400], abs=0.5)
+    assert low * 1e12 == pytest.approx([900], abs=0.5)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "flat", "one edge", "two edges", "backwards",
+                                  "level", "text"])
+def test_pulse_widths_reject_bad_input(case):
+    t, v = runt_clock()
+    level = LEVEL
+    if case == "nan":
+        v = v.copy()
+        v[100] = np.nan
+    elif case == "short":
+        v = v[:-1]
+    elif case == "flat":
+        v = np.zeros_like(t)
+    elif case == "one edge":
+        v = digital(t, [1e-9])
+    elif case == "two edges":
+        v = digital(t, [1e-9, 2e-9])
+    elif case == "backwards":
+        t = t[::-1]
+    elif case == "level":
+        level = None
+    elif case == "text":
+        v = ["high"] * len(t)
+    with pytest.raises(ValueError):
+        pistep.pulse_widths(t, v, level)
+
+
+# Divider slips
+
+def divided_pair(extra_at=None, missing=None, stop=30e-9):
+    """clk_d at 1 GHz with an optional extra pulse or missing cycle, and a counter by 4."""
+    t = np.arange(0, stop, DT)
+    rises = [k * 1e-9 + 0.3e-9 for k in range(int(stop / 1e-9) - 1)]
+    if missing is not None:
+        rises = [r for r in rises if abs(r - missing) > 1e-12]
+    edges = []
+    for r in rises:
+        edges += [r, r + 0.5e-9]
+    if extra_at is not None:
+        edges += [extra_at, extra_at + 0.1e-9]
+    edges.sort()
+    ck = digital(t, edges)
+
+    # Toggle the divided clock on every second counted rise, 150 ps late
+    counted = sorted(edges[0::2])
+    toggles = [r + 150e-12 for r in counted[1::2]]
+    return t, ck, digital(t, toggles)
+
+
+def test_clean_division_has_no_slip():
+    t, ck, divided = divided_pair()
+    assert pistep.divider_slips(t, ck, divided, LEVEL, 4) == 0
+
+
+@pytest.mark.parametrize("extra_at,missing", [(6.6e-9, 19.3e-9), (22.6e-9, 9.3e-9)])
+def test_extra_and_missing_edges_each_slip_once(extra_at, missing):
+    t, ck, _ = divided_pair(extra_at=extra_at, missing=missing)
+    _, _, divided = divided_pair()
+    slips = pistep.divider_slips(t, ck, divided, LEVEL, 4)
+    print(f"extra at {extra_at * 1e9:g} ns, missing at {missing * 1e9:g} ns: {slips} slips")
+    assert slips == 2
+
+
+def test_a_counted_runt_shortens_the_divided_period():
+    t, ck, divided = divided_pair(extra_at=14.6e-9)
+    print(f"ratio 4: {pistep.divider_slips(t, ck, divided, LEVEL, 4)}, "
+          f"ratio 2: {pistep.divider_slips(t, ck, divided, LEVEL, 2)}")
+    assert pistep.divider_slips(t, ck, divided, LEVEL, 4) == 0
+    assert pistep.divider_slips(t, ck, divided, LEVEL, 2) > 4
+
+
+def test_the_first_complete_period_is_not_judged():
+    t, ck, _ = divided_pair(extra_at=2.6e-9)
+    _, _, divided = divided_pair()
+    assert pistep.divider_slips(t, ck, divided, LEVEL, 4) == 0
+    t, ck, _ = divided_pair(extra_at=6.6e-9)
+    assert pistep.divider_slips(t, ck, divided, LEVEL, 4) == 1
+
+
+@pytest.mark.parametrize("case", ["ratio zero", "ratio float", "ratio bool", "short divided", "flat ck",
+                                  "lengths", "nan", "level"])
+def test_divider_slips_reject_bad_input(case):
+    t, ck, divided = divided_pair()
+    ratio, level = 4, LEVEL
+    if case == "ratio zero":
+        ratio = 0
+    elif case == "ratio float":
+        ratio = 4.0
+    elif case == "ratio bool":
+        ratio = True
+    elif case == "short divided":
+        keep = t < 9e-9
+        t, ck, divided = t[keep], ck[keep], divided[keep]
+    elif case == "flat ck":
+        ck = np.full_like(t, VDD)
+    elif case == "lengths":
+        divided = divided[:-5]
+    elif case == "nan":
+        divided = divided.copy()
+        divided[-3] = np.inf
+    elif case == "level":
+        level = "half"
+    with pytest.raises(ValueError):
+        pistep.divider_slips(t, ck, divided, level, ratio)
+
+
+# Bench plan
+
+def test_bench_patterns_hold_the_required_steps():
+    steps = set()
+    for codes in bench.PATTERNS.values():
+        steps |= set(zip(codes, codes[1:] + codes[:1]))
+    across = {(7, 8), (8, 7), (31, 0), (0, 31), (6, 8), (8, 6), (7, 9), (9, 7), (31, 1), (1, 31)}
+    inside = {(a, b) for a, b in steps if a // 8 == b // 8 and a % 8 and b % 8}
+    print(f"steps {sorted(steps)}")
+    assert across <= steps
+    assert {b - a for a, b in inside} == {1, -1}
+
+
+def test_bench_updates_land_at_every_instant():
+    for name, codes in bench.PATTERNS.items():
+        per_round = bench.pattern_updates(codes)
+        times = bench.update_times(len(per_round))
+        assert bench.landing_instants(times, len(per_round)) == 32, name
+        assert min(np.diff(times)) >= 1000
+
+
+def test_control_sources_ramp_each_change():
+    start = pistep.setting(7)
+    updates = pistep.update_sequence(7, 9)
+    text = bench.control_sources(start, updates, [10000.0, 20000.0])
+    sel_i = text.split("Vdsel_i")[1].split("Vdsel_q")[0]
+    assert "10000.00p" not in sel_i and "20000.00p {0*vdd} 20100.00p {1*vdd}" in sel_i
+    w7 = text.split("Vdw7")[1]
+    assert "10000.00p {0*vdd} 10100.00p {1*vdd}" in w7 and "20000.00p {1*vdd} 20100.00p {0*vdd}" in w7
+    assert "Vdw0 dw0 0 PWL(\n+ 0 {1*vdd} )" in text

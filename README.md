@@ -41,13 +41,15 @@ The figures below come from one `signoff run signoff/lane.toml` of the schematic
 | Interpolator monotonic over 32 codes | pi | yes | yes | yes | yes |
 | Interpolator INL, degrees (at most 20) | pi | 0.76 | 2.05 | 1.53 | 4.13 |
 | Largest interpolator step, ps (at most 50) | pi | 34.1 | 38.1 | 33.8 | 39.8 |
+| Narrowest clock pulse while the code steps, ps (at least 400) | pi_step | 446 | 423 | 419 | 464 |
+| Divider slips while the code steps (0) | pi_step | 0 | 0 | 0 | 0 |
 | Sampler offset at 3 sigma, 30 mismatch samples, mV (at most 30) | sampler_offset | 22.3 | | | |
 | Trace loss at 1 GHz, pads excluded, dB (14.0 to 14.5) | channel | 14.25 | | | |
 | Channel pulse against the inverse FFT of S21, % (at most 5) | channel | 0.002 | | | |
 | Pad capacitance, fF (at least 200) | term | 224 | 241 | 234 | 206 |
 | Termination, ohm (45 to 55, stretch) | term | 49.9 | 59.0 | 55.4 | 42.1 |
 
-The lane row judges 260 bits at each corner, which proves no low error rate. The model and loop rows (jitter tolerance, spread-spectrum tracking, lock time), the latency from pad to 16-bit word, the logic and its flow, and the interpolator step bench are not built yet and stand in `signoff/pending`.
+The lane row judges 260 bits at each corner, which proves no low error rate. The model and loop rows (jitter tolerance, spread-spectrum tracking, lock time), the latency from pad to 16-bit word, and the logic and its flow are not built yet and stand in `signoff/pending`.
 
 Every figure comes from the schematic (kit devices with junction areas and estimated wire loads as named capacitors). Nothing is drawn or extracted yet. A transient run proves no low error rate: the lane figures count the bits that were simulated, and ngspice's devices are noiseless in transient.
 
@@ -63,7 +65,7 @@ You need ngspice (45), the SKY130 kit under `$PDK_ROOT`, `signoff`, GNU make and
 |---|---|
 | `make lane` | Runs the whole transistor lane at tt: block simulations for the placement, the PRBS7 run and the comparison. It prints the errors, the bits checked, the eye and the energy, and writes `doc/img/eye_tt.png`. `make lane CORNER=ss_hot` runs another corner. |
 | `make test` | Runs the unit tests, then `signoff run signoff/lane.toml` whole. This is what CI runs. |
-| `make BENCH` | Runs one bench at tt through `signoff sim` (channel, term, sampler_offset, sampler_timing, pi, demux, ctle_ac, afe_pulse). |
+| `make BENCH` | Runs one bench at tt through `signoff sim` (channel, term, sampler_offset, sampler_timing, pi, pi_step, demux, ctle_ac, afe_pulse). |
 | `make plots` | Redraws the channel-loss plot. |
 
 ## Layout of the repository
@@ -71,7 +73,7 @@ You need ngspice (45), the SKY130 kit under `$PDK_ROOT`, `signoff`, GNU make and
 | Folder | Contents |
 |---|---|
 | `cells/` | One leaf block a file (rx_term, rx_bias, ctle_stage, strongarm, sr_latch, demux4, clkdiv, clkbuf, pi, c2mos) and the hierarchy files rx_afe, rx_clocks, rx_slice and rx_lane, which only instantiate leaves. |
-| `benches/` | ngspice decks, one a bench, and the command benches (lane, channel, pi). |
+| `benches/` | ngspice decks, one a bench, and the command benches (lane, channel, pi, pi_step). |
 | `channel/` | The board-trace model, its generator and its analysis. |
 | `boreal/` | Python: PRBS7, bench TX waveforms, waveform reading, the lane's measurements, the clock-path sweep and the first-cut placement. |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list. |
