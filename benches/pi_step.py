@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from boreal import pistep  # noqa: E402
-from boreal.clockpath import (CODES, EDGE_OFFSET_CODES, ERROR, LOADS, PERIOD_PS,  # noqa: E402
-                              bench_clock_sources, code_controls)
+from boreal.clockpath import (CODES, EDGE_OFFSET_CODES, ERROR, PERIOD_PS,  # noqa: E402
+                              bench_clock_sources, clock_path, code_controls)
 from boreal.waves import read_wrdata  # noqa: E402
 
 # Codes visited in one round of each run, returning to the first. The I sign
@@ -92,8 +92,6 @@ def bench_deck(name, codes, header, netlist, data_file):
     edge_sources = [f"Vesel_i esel_i 0 {{{edge['sel_i']}*vdd}}",
                     f"Vesel_q esel_q 0 {{{edge['sel_q']}*vdd}}"]
     edge_sources += [f"Vew{j} ew{j} 0 {{{w}*vdd}}" for j, w in enumerate(edge["w"])]
-    data_weights = " ".join(f"dw{j}" for j in range(8))
-    edge_weights = " ".join(f"ew{j}" for j in range(8))
 
     deck = f"""* Interpolator code steps, {name} pattern
 
@@ -117,22 +115,10 @@ Xbias vdd vss nb_ctle nb_pi rx_bias
 * edge interpolator, held 8 codes after the starting code
 {chr(10).join(edge_sources)}
 
-* clock path
-Xbi cki ki vdd vss clkbuf
-Xbib ckib kib vdd vss clkbuf
-Xbq ckq kq vdd vss clkbuf
-Xbqb ckqb kqb vdd vss clkbuf
-Xpd ki kib kq kqb dsel_i dsel_q {data_weights} nb_pi pdp pdn vdd vss pi
-Xpe ki kib kq kqb esel_i esel_q {edge_weights} nb_pi pep pen vdd vss pi
-Xcd pdp pdn clk_d clk_db vdd vss c2mos
+{clock_path()}
 
-* lane loads on clk_d and clk_db
-Vsa_p sa_p 0 1.25
-Vsa_n sa_n 0 1.24
-Xsd sa_p sa_n clk_d sd_p sd_n vdd vss strongarm
-Xso sa_p sa_n clk_db so_p so_n vdd vss strongarm
+* divider on clk_d
 Xdiv clk_d clk500 clk250 clk250b clk125 ld vdd vss clkdiv
-{LOADS}
 
 .tran 5p {stop_ps:.0f}p 0 50p
 .control

@@ -147,6 +147,28 @@ def bench_clock_sources():
     return "\n".join(sources)
 
 
+def clock_path():
+    """Four clkbuf, both interpolators and the data c2mos, with a sampler on each output."""
+    weights = {prefix: " ".join(f"{prefix}w{j}" for j in range(8)) for prefix in "de"}
+    return f"""* clock path
+Xbi cki ki vdd vss clkbuf
+Xbib ckib kib vdd vss clkbuf
+Xbq ckq kq vdd vss clkbuf
+Xbqb ckqb kqb vdd vss clkbuf
+Xpd ki kib kq kqb dsel_i dsel_q {weights['d']} nb_pi pdp pdn vdd vss pi
+Xpe ki kib kq kqb esel_i esel_q {weights['e']} nb_pi pep pen vdd vss pi
+Xcd pdp pdn clk_d clk_db vdd vss c2mos
+
+* samplers on clk_d and clk_db, inputs at the front end's common mode
+Vsa_p sa_p 0 1.25
+Vsa_n sa_n 0 1.24
+Xsd sa_p sa_n clk_d sd_p sd_n vdd vss strongarm
+Xso sa_p sa_n clk_db so_p so_n vdd vss strongarm
+
+* wire and flip-flop clock loads
+{LOADS}"""
+
+
 def bench_deck(code, header, netlist, data_file):
     """Bench clocks, four clkbuf, both interpolators and the data c2mos, loaded by samplers."""
     data = code_controls(code)
@@ -158,7 +180,6 @@ def bench_deck(code, header, netlist, data_file):
         controls.append(f"V{prefix}sel_i {prefix}sel_i 0 {{{setting['sel_i']}*vdd}}")
         controls.append(f"V{prefix}sel_q {prefix}sel_q 0 {{{setting['sel_q']}*vdd}}")
         controls += [f"V{prefix}w{j} {prefix}w{j} 0 {{{w}*vdd}}" for j, w in enumerate(setting["w"])]
-    weights = {prefix: " ".join(f"{prefix}w{j}" for j in range(8)) for prefix in "de"}
 
     return f"""* Clock path at code {code}
 
@@ -177,23 +198,7 @@ Xbias vdd vss nb_ctle nb_pi rx_bias
 * interpolator codes
 {chr(10).join(controls)}
 
-* clock path
-Xbi cki ki vdd vss clkbuf
-Xbib ckib kib vdd vss clkbuf
-Xbq ckq kq vdd vss clkbuf
-Xbqb ckqb kqb vdd vss clkbuf
-Xpd ki kib kq kqb dsel_i dsel_q {weights['d']} nb_pi pdp pdn vdd vss pi
-Xpe ki kib kq kqb esel_i esel_q {weights['e']} nb_pi pep pen vdd vss pi
-Xcd pdp pdn clk_d clk_db vdd vss c2mos
-
-* samplers on clk_d and clk_db, inputs at the front end's common mode
-Vsa_p sa_p 0 1.25
-Vsa_n sa_n 0 1.24
-Xsd sa_p sa_n clk_d sd_p sd_n vdd vss strongarm
-Xso sa_p sa_n clk_db so_p so_n vdd vss strongarm
-
-* wire and flip-flop clock loads
-{LOADS}
+{clock_path()}
 
 .tran 1p {TSTOP_NS:g}n 0 2p
 .control

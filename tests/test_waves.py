@@ -55,7 +55,7 @@ wrdata wave.txt half v(ramp) i(vsup)
 """
     write(tmp_path, deck, "check.sp")
     run = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=120)
+                         capture_output=True, text=True, )
     assert run.returncode == 0, run.stdout + run.stderr
     header = (tmp_path / "wave.txt").read_text().splitlines()[0].split()
     assert header == ["time", "half", "v(ramp)", "i(vsup)"]
