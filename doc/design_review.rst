@@ -31,7 +31,7 @@ The plan was reviewed against the specification before any design work, by revie
      - high
      - A peak-distortion eye and a 254-bit PRBS7 eye of the same pulse differ by 16 to 40 %, so the model eye-width row would judge the wrong quantity.
      - The compared model eye superposes the pulse on the same PRBS7 bits at the same phase. Peak distortion stays for the budget and the BER.
-     - The superposition (``boreal.placement.superpose``) has a unit test. Pending: the model_eye_width row, which needs the model.
+     - The lane compares its transistor eye width with the corner's pulse superposed on the same bits at the same phase (model_eye_width row, 0.4 to 0.8 % at the four corners). The superposition (``boreal.placement.superpose``) has a unit test. Pending: the peak-distortion eye and BER of the full model.
    * - DR5
      - high
      - The bang-bang loop samples half a UI from the median crossing, 80 to 105 ps after the eye's highest point, so a 150 mVppd eye reads 111 to 122 mVppd where it is sampled.
@@ -61,7 +61,7 @@ The plan was reviewed against the specification before any design work, by revie
      - high
      - Nothing checks the transistor edge path, so a reversed edge bus leaves every data row met.
      - The lane compares each edge sample lying between two equal sent bits.
-     - Rows edge_errors and edge_bits at every corner. Pending: the fault that reverses the edge bus.
+     - Rows edge_errors and edge_bits at every corner. The lane comparison's unit tests reverse and swap the edge bus on a synthetic lane and see edge errors. Pending: the planted fault that reverses the edge bus in the circuit.
    * - DR11
      - medium
      - clk125 trails clk250 by one divider stage, which the half-word to word path loses from its hold margin.

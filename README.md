@@ -49,9 +49,9 @@ The figures below come from one `signoff run signoff/lane.toml` of the schematic
 | Pad capacitance, fF (at least 200) | term | 224 | 241 | 234 | 206 |
 | Termination, ohm (45 to 55, stretch) | term | 49.9 | 59.0 | 55.4 | 42.1 |
 
-The lane row judges 260 bits at each corner, which proves no low error rate. The model and loop rows (jitter tolerance, spread-spectrum tracking, lock time), the latency from pad to 16-bit word, and the logic and its flow are not built yet and stand in `signoff/pending`.
+The schematic is simulated with kit devices, junction areas and estimated wire loads as named capacitors. The lane checks 260 bits at each corner, and ngspice's devices are noiseless in transient, so these runs prove no low error rate. The model and loop rows (jitter tolerance, spread-spectrum tracking, lock time), the latency from pad to 16-bit word, and the logic and its flow are not built yet and stand in `signoff/pending`.
 
-Every figure comes from the schematic (kit devices with junction areas and estimated wire loads as named capacitors). Nothing is drawn or extracted yet. A transient run proves no low error rate: the lane figures count the bits that were simulated, and ngspice's devices are noiseless in transient.
+The lane bench places the interpolator codes itself until the logic exists. It simulates the pulse through pads, trace and front end, the clock path for all 32 codes, and the sampler's aperture at the corner. It then puts the data sampler half a UI from the median crossing of the PRBS7 eye built from that pulse, as the bang-bang loop would, and the edge interpolator 8 codes after it.
 
 ## Sign-off
 
