@@ -293,7 +293,12 @@ def check_lane(cfg, bits, info):
         raise RuntimeError(f"only {index.size} data bits after the pattern started")
     index = index[:BITS_CHECKED]
     received = data[index]
-    lag, errors = measure.align(received, bits, MAX_LAG)
+    # Every lag tried must compare the whole checked run, so a short overlap
+    # can never win with fewer raw errors.
+    max_lag = min(MAX_LAG, len(bits) - received.size)
+    if max_lag < 0:
+        raise RuntimeError(f"{len(bits)} bits sent cannot cover {received.size} checked")
+    lag, errors = measure.align(received, bits, max_lag)
     expected = int(round((slot_time[index[0]] - T_START - info["data_delay"]) / UI))
     sent = np.asarray(bits[lag:lag + BITS_CHECKED])
     index = index[:sent.size]

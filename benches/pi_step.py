@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from boreal import pistep  # noqa: E402
 from boreal.clockpath import (CODES, EDGE_OFFSET_CODES, ERROR, PERIOD_PS,  # noqa: E402
-                              bench_clock_sources, clock_path, code_controls)
+                              clock_path, code_controls, prologue)
 from boreal.waves import read_wrdata  # noqa: E402
 
 # Codes visited in one round of each run, returning to the first. The I sign
@@ -95,17 +95,7 @@ def bench_deck(name, codes, header, netlist, data_file):
 
     deck = f"""* Interpolator code steps, {name} pattern
 
-* include
-.include {header}
-.include {netlist}
-
-* supply and bias
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Xbias vdd vss nb_ctle nb_pi rx_bias
-
-* bench clocks
-{bench_clock_sources()}
+{prologue(header, netlist)}
 
 * data interpolator controls
 * Sources switch with 100 ps edges like a logic gate. The interpolator buffers

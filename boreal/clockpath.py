@@ -147,6 +147,21 @@ def bench_clock_sources():
     return "\n".join(sources)
 
 
+def prologue(header, netlist):
+    """Models, cells, supply, bias and bench clocks of a clock-path deck."""
+    return f"""* include
+.include {header}
+.include {netlist}
+
+* supply and bias
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Xbias vdd vss nb_ctle nb_pi rx_bias
+
+* bench clocks
+{bench_clock_sources()}"""
+
+
 def clock_path():
     """Four clkbuf, both interpolators and the data c2mos, with a sampler on each output."""
     weights = {prefix: " ".join(f"{prefix}w{j}" for j in range(8)) for prefix in "de"}
@@ -183,17 +198,7 @@ def bench_deck(code, header, netlist, data_file):
 
     return f"""* Clock path at code {code}
 
-* include
-.include {header}
-.include {netlist}
-
-* supply and bias
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Xbias vdd vss nb_ctle nb_pi rx_bias
-
-* bench clocks
-{bench_clock_sources()}
+{prologue(header, netlist)}
 
 * interpolator codes
 {chr(10).join(controls)}
