@@ -1,0 +1,229 @@
+Receiver logic
+==============
+
+``rx_logic`` closes the clock and data recovery loop. It takes the 8 data and 8 edge bits that the four demuxes deliver at each clk250 edge, votes early or late on every 16-bit word, and drives the control words of the data and edge interpolators. It also forms the 16-bit word, checks PRBS7 and holds a small register block. The model's loop (``boreal.loop``) follows this page bit for bit, and the logic testbench compares the two.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Clock
+     - Function
+   * - clk250
+     - in
+     -
+     - Half-word clock from clkdiv, 250 MHz
+   * - clk125
+     - in
+     -
+     - Word clock from clkdiv, 125 MHz, each rising edge trailing a clk250 rising edge by the divider's skew
+   * - rst_n
+     - in
+     - async
+     - Reset, asserted low asynchronously, released synchronously in each clock domain
+   * - d[7:0], e[7:0]
+     - in
+     - clk250
+     - Data and edge bits of one half-word (bit order below)
+   * - reg_addr[3:0], reg_wdata[15:0], reg_we
+     - in
+     - clk125
+     - Register write, taken at the clk125 edge while reg_we is high
+   * - reg_rdata[15:0]
+     - out
+     - clk125
+     - Register read data, registered one clk125 edge after reg_addr
+   * - word[15:0], word_valid
+     - out
+     - clk125
+     - 16-bit data word, word[0] the oldest bit
+   * - dsel_i, dsel_q, dw[7:0]
+     - out
+     - clk125
+     - Data interpolator control set
+   * - esel_i, esel_q, ew[7:0]
+     - out
+     - clk125
+     - Edge interpolator control set
+   * - locked, lock_fail
+     - out
+     - clk125
+     - Lock status
+
+Bit order
+---------
+
+In each half-word d[0] is the oldest data bit and d[7] the newest, one UI apart. The edge bit e[k] is sampled half a UI before d[k], so it lies between d[k-1] and d[k], and e[0] lies between the previous half-word's d[7] and d[0]. The lane's demuxes map onto the half-word as follows (de and do are the data even and odd demuxes, ee and eo the edge ones, and q0 is the first bit each demux shifts in).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit k
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - d[k]
+     - do.q0
+     - de.q0
+     - do.q1
+     - de.q1
+     - do.q2
+     - de.q2
+     - do.q3
+     - de.q3
+   * - e[k]
+     - ee.q0
+     - eo.q0
+     - ee.q1
+     - eo.q1
+     - ee.q2
+     - eo.q2
+     - ee.q3
+     - eo.q3
+
+The word holds two half-words, the older one in word[7:0].
+
+Word clocks
+-----------
+
+clk125 rises on every other clk250 rising edge, late by the skew of the divider's retiming. Call the clk250 edges that clk125 follows A edges and the others B edges. The half-word register loads only on B edges, and the word register loads ``{d, half-word register}`` on the clk125 edge, so the path from the half-word register to the word register always has half a clk125 cycle. The B edges are found without sampling a clock: a clk125 flop toggles on every clk125 edge, a clk250 flop follows it, and the half-word register loads where the two differ. word_valid rises with the first word whose both halves were taken after reset.
+
+Phase detector
+--------------
+
+For each bit k, let a be the data bit before e[k] (d[k-1], or the previous half-word's d[7] for k = 0), b = e[k] and c = d[k]. Where a differs from c, the clock is early if b equals a and late if b equals c. Each half-word's count, early minus late (-8 to 8), is registered at every clk250 edge. At the clk125 edge the word's vote is the sign of the sum of the two counts registered at the two clk250 edges before it. An early clock votes +1, which moves the code up and delays the sampling clock. The vote selects one of three control sets that were computed in the previous clk125 cycle, so an edge bit that enters the logic at clk250 edge k reaches the control register at edge k+2 at the latest.
+
+Loop filter
+-----------
+
+The phase P and the integral I count in 1/256 of a code. P has 13 bits and wraps at 32 codes. I is signed and held within ±511. For the vote v (-1, 0 or +1) of word n:
+
+.. code-block:: text
+
+   step(v) = clamp(I + kp * v, -512, +512)
+   P'      = (P + step(v)) mod 8192
+   I'      = clamp(I + ki * v, -511, +511)      in track and locked only
+   T       = P' >> 8                            data code target
+   Te      = (T + EDGE_OFFSET) mod 32           edge code target
+
+In acquire kp is KP_ACQ and I stays at its reset value of zero. In track and locked kp is KP_TRK. With the default gains the loop acquires in 2-code steps and tracks in half-code steps, and the integral can hold up to 2 codes a word, which covers a 0.5 % down-spread (about 1.3 codes a word).
+
+Control sets
+------------
+
+A code c sits in quadrant q = c >> 3 with k = c & 7. Its set is sel_i = 1 for q of 1 or 2, sel_q = 1 for q of 2 or 3, and u units on the Q pair, u = k for q of 0 or 2 and u = 8 - k otherwise, driven as the thermometer w[j] = (j < u). The I pair carries 8 - u units. The quadrant boundaries are the codes 0, 8, 16 and 24.
+
+Each interpolator has its own registered set S with its code. To move S toward a target T, take the step the shorter way round, (T - code(S)) mod 32 folded into -16 to 15, which never exceeds 4 codes:
+
+1. If T's sel_i differs from S's and the I pair carries units in S, the next set is the first boundary B on the way from code(S) to T, with S's sel_i kept.
+2. Otherwise, if T's sel_q differs from S's and the Q pair carries units in S, the next set is that boundary B with S's sel_q kept.
+3. Otherwise the next set is T's own.
+
+A boundary set with the old sign has the same phase as the boundary, so the code stops there for one update and the sign changes only once its pair carries no current. For steps of ±1 and ±2 this is the first update of ``boreal.pistep.update_sequence``, and a second update with the same target gives its second.
+
+Lock sequencer
+--------------
+
+The sequencer starts in acquire after reset, or after a write of CTRL.RESTART, which also clears I. Acquire counts vote reversals (a non-zero vote opposite to the last non-zero one) and passes to track after ACQ_REVERSALS of them. Track passes to locked after LOCK_WORDS words, and locked asserts the locked output. If the word count since acquire began reaches TIMEOUT_WORDS before locked, the sequencer stops in fail, asserts lock_fail and holds P, I and both control sets until reset or restart. Without transitions every vote is zero, so training ends in fail with the codes where they stood.
+
+While CTRL.OVERRIDE is set, the data target T moves toward OVERRIDE_CODE by at most 2 codes a word, the shorter way, P follows it as T << 8, and I holds. The control sets follow through the rule above. Clearing the bit resumes the loop from there.
+
+PRBS7 checker
+-------------
+
+The checker runs on each valid word, oldest bit first, with the sequence b[n] = b[n-7] xor b[n-6]. While unsynchronised it loads its state from the word's bits 0 to 6 and checks bits 7 to 15. Once synchronised it compares all 16 bits with its own sequence and adds every mismatch to PRBS_ERRORS, which saturates at 65535. A word with more than 4 mismatches drops synchronisation, and the next word seeds the checker again. A single wrong bit therefore counts once. CTRL.PRBS_CLEAR clears the count and drops synchronisation.
+
+Registers
+---------
+
+Writes to read-only and unused addresses are ignored, and unused addresses read zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0x0
+     - CTRL
+     - rw
+     - 0
+     - [0] OVERRIDE, [1] RESTART (self-clearing, reads 0), [2] PRBS_CLEAR (self-clearing, reads 0)
+   * - 0x1
+     - KP_ACQ
+     - rw
+     - 512
+     - [9:0] proportional gain in acquire, 1/256 code
+   * - 0x2
+     - KP_TRK
+     - rw
+     - 128
+     - [9:0] proportional gain in track and locked, 1/256 code
+   * - 0x3
+     - KI
+     - rw
+     - 2
+     - [7:0] integral gain, 1/256 code
+   * - 0x4
+     - EDGE_OFFSET
+     - rw
+     - 8
+     - [4:0] edge code after the data code
+   * - 0x5
+     - TIMEOUT_WORDS
+     - rw
+     - 1024
+     - [15:0] words from acquire to lock_fail
+   * - 0x6
+     - LOCK_WORDS
+     - rw
+     - 128
+     - [15:0] words in track before locked
+   * - 0x7
+     - ACQ_REVERSALS
+     - rw
+     - 4
+     - [3:0] vote reversals that end acquire
+   * - 0x8
+     - OVERRIDE_CODE
+     - rw
+     - 0
+     - [4:0] data code while CTRL.OVERRIDE is set
+   * - 0x9
+     - STATUS
+     - ro
+     - 0
+     - [1:0] state (0 acquire, 1 track, 2 locked, 3 fail), [2] locked, [3] lock_fail, [8:4] data code, [13:9] edge code
+   * - 0xA
+     - PHASE
+     - ro
+     - 0
+     - [12:0] P
+   * - 0xB
+     - INTEGRAL
+     - ro
+     - 0
+     - [15:0] I, sign-extended
+   * - 0xC
+     - PRBS_ERRORS
+     - ro
+     - 0
+     - [15:0] mismatches counted while synchronised
+   * - 0xD
+     - PRBS_STATUS
+     - ro
+     - 0
+     - [0] synchronised
+
+After reset the data set is code 0's and the edge set is code EDGE_OFFSET's.
