@@ -5,20 +5,24 @@
 
 * parameters
 * rsrc stands for the CTLE's poly load, which drives the sampler inputs.
-.param vcm=1.25 vramp=0.05 tramp0=10n tramp1=110n tstop=120n
+.param vcm=1.25 vramp=0.06 tramp0=8n tramp1=38n tramp2=41n tramp3=71n tstop=74n
 .param rsrc=500 period=1n
 .csparam supply={vdd}
 .csparam tramp0={tramp0}
 .csparam tramp1={tramp1}
+.csparam tramp2={tramp2}
+.csparam tramp3={tramp3}
 .csparam period={period}
 .csparam tstop={tstop}
 
 * supply
 Vdd vdd 0 {vdd}
 
-* differential ramp of -vramp to +vramp, 1 mV a cycle
-Vinp inp_s 0 pwl(0 {vcm-vramp/2} {tramp0} {vcm-vramp/2} {tramp1} {vcm+vramp/2} {tstop} {vcm+vramp/2})
-Vinn inn_s 0 pwl(0 {vcm+vramp/2} {tramp0} {vcm+vramp/2} {tramp1} {vcm-vramp/2} {tstop} {vcm-vramp/2})
+* differential ramp from -vramp/2 to +vramp/2 and back, 2 mV a cycle
+* The ramp runs both ways because a decision left over from the previous cycle
+* pulls the threshold toward it. The mean of the two thresholds cancels that memory.
+Vinp inp_s 0 pwl(0 {vcm-vramp/2} {tramp0} {vcm-vramp/2} {tramp1} {vcm+vramp/2} {tramp2} {vcm+vramp/2} {tramp3} {vcm-vramp/2} {tstop} {vcm-vramp/2})
+Vinn inn_s 0 pwl(0 {vcm+vramp/2} {tramp0} {vcm+vramp/2} {tramp1} {vcm-vramp/2} {tramp2} {vcm-vramp/2} {tramp3} {vcm+vramp/2} {tstop} {vcm+vramp/2})
 Rsrcp inp_s inp {rsrc}
 Rsrcn inn_s inn {rsrc}
 Cw_inp inp 0 20f
@@ -51,11 +55,13 @@ set num_threads=1
 let step = 20e-12
 tran $&step $&tstop
 
-* read the decision at the end of each cycle of the ramp
+* read the decision at the end of each cycle of both ramps
 let vhalf = supply / 2
 let vdiff = v(inp) - v(inn)
 let tclk0 = -1
 meas tran tclk0 when v(clk)=$&vhalf rise=1
+
+* rising ramp: last cycle deciding 0 and first deciding 1
 let kfirst = ceil((tramp0 - tclk0) / period) + 2
 let klast = floor((tramp1 - tclk0) / period) - 2
 let first_one = -1
@@ -73,16 +79,41 @@ while k le klast
   let k = k + 1
 end
 
-* Take the threshold halfway across the mixed decisions. Near the threshold a decision
+* falling ramp: last cycle deciding 1 and first deciding 0
+let kfirst_down = ceil((tramp2 - tclk0) / period) + 2
+let klast_down = floor((tramp3 - tclk0) / period) - 2
+let first_zero = -1
+let last_one = -1
+let k = kfirst_down
+while k le klast_down
+  let sample = floor((tclk0 + (k + 0.9) * period) / step + 0.5)
+  if v(q)[sample] gt vhalf
+    let last_one = k
+  else
+    if first_zero lt 0
+      let first_zero = k
+    end
+  end
+  let k = k + 1
+end
+
+* Take each threshold halfway across the mixed decisions. Near the threshold a decision
 * can still be metastable when the precharge starts, so a few mixed cycles are allowed.
-let valid = (tclk0 gt 0) and (first_one gt kfirst) and (last_zero lt klast) and (last_zero - first_one lt 3)
-if valid
+let valid_up = (tclk0 gt 0) and (first_one gt kfirst) and (last_zero lt klast) and (last_zero - first_one lt 3)
+let valid_down = (first_zero gt kfirst_down) and (last_one lt klast_down) and (last_one - first_zero lt 3)
+if valid_up and valid_down
   let one_at = floor((tclk0 + first_one * period) / step + 0.5)
   let zero_at = floor((tclk0 + last_zero * period) / step + 0.5)
-  let offset_mv = -500 * (vdiff[one_at] + vdiff[zero_at])
+  let threshold_up = 500 * (vdiff[one_at] + vdiff[zero_at])
+  let one_at = floor((tclk0 + last_one * period) / step + 0.5)
+  let zero_at = floor((tclk0 + first_zero * period) / step + 0.5)
+  let threshold_down = 500 * (vdiff[one_at] + vdiff[zero_at])
+  let offset_mv = -(threshold_up + threshold_down) / 2
+  let hysteresis_mv = threshold_up - threshold_down
   echo "offset_mv = $&offset_mv"
+  echo "hysteresis_mv = $&hysteresis_mv"
 else
-  echo "sampler_offset: no clean change of decision within the ramp"
+  echo "sampler_offset: no clean change of decision within a ramp"
 end
 .endc
 
