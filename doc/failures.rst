@@ -37,7 +37,7 @@ Outputs not fully precharged at the slow corners
    With 1 µm precharge devices the outputs carried memory into the next cycle (-1.4 mV at ss_cold). The output precharge devices are now 2 µm.
 
 Offset read on an upward ramp only
-   The offset bench ramped the input upward only, so the memory of the previous decision (-1.4 mV at ss_cold before the precharge fix) shifted every threshold the same way. The input now ramps up and back down at 2 mV a cycle, the offset is the mean of the two thresholds, and the bench prints their difference as ``hysteresis_mv`` (-0.4 to 1.6 mV over the 30 samples at tt in ``signoff sim signoff/lane.toml sampler_offset``).
+   The offset bench ramped the input upward only, so the memory of the previous decision (-1.4 mV at ss_cold before the precharge fix) shifted every threshold the same way. The input now ramps up and back down at 2 mV a cycle, the offset is the mean of the two thresholds, and the bench prints their difference as ``hysteresis_mv`` (-0.7 to 3.2 mV over the 30 samples at tt in ``signoff sim signoff/lane.toml sampler_offset``, 22.7 mV of offset at 3 sigma).
 
 Offset sigma of 9 mV
    The kit scales mismatch up with a geometry factor (1.8 for a 2/0.15 device). The input pair became 4.8/0.25 in two fingers and the cross-coupled NMOS 3/0.15 in two fingers, for a sigma of 6.9 mV over 30 samples.
