@@ -25,8 +25,11 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The CPU time counts every simulation that the run starts, on all cores.
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build
+	/usr/bin/time -f "signoff_cpu_minutes = %U %S" -o build/signoff_cpu.raw $(SIGNOFF) run $(CONFIG)
+	awk '{ printf "signoff_cpu_minutes = %.1f\n", ($$3 + $$4) / 60 }' build/signoff_cpu.raw | tee build/signoff_cpu.txt
 
 plots:
 	$(PYTHON) channel/plot_loss.py
