@@ -100,7 +100,7 @@ clk125 rises on every other clk250 rising edge, late by the skew of the divider'
 Phase detector
 --------------
 
-For each bit k, let a be the data bit before e[k] (d[k-1], or the previous half-word's d[7] for k = 0), b = e[k] and c = d[k]. Where a differs from c, the clock is early if b equals a and late if b equals c. Each half-word's count, early minus late (-8 to 8), is registered at every clk250 edge. At the clk125 edge the word's vote is the sign of the sum of the two counts registered at the two clk250 edges before it. An early clock votes +1, which moves the code up and delays the sampling clock. The vote selects one of three control sets that were computed in the previous clk125 cycle, so an edge bit that enters the logic at clk250 edge k reaches the control register at edge k+2 at the latest.
+For each bit k, let a be the data bit before e[k] (d[k-1], or the previous half-word's d[7] for k = 0), b = e[k] and c = d[k]. Where a differs from c, the clock is early if b equals a and late if b equals c. Each half-word's count, early minus late (-8 to 8), is registered at every clk250 edge. At the clk125 edge the word's vote is the sign of the sum of the two counts registered at the two clk250 edges before it. An early clock votes +1, which moves the code up and delays the sampling clock. The vote selects one of three control sets that were computed in the previous clk125 cycle, so an edge bit that enters the logic at clk250 edge k reaches the control register at the clk125 edge that trails clk250 edge k+2 at the latest. Counted in whole clk250 cycles to the first clk250 edge at or after the new set appears, that is 3.
 
 Loop filter
 -----------
@@ -112,17 +112,18 @@ The phase P and the integral I count in 1/256 of a code. P has 13 bits and wraps
    step(v) = clamp(I + kp * v, -512, +512)
    P'      = (P + step(v)) mod 8192
    I'      = clamp(I + ki * v, -511, +511)      in track and locked only
+   O'      = O moved toward EDGE_OFFSET by at most 2 codes, the shorter way
    T       = P' >> 8                            data code target
-   Te      = (T + EDGE_OFFSET) mod 32           edge code target
+   Te      = (T + O') mod 32                    edge code target
 
-In acquire kp is KP_ACQ and I stays at its reset value of zero. In track and locked kp is KP_TRK. With the default gains the loop acquires in 2-code steps and tracks in half-code steps, and the integral can hold up to 2 codes a word, which covers a 0.5 % down-spread (about 1.3 codes a word).
+O is the edge offset in effect, reset to EDGE_OFFSET's reset value. It follows a new EDGE_OFFSET in steps of at most 2 codes, so that a register write never moves the edge set by more than the loop itself can. In acquire kp is KP_ACQ and I stays at its reset value of zero. In track and locked kp is KP_TRK. With the default gains the loop acquires in 2-code steps and tracks in half-code steps, and the integral can hold up to 2 codes a word, which covers a 0.5 % down-spread (about 1.3 codes a word).
 
 Control sets
 ------------
 
 A code c sits in quadrant q = c >> 3 with k = c & 7. Its set is sel_i = 1 for q of 1 or 2, sel_q = 1 for q of 2 or 3, and u units on the Q pair, u = k for q of 0 or 2 and u = 8 - k otherwise, driven as the thermometer w[j] = (j < u). The I pair carries 8 - u units. The quadrant boundaries are the codes 0, 8, 16 and 24.
 
-Each interpolator has its own registered set S with its code. To move S toward a target T, take the step the shorter way round, (T - code(S)) mod 32 folded into -16 to 15, which never exceeds 4 codes:
+Each interpolator has its own registered set S with its code. To move S toward a target T, take the step the shorter way round, (T - code(S)) mod 32 folded into -16 to 15. It never exceeds 6 codes (2 from P, 2 from O and 2 left from a stop at a boundary), so at most one boundary lies on the way:
 
 1. If T's sel_i differs from S's and the I pair carries units in S, the next set is the first boundary B on the way from code(S) to T, with S's sel_i kept.
 2. Otherwise, if T's sel_q differs from S's and the Q pair carries units in S, the next set is that boundary B with S's sel_q kept.
@@ -203,7 +204,7 @@ Writes to read-only and unused addresses are ignored, and unused addresses read 
    * - 0x9
      - STATUS
      - ro
-     - 0
+     - 0x1000
      - [1:0] state (0 acquire, 1 track, 2 locked, 3 fail), [2] locked, [3] lock_fail, [8:4] data code, [13:9] edge code
    * - 0xA
      - PHASE
