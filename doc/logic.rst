@@ -123,7 +123,7 @@ Control sets
 
 A code c sits in quadrant q = c >> 3 with k = c & 7. Its set is sel_i = 1 for q of 1 or 2, sel_q = 1 for q of 2 or 3, and u units on the Q pair, u = k for q of 0 or 2 and u = 8 - k otherwise, driven as the thermometer w[j] = (j < u). The I pair carries 8 - u units. The quadrant boundaries are the codes 0, 8, 16 and 24.
 
-Each interpolator has its own registered set S with its code. To move S toward a target T, take the step the shorter way round, (T - code(S)) mod 32 folded into -16 to 15. It never exceeds 6 codes (2 from P, 2 from O and 2 left from a stop at a boundary), so at most one boundary lies on the way:
+Each interpolator has its own registered set S with its code. To move S toward a target T, take the step the shorter way round, (T - code(S)) mod 32 folded into -16 to 15. It never exceeds 7 codes (up to 4 a word from P and O, and up to 3 left from a stop at a boundary), so at most one boundary lies on the way:
 
 1. If T's sel_i differs from S's and the I pair carries units in S, the next set is the first boundary B on the way from code(S) to T, with S's sel_i kept.
 2. Otherwise, if T's sel_q differs from S's and the Q pair carries units in S, the next set is that boundary B with S's sel_q kept.
