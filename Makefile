@@ -8,7 +8,7 @@ SIM := build/signoff/lane.sim
 
 BENCHES := channel term sampler_offset sampler_timing pi pi_step demux ctle_ac afe_pulse
 
-.PHONY: lane test unit signoff plots clean $(BENCHES)
+.PHONY: lane test unit signoff plots clean synth $(BENCHES)
 
 # Whole transistor lane at one corner, with its eye plot
 lane:
@@ -33,3 +33,8 @@ plots:
 
 clean:
 	rm -rf build
+
+# Synthesis of the receiver logic to sky130_fd_sc_hd
+synth:
+	mkdir -p build/synth
+	TMPDIR=/tmp TERM=xterm yosys -q -l build/synth/yosys.log -c flow/synth.tcl

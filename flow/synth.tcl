@@ -1,0 +1,60 @@
+# Synthesis of rx_logic
+
+yosys -import
+
+set top rx_logic
+set out build/synth
+set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+file mkdir $out
+
+proc count {selection} {
+    global out
+    tee -q -o $out/count.txt select -count {*}$selection
+    set handle [open $out/count.txt]
+    set text [read $handle]
+    close $handle
+    if {![regexp {^(\d+) objects} $text -> number]} {
+        error "unreadable count: $text"
+    }
+    return $number
+}
+
+# Read the cell library and the design
+puts "reading rtl/*.sv"
+read_liberty -lib $liberty
+read_slang {*}[lsort [glob rtl/*.sv]] --top $top
+hierarchy -check -top $top
+
+# Synthesise and refuse latches before mapping
+puts "synthesising $top"
+synth -top $top -flatten
+select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr t:\$_DLATCH_* t:\$_DLATCHSR_*
+
+# Map to the kit's cells
+puts "mapping to sky130_fd_sc_hd"
+dfflibmap -liberty $liberty
+abc -liberty $liberty
+opt_clean -purge
+hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+check -assert
+
+# Count cells, flip-flops and latches
+set cells [count {t:*}]
+set flops [count {t:sky130_fd_sc_hd__df* t:sky130_fd_sc_hd__edf* t:sky130_fd_sc_hd__sdf*}]
+set latches [count {t:sky130_fd_sc_hd__dlx* t:sky130_fd_sc_hd__dlr* t:sky130_fd_sc_hd__dlclkp* t:sky130_fd_sc_hd__sdlclkp*}]
+set unmapped [count {t:\$*}]
+
+# Write the netlist and the reports
+write_verilog -noattr $out/$top.v
+tee -q -o $out/stat.txt stat -liberty $liberty
+tee -q -o $out/depth.txt ltp -noff
+
+puts "cells = $cells"
+puts "flops = $flops"
+puts "latches = $latches"
+if {$latches != 0} {
+    error "$latches latch cells in the netlist"
+}
+if {$unmapped != 0} {
+    error "$unmapped cells left unmapped"
+}
