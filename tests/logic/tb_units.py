@@ -1,0 +1,366 @@
+"""Unit tests of single logic modules."""
+
+import random
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from boreal.clockpath import CODES, code_controls  # noqa: E402
+from boreal.pistep import update_sequence  # noqa: E402
+from boreal.prbs import prbs7  # noqa: E402
+
+# Each test names the module that must be its toplevel
+TOPLEVELS = {
+    "rx_pi_ctrl": ["pi_ctrl_steps", "pi_ctrl_vote_selects"],
+    "rx_prbs7_chk": ["prbs7_clean", "prbs7_planted_errors", "prbs7_resync_and_clear"],
+    "rx_regs": ["regs_reset_values", "regs_write_read", "regs_read_only_and_unused",
+                "regs_ctrl_pulses"],
+}
+
+REGISTERS = {
+    0x0: ("CTRL", 0x0001, 0),
+    0x1: ("KP_ACQ", 0x03FF, 512),
+    0x2: ("KP_TRK", 0x03FF, 128),
+    0x3: ("KI", 0x00FF, 2),
+    0x4: ("EDGE_OFFSET", 0x001F, 8),
+    0x5: ("TIMEOUT_WORDS", 0xFFFF, 1024),
+    0x6: ("LOCK_WORDS", 0xFFFF, 128),
+    0x7: ("ACQ_REVERSALS", 0x000F, 4),
+    0x8: ("OVERRIDE_CODE", 0x001F, 0),
+}
+READ_ONLY = (0x9, 0xA, 0xB, 0xC, 0xD)
+UNUSED = (0xE, 0xF)
+
+
+def value(signal):
+    return int(signal.value)
+
+
+def check_toplevel(dut, name):
+    if dut._name != name:
+        raise AssertionError(f"test needs toplevel {name}, got {dut._name}")
+
+
+async def reset(dut, clock):
+    dut.rst125_n.value = 0
+    await Timer(20, unit="ns")
+    await FallingEdge(clock)
+    dut.rst125_n.value = 1
+    await FallingEdge(clock)
+
+
+# Interpolator control sets
+
+def set_of(dut, prefix):
+    return {
+        "code": value(getattr(dut, f"{prefix}code")),
+        "sel_i": value(getattr(dut, f"{prefix}sel_i")),
+        "sel_q": value(getattr(dut, f"{prefix}sel_q")),
+        "w": [(value(getattr(dut, f"{prefix}w")) >> j) & 1 for j in range(8)],
+    }
+
+
+def own_set(code):
+    controls = code_controls(code)
+    controls["code"] = code
+    return controls
+
+
+async def start_pi_ctrl(dut):
+    check_toplevel(dut, "rx_pi_ctrl")
+    cocotb.start_soon(Clock(dut.clk125, 8, unit="ns").start())
+    dut.update.value = 1
+    dut.vote_up.value = 0
+    dut.vote_down.value = 0
+    dut.target_down.value = 0
+    dut.target_hold.value = 0
+    dut.target_up.value = 0
+    dut.edge_offset.value = 8
+    await reset(dut, dut.clk125)
+
+
+async def settle_at(dut, code, offset):
+    """Hold the target at code until both sets are the codes' own."""
+    dut.vote_up.value = 0
+    dut.vote_down.value = 0
+    dut.target_hold.value = code
+    for _ in range(40):
+        await FallingEdge(dut.clk125)
+        if set_of(dut, "d") == own_set(code) and set_of(dut, "e") == own_set((code + offset) % CODES):
+            return
+    raise AssertionError(f"sets never settled at code {code}")
+
+
+async def step(dut, code_to, step_size):
+    """One update with the vote selecting code_to, the other candidates elsewhere."""
+    up = step_size > 0
+    decoy = (code_to + 16) % CODES
+    dut.target_up.value = code_to if up else decoy
+    dut.target_down.value = decoy if up else code_to
+    dut.target_hold.value = (code_to + 5) % CODES
+    dut.vote_up.value = int(up)
+    dut.vote_down.value = int(not up)
+    await FallingEdge(dut.clk125)
+
+
+@cocotb.test()
+async def pi_ctrl_steps(dut):
+    """Every step of 1 and 2 codes from each code against update_sequence."""
+    await start_pi_ctrl(dut)
+    offset = 8
+    misses = []
+    for code in range(CODES):
+        for step_size in (-2, -1, 1, 2):
+            await settle_at(dut, code, offset)
+            data_to = (code + step_size) % CODES
+            edge_from = (code + offset) % CODES
+            edge_to = (data_to + offset) % CODES
+            data_expected = update_sequence(code, data_to)
+            edge_expected = update_sequence(edge_from, edge_to)
+            for update in range(2):
+                await step(dut, data_to, step_size)
+                for prefix, expected in (("d", data_expected), ("e", edge_expected)):
+                    want = expected[min(update, len(expected) - 1)]
+                    got = set_of(dut, prefix)
+                    if got != want:
+                        misses.append(f"{prefix} {code}{step_size:+d} update {update + 1}: "
+                                      f"got {got}, want {want}")
+    dut._log.info("pi_ctrl steps checked = %d, misses = %d", CODES * 4 * 2 * 2, len(misses))
+    assert not misses, "\n".join(misses)
+
+
+@cocotb.test()
+async def pi_ctrl_vote_selects(dut):
+    """Each vote picks its own candidate, and update low holds both sets."""
+    await start_pi_ctrl(dut)
+    await settle_at(dut, 12, 8)
+    dut.target_down.value = 11
+    dut.target_hold.value = 12
+    dut.target_up.value = 13
+    for up, down, expected in ((1, 0, 13), (0, 1, 11), (0, 0, 12)):
+        await settle_at(dut, 12, 8)
+        dut.target_down.value = 11
+        dut.target_up.value = 13
+        dut.vote_up.value = up
+        dut.vote_down.value = down
+        await FallingEdge(dut.clk125)
+        dut._log.info("vote up %d down %d: data code = %d", up, down, value(dut.dcode))
+        assert value(dut.dcode) == expected
+        assert value(dut.ecode) == (expected + 8) % CODES
+
+    # Hold both sets while update is low
+    await settle_at(dut, 12, 8)
+    dut.update.value = 0
+    dut.target_up.value = 13
+    dut.vote_up.value = 1
+    for _ in range(3):
+        await FallingEdge(dut.clk125)
+    assert set_of(dut, "d") == own_set(12)
+    assert set_of(dut, "e") == own_set(20)
+
+
+# PRBS7 checker
+
+def words_of(bits):
+    """Pack bits into 16-bit words, the oldest bit in bit 0."""
+    return [sum(bit << j for j, bit in enumerate(bits[start:start + 16]))
+            for start in range(0, len(bits) - 15, 16)]
+
+
+async def start_prbs7(dut):
+    check_toplevel(dut, "rx_prbs7_chk")
+    cocotb.start_soon(Clock(dut.clk125, 8, unit="ns").start())
+    dut.clear.value = 0
+    dut.word.value = 0
+    dut.word_valid.value = 0
+    await reset(dut, dut.clk125)
+
+
+async def feed(dut, words, gap=False):
+    """Present each word for one clock, with an invalid garbage word after each if gap."""
+    for word in words:
+        dut.word.value = word
+        dut.word_valid.value = 1
+        await FallingEdge(dut.clk125)
+        if gap:
+            dut.word.value = 0xA5A5
+            dut.word_valid.value = 0
+            await FallingEdge(dut.clk125)
+    dut.word_valid.value = 0
+
+
+@cocotb.test()
+async def prbs7_clean(dut):
+    """PRBS7 from several seeds synchronises on the first word and counts nothing."""
+    await start_prbs7(dut)
+    for seed in (0x7F, 0x01, 0x55):
+        dut.clear.value = 1
+        await FallingEdge(dut.clk125)
+        dut.clear.value = 0
+        words = words_of(prbs7(16 * 40, seed=seed))
+        await feed(dut, words[:1])
+        assert value(dut.synced) == 1, "no synchronisation on the first clean word"
+        await feed(dut, words[1:], gap=(seed == 0x55))
+        dut._log.info("seed 0x%02x: words = %d, errors = %d", seed, len(words), value(dut.errors))
+        assert value(dut.synced) == 1
+        assert value(dut.errors) == 0
+
+
+@cocotb.test()
+async def prbs7_planted_errors(dut):
+    """Each isolated wrong bit counts exactly once, at any place in the word."""
+    await start_prbs7(dut)
+    bits = prbs7(16 * 200)
+    rng = random.Random(7)
+    planted = []
+    for index in range(2, 200, 3):
+        position = (0, 15, 7, 8)[len(planted)] if len(planted) < 4 else rng.randrange(16)
+        planted.append(16 * index + position)
+    for place in planted:
+        bits[place] ^= 1
+    await feed(dut, words_of(bits))
+    dut._log.info("planted = %d, counted = %d", len(planted), value(dut.errors))
+    assert value(dut.synced) == 1
+    assert value(dut.errors) == len(planted)
+
+
+@cocotb.test()
+async def prbs7_resync_and_clear(dut):
+    """A slip drops synchronisation, the next word seeds again, and clear empties the count."""
+    await start_prbs7(dut)
+    bits = prbs7(16 * 60)
+    await feed(dut, words_of(bits[:16 * 10]))
+    assert value(dut.synced) == 1 and value(dut.errors) == 0
+
+    # Slip the stream by 3 bits
+    slipped = bits[16 * 10 + 3:]
+    words = words_of(slipped)
+    await feed(dut, words[:1])
+    after_slip = value(dut.errors)
+    dut._log.info("slip: synced = %d, errors = %d", value(dut.synced), after_slip)
+    assert value(dut.synced) == 0, "a 3-bit slip left the checker synchronised"
+    assert after_slip > 4
+    await feed(dut, words[1:2])
+    assert value(dut.synced) == 1, "the word after the slip did not seed the checker"
+    await feed(dut, words[2:30])
+    assert value(dut.errors) == after_slip, "errors counted after resynchronisation"
+
+    # Clear the count and drop synchronisation
+    dut.clear.value = 1
+    await FallingEdge(dut.clk125)
+    dut.clear.value = 0
+    dut._log.info("clear: synced = %d, errors = %d", value(dut.synced), value(dut.errors))
+    assert value(dut.errors) == 0 and value(dut.synced) == 0
+    await feed(dut, words[30:32])
+    assert value(dut.synced) == 1 and value(dut.errors) == 0
+
+
+
+# Register block
+
+STATUS_INPUTS = {"state": 2, "locked": 1, "lock_fail": 0, "dcode": 0x15, "ecode": 0x0A,
+                 "phase": 0x1ABC, "integral": -300 & 0x3FF, "prbs_errors": 0xBEEF, "prbs_synced": 1}
+
+
+def read_only_expected():
+    s = STATUS_INPUTS
+    status = (s["state"] | s["locked"] << 2 | s["lock_fail"] << 3 | s["dcode"] << 4
+              | s["ecode"] << 9)
+    return {0x9: status, 0xA: s["phase"], 0xB: -300 & 0xFFFF, 0xC: s["prbs_errors"],
+            0xD: s["prbs_synced"]}
+
+
+async def start_regs(dut):
+    check_toplevel(dut, "rx_regs")
+    cocotb.start_soon(Clock(dut.clk125, 8, unit="ns").start())
+    for name, number in STATUS_INPUTS.items():
+        getattr(dut, name).value = number
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+    await reset(dut, dut.clk125)
+
+
+async def write(dut, address, data):
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = data
+    dut.reg_we.value = 1
+    await FallingEdge(dut.clk125)
+    dut.reg_we.value = 0
+
+
+async def read(dut, address):
+    dut.reg_addr.value = address
+    dut.reg_we.value = 0
+    await FallingEdge(dut.clk125)
+    return value(dut.reg_rdata)
+
+
+@cocotb.test()
+async def regs_reset_values(dut):
+    """Every register reads its reset value."""
+    await start_regs(dut)
+    for address, (name, _, reset_value) in REGISTERS.items():
+        got = await read(dut, address)
+        dut._log.info("%s = %d", name, got)
+        assert got == reset_value, f"{name} reads {got}, reset value {reset_value}"
+
+
+@cocotb.test()
+async def regs_write_read(dut):
+    """Each read-write register holds exactly its own bits."""
+    await start_regs(dut)
+    for pattern in (0xFFFF, 0x5A5A, 0xA5A5, 0x0000):
+        for address, (name, mask, _) in REGISTERS.items():
+            await write(dut, address, pattern & ~0x0006 if address == 0 else pattern)
+        for address, (name, mask, _) in REGISTERS.items():
+            got = await read(dut, address)
+            assert got == pattern & mask, f"{name} reads 0x{got:04x} after 0x{pattern:04x}"
+        dut._log.info("pattern 0x%04x read back from %d registers", pattern, len(REGISTERS))
+
+
+@cocotb.test()
+async def regs_read_only_and_unused(dut):
+    """Writes leave read-only registers alone, and unused addresses read zero."""
+    await start_regs(dut)
+    expected = read_only_expected()
+    for address in READ_ONLY + UNUSED:
+        await write(dut, address, 0xFFFF)
+        await write(dut, address, 0x1234)
+    for address in READ_ONLY:
+        got = await read(dut, address)
+        dut._log.info("read-only 0x%x = 0x%04x", address, got)
+        assert got == expected[address], f"0x{address:x} reads 0x{got:04x}, want 0x{expected[address]:04x}"
+    for address in UNUSED:
+        got = await read(dut, address)
+        assert got == 0, f"unused 0x{address:x} reads 0x{got:04x}"
+    for address, (name, _, reset_value) in REGISTERS.items():
+        got = await read(dut, address)
+        assert got == reset_value, f"{name} changed to {got} by writes elsewhere"
+
+
+@cocotb.test()
+async def regs_ctrl_pulses(dut):
+    """RESTART and PRBS_CLEAR pulse for one clock and read zero."""
+    await start_regs(dut)
+    for bit, name in ((1, "restart"), (2, "prbs_clear")):
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 1 << bit | 1
+        dut.reg_we.value = 1
+        await FallingEdge(dut.clk125)
+        dut.reg_we.value = 0
+        highs = [value(getattr(dut, name))]
+        for _ in range(3):
+            await FallingEdge(dut.clk125)
+            highs.append(value(getattr(dut, name)))
+        dut._log.info("%s after the write = %s", name, highs)
+        assert highs == [1, 0, 0, 0]
+        assert value(dut.override) == 1
+        assert await read(dut, 0) == 1
+        await write(dut, 0, 0)
+        assert value(dut.override) == 0
