@@ -14,12 +14,11 @@ from boreal.clockpath import CODES, code_controls  # noqa: E402
 from boreal.pistep import update_sequence  # noqa: E402
 from boreal.prbs import prbs7  # noqa: E402
 
-# Each test names the module that must be its toplevel
+# Each toplevel runs the tests whose names match its pattern
 TOPLEVELS = {
-    "rx_pi_ctrl": ["pi_ctrl_steps", "pi_ctrl_vote_selects"],
-    "rx_prbs7_chk": ["prbs7_clean", "prbs7_planted_errors", "prbs7_resync_and_clear"],
-    "rx_regs": ["regs_reset_values", "regs_write_read", "regs_read_only_and_unused",
-                "regs_ctrl_pulses"],
+    "rx_pi_ctrl": "pi_ctrl_",
+    "rx_prbs7_chk": "prbs7_",
+    "rx_regs": "regs_",
 }
 
 REGISTERS = {
@@ -245,10 +244,13 @@ async def prbs7_resync_and_clear(dut):
     dut._log.info("slip: synced = %d, errors = %d", value(dut.synced), after_slip)
     assert value(dut.synced) == 0, "a 3-bit slip left the checker synchronised"
     assert after_slip > 4
-    await feed(dut, words[1:2])
-    assert value(dut.synced) == 1, "the word after the slip did not seed the checker"
-    await feed(dut, words[2:30])
-    assert value(dut.errors) == after_slip, "errors counted after resynchronisation"
+    # Refuse a seed word with a wrong bit among bits 7 to 15
+    await feed(dut, [words[1] ^ 1 << 12])
+    assert value(dut.synced) == 0, "a seed word with a wrong bit synchronised the checker"
+    await feed(dut, words[2:3])
+    assert value(dut.synced) == 1, "a clean word after the slip did not seed the checker"
+    await feed(dut, words[3:30])
+    assert value(dut.errors) == after_slip, "errors counted while unsynchronised or after resynchronisation"
 
     # Clear the count and drop synchronisation
     dut.clear.value = 1
@@ -259,6 +261,29 @@ async def prbs7_resync_and_clear(dut):
     await feed(dut, words[30:32])
     assert value(dut.synced) == 1 and value(dut.errors) == 0
 
+
+
+@cocotb.test()
+async def prbs7_saturates(dut):
+    """Four wrong bits a word keep synchronisation and the count stops at 65535."""
+    await start_prbs7(dut)
+    bits = prbs7(16 * 127)
+    words = words_of(bits)
+    await feed(dut, words[:1])
+    # Run round the whole period, which is exactly 127 words
+    spoiled = [word ^ 0x8421 for word in words[1:] + words[:1]]
+    count = 0
+    while count < 65535 + 8:
+        await feed(dut, spoiled)
+        count += 4 * len(spoiled)
+        assert value(dut.synced) == 1, "four wrong bits a word dropped synchronisation"
+        assert value(dut.errors) == min(count, 65535)
+    dut._log.info("wrong bits fed = %d, errors = %d", count, value(dut.errors))
+
+    # Five wrong bits drop synchronisation
+    await feed(dut, [words[1] ^ 0x8423])
+    assert value(dut.synced) == 0
+    assert value(dut.errors) == 65535
 
 
 # Register block
