@@ -4,6 +4,7 @@ module rx_lock_seq (
     input  logic        clk125,
     input  logic        rst125_n,
     input  logic        restart,
+    input  logic        override,
     input  logic        vote_up,
     input  logic        vote_down,
     input  logic [3:0]  acq_reversals,
@@ -59,6 +60,9 @@ module rx_lock_seq (
         endcase
     end
 
+    // Step the sequence
+    // It holds while CTRL.OVERRIDE drives the code, so the time-out cannot
+    // run out during a test override.
     always_ff @(posedge clk125 or negedge rst125_n) begin
         if (!rst125_n) begin
             state       <= ACQUIRE;
@@ -78,13 +82,13 @@ module rx_lock_seq (
             reversals   <= '0;
             elapsed     <= '0;
             track_words <= '0;
-        end else begin
+        end else if (!override) begin
             state     <= state_next;
             locked    <= (state_next == LOCKED);
             lock_fail <= (state_next == FAIL);
 
             // Remember the last non-zero vote
-            if (vote_up || vote_down) begin
+            if (state == ACQUIRE && (vote_up || vote_down)) begin
                 last_up    <= vote_up;
                 last_valid <= 1'b1;
             end

@@ -66,7 +66,7 @@ module rx_logic (
     );
 
     rx_lock_seq lock_seq (
-        .clk125, .rst125_n, .restart, .vote_up, .vote_down,
+        .clk125, .rst125_n, .restart, .override, .vote_up, .vote_down,
         .acq_reversals, .lock_words, .timeout_words,
         .state, .locked, .lock_fail
     );

@@ -46,12 +46,16 @@ module rx_regs (
 
     logic [15:0] read_value;
 
+    // Pulse the self-clearing bits with the write
+    // They act at the clk125 edge that takes the write, like every other
+    // write, so they are not registered.
+    assign restart    = reg_we && reg_addr == CTRL && reg_wdata[1];
+    assign prbs_clear = reg_we && reg_addr == CTRL && reg_wdata[2];
+
     // Write the control registers
     always_ff @(posedge clk125 or negedge rst125_n) begin
         if (!rst125_n) begin
             override      <= 1'b0;
-            restart       <= 1'b0;
-            prbs_clear    <= 1'b0;
             kp_acq        <= 10'd512;
             kp_trk        <= 10'd128;
             ki            <= 8'd2;
@@ -61,8 +65,6 @@ module rx_regs (
             acq_reversals <= 4'd4;
             override_code <= 5'd0;
         end else begin
-            restart    <= reg_we && reg_addr == CTRL && reg_wdata[1];
-            prbs_clear <= reg_we && reg_addr == CTRL && reg_wdata[2];
             if (reg_we) begin
                 case (reg_addr)
                     CTRL:          override      <= reg_wdata[0];

@@ -371,21 +371,32 @@ async def regs_read_only_and_unused(dut):
 
 @cocotb.test()
 async def regs_ctrl_pulses(dut):
-    """RESTART and PRBS_CLEAR pulse for one clock and read zero."""
+    """RESTART and PRBS_CLEAR pulse with the write itself and read zero."""
     await start_regs(dut)
     for bit, name in ((1, "restart"), (2, "prbs_clear")):
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 1 << bit | 1
         dut.reg_we.value = 1
+        await Timer(1, unit="ns")
+        during = value(getattr(dut, name))
         await FallingEdge(dut.clk125)
         dut.reg_we.value = 0
-        highs = [value(getattr(dut, name))]
-        for _ in range(3):
+        await Timer(1, unit="ns")
+        after = [value(getattr(dut, name))]
+        for _ in range(2):
             await FallingEdge(dut.clk125)
-            highs.append(value(getattr(dut, name)))
-        dut._log.info("%s after the write = %s", name, highs)
-        assert highs == [1, 0, 0, 0]
+            after.append(value(getattr(dut, name)))
+        dut._log.info("%s during the write = %d, after = %s", name, during, after)
+        assert during == 1 and after == [0, 0, 0]
         assert value(dut.override) == 1
         assert await read(dut, 0) == 1
         await write(dut, 0, 0)
         assert value(dut.override) == 0
+
+    # Hold both pulses low while another register is written
+    dut.reg_addr.value = 1
+    dut.reg_wdata.value = 0xFFFF
+    dut.reg_we.value = 1
+    await Timer(1, unit="ns")
+    assert value(dut.restart) == 0 and value(dut.prbs_clear) == 0
+    dut.reg_we.value = 0
