@@ -31,9 +31,17 @@ synth -top $top -flatten
 select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr t:\$_DLATCH_* t:\$_DLATCHSR_*
 
 # Map to the kit's cells
+# ABC maps for delay and sizes the gates, because its default area mapping
+# turns every adder into a ripple chain. The isolation, keeper and probe
+# cells are kept out because they belong to power domains and test.
 puts "mapping to sky130_fd_sc_hd"
-dfflibmap -liberty $liberty
-abc -liberty $liberty
+set avoid {sky130_fd_sc_hd__lpflow_* sky130_fd_sc_hd__probe_* sky130_fd_sc_hd__clkdly* sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal*}
+set dont_use {}
+foreach cell $avoid {
+    lappend dont_use -dont_use $cell
+}
+dfflibmap -liberty $liberty {*}$dont_use
+abc -D 3000 -liberty $liberty {*}$dont_use -script "+strash;dch,-f;map,-D,3000;buffer,-p;upsize,-D,3000;dnsize,-D,3000"
 opt_clean -purge
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 check -assert

@@ -15,6 +15,8 @@ module rx_bbpd (
     logic [7:0]        transition;
     logic [7:0]        early;
     logic [7:0]        late;
+    logic signed [2:0] pair [4];
+    logic signed [3:0] quad [2];
     logic signed [4:0] count_now;
     logic signed [4:0] count;
     logic signed [4:0] count_older;
@@ -27,11 +29,14 @@ module rx_bbpd (
     assign early      = transition & ~(e ^ history[7:0]);
     assign late       = transition & (e ^ history[7:0]);
 
-    // Count early minus late
+    // Count early minus late in a tree
     always_comb begin
-        count_now = '0;
-        for (int k = 0; k < 8; k++)
-            count_now = count_now + $signed({4'b0, early[k]}) - $signed({4'b0, late[k]});
+        for (int k = 0; k < 4; k++)
+            pair[k] = $signed({2'b0, early[2 * k]}) + $signed({2'b0, early[2 * k + 1]})
+                    - $signed({2'b0, late[2 * k]}) - $signed({2'b0, late[2 * k + 1]});
+        for (int k = 0; k < 2; k++)
+            quad[k] = pair[2 * k] + pair[2 * k + 1];
+        count_now = quad[0] + quad[1];
     end
 
     // Register every half-word count

@@ -20,82 +20,109 @@ module rx_lock_seq (
     localparam logic [1:0] LOCKED  = 2'd2;
     localparam logic [1:0] FAIL    = 2'd3;
 
-    logic [1:0]  state_next;
+    logic [1:0]  state_plain;
+    logic [1:0]  state_reversal;
+    logic [3:0]  reversals_plain;
+    logic [3:0]  reversals_reversal;
+    logic        locked_next;
+    logic        lock_fail_next;
     logic        last_up;
     logic        last_valid;
     logic        reversal;
+    logic        timed_out;
     logic [3:0]  reversals;
-    logic [3:0]  reversals_next;
+    logic [3:0]  reversals_more;
     logic [15:0] elapsed;
     logic [15:0] elapsed_next;
     logic [15:0] track_words;
     logic [15:0] track_words_next;
 
-    // Spot a vote reversal
-    assign reversal = last_valid && ((vote_up && !last_up) || (vote_down && last_up));
-
     // Count with saturation
-    assign reversals_next   = (reversal && reversals != 4'hf) ? reversals + 4'd1 : reversals;
+    assign reversals_more   = (reversals != 4'hf) ? reversals + 4'd1 : reversals;
     assign elapsed_next     = (elapsed != 16'hffff) ? elapsed + 16'd1 : elapsed;
     assign track_words_next = (track_words != 16'hffff) ? track_words + 16'd1 : track_words;
+    assign timed_out        = (elapsed_next >= timeout_words);
 
-    // Pick the next state
+    // Decode the next state with and without a reversal
     // The time-out wins over a lock or a pass to track on the same word,
-    // because it counts every word before locked.
+    // because it counts every word before locked. The whole sequence holds
+    // while CTRL.OVERRIDE drives the code, so the time-out cannot run out
+    // during a test override.
     always_comb begin
-        state_next = state;
-        case (state)
-            ACQUIRE:
-                if (elapsed_next >= timeout_words)
-                    state_next = FAIL;
-                else if (reversals_next >= acq_reversals)
-                    state_next = TRACK;
-            TRACK:
-                if (elapsed_next >= timeout_words)
-                    state_next = FAIL;
-                else if (track_words_next >= lock_words)
-                    state_next = LOCKED;
-            default:
-                state_next = state;
-        endcase
+        state_plain        = state;
+        state_reversal     = state;
+        reversals_plain    = reversals;
+        reversals_reversal = reversals;
+        if (restart) begin
+            state_plain        = ACQUIRE;
+            state_reversal     = ACQUIRE;
+            reversals_plain    = '0;
+            reversals_reversal = '0;
+        end else if (!override) begin
+            case (state)
+                ACQUIRE: begin
+                    reversals_reversal = reversals_more;
+                    if (timed_out) begin
+                        state_plain    = FAIL;
+                        state_reversal = FAIL;
+                    end else begin
+                        if (reversals >= acq_reversals)
+                            state_plain = TRACK;
+                        if (reversals_more >= acq_reversals)
+                            state_reversal = TRACK;
+                    end
+                end
+                TRACK:
+                    if (timed_out) begin
+                        state_plain    = FAIL;
+                        state_reversal = FAIL;
+                    end else if (track_words_next >= lock_words) begin
+                        state_plain    = LOCKED;
+                        state_reversal = LOCKED;
+                    end
+                default: ;
+            endcase
+        end
     end
 
-    // Step the sequence
-    // It holds while CTRL.OVERRIDE drives the code, so the time-out cannot
-    // run out during a test override.
+    // A reversal only decides the pass to track, so the outputs need no vote
+    assign locked_next    = (state_plain == LOCKED);
+    assign lock_fail_next = (state_plain == FAIL);
+
+    // Let the vote select
+    assign reversal = last_valid && ((vote_up && !last_up) || (vote_down && last_up));
+
     always_ff @(posedge clk125 or negedge rst125_n) begin
         if (!rst125_n) begin
             state       <= ACQUIRE;
+            reversals   <= '0;
             locked      <= 1'b0;
             lock_fail   <= 1'b0;
+        end else begin
+            state     <= reversal ? state_reversal : state_plain;
+            reversals <= reversal ? reversals_reversal : reversals_plain;
+            locked    <= locked_next;
+            lock_fail <= lock_fail_next;
+        end
+    end
+
+    // Count words and remember the last non-zero vote
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n) begin
             last_up     <= 1'b0;
             last_valid  <= 1'b0;
-            reversals   <= '0;
             elapsed     <= '0;
             track_words <= '0;
         end else if (restart) begin
-            state       <= ACQUIRE;
-            locked      <= 1'b0;
-            lock_fail   <= 1'b0;
             last_up     <= 1'b0;
             last_valid  <= 1'b0;
-            reversals   <= '0;
             elapsed     <= '0;
             track_words <= '0;
         end else if (!override) begin
-            state     <= state_next;
-            locked    <= (state_next == LOCKED);
-            lock_fail <= (state_next == FAIL);
-
-            // Remember the last non-zero vote
             if (state == ACQUIRE && (vote_up || vote_down)) begin
                 last_up    <= vote_up;
                 last_valid <= 1'b1;
             end
-
-            // Count reversals, words and track words
-            if (state == ACQUIRE)
-                reversals <= reversals_next;
             if (state == ACQUIRE || state == TRACK)
                 elapsed <= elapsed_next;
             if (state == TRACK)

@@ -22,13 +22,13 @@ module rx_loop_filter (
     localparam logic [1:0] ACQUIRE = 2'd0;
     localparam logic [1:0] FAIL    = 2'd3;
 
-    logic               hold;
     logic signed [11:0] gain;
     logic signed [11:0] integral_wide;
-    logic signed [11:0] raw_up;
-    logic signed [11:0] raw_down;
-    logic signed [11:0] step_up;
-    logic signed [11:0] step_down;
+    logic [12:0]        integral_phase;
+    logic               over_up;
+    logic               under_down;
+    logic [12:0]        sum_up;
+    logic [12:0]        sum_down;
     logic [12:0]        phase_up;
     logic [12:0]        phase_down;
     logic [12:0]        phase_hold;
@@ -43,22 +43,25 @@ module rx_loop_filter (
     logic [12:0]        next_hold;
     logic [12:0]        next_down;
     logic signed [9:0]  next_integral_up;
+    logic signed [9:0]  next_integral_hold;
     logic signed [9:0]  next_integral_down;
 
-    assign hold          = (state == FAIL) || restart;
-    assign gain          = (state == ACQUIRE) ? {2'b0, kp_acq} : {2'b0, kp_trk};
-    assign integral_wide = {{2{integral[9]}}, integral};
+    assign gain           = (state == ACQUIRE) ? {2'b0, kp_acq} : {2'b0, kp_trk};
+    assign integral_wide  = {{2{integral[9]}}, integral};
+    assign integral_phase = {{3{integral[9]}}, integral};
 
-    // Clamp the proportional step
-    assign raw_up    = integral_wide + gain;
-    assign raw_down  = integral_wide - gain;
-    assign step_up   = (raw_up > 12'sd512) ? 12'sd512 : raw_up;
-    assign step_down = (raw_down < -12'sd512) ? -12'sd512 : raw_down;
+    // Test the step clamps
+    assign over_up    = (integral_wide + gain > 12'sd512);
+    assign under_down = (integral_wide - gain < -12'sd512);
 
     // Advance the phase for each vote
-    assign phase_up   = phase + {step_up[11], step_up};
-    assign phase_down = phase + {step_down[11], step_down};
-    assign phase_hold = phase + {{3{integral[9]}}, integral};
+    // The unclamped sums are formed alongside the clamp tests rather than
+    // after them, to keep the clamp out of the carry path.
+    assign sum_up     = phase + integral_phase + {1'b0, gain};
+    assign sum_down   = phase + integral_phase - {1'b0, gain};
+    assign phase_up   = over_up ? phase + 13'd512 : sum_up;
+    assign phase_down = under_down ? phase - 13'd512 : sum_down;
+    assign phase_hold = phase + integral_phase;
 
     // Clamp the integral
     assign integral_raw_up   = integral_wide + {4'b0, ki};
@@ -80,7 +83,7 @@ module rx_loop_filter (
 
     // Choose the three candidates ahead of the vote
     always_comb begin
-        if (hold) begin
+        if (restart || state == FAIL) begin
             next_up   = phase;
             next_hold = phase;
             next_down = phase;
@@ -94,11 +97,17 @@ module rx_loop_filter (
             next_down = phase_down;
         end
 
-        if (hold || override || state == ACQUIRE) begin
+        if (restart) begin
+            next_integral_up   = '0;
+            next_integral_hold = '0;
+            next_integral_down = '0;
+        end else if (override || state == ACQUIRE || state == FAIL) begin
             next_integral_up   = integral;
+            next_integral_hold = integral;
             next_integral_down = integral;
         end else begin
             next_integral_up   = integral_up;
+            next_integral_hold = integral;
             next_integral_down = integral_down;
         end
     end
@@ -112,8 +121,6 @@ module rx_loop_filter (
         if (!rst125_n) begin
             phase    <= '0;
             integral <= '0;
-        end else if (restart) begin
-            integral <= '0;
         end else if (vote_up) begin
             phase    <= next_up;
             integral <= next_integral_up;
@@ -121,7 +128,8 @@ module rx_loop_filter (
             phase    <= next_down;
             integral <= next_integral_down;
         end else begin
-            phase <= next_hold;
+            phase    <= next_hold;
+            integral <= next_integral_hold;
         end
     end
 

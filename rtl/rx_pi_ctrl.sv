@@ -37,17 +37,18 @@ module rx_pi_ctrl (
     // Move one set toward a target
     // A sign that would change while its pair still carries units stops the
     // code at the first quadrant boundary on the way, with the old sign kept.
-    function automatic logic [14:0] next_set(input logic [14:0] current, input logic [4:0] target);
+    // The step is the target minus the code, modulo 32, so its bit 4 gives
+    // the direction of the shorter way round.
+    function automatic logic [14:0] next_set(input logic [14:0] current, input logic [4:0] target,
+                                             input logic [4:0] step);
         logic [4:0] code;
         logic       sel_i;
         logic       sel_q;
         logic [7:0] w;
-        logic [4:0] step;
         logic [4:0] boundary;
         logic [9:0] target_set;
         logic [9:0] boundary_set;
         {code, sel_i, sel_q, w} = current;
-        step = target - code;
         if (!step[4])
             boundary = {code[4:3] + 2'd1, 3'b0};
         else if (code[2:0] != 3'd0)
@@ -66,6 +67,7 @@ module rx_pi_ctrl (
 
     logic [14:0] data_set;
     logic [14:0] edge_set;
+    logic [4:0]  edge_base;
     logic [14:0] data_down;
     logic [14:0] data_hold;
     logic [14:0] data_up;
@@ -74,29 +76,30 @@ module rx_pi_ctrl (
     logic [14:0] edge_up;
 
     // Decode the three candidates ahead of the vote
-    assign data_down = next_set(data_set, target_down);
-    assign data_hold = next_set(data_set, target_hold);
-    assign data_up   = next_set(data_set, target_up);
-    assign edge_down = next_set(edge_set, target_down + edge_offset);
-    assign edge_hold = next_set(edge_set, target_hold + edge_offset);
-    assign edge_up   = next_set(edge_set, target_up + edge_offset);
+    // The edge steps subtract the edge code less the offset, which depends
+    // on registers only, so no adder follows the edge target's own.
+    assign edge_base = ecode - edge_offset;
+    assign data_down = update ? next_set(data_set, target_down, target_down - dcode) : data_set;
+    assign data_hold = update ? next_set(data_set, target_hold, target_hold - dcode) : data_set;
+    assign data_up   = update ? next_set(data_set, target_up, target_up - dcode) : data_set;
+    assign edge_down = update ? next_set(edge_set, target_down + edge_offset, target_down - edge_base) : edge_set;
+    assign edge_hold = update ? next_set(edge_set, target_hold + edge_offset, target_hold - edge_base) : edge_set;
+    assign edge_up   = update ? next_set(edge_set, target_up + edge_offset, target_up - edge_base) : edge_set;
 
     // Let the vote select
     always_ff @(posedge clk125 or negedge rst125_n) begin
         if (!rst125_n) begin
             data_set <= DATA_RESET;
             edge_set <= EDGE_RESET;
-        end else if (update) begin
-            if (vote_up) begin
-                data_set <= data_up;
-                edge_set <= edge_up;
-            end else if (vote_down) begin
-                data_set <= data_down;
-                edge_set <= edge_down;
-            end else begin
-                data_set <= data_hold;
-                edge_set <= edge_hold;
-            end
+        end else if (vote_up) begin
+            data_set <= data_up;
+            edge_set <= edge_up;
+        end else if (vote_down) begin
+            data_set <= data_down;
+            edge_set <= edge_down;
+        end else begin
+            data_set <= data_hold;
+            edge_set <= edge_hold;
         end
     end
 
