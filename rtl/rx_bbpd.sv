@@ -19,9 +19,9 @@ module rx_bbpd (
     logic signed [3:0] quad [2];
     logic signed [4:0] count_now;
     logic signed [4:0] count;
-    logic signed [4:0] count_older;
     logic signed [4:0] count_newer;
-    logic signed [5:0] sum;
+    logic signed [4:0] up_above;
+    logic signed [4:0] down_below;
 
     // Classify each edge bit
     assign history    = {d, last_bit};
@@ -40,27 +40,30 @@ module rx_bbpd (
     end
 
     // Register every half-word count
-    // The pair that the vote reads is loaded on B edges only, so it is stable
-    // across the A edge that clk125 trails by the divider skew.
+    // The registers that the vote reads are loaded on B edges only, so they
+    // are stable across the A edge that clk125 trails by the divider skew.
+    // The older count is kept as the two thresholds that the newer one must
+    // pass, which leaves only a compare between them and the vote.
     always_ff @(posedge clk250 or negedge rst250_n) begin
         if (!rst250_n) begin
             last_bit    <= 1'b0;
             count       <= '0;
-            count_older <= '0;
             count_newer <= '0;
+            up_above    <= 5'sd1;
+            down_below  <= -5'sd1;
         end else begin
             last_bit <= d[7];
             count    <= count_now;
             if (b_edge) begin
-                count_older <= count;
                 count_newer <= count_now;
+                up_above    <= 5'sd1 - count;
+                down_below  <= -5'sd1 - count;
             end
         end
     end
 
     // Vote on the sign of the sum
-    assign sum       = {count_older[4], count_older} + {count_newer[4], count_newer};
-    assign vote_up   = !sum[5] && (sum != '0);
-    assign vote_down = sum[5];
+    assign vote_up   = (count_newer >= up_above);
+    assign vote_down = (count_newer <= down_below);
 
 endmodule

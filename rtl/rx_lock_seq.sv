@@ -28,7 +28,8 @@ module rx_lock_seq (
     logic        lock_fail_next;
     logic        last_up;
     logic        last_valid;
-    logic        reversal;
+    logic        reverse_on_up;
+    logic        reverse_on_down;
     logic        timed_out;
     logic [3:0]  reversals;
     logic [3:0]  reversals_more;
@@ -89,18 +90,32 @@ module rx_lock_seq (
     assign locked_next    = (state_plain == LOCKED);
     assign lock_fail_next = (state_plain == FAIL);
 
+    // Tell which vote would be a reversal
+    assign reverse_on_up   = last_valid && !last_up;
+    assign reverse_on_down = last_valid && last_up;
+
     // Let the vote select
-    assign reversal = last_valid && ((vote_up && !last_up) || (vote_down && last_up));
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n) begin
+            state     <= ACQUIRE;
+            reversals <= '0;
+        end else if (vote_up) begin
+            state     <= reverse_on_up ? state_reversal : state_plain;
+            reversals <= reverse_on_up ? reversals_reversal : reversals_plain;
+        end else if (vote_down) begin
+            state     <= reverse_on_down ? state_reversal : state_plain;
+            reversals <= reverse_on_down ? reversals_reversal : reversals_plain;
+        end else begin
+            state     <= state_plain;
+            reversals <= reversals_plain;
+        end
+    end
 
     always_ff @(posedge clk125 or negedge rst125_n) begin
         if (!rst125_n) begin
-            state       <= ACQUIRE;
-            reversals   <= '0;
-            locked      <= 1'b0;
-            lock_fail   <= 1'b0;
+            locked    <= 1'b0;
+            lock_fail <= 1'b0;
         end else begin
-            state     <= reversal ? state_reversal : state_plain;
-            reversals <= reversal ? reversals_reversal : reversals_plain;
             locked    <= locked_next;
             lock_fail <= lock_fail_next;
         end

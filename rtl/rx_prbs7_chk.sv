@@ -10,21 +10,30 @@ module rx_prbs7_chk (
     output logic        synced
 );
 
-    logic [6:0]  history;
-    logic [22:0] stream;
+    logic [15:0] expected;
+    logic [15:0] seeded;
+    logic [15:0] seeded_next;
+    logic [15:0] expected_next;
     logic [15:0] mismatch;
     logic [4:0]  mismatches;
     logic [16:0] errors_sum;
 
-    // Extend the stream from the seed, oldest bit first
-    always_comb begin
-        stream[6:0] = synced ? history : word[6:0];
+    // Run the sequence on from seven bits, oldest first
+    function automatic logic [15:0] continue_from(input logic [6:0] last);
+        logic [22:0] stream;
+        stream[6:0] = last;
         for (int n = 7; n < 23; n++)
             stream[n] = stream[n - 7] ^ stream[n - 6];
-    end
+        return stream[22:7];
+    endfunction
 
-    // Compare with the word
-    assign mismatch = synced ? (stream[22:7] ^ word) : {stream[15:7] ^ word[15:7], 7'b0};
+    // Predict from the word itself and from the checker's own bits
+    assign seeded        = continue_from(word[6:0]);
+    assign seeded_next   = continue_from(word[15:9]);
+    assign expected_next = continue_from(expected[15:9]);
+
+    // Count mismatches while synchronised
+    assign mismatch = word ^ expected;
 
     always_comb begin
         mismatches = '0;
@@ -34,25 +43,26 @@ module rx_prbs7_chk (
 
     assign errors_sum = {1'b0, errors} + {12'b0, mismatches};
 
+    // The expected word is kept a word ahead, so the count starts at a register.
     always_ff @(posedge clk125 or negedge rst125_n) begin
         if (!rst125_n) begin
-            history <= '0;
-            synced  <= 1'b0;
-            errors  <= '0;
+            expected <= '0;
+            synced   <= 1'b0;
+            errors   <= '0;
         end else if (clear) begin
             synced <= 1'b0;
             errors <= '0;
         end else if (word_valid) begin
             if (synced) begin
                 // Count mismatches and run on from the checker's own bits
-                history <= stream[22:16];
-                errors  <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
+                expected <= expected_next;
+                errors   <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
                 if (mismatches > 5'd4)
                     synced <= 1'b0;
             end else begin
                 // Seed from the word and synchronise on a clean match
-                history <= stream[15:9];
-                synced  <= (mismatch == '0);
+                expected <= seeded_next;
+                synced   <= (seeded[8:0] == word[15:7]);
             end
         end
     end
