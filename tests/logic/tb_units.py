@@ -16,6 +16,7 @@ from boreal.prbs import prbs7  # noqa: E402
 
 # Each toplevel runs the tests whose names match its pattern
 TOPLEVELS = {
+    "rx_bbpd": "bbpd_",
     "rx_pi_ctrl": "pi_ctrl_",
     "rx_prbs7_chk": "prbs7_",
     "rx_regs": "regs_",
@@ -51,6 +52,82 @@ async def reset(dut, clock):
     await FallingEdge(clock)
     dut.rst125_n.value = 1
     await FallingEdge(clock)
+
+
+# Phase detector
+
+def half_word_count(previous_d7, d, e):
+    """Early minus late over one half-word, bit k of d and e at position k."""
+    count = 0
+    for k in range(8):
+        a = previous_d7 if k == 0 else (d >> (k - 1)) & 1
+        b, c = (e >> k) & 1, (d >> k) & 1
+        if a != c:
+            count += 1 if b == a else -1
+    return count
+
+
+def biased_half_word(rng, early_share):
+    """Random data with each edge bit early with the given probability."""
+    d = rng.randrange(256)
+    e = 0
+    previous = rng.randrange(2)
+    for k in range(8):
+        a = previous if k == 0 else (d >> (k - 1)) & 1
+        c = (d >> k) & 1
+        e |= (a if rng.random() < early_share else c) << k
+    return d, e
+
+
+@cocotb.test()
+async def bbpd_vote(dut):
+    """The vote after each B edge is the sign of the last two half-word counts."""
+    check_toplevel(dut, "rx_bbpd")
+    cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
+    dut.rst250_n.value = 0
+    dut.b_edge.value = 0
+    dut.d.value = 0
+    dut.e.value = 0
+    await Timer(10, unit="ns")
+    await FallingEdge(dut.clk250)
+    dut.rst250_n.value = 1
+
+    # Fixed words first: all early, all late, no transitions, then random
+    rng = random.Random(11)
+    halves = [(0x55, 0x55 ^ 0xFF), (0x55, 0x55), (0xAA, 0x55), (0x00, 0x00), (0xFF, 0x00), (0xFF, 0xFF)]
+    for share in (0.0, 0.3, 0.5, 0.7, 1.0):
+        halves += [biased_half_word(rng, share) for _ in range(60)]
+    previous_d7 = 0
+    counts = []
+    outcomes = {-1: 0, 0: 0, 1: 0}
+    misses = []
+    for index, (d, e) in enumerate(halves):
+        dut.d.value = d
+        dut.e.value = e
+        dut.b_edge.value = index % 2
+        counts.append(half_word_count(previous_d7, d, e))
+        previous_d7 = d >> 7
+        await FallingEdge(dut.clk250)
+        if index % 2:
+            total = counts[-2] + counts[-1]
+            want = (total > 0) - (total < 0)
+            got = value(dut.vote_up) - value(dut.vote_down)
+            outcomes[want] += 1
+            if got != want or (value(dut.vote_up) and value(dut.vote_down)):
+                misses.append(f"half-words {index - 1} and {index}: counts {counts[-2]}, {counts[-1]}, "
+                              f"vote {got}, want {want}")
+    dut._log.info("votes checked = %d (down %d, zero %d, up %d), misses = %d",
+                  len(halves) // 2, outcomes[-1], outcomes[0], outcomes[1], len(misses))
+    assert not misses, "\n".join(misses[:20])
+    assert min(outcomes.values()) > 0, "the words never gave every vote"
+
+    # Hold the vote across the A edge
+    dut.b_edge.value = 0
+    dut.d.value = 0xAA
+    dut.e.value = 0xAA
+    held = value(dut.vote_up) - value(dut.vote_down)
+    await FallingEdge(dut.clk250)
+    assert value(dut.vote_up) - value(dut.vote_down) == held, "the vote changed on an A edge"
 
 
 # Interpolator control sets
