@@ -72,14 +72,9 @@ module rx_loop_filter (
     // Step the override target at most 2 codes
     assign code_now = phase[12:8];
     assign distance = override_code - code_now;
-    always_comb begin
-        if (!distance[4] && distance > 5'd2)
-            override_next = code_now + 5'd2;
-        else if (distance[4] && distance < 5'd30)
-            override_next = code_now - 5'd2;
-        else
-            override_next = override_code;
-    end
+    assign override_next = (distance > 5'd2 && distance < 5'd16) ? code_now + 5'd2
+                         : (distance >= 5'd16 && distance < 5'd30) ? code_now - 5'd2
+                         : override_code;
 
     // Choose the three candidates ahead of the vote
     always_comb begin

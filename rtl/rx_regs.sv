@@ -96,7 +96,7 @@ module rx_regs (
             OVERRIDE_CODE: read_value = {11'b0, override_code};
             STATUS:        read_value = {2'b0, ecode, dcode, lock_fail, locked, state};
             PHASE:         read_value = {3'b0, phase};
-            INTEGRAL:      read_value = {{6{integral[9]}}, integral};
+            INTEGRAL:      read_value = 16'(integral);
             PRBS_ERRORS:   read_value = prbs_errors;
             PRBS_STATUS:   read_value = {15'b0, prbs_synced};
             default:       read_value = '0;
