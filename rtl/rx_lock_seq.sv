@@ -1,0 +1,148 @@
+// Lock sequencer
+
+module rx_lock_seq (
+    input  logic        clk125,
+    input  logic        rst125_n,
+    input  logic        restart,
+    input  logic        override,
+    input  logic        vote_up,
+    input  logic        vote_down,
+    input  logic [3:0]  acq_reversals,
+    input  logic [15:0] lock_words,
+    input  logic [15:0] timeout_words,
+    output logic [1:0]  state,
+    output logic        locked,
+    output logic        lock_fail
+);
+
+    localparam logic [1:0] ACQUIRE = 2'd0;
+    localparam logic [1:0] TRACK   = 2'd1;
+    localparam logic [1:0] LOCKED  = 2'd2;
+    localparam logic [1:0] FAIL    = 2'd3;
+
+    logic [1:0]  state_plain;
+    logic [1:0]  state_reversal;
+    logic [3:0]  reversals_plain;
+    logic [3:0]  reversals_reversal;
+    logic        locked_next;
+    logic        lock_fail_next;
+    logic        last_up;
+    logic        last_valid;
+    logic        reverse_on_up;
+    logic        reverse_on_down;
+    logic        timed_out;
+    logic [3:0]  reversals;
+    logic [3:0]  reversals_more;
+    logic [15:0] elapsed;
+    logic [15:0] elapsed_next;
+    logic [15:0] track_words;
+    logic [15:0] track_words_next;
+
+    // Count with saturation
+    assign reversals_more   = (reversals != 4'hf) ? reversals + 4'd1 : reversals;
+    assign elapsed_next     = (elapsed != 16'hffff) ? elapsed + 16'd1 : elapsed;
+    assign track_words_next = (track_words != 16'hffff) ? track_words + 16'd1 : track_words;
+    assign timed_out        = (elapsed_next >= timeout_words);
+
+    // Decode the next state with and without a reversal
+    // The time-out wins over a lock or a pass to track on the same word,
+    // because it counts every word before locked. The whole sequence holds
+    // while CTRL.OVERRIDE drives the code, so the time-out cannot run out
+    // during a test override.
+    always_comb begin
+        state_plain        = state;
+        state_reversal     = state;
+        reversals_plain    = reversals;
+        reversals_reversal = reversals;
+        if (restart) begin
+            state_plain        = ACQUIRE;
+            state_reversal     = ACQUIRE;
+            reversals_plain    = '0;
+            reversals_reversal = '0;
+        end else if (!override) begin
+            case (state)
+                ACQUIRE: begin
+                    reversals_reversal = reversals_more;
+                    if (timed_out) begin
+                        state_plain    = FAIL;
+                        state_reversal = FAIL;
+                    end else begin
+                        if (reversals >= acq_reversals)
+                            state_plain = TRACK;
+                        if (reversals_more >= acq_reversals)
+                            state_reversal = TRACK;
+                    end
+                end
+                TRACK:
+                    if (timed_out) begin
+                        state_plain    = FAIL;
+                        state_reversal = FAIL;
+                    end else if (track_words_next >= lock_words) begin
+                        state_plain    = LOCKED;
+                        state_reversal = LOCKED;
+                    end
+                default: ;
+            endcase
+        end
+    end
+
+    // A reversal only decides the pass to track, so the outputs need no vote
+    assign locked_next    = (state_plain == LOCKED);
+    assign lock_fail_next = (state_plain == FAIL);
+
+    // Tell which vote would be a reversal
+    assign reverse_on_up   = last_valid && !last_up;
+    assign reverse_on_down = last_valid && last_up;
+
+    // Let the vote select
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n) begin
+            state     <= ACQUIRE;
+            reversals <= '0;
+        end else if (vote_up) begin
+            state     <= reverse_on_up ? state_reversal : state_plain;
+            reversals <= reverse_on_up ? reversals_reversal : reversals_plain;
+        end else if (vote_down) begin
+            state     <= reverse_on_down ? state_reversal : state_plain;
+            reversals <= reverse_on_down ? reversals_reversal : reversals_plain;
+        end else begin
+            state     <= state_plain;
+            reversals <= reversals_plain;
+        end
+    end
+
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n) begin
+            locked    <= 1'b0;
+            lock_fail <= 1'b0;
+        end else begin
+            locked    <= locked_next;
+            lock_fail <= lock_fail_next;
+        end
+    end
+
+    // Count words and remember the last non-zero vote
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n) begin
+            last_up     <= 1'b0;
+            last_valid  <= 1'b0;
+            elapsed     <= '0;
+            track_words <= '0;
+        end else if (restart) begin
+            last_up     <= 1'b0;
+            last_valid  <= 1'b0;
+            elapsed     <= '0;
+            track_words <= '0;
+        end else if (!override) begin
+            if (state == ACQUIRE && (vote_up || vote_down)) begin
+                last_up    <= vote_up;
+                last_valid <= 1'b1;
+            end
+            if (state == ACQUIRE || state == TRACK)
+                elapsed <= elapsed_next;
+            if (state == TRACK)
+                track_words <= track_words_next;
+        end
+    end
+
+endmodule
