@@ -38,3 +38,14 @@ clean:
 synth:
 	mkdir -p build/synth
 	TMPDIR=/tmp TERM=xterm yosys -q -l build/synth/yosys.log -c flow/synth.tcl
+
+.PHONY: logic plant
+
+# Logic testbench closed around the model, every tests/logic/tb_*.py module
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+# Nominal plant for the logic testbench, from a tt run of the model bench
+plant:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PYTHON) -m boreal.logicrun keep $(SIM).model/spec/model/tt/plant.json tests/cases/plant_tt.json "signoff sim $(CONFIG) model --corner tt"

@@ -1,0 +1,256 @@
+"""Loop, control sets and registers of rx_logic."""
+
+import random
+
+import cocotb
+from cocotb import start_soon
+
+from boreal.logicrun import clocks_to_change
+from boreal.loop import Loop
+from harness import (FIRST_EDGE_PS, HALF_WORD_PS, OVERRIDE, REGISTERS, RESET_VALUES, RESTART, WIDTHS,
+                     Harness, code_step, pack, record)
+
+TOPLEVEL = "rx_logic"
+COMPARED_SEGMENTS = {
+    "mixed": [(300, 0.5), (200, 0.9), (200, 0.1), (300, 0.5)],
+    "one_sided": [(1100, 1.0)],
+}
+LATENCY_PLANTS = [("early", "A"), ("early", "B"), ("late", "A"), ("late", "B")]
+DOC_LATENCY_CLOCKS = 3
+UNUSED_ADDRESSES = (0xE, 0xF)
+READ_ONLY = ("STATUS", "PHASE", "INTEGRAL", "PRBS_ERRORS", "PRBS_STATUS")
+
+
+def random_half_word(rng, previous_d7, early_probability):
+    """Random data with each transition's edge bit early at the given probability."""
+    d = [rng.randint(0, 1) for _ in range(8)]
+    e = []
+    for k in range(8):
+        a = previous_d7 if k == 0 else d[k - 1]
+        if a != d[k]:
+            e.append(a if rng.random() < early_probability else d[k])
+        else:
+            e.append(rng.randint(0, 1))
+    return d, e
+
+
+async def feed(harness, first, stimulus):
+    """Present stimulus(n) at every clk250 edge n from first until it returns None."""
+    n = first
+    while True:
+        half_word = stimulus(n)
+        if half_word is None:
+            return n
+        await harness.present(n, *half_word)
+        n += 1
+
+
+def model_outputs(model):
+    return (model.dsel_i, model.dsel_q, model.dw, model.esel_i, model.esel_q, model.ew,
+            model.locked, model.lock_fail)
+
+
+@cocotb.test()
+@cocotb.parametrize(stream=list(COMPARED_SEGMENTS))
+async def control_words_against_model(dut, stream):
+    harness = Harness(dut)
+    await harness.start()
+    await harness.reset()
+
+    # Plan random half-words by segment, quiet until the restart
+    rng = random.Random(7 if stream == "mixed" else 11)
+    plan = []
+    for words, early in COMPARED_SEGMENTS[stream]:
+        plan += [early] * (2 * words)
+    quiet_edges = 24
+    first = harness.next_edge() + 1
+    stimulus_bits = {}
+
+    def stimulus(n):
+        index = n - first - quiet_edges
+        if index >= len(plan):
+            return None
+        if index < 0:
+            stimulus_bits[n] = ([0] * 8, [0] * 8)
+        else:
+            previous = stimulus_bits[n - 1][0][7]
+            stimulus_bits[n] = random_half_word(rng, previous, plan[index])
+        d, e = stimulus_bits[n]
+        return pack(d), pack(e)
+
+    feeder = start_soon(feed(harness, first, stimulus))
+
+    # Restart the loop so that the model starts in step, then change gains twice
+    await harness.words_pass(4)
+    await harness.write("CTRL", RESTART)
+    if stream == "mixed":
+        await harness.words_pass(450)
+        await harness.write("KI", 9)
+        await harness.words_pass(150)
+        await harness.write("KP_TRK", 300)
+        await harness.words_pass(100)
+        await harness.write("CTRL", RESTART)
+    last = await feeder
+    await harness.words_pass(1)
+
+    # Replay the same half-words through the model
+    restart_ps = harness.writes[0][0]
+    writes = {t: (address, value) for t, address, value in harness.writes}
+    seen = {t: outputs for t, outputs in harness.outputs_seen}
+    model = Loop()
+    start = harness.a_edge_before(restart_ps)
+    mismatches = []
+    compared = 0
+    for n in range(start, last):
+        if harness.is_a(n):
+            t = harness.edge_ps(n) + harness.skew_ps
+            if t in writes:
+                model.write(*writes[t])
+            model.clk125()
+            compared += 1
+            if seen.get(t) != model_outputs(model):
+                mismatches.append((t, seen.get(t), model_outputs(model)))
+        d, e = stimulus_bits[n]
+        model.clk250(d, e)
+
+    dut._log.info(f"{stream}: {compared} clk125 cycles compared, {len(mismatches)} differ, "
+                  f"model ends in state {model.state} at code {model.data_set.code}")
+    for t, rtl, expected in mismatches[:5]:
+        dut._log.info(f"  at {t} ps rx_logic {rtl}, model {expected}")
+    assert compared > 500, f"only {compared} cycles compared"
+    assert not mismatches, f"{len(mismatches)} of {compared} clk125 cycles differ from the model"
+    harness.check()
+
+
+def planted_half_word(level, direction):
+    """Eight transitions starting from level, all early or all late, ending at level."""
+    d = [1 - level if k % 2 == 0 else level for k in range(8)]
+    e = [(level if k == 0 else d[k - 1]) if direction == "early" else d[k] for k in range(8)]
+    return pack(d), pack(e)
+
+
+@cocotb.test()
+async def loop_latency(dut):
+    harness = Harness(dut)
+    await harness.start()
+    await harness.reset()
+
+    # Quiet input with one planted half-word every 8 words
+    first = harness.next_edge() + 1
+    spacing = 16
+    plants = {}
+    for index, (direction, edge_kind) in enumerate(LATENCY_PLANTS):
+        n = first + spacing * (index + 1)
+        if harness.is_a(n) != (edge_kind == "A"):
+            n += 1
+        plants[n] = direction
+    end = max(plants) + spacing
+
+    def stimulus(n):
+        if n >= end:
+            return None
+        if n in plants:
+            return planted_half_word(0, plants[n])
+        return 0, 0
+
+    await feed(harness, first, stimulus)
+    await harness.words_pass(1)
+
+    # Find the first update of each control set after each plant
+    worst = 0
+    for n, direction in sorted(plants.items()):
+        captured = harness.edge_ps(n)
+        before = [codes for t, *codes in harness.codes_seen if t < captured][-1]
+        after = [(t, codes) for t, *codes in harness.codes_seen if captured < t < captured + 6 * HALF_WORD_PS]
+        for which, name in ((0, "data"), (1, "edge")):
+            change = next(((t, codes[which]) for t, codes in after if codes[which] != before[which]), None)
+            assert change is not None, f"{direction} half-word at edge {n} never moved the {name} code"
+            t, code = change
+            step = code_step(before[which], code)
+            assert step == (2 if direction == "early" else -2), f"{name} code stepped {step:+d} on an {direction} vote"
+            clocks = clocks_to_change(n, t, harness.origin + FIRST_EDGE_PS, HALF_WORD_PS)
+            kind = "A" if harness.is_a(n) else "B"
+            dut._log.info(f"{direction} half-word at {kind} edge {n}: {name} code {before[which]} to {code}, "
+                          f"{clocks} clk250 cycles")
+            worst = max(worst, clocks)
+    record("loop_latency_clocks", worst, "loop_latency")
+    dut._log.info(f"loop_latency_clocks = {worst}")
+    assert worst <= DOC_LATENCY_CLOCKS, f"{worst} clk250 cycles from edge bits to control set"
+    harness.check()
+
+
+@cocotb.test()
+async def registers(dut):
+    harness = Harness(dut)
+    await harness.start()
+    await harness.reset()
+
+    # Read the reset values
+    for name, value in RESET_VALUES.items():
+        read = await harness.read(name)
+        assert read == value, f"{name} resets to {read:#x}, expected {value:#x}"
+    status = await harness.status()
+    assert (status["state"], status["data_code"], status["edge_code"]) == ("acquire", 0, 8), f"STATUS {status}"
+
+    # Write and read back every writable register
+    for name, width in WIDTHS.items():
+        mask = (1 << width) - 1
+        for value in (0xFFFF, 0xAAAA, 0x5555):
+            await harness.write(name, value)
+            read = await harness.read(name)
+            expected = value & mask & (OVERRIDE if name == "CTRL" else mask)
+            assert read == expected, f"{name} reads {read:#x} after writing {value:#x}, expected {expected:#x}"
+        await harness.write(name, RESET_VALUES[name])
+    dut._log.info(f"{len(WIDTHS)} writable registers read back")
+    await harness.words_pass(16)
+
+    # Leave read-only registers unchanged by writes
+    for name in READ_ONLY:
+        before = await harness.read(name)
+        await harness.write(name, ~before & 0xFFFF)
+        after = await harness.read(name)
+        assert after == before, f"{name} changed from {before:#x} to {after:#x} on a write"
+
+    # Read zero from unused addresses
+    for address in UNUSED_ADDRESSES:
+        await harness.write(address, 0xFFFF)
+        read = await harness.read(address)
+        assert read == 0, f"unused address {address:#x} reads {read:#x}"
+    for name, value in RESET_VALUES.items():
+        read = await harness.read(name)
+        assert read == value, f"{name} reads {read:#x} after writes elsewhere"
+    harness.check()
+
+
+@cocotb.test()
+async def code_override(dut):
+    harness = Harness(dut)
+    await harness.start()
+    await harness.reset()
+    first = harness.next_edge() + 1
+    feeder = start_soon(feed(harness, first, lambda n: (0, 0)))
+
+    # Walk the data code to each override code and back
+    for target in (20, 5, 31):
+        await harness.write("OVERRIDE_CODE", target)
+        await harness.write("CTRL", OVERRIDE)
+        start = harness.writes[-1][0]
+        await harness.words_pass(14)
+        moves = [data for t, data, _ in harness.codes_seen if t >= start]
+        for count, (old, new) in enumerate(zip(moves, moves[1:]), 1):
+            travelled = abs(code_step(moves[0], new))
+            assert travelled <= 2 * count, f"override moved {travelled} codes in {count} words"
+            assert abs(code_step(new, target)) <= abs(code_step(old, target)), f"override moved away from {target}"
+        data, edge = harness.codes_seen[-1][1:]
+        phase = await harness.read("PHASE")
+        dut._log.info(f"override to {target}: codes {moves[0]} to {data}, edge {edge}, PHASE {phase}")
+        assert (data, edge) == (target, (target + 8) % 32), f"override to {target} ends at {data} and {edge}"
+        assert phase == target << 8, f"PHASE reads {phase} under override {target}"
+        assert await harness.read("INTEGRAL") == 0, "INTEGRAL moved under override"
+
+    # Clear the override, the quiet loop stays put
+    await harness.write("CTRL", 0)
+    await harness.words_pass(8)
+    assert harness.codes_seen[-1][1:] == (31, 7), f"codes left at {harness.codes_seen[-1][1:]}"
+    feeder.cancel()
+    harness.check()
