@@ -444,3 +444,21 @@ def sample_delays(plant, instants):
     delays = instants[:, None] - plant.tx_time(candidates)
     best = np.argmin(np.abs(delays - plant.peak_delay), axis=1)
     return delays[np.arange(instants.size), best]
+
+
+def limit_cycle_span(codes, share=0.01):
+    """Codes the loop dwells on, counting only codes held for at least `share` of the words.
+
+    Random decisions at the crossing push the loop one code past its cycle
+    now and then, and those rare visits are left out.
+    """
+    codes = np.asarray(codes, dtype=int)
+    if codes.size == 0:
+        raise ValueError("no codes")
+
+    # Unwrap around the most common code
+    centre = np.bincount(codes % CODES).argmax()
+    offsets = (codes - centre + CODES // 2) % CODES - CODES // 2
+    values, counts = np.unique(offsets, return_counts=True)
+    held = values[counts >= share * codes.size]
+    return int(held.max() - held.min() + 1)
