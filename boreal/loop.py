@@ -380,7 +380,7 @@ class Schedule:
         return self.codes[bisect.bisect_right(self.times, time) - 1]
 
 
-def closed_loop(plant, loop, half_words, boundary=False):
+def closed_loop(plant, loop, half_words, boundary=False, centre=None):
     """Close the loop around the plant for a number of half-words.
 
     Each clk125 edge follows the A edge at which odd half-word k enters the
@@ -390,7 +390,9 @@ def closed_loop(plant, loop, half_words, boundary=False):
     the optimistic model that the loop must not be judged with.
 
     Returns per clk125 edge its time, vote, state and codes, and per data
-    sample its instant and its delay from the launch of the bit it samples.
+    sample its instant and its delay from the launch of the bit it samples,
+    the bit taken as the one whose launch lies nearest `centre` before the
+    instant (default the pulse peak).
     """
     params = plant.params
     data = Schedule(loop.data_set.code)
@@ -423,7 +425,7 @@ def closed_loop(plant, loop, half_words, boundary=False):
     instants = np.array(instants)
     trace = {name: np.array(values) for name, values in edges.items()}
     trace["instant"] = instants
-    trace["sample_delay"] = sample_delays(plant, instants)
+    trace["sample_delay"] = sample_delays(plant, instants, plant.peak_delay if centre is None else centre)
     return trace
 
 
@@ -436,13 +438,13 @@ def record_edge(edges, loop, time):
     edges["phase"].append(loop.phase)
 
 
-def sample_delays(plant, instants):
-    """Delay of each sampling instant from the launch of the bit whose main cursor it is nearest."""
-    guess = np.rint((instants - plant.start_phase - plant.peak_delay) / plant.tx_ui).astype(int)
+def sample_delays(plant, instants, centre):
+    """Delay of each sampling instant from the launch of the bit it reads, within half a UI of centre."""
+    guess = np.rint((instants - plant.start_phase - centre) / plant.tx_ui).astype(int)
     reach = int(math.ceil(plant.sj_uipp)) + 2
     candidates = guess[:, None] + np.arange(-reach, reach + 1)[None, :]
     delays = instants[:, None] - plant.tx_time(candidates)
-    best = np.argmin(np.abs(delays - plant.peak_delay), axis=1)
+    best = np.argmin(np.abs(delays - centre), axis=1)
     return delays[np.arange(instants.size), best]
 
 

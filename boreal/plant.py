@@ -153,19 +153,19 @@ class Interpolator:
         self.table = unwrapped_delays(delays, period)
         self.period = period
         self.unwrapped = None
+        self.code = None
+        self.delay = 0.0
 
     def move(self, code):
-        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
-            raise ValueError(f"code must be an integer 0..{CODES - 1}, got {code!r}")
-        if self.unwrapped is None:
-            self.unwrapped = int(code)
-        else:
-            self.unwrapped += fold(int(code) - self.unwrapped)
-        return int(code)
-
-    def delay(self):
-        turns, code = divmod(self.unwrapped, CODES)
-        return self.table[code] + turns * self.period
+        if code != self.code:
+            if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+                raise ValueError(f"code must be an integer 0..{CODES - 1}, got {code!r}")
+            code = int(code)
+            self.unwrapped = code if self.unwrapped is None else self.unwrapped + fold(code - self.unwrapped)
+            turns, index = divmod(self.unwrapped, CODES)
+            self.delay = self.table[index] + turns * self.period
+            self.code = code
+        return self.code
 
 
 class Plant:
@@ -259,28 +259,30 @@ class Plant:
             raise ValueError(f"half-word {k} asked for, next is {self.next_half_word}")
         p = self.params
         lead = p["control_to_clock_s"]
-        data_times, edge_times, data_codes, edge_codes = [], [], [], []
+        data_edges, edge_edges, data_codes, edge_codes = [], [], [], []
         for j in range(HALF_WORD):
             slot = HALF_WORD * k + j
 
             # Data sample
-            guess = self.clock_edge(slot, self.data_pi)
-            data_codes.append(self.data_pi.move(data_code_at(guess - lead)))
+            data_codes.append(self.data_pi.move(data_code_at(self.clock_edge(slot, self.data_pi) - lead)))
             data_edge = self.clock_edge(slot, self.data_pi)
-            data_times.append(data_edge + p["aperture_s"])
+            data_edges.append(data_edge)
 
             # Edge sample, half a UI before the data sample
             if self.edge_shift is None:
                 self.edge_pi.move(edge_code_at(data_edge - lead))
                 self.edge_shift = int(round((data_edge - self.ui / 2 - self.clock_edge(slot, self.edge_pi)) / self.ui))
             edge_slot = slot + self.edge_shift
-            guess = self.clock_edge(edge_slot, self.edge_pi)
-            edge_codes.append(self.edge_pi.move(edge_code_at(guess - lead)))
-            edge_times.append(self.clock_edge(edge_slot, self.edge_pi) + p["aperture_s"])
+            edge_codes.append(self.edge_pi.move(edge_code_at(self.clock_edge(edge_slot, self.edge_pi) - lead)))
+            edge_edges.append(self.clock_edge(edge_slot, self.edge_pi))
 
-        d = self.decide(np.array(data_times), [self.offsets[(HALF_WORD * k + j) % 2] for j in range(HALF_WORD)])
-        e = self.decide(np.array(edge_times), [self.offsets[2 + (HALF_WORD * k + j) % 2] for j in range(HALF_WORD)])
-        self.records[k] = {"data_times": data_times, "edge_times": edge_times,
+        # Decide all sixteen samples at once
+        times = np.array(data_edges + edge_edges) + p["aperture_s"]
+        parity = (HALF_WORD * k + np.arange(HALF_WORD)) % 2
+        offsets = np.array(self.offsets)[np.concatenate([parity, 2 + parity])]
+        bits = self.decide(times, offsets)
+        d, e = bits[:HALF_WORD], bits[HALF_WORD:]
+        self.records[k] = {"data_times": list(times[:HALF_WORD]), "edge_times": list(times[HALF_WORD:]),
                            "data_codes": data_codes, "edge_codes": edge_codes, "d": d, "e": e}
         self.records.pop(k - 64, None)
         self.next_half_word += 1
@@ -291,12 +293,12 @@ class Plant:
         if interpolator.unwrapped is None:
             return slot * self.ui + self.params["reference_s"]
         dcd = self.params["dcd_s"] if slot % 2 else 0.0
-        return slot * self.ui + self.params["reference_s"] + interpolator.delay() + dcd
+        return slot * self.ui + self.params["reference_s"] + interpolator.delay + dcd
 
     def decide(self, times, offsets):
         if self.noise:
             times = times + self.rng.normal(0.0, self.params["sigma_t_clock_s"], times.size)
-        v = self.voltage(times) + np.array(offsets)
+        v = self.voltage(times) + offsets
         if self.noise:
             v = v + self.rng.normal(0.0, self.params["sigma_v_slicer_v"], times.size)
         return [int(x > 0) for x in v]

@@ -1,0 +1,80 @@
+"""Timing budget at the jitter-tolerance point."""
+
+import math
+
+import numpy as np
+
+UI = 500e-12
+Q_SPAN_1E12 = 14.07
+EDGE_OFFSET_CODES = 8
+CODES = 32
+CLOCK_PERIOD = 1e-9
+
+
+def sigma_t(sigma_v, slope):
+    """Amplitude noise as jitter, sigma_t = sigma_v / (dV/dt)."""
+    if not slope > 0:
+        raise ValueError(f"slope must be positive, got {slope}")
+    if not sigma_v >= 0:
+        raise ValueError(f"sigma_v must not be negative, got {sigma_v}")
+    return sigma_v / slope
+
+
+def root_sum_square(terms):
+    """Random terms (rms) added root-sum-square."""
+    values = _terms(terms)
+    return math.sqrt(sum(value * value for value in values))
+
+
+def direct_sum(terms):
+    """Deterministic terms (peak to peak) added directly."""
+    return sum(_terms(terms))
+
+
+def total_jitter(deterministic, random_rms):
+    """TJ at 1e-12, DJ + 14.07 RJrms."""
+    return deterministic + Q_SPAN_1E12 * random_rms
+
+
+def spacing_error(code_delays, period=CLOCK_PERIOD, offset=EDGE_OFFSET_CODES):
+    """Largest departure (s) of the edge-to-data spacing, code c+8 against c, from its nominal 250 ps."""
+    delays = np.asarray(code_delays, dtype=float)
+    if delays.shape != (CODES,) or not np.all(np.isfinite(delays)):
+        raise ValueError(f"need {CODES} finite code delays")
+    nominal = period * offset / CODES
+    spacing = (np.roll(delays, -offset) - delays) % period
+    return float(np.max(np.abs(spacing - nominal)))
+
+
+def lines(isi_width, tracking_pp, spacing, edge_offset_v, crossing_slope, dcd, aperture, random_terms, ui=UI):
+    """Budget lines in seconds, deterministic first, then the random sum, TJ and the margin.
+
+    A fixed displacement of the sampler from the middle of the eye costs it
+    on one side, so it counts twice against a peak-to-peak budget.
+    The aperture is the sampler's aperture delay from its timing testbench,
+    counted whole because the model holds no window width.
+    """
+    deterministic = {
+        "isi": ui - isi_width,
+        "loop": tracking_pp,
+        "spacing": 2 * spacing,
+        "edge_offset": 2 * edge_offset_v / crossing_slope,
+        "dcd": abs(dcd),
+        "aperture": abs(aperture),
+    }
+    random_rms = root_sum_square(random_terms.values())
+    dj = direct_sum(deterministic.values())
+    tj = total_jitter(dj, random_rms)
+    out = dict(deterministic)
+    out.update({"rj_rms": random_rms, "dj": dj, "tj": tj, "margin": ui - tj})
+    return out
+
+
+def _terms(terms):
+    values = [float(value) for value in terms]
+    if not values:
+        raise ValueError("no terms")
+    for value in values:
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"a term must be a finite non-negative number, got {value}")
+    return values
