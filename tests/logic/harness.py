@@ -12,7 +12,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Lock, ReadOnly, RisingEdge, Timer
 from cocotb.types import LogicArray
 
-from boreal.logicrun import circular_span, most_frequent
+from boreal.logicrun import circular_span, eye_opening, most_frequent
 from boreal.loop import sample_delays as launch_delays
 from boreal.plant import Plant
 
@@ -59,21 +59,12 @@ def record(figure, value, test=""):
         out.write(json.dumps({"figure": figure, "value": float(value), "test": test}) + "\n")
 
 
-def unknown_bits(value):
-    """Bits of a read value that are neither 0 nor 1."""
-    return sum(1 for bit in str(value) if bit not in "01")
-
-
 def pack(bits):
     """Integer of 8 bits given oldest first, bit k at position k."""
     bits = [int(bit) for bit in bits]
     if len(bits) != 8 or any(bit not in (0, 1) for bit in bits):
         raise ValueError(f"a half-word needs 8 bits of 0 and 1, got {bits!r}")
     return sum(bit << k for k, bit in enumerate(bits))
-
-
-def unpack(value, count=8):
-    return [(value >> k) & 1 for k in range(count)]
 
 
 # Control sets
@@ -153,7 +144,6 @@ class Harness:
         self.codes_seen = []
         self.outputs_seen = []
         self.writes = []
-        self.state = None
         self.locked_ps = None
         self.failed_ps = None
 
@@ -232,7 +222,7 @@ class Harness:
         self.dut.e.value = e
         self.presented[n] = (d, e)
 
-    async def run_plant(self, plant, count, on_half_word=None):
+    async def run_plant(self, plant, count):
         """Present plant half-words 0 to count - 1 on consecutive clk250 edges.
 
         Half-word k enters at plant time plant.ready_time(k), and odd k land
@@ -259,8 +249,6 @@ class Harness:
             self.dut.d.value = d
             self.dut.e.value = e
             self.presented[n] = (d, e)
-            if on_half_word is not None:
-                on_half_word(k, n, d, e)
 
     def codes_now(self):
         return (self.updates[-1][1], self.updates[-1][2]) if self.updates else (0, 8)
@@ -354,10 +342,9 @@ class Harness:
             self.codes_seen.append((t, data_code, edge_code))
             self.outputs_seen.append((t, sets + (int(locked) if locked.is_resolvable else None,
                                                  int(fail) if fail.is_resolvable else None)))
-            self.state = (str(locked), str(fail))
-            if self.state[0] == "1" and self.locked_ps is None:
+            if str(locked) == "1" and self.locked_ps is None:
                 self.locked_ps = t
-            if self.state[1] == "1" and self.failed_ps is None:
+            if str(fail) == "1" and self.failed_ps is None:
                 self.failed_ps = t
 
     def check(self):
@@ -372,8 +359,9 @@ async def lock_case(dut, params, start_phase_s=0.0, seed=1, hold_words=64, bits=
     """Train rx_logic on the plant from reset and hold it locked.
 
     Returns a dict of the run: locked, lock_fail, lock_time_s, data and edge
-    codes over the hold, PRBS7 errors counted over the hold, the data
-    sampling delays of the last half-words and the worst word latency.
+    codes over the hold, PRBS7 errors counted over the hold, the plant's eye
+    opening, the data sampling delays of the last half-words and the worst
+    word latency.
     """
     say = log or (lambda text: None)
     plant = Plant(params, bits=bits, sj_uipp=sj_uipp, sj_hz=sj_hz, ppm=ppm,
@@ -402,6 +390,8 @@ async def lock_case(dut, params, start_phase_s=0.0, seed=1, hold_words=64, bits=
     result["prbs_errors"] = await harness.read("PRBS_ERRORS")
     result["prbs_synchronised"] = (await harness.read("PRBS_STATUS")) & 1
     result["status"] = await harness.status()
+    if plant_task.done():
+        plant_task.result()
     plant_task.cancel()
 
     # Codes over the second half of the hold
@@ -416,9 +406,11 @@ async def lock_case(dut, params, start_phase_s=0.0, seed=1, hold_words=64, bits=
                                             if t >= start_ps + 4 * WORD_PS)
 
     # Sampling instants of the last half-words against the launches
+    result["eye_s"] = eye_opening(params)
+    centre = sum(result["eye_s"]) / 2
     last = plant.next_half_word - 1
     instants = [t for k in range(max(0, last - 15), last + 1) for t in plant.record(k)["data_times"]]
-    result["sample_delays_s"] = [float(delay) for delay in launch_delays(plant, np.array(instants))]
+    result["sample_delays_s"] = [float(delay) for delay in launch_delays(plant, np.array(instants), centre)]
     result["logic_word_ns"] = word_latency_ps(harness, hold_start) / 1000
     result["harness_errors"] = list(harness.errors)
     return result

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import cocotb
 
-from boreal.logicrun import eye_opening, load_plant
+from boreal.logicrun import load_plant
 from harness import lock_case, record
 
 TOPLEVEL = "rx_logic"
@@ -20,7 +20,7 @@ def plant_params():
     return load_plant(os.environ.get("LOGIC_PLANT", ROOT / "tests" / "cases" / "plant_tt.json"))
 
 
-def check_lock(dut, result, params, label):
+def check_lock(dut, result, label):
     """Locked within the time-out, no checker error over the hold, sampling inside the eye."""
     dut._log.info(f"{label}: locked {result['locked']} in {(result['lock_time_s'] or 0) * 1e9:.0f} ns, "
                   f"data code {result['data_code']} over {result['data_span']}, "
@@ -29,7 +29,7 @@ def check_lock(dut, result, params, label):
     assert result["locked"] and not result["lock_fail"], f"{label}: no lock within {TIMEOUT_WORDS} words"
     assert result["prbs_synchronised"], f"{label}: PRBS7 checker not synchronised in lock"
     assert result["prbs_errors"] == 0, f"{label}: {result['prbs_errors']} PRBS7 errors after lock"
-    early, late = eye_opening(params)
+    early, late = result["eye_s"]
     outside = [delay for delay in result["sample_delays_s"] if not early <= delay <= late]
     dut._log.info(f"{label}: eye open from {early * 1e12:.0f} to {late * 1e12:.0f} ps after launch, "
                   f"data sampled from {min(result['sample_delays_s']) * 1e12:.0f} "
@@ -44,14 +44,14 @@ async def lock_from_start_phase(dut, phase):
     params = plant_params()
     start = phase * CLOCK_PERIOD_S / START_PHASES
     result = await lock_case(dut, params, start_phase_s=start, seed=phase + 1, log=dut._log.info)
-    check_lock(dut, result, params, f"start phase {start * 1e12:.0f} ps")
+    check_lock(dut, result, f"start phase {start * 1e12:.0f} ps")
 
 
 @cocotb.test()
 async def sinusoidal_jitter(dut):
     params = plant_params()
     result = await lock_case(dut, params, sj_uipp=1.0, sj_hz=1e6, hold_words=SJ_WORDS, log=dut._log.info)
-    check_lock(dut, result, params, "1 UIpp at 1 MHz")
+    check_lock(dut, result, "1 UIpp at 1 MHz")
 
 
 @cocotb.test()
@@ -59,7 +59,7 @@ async def sinusoidal_jitter(dut):
 async def frequency_offset(dut, ppm):
     params = plant_params()
     result = await lock_case(dut, params, ppm=ppm, hold_words=SJ_WORDS, log=dut._log.info)
-    check_lock(dut, result, params, f"{ppm:+.0f} ppm")
+    check_lock(dut, result, f"{ppm:+.0f} ppm")
 
 
 @cocotb.test()
