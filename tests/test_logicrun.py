@@ -296,3 +296,13 @@ def test_code_step_takes_the_shorter_way():
     assert harness.code_step(30, 1) == 3
     assert harness.code_step(1, 30) == -3
     assert harness.code_step(0, 16) == -16
+
+
+def test_lock_refuses_a_garbled_plant_before_simulating(tmp_path):
+    broken = square_plant()
+    del broken["control_to_clock_s"]
+    with pytest.raises(ValueError):
+        logicrun.lock(broken, tmp_path)
+    with pytest.raises(ValueError):
+        logicrun.lock(square_plant(), tmp_path, seed=1.5)
+    assert not (tmp_path / "rx_logic").exists()

@@ -2,7 +2,6 @@
 
 import ast
 import json
-import os
 import sys
 import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
@@ -190,7 +189,7 @@ def run_all(work_dir, jobs=2, folder=HERE, sources=None, report=print):
         results = run(module, top, builds[top], test_dir, pattern, {"LOGIC_FIGURES": str(figures)})
         cases = read_results(results)
         for name, passed, reason in cases:
-            report(f"{name}: {'pass' if passed else 'FAIL ' + reason}")
+            report(f"{name}: {'pass' if passed else 'FAIL ' + reason.splitlines()[0]}")
         return cases, read_figures(figures)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -203,11 +202,3 @@ def run_all(work_dir, jobs=2, folder=HERE, sources=None, report=print):
             figures.setdefault(name, []).extend(values)
     return cases, figures
 
-
-if __name__ == "__main__":
-    os.chdir(ROOT)
-    found_cases, found_figures = run_all(ROOT / "build" / "logic", report=lambda text: print(f"# {text}", flush=True))
-    print(f"failures = {sum(1 for _, passed, _ in found_cases if not passed)}")
-    print(f"cases = {len(found_cases)}")
-    for figure, values in sorted(found_figures.items()):
-        print(f"{figure} = {max(values):g}")

@@ -7,7 +7,7 @@ from cocotb import start_soon
 
 from boreal.logicrun import clocks_to_change
 from boreal.loop import Loop
-from harness import (FIRST_EDGE_PS, HALF_WORD_PS, OVERRIDE, REGISTERS, RESET_VALUES, RESTART, WIDTHS,
+from harness import (FIRST_EDGE_PS, HALF_WORD_PS, OVERRIDE, RESET_VALUES, RESTART, WIDTHS,
                      Harness, code_step, pack, record)
 
 TOPLEVEL = "rx_logic"
@@ -16,6 +16,10 @@ COMPARED_SEGMENTS = {
     "one_sided": [(1100, 1.0)],
 }
 LATENCY_PLANTS = [("early", "A"), ("early", "B"), ("late", "A"), ("late", "B")]
+
+# The control register takes edge bits of clk250 edge k at the clk125 edge
+# that trails edge k + 2 at the latest. That set appears a skew after edge
+# k + 2, so the first clk250 edge at or after it is k + 3.
 DOC_LATENCY_CLOCKS = 3
 UNUSED_ADDRESSES = (0xE, 0xF)
 READ_ONLY = ("STATUS", "PHASE", "INTEGRAL", "PRBS_ERRORS", "PRBS_STATUS")
@@ -93,7 +97,7 @@ async def control_words_against_model(dut, stream):
     last = await feeder
     await harness.words_pass(1)
 
-    # Replay the same half-words through the model
+    # Replay the same half-words through the model, clk125 before clk250 at each A edge
     restart_ps = harness.writes[0][0]
     writes = {t: (address, value) for t, address, value in harness.writes}
     seen = {t: outputs for t, outputs in harness.outputs_seen}
