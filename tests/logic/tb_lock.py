@@ -6,7 +6,9 @@ from pathlib import Path
 import cocotb
 
 from boreal.logicrun import load_plant
-from harness import lock_case, record
+from boreal.loop import Loop, closed_loop
+from boreal.plant import Plant
+from harness import Harness, lock_case, record
 
 TOPLEVEL = "rx_logic"
 ROOT = Path(__file__).resolve().parents[2]
@@ -14,6 +16,7 @@ CLOCK_PERIOD_S = 1e-9
 START_PHASES = 8
 TIMEOUT_WORDS = 1024
 SJ_WORDS = 250
+CLOSED_LOOP_HALF_WORDS = 600
 
 
 def plant_params():
@@ -80,3 +83,30 @@ async def training_without_transitions(dut, level):
     if level == 0:
         assert start == (0, 8), f"codes moved to {start} on a stream of zeros"
     assert not result["harness_errors"], f"harness errors: {result['harness_errors'][:3]}"
+
+
+@cocotb.test()
+@cocotb.parametrize(start_phase_ps=[0, 375])
+async def closed_loop_against_model(dut, start_phase_ps):
+    params = plant_params()
+    harness = Harness(dut, skew_s=params["clk125_skew_s"])
+    await harness.start()
+    await harness.reset()
+
+    # Close the logic around the plant from reset
+    plant = Plant(params, start_phase_s=start_phase_ps * 1e-12, seed=3)
+    await harness.run_plant(plant, CLOSED_LOOP_HALF_WORDS)
+    await harness.words_pass(2)
+    first, last = harness.plant_first, harness.plant_first + CLOSED_LOOP_HALF_WORDS - 1
+    logic = [(data, edge) for t, data, edge in harness.codes_seen
+             if harness.edge_ps(first) < t <= harness.edge_ps(last) + harness.skew_ps]
+
+    # Close the model's loop around a plant with the same seed
+    trace = closed_loop(Plant(params, start_phase_s=start_phase_ps * 1e-12, seed=3), Loop(), CLOSED_LOOP_HALF_WORDS)
+    model = [(int(data), int(edge)) for data, edge in zip(trace["data_code"], trace["edge_code"])]
+    differ = [index for index, (ours, theirs) in enumerate(zip(logic, model)) if ours != theirs]
+    dut._log.info(f"start phase {start_phase_ps} ps: {len(logic)} clk125 cycles, {len(differ)} differ from "
+                  f"boreal.loop.closed_loop, codes end at {logic[-1]} and {model[-1]}")
+    assert len(logic) == len(model) == CLOSED_LOOP_HALF_WORDS // 2, f"{len(logic)} and {len(model)} cycles"
+    assert not differ, f"codes differ from the model's closed loop from clk125 cycle {differ[0]}"
+    harness.check()
