@@ -29,7 +29,7 @@ def main():
     try:
         cases, figures = runner.run_all(work, jobs=JOBS, report=say)
         lines = logicrun.summarise(cases, figures)
-    except (RuntimeError, ValueError, OSError) as error:
+    except (RuntimeError, ValueError, OSError, ImportError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 

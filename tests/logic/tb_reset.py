@@ -39,29 +39,18 @@ async def watch_reset(dut, harness):
     return found
 
 
-def report(dut, found, test):
-    record("reset_unknown_outputs", len(found), test)
-    listed = ", ".join(f"{name}[{bit}]" for name, bit in sorted(found))
-    dut._log.info(f"reset_unknown_outputs = {len(found)} {listed}")
-    assert not found, f"outputs unknown under reset: {listed}"
-
-
 @cocotb.test()
-async def reset_from_power_up(dut):
-    # Assert reset at once with every input unknown
+async def reset_with_unknown_inputs(dut):
+    # Assert reset at power-up with every input unknown
     harness = Harness(dut)
     await harness.start(unknown_inputs=True)
-
-    # Look at every output bit for 16 words
     found = await watch_reset(dut, harness)
-    report(dut, found, "reset_from_power_up")
+    dut._log.info(f"power-up: {len(found)} output bits unknown under reset")
 
-
-@cocotb.test()
-async def reset_mid_run(dut):
-    # Run with quiet inputs, then assert reset and make every input unknown
-    harness = Harness(dut)
-    await harness.start()
+    # Run with quiet inputs, then assert reset mid-run and make every input unknown
+    await Timer(1, "ps")
+    for name in INPUTS:
+        getattr(dut, name).value = 0
     await harness.reset()
     await harness.words_pass(8)
     await Timer(2500, "ps")
@@ -69,7 +58,12 @@ async def reset_mid_run(dut):
     for name, width in INPUTS.items():
         getattr(dut, name).value = LogicArray("X" * width)
     await Timer(1, "ps")
+    mid_run = await watch_reset(dut, harness)
+    dut._log.info(f"mid-run: {len(mid_run)} output bits unknown under reset")
 
-    # Look at every output bit for 16 words
-    found = await watch_reset(dut, harness)
-    report(dut, found, "reset_mid_run")
+    # Count every output bit found unknown in either
+    found |= mid_run
+    record("reset_unknown_outputs", len(found), "reset_with_unknown_inputs")
+    listed = ", ".join(f"{name}[{bit}]" for name, bit in sorted(found))
+    dut._log.info(f"reset_unknown_outputs = {len(found)} {listed}")
+    assert not found, f"outputs unknown under reset: {listed}"
