@@ -15,11 +15,13 @@ module rx_bbpd (
     logic [7:0]        transition;
     logic [7:0]        early;
     logic [7:0]        late;
+    logic signed [2:0] pair [4];
+    logic signed [3:0] quad [2];
     logic signed [4:0] count_now;
     logic signed [4:0] count;
-    logic signed [4:0] count_older;
     logic signed [4:0] count_newer;
-    logic signed [5:0] sum;
+    logic signed [4:0] up_above;
+    logic signed [4:0] down_below;
 
     // Classify each edge bit
     assign history    = {d, last_bit};
@@ -27,35 +29,41 @@ module rx_bbpd (
     assign early      = transition & ~(e ^ history[7:0]);
     assign late       = transition & (e ^ history[7:0]);
 
-    // Count early minus late
+    // Count early minus late in a tree
     always_comb begin
-        count_now = '0;
-        for (int k = 0; k < 8; k++)
-            count_now = count_now + $signed({4'b0, early[k]}) - $signed({4'b0, late[k]});
+        for (int k = 0; k < 4; k++)
+            pair[k] = $signed({2'b0, early[2 * k]}) + $signed({2'b0, early[2 * k + 1]})
+                    - $signed({2'b0, late[2 * k]}) - $signed({2'b0, late[2 * k + 1]});
+        for (int k = 0; k < 2; k++)
+            quad[k] = pair[2 * k] + pair[2 * k + 1];
+        count_now = quad[0] + quad[1];
     end
 
     // Register every half-word count
-    // The pair that the vote reads is loaded on B edges only, so it is stable
-    // across the A edge that clk125 trails by the divider skew.
+    // The registers that the vote reads are loaded on B edges only, so they
+    // are stable across the A edge that clk125 trails by the divider skew.
+    // The older count is kept as the two thresholds that the newer one must
+    // pass, which leaves only a compare between them and the vote.
     always_ff @(posedge clk250 or negedge rst250_n) begin
         if (!rst250_n) begin
             last_bit    <= 1'b0;
             count       <= '0;
-            count_older <= '0;
             count_newer <= '0;
+            up_above    <= 5'sd1;
+            down_below  <= -5'sd1;
         end else begin
             last_bit <= d[7];
             count    <= count_now;
             if (b_edge) begin
-                count_older <= count;
                 count_newer <= count_now;
+                up_above    <= 5'sd1 - count;
+                down_below  <= -5'sd1 - count;
             end
         end
     end
 
     // Vote on the sign of the sum
-    assign sum       = {count_older[4], count_older} + {count_newer[4], count_newer};
-    assign vote_up   = !sum[5] && (sum != '0);
-    assign vote_down = sum[5];
+    assign vote_up   = (count_newer >= up_above);
+    assign vote_down = (count_newer <= down_below);
 
 endmodule
