@@ -55,7 +55,7 @@ def lines(isi_width, tracking_pp, spacing, edge_offset_v, crossing_slope, dcd, a
     counted whole because the model holds no window width.
     """
     deterministic = {
-        "isi": ui - isi_width,
+        "isi": max(0.0, ui - isi_width),
         "loop": tracking_pp,
         "spacing": 2 * spacing,
         "edge_offset": 2 * edge_offset_v / crossing_slope,
