@@ -12,6 +12,13 @@ SEED = 7
 SEARCH_HIGH_UIPP = 4.0
 SEARCH_STEPS = 7
 TARGET_BER = 1e-12
+WORD = 16 * UI
+CODE_STEP = 1e-9 / loop.CODES
+
+SSC_DEVIATION = 0.005
+SSC_HZ = 33e3
+SSC_WORDS_EACH_SIDE = 300
+START_PHASES = 32
 
 
 def start_phase(params, lock_delay, code=0):
@@ -62,3 +69,46 @@ def tolerance(params, lock_delay, delays, bathtub_ber, report=None, known=None):
             report(f"SJ {amplitude:.3f} UIpp at 1 MHz: BER estimate {ber:.3g}")
         return ber <= TARGET_BER
     return search(passes)
+
+
+def ssc_tracking(params, lock_delay, delays, bathtub_ber, deviation=SSC_DEVIATION, frequency=SSC_HZ,
+                 words_each_side=SSC_WORDS_EACH_SIDE, seed=SEED):
+    """BER estimate while tracking a triangular down-spread, over a window around its fastest turn.
+
+    The window starts words_each_side words before the spread turns from
+    its deepest point back up, with the loop in track and its integral
+    holding the frequency offset of that moment, because a whole 30 us
+    period would cost ten times the CPU and the turn is where the error peaks.
+    """
+    period = 1.0 / frequency
+    before = words_each_side * WORD
+    shift = period / 2 - before
+    rate = deviation * (1 - 2 * abs((shift % period) / period - 0.5))
+    lane = plant.Plant(params, seed=seed, ssc=(deviation, frequency, shift),
+                       start_phase_s=start_phase(params, lock_delay))
+    machine = loop.Loop()
+    machine.state = loop.TRACK
+    machine.integral = int(round(rate * WORD / CODE_STEP * loop.FRACTION))
+    trace = loop.closed_loop(lane, machine, 4 * words_each_side, centre=lock_delay)
+    settle = 16 * 32
+    return ber_with_tracking(delays, bathtub_ber, trace["sample_delay"][settle:]), trace
+
+
+def lock_time(params, lock_delay, phases=START_PHASES, seed=SEED):
+    """Worst time (s) from reset to locked over start phases spread across one clock period.
+
+    Track always ends in locked LOCK_WORDS words later unless the time-out
+    comes first, so each run stops when track begins and adds those words.
+    """
+    worst = 0.0
+    for j in range(phases):
+        phase = start_phase(params, lock_delay) + j * 1e-9 / phases
+        lane = plant.Plant(params, seed=seed + j, start_phase_s=phase)
+        machine = loop.Loop()
+        timeout = machine.reg("TIMEOUT_WORDS")
+        trace = loop.closed_loop(lane, machine, 2 * timeout, centre=lock_delay,
+                                 stop=lambda m: m.state != loop.ACQUIRE)
+        if machine.state != loop.TRACK or machine.words + machine.reg("LOCK_WORDS") >= timeout:
+            return float("inf")
+        worst = max(worst, trace["time"][-1] + machine.reg("LOCK_WORDS") * WORD)
+    return worst

@@ -380,7 +380,7 @@ class Schedule:
         return self.codes[bisect.bisect_right(self.times, time) - 1]
 
 
-def closed_loop(plant, loop, half_words, boundary=False, centre=None):
+def closed_loop(plant, loop, half_words, boundary=False, centre=None, stop=None):
     """Close the loop around the plant for a number of half-words.
 
     Each clk125 edge follows the A edge at which odd half-word k enters the
@@ -392,7 +392,8 @@ def closed_loop(plant, loop, half_words, boundary=False, centre=None):
     Returns per clk125 edge its time, vote, state and codes, and per data
     sample its instant and its delay from the launch of the bit it samples,
     the bit taken as the one whose launch lies nearest `centre` before the
-    instant (default the pulse peak).
+    instant (default the pulse peak). The run ends early at the first clk125
+    edge after which stop(loop) is true.
     """
     params = plant.params
     data = Schedule(loop.data_set.code)
@@ -421,6 +422,8 @@ def closed_loop(plant, loop, half_words, boundary=False, centre=None):
             data.add(when, loop.data_set.code)
             edge.add(when, loop.edge_set.code)
         loop.clk250(d, e)
+        if stop is not None and a_edge and stop(loop):
+            break
 
     instants = np.array(instants)
     trace = {name: np.array(values) for name, values in edges.items()}
@@ -440,7 +443,7 @@ def record_edge(edges, loop, time):
 
 def sample_delays(plant, instants, centre):
     """Delay of each sampling instant from the launch of the bit it reads, within half a UI of centre."""
-    guess = np.rint((instants - plant.start_phase - centre) / plant.tx_ui).astype(int)
+    guess = np.rint(plant.launch_index(instants - centre)).astype(int)
     reach = int(math.ceil(plant.sj_uipp)) + 2
     candidates = guess[:, None] + np.arange(-reach, reach + 1)[None, :]
     delays = instants[:, None] - plant.tx_time(candidates)

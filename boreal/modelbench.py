@@ -89,7 +89,14 @@ def analyse(params, report_line=say):
     report_line("jitter tolerance search at 1 MHz")
     tolerance = jtol.tolerance(params, lock_delay, delays, ber, report=report_line, known={1.0: sample_delays})
 
-    figures = {"jtol_uipp": tolerance}
+    # Stretch rows, spread-spectrum tracking and lock time
+    report_line("spread-spectrum tracking and lock time")
+    ssc_ber, _ = jtol.ssc_tracking(params, lock_delay, delays, ber)
+    lock_time = jtol.lock_time(params, lock_delay)
+
+    figures = {"jtol_uipp": tolerance,
+               "ssc_log10_ber": float(np.log10(max(ssc_ber, BER_FLOOR))),
+               "lock_time_us": lock_time * 1e6}
     figures.update({f"budget_{name}_ps": value * 1e12 for name, value in lines.items()})
     figures.update({
         "pda_eye_height_mv": worst["height"] * 1e3,
@@ -106,8 +113,12 @@ def analyse(params, report_line=say):
         "ber_log10": float(np.log10(max(ber_lock, BER_FLOOR))),
     })
     floored = " (held at its floor of -40)" if ber_lock <= BER_FLOOR else ""
+    ssc_floored = " (held at its floor of -40)" if ssc_ber <= BER_FLOOR else ""
     notes = {
         "ber": f"ber_log10 at the lock point{floored} {assumed}",
+        "ssc": (f"ssc_log10_ber{ssc_floored} over {2 * jtol.SSC_WORDS_EACH_SIDE} words about the turn of a 0.5 % "
+                f"down-spread at 33 kHz, {assumed}"),
+        "jtol": f"jtol_uipp is the largest SJ at 1 MHz whose BER estimate stays at or below 1e-12, {assumed}",
         "offset": (f"sampler offset {offset * 1e3:.3g} mV at 3 sigma, {params['sampler_offset_source']}"
                    + (" (not measured in this run)" if params["sampler_offset_source"] == "assumed" else "")),
     }

@@ -173,7 +173,9 @@ class Plant:
 
     The slicer input is v(t) = sum of b[n] * pulse(t - t_tx(n)) with b = +-1,
     and t_tx(n) = start_phase_s + n * UI / (1 + ppm * 1e-6) plus sinusoidal
-    jitter of sj_uipp peak to peak at sj_hz. Bits repeat cyclically (PRBS7
+    jitter of sj_uipp peak to peak at sj_hz, and with ssc = (deviation,
+    frequency, shift) a triangular down-spread read shift seconds into its
+    period at t = 0. Bits repeat cyclically (PRBS7
     by default). Each sample adds Gaussian noise of sigma_v_slicer_v and
     timing jitter of sigma_t_clock_s from one seeded numpy Generator, unless
     noise is False.
@@ -221,10 +223,22 @@ class Plant:
         n = np.asarray(n, dtype=float)
         t = self.start_phase + n * self.tx_ui
         if self.ssc is not None:
-            t = t + ssc_displacement(t, *self.ssc)
+            deviation, frequency, shift = self.ssc
+            t = t + ssc_displacement(t + shift, deviation, frequency) - ssc_displacement(shift, deviation, frequency)
         if self.sj_uipp:
             t = t + 0.5 * self.sj_uipp * self.ui * np.sin(2 * np.pi * self.sj_hz * n * self.ui)
         return t
+
+    def launch_index(self, times):
+        """Index (float) of the bit launched nearest each time, spread included and SJ left out."""
+        times = np.asarray(times, dtype=float)
+        n = (times - self.start_phase) / self.tx_ui
+        if self.ssc is not None:
+            deviation, frequency, shift = self.ssc
+            nominal = self.start_phase + n * self.tx_ui
+            drift = ssc_displacement(nominal + shift, deviation, frequency) - ssc_displacement(shift, deviation, frequency)
+            n = (times - drift - self.start_phase) / self.tx_ui
+        return n
 
     def symbol(self, n):
         return self.symbols[np.mod(n, self.bits.size)]
@@ -232,14 +246,14 @@ class Plant:
     def voltage(self, times):
         """Noiseless slicer input (V differential) at the given times."""
         times = np.atleast_1d(np.asarray(times, dtype=float))
-        newest = np.floor((times - self.start_phase) / self.tx_ui).astype(int) + 2 + int(math.ceil(self.sj_uipp))
+        newest = np.floor(self.launch_index(times)).astype(int) + 2 + int(math.ceil(self.sj_uipp))
         n = newest[:, None] - np.arange(self.span)[None, :]
         age = times[:, None] - self.tx_time(n)
         return np.sum(self.symbol(n) * np.interp(age, self.pulse_t, self.pulse, left=0.0, right=0.0), axis=1)
 
     def bit_at(self, t):
         """Index and value of the bit whose main cursor lies nearest time t."""
-        guess = int(round((t - self.start_phase - self.peak_delay) / self.tx_ui))
+        guess = int(round(float(self.launch_index(t - self.peak_delay))))
         candidates = np.arange(guess - 2, guess + 3)
         best = int(candidates[np.argmin(np.abs(self.tx_time(candidates) + self.peak_delay - t))])
         return best, int(self.bits[best % self.bits.size])

@@ -51,3 +51,42 @@ def test_tracking_error_grows_with_the_jitter():
     large = np.ptp(jtol.track(params, LOCK, 2.0)[0])
     print(f"tracking error {small * 1e12:.0f} ps at 0.2 UIpp, {large * 1e12:.0f} ps at 2 UIpp")
     assert large > 1.5 * small
+
+
+def test_spread_spectrum_is_tracked_through_its_turn():
+    params = model_cases.params(capture=1.5e-9, control=1.0e-9)
+    delays = np.arange(LOCK - 400e-12, LOCK + 400e-12, 2e-12)
+    ber = np.where(np.abs(delays - LOCK) < 200e-12, 1e-20, 0.5)
+    estimate, trace = jtol.ssc_tracking(params, LOCK, delays, ber, words_each_side=150)
+    spread = np.ptp(trace["sample_delay"][16 * 32:])
+    print(f"spread-spectrum tracking error {spread * 1e12:.0f} ps pp, BER estimate {estimate:.3g}")
+    assert spread < 300e-12
+    assert estimate < 1e-12
+
+
+def test_spread_spectrum_moves_the_launch_by_its_integral():
+    from boreal.plant import ssc_displacement
+    period = 1 / 33e3
+    assert ssc_displacement(period, 0.005, 33e3) == pytest.approx(0.005 * period / 2)
+    assert ssc_displacement(period / 2, 0.005, 33e3) == pytest.approx(0.005 * period / 4)
+    assert ssc_displacement(period / 4, 0.005, 33e3) == pytest.approx(0.005 * period / 16)
+
+
+def test_lock_time_from_every_phase():
+    params = model_cases.params(capture=1.5e-9, control=1.0e-9)
+    worst = jtol.lock_time(params, LOCK, phases=8)
+    print(f"worst lock time {worst * 1e6:.2f} us over 8 phases")
+    assert 128 * 8e-9 < worst < 4e-6
+
+
+def test_lock_time_without_transitions_is_never(monkeypatch):
+    from boreal import plant
+    params = model_cases.params()
+
+    class Quiet(plant.Plant):
+        def __init__(self, *args, **kwargs):
+            kwargs["bits"] = [1] * 16
+            super().__init__(*args, **kwargs)
+
+    monkeypatch.setattr(jtol.plant, "Plant", Quiet)
+    assert jtol.lock_time(params, LOCK, phases=1) == float("inf")
