@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from boreal import loop, plant, stateye
+from boreal import loop, plant
 
 UI = 500e-12
 SJ_HZ = 1e6

@@ -31,7 +31,6 @@ REGISTERS = {
     0x8: ("OVERRIDE_CODE", 0x1F, 0),
 }
 ADDRESS = {name: address for address, (name, _, _) in REGISTERS.items()}
-READ_ONLY = {0x9: "STATUS", 0xA: "PHASE", 0xB: "INTEGRAL", 0xC: "PRBS_ERRORS", 0xD: "PRBS_STATUS"}
 OVERRIDE, RESTART, PRBS_CLEAR = 0x1, 0x2, 0x4
 PRBS_DROP = 4
 

@@ -12,7 +12,6 @@ CODES = 32
 UI = 500e-12
 CLOCK_PERIOD = 1e-9
 HALF_WORD = 8
-PULSE_STEP = 5e-12
 
 # Quarter cycles of clk_d from the sampling clock edge of d[7] to the
 # demux load edge that delivers the half-word (de.q3 in the lane's word order)
@@ -175,10 +174,11 @@ class Plant:
     and t_tx(n) = start_phase_s + n * UI / (1 + ppm * 1e-6) plus sinusoidal
     jitter of sj_uipp peak to peak at sj_hz, and with ssc = (deviation,
     frequency, shift) a triangular down-spread read shift seconds into its
-    period at t = 0. Bits repeat cyclically (PRBS7
-    by default). Each sample adds Gaussian noise of sigma_v_slicer_v and
-    timing jitter of sigma_t_clock_s from one seeded numpy Generator, unless
-    noise is False.
+    period at t = 0. Bits repeat cyclically (PRBS7 by default). Each sample
+    adds Gaussian noise of sigma_v_slicer_v and timing jitter of
+    sigma_t_clock_s from one seeded numpy Generator, unless noise is False.
+    offsets_v holds the sampler offsets (V) of data even, data odd, edge
+    even and edge odd slots.
 
     Data slot m is sampled at m * UI + reference_s + delay(code) +
     aperture_s, odd slots dcd_s later, and the edge sample of slot m lies
