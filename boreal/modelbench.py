@@ -1,6 +1,7 @@
 """Model bench: noise, plant, eyes, budget and jitter tolerance at one corner."""
 
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -129,6 +130,7 @@ def run(cfg, blocks, entry):
     """Model entry prints the model's figures; lane entry returns the plant."""
     if entry not in ("model", "lane"):
         raise ValueError(f"entry must be model or lane, got {entry!r}")
+    cfg = dict(cfg, dir=Path(cfg["dir"]))
     cfg["dir"].mkdir(parents=True, exist_ok=True)
     params, figures = build_plant(cfg, blocks)
     say(f"slicer noise {figures['sigma_v_slicer_v'] * 1e3:.3g} mV rms, interpolator noise "

@@ -184,6 +184,10 @@ class Plant:
     aperture_s, odd slots dcd_s later, and the edge sample of slot m lies
     half a UI before it, timed by the edge interpolator's own code. The
     receiver's bench clock I rises at t = 0 and every 1 ns.
+
+    A testbench asks for half_word(k, ...) with k = 0, 1, 2 and so on, and
+    gives the logic each half-word at the clk250 edge ready_time(k). The
+    odd half-words are the ones taken at A edges, where clk125 follows.
     """
 
     def __init__(self, params, bits=None, sj_uipp=0.0, sj_hz=1e6, ppm=0.0, start_phase_s=0.0,
@@ -324,7 +328,10 @@ class Plant:
         return record["data_times"][-1] - self.params["aperture_s"] + LOAD_AFTER_LAST_BIT
 
     def ready_time(self, k):
-        """The clk250 edge at which half-word k enters the logic's input register (s)."""
+        """The clk250 edge at which half-word k enters the logic's input register (s).
+
+        Valid once half_word(k) has been asked for, and for the 64 half-words after it.
+        """
         return self.load_time(k) + self.params["capture_after_load_s"]
 
     def record(self, k):
