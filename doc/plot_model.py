@@ -58,9 +58,12 @@ def training_plot(params, axes_module, path):
     trace = loop.closed_loop(lane, machine, 2 * TRAINING_WORDS, centre=lock_delay)
 
     figure, axes = axes_module.subplots(figsize=(6.4, 3.8), dpi=80)
-    time_us = trace["time"] * 1e6
-    data = unwrapped(trace["data_code"])
-    edge = unwrapped(trace["edge_code"])
+    # Start from the reset codes, and keep the edge code beside the data code
+    time_us = np.concatenate([[0.0], trace["time"] * 1e6])
+    data_codes = np.concatenate([[0], trace["data_code"]])
+    edge_codes = np.concatenate([[machine.reg("EDGE_OFFSET")], trace["edge_code"]])
+    data = unwrapped(data_codes)
+    edge = data + np.array([loop.fold(int(e) - int(d)) for d, e in zip(data_codes, edge_codes)])
     axes.step(time_us, data, where="post", label="data code")
     axes.step(time_us, edge, where="post", label="edge code", alpha=0.6)
     for state in (loop.TRACK, loop.LOCKED):
