@@ -53,10 +53,11 @@ def search(passes, high=SEARCH_HIGH_UIPP, steps=SEARCH_STEPS):
     return low
 
 
-def tolerance(params, lock_delay, delays, bathtub_ber, report=None, known=None):
+def tolerance(params, lock_delay, delays, bathtub_ber, report=None, known=None, assumed=""):
     """Jitter tolerance (UIpp) at 1 MHz for a BER estimate of 1e-12.
 
-    `known` maps amplitudes already run with track() to their sample delays.
+    `known` maps amplitudes already run with track() to their sample delays,
+    and `assumed` is the bathtub's noise and jitter, printed with each estimate.
     """
     known = dict(known or {})
 
@@ -66,7 +67,8 @@ def tolerance(params, lock_delay, delays, bathtub_ber, report=None, known=None):
         sample_delays = known[amplitude]
         ber = ber_with_tracking(delays, bathtub_ber, sample_delays)
         if report:
-            report(f"SJ {amplitude:.3f} UIpp at 1 MHz: BER estimate {ber:.3g}")
+            shown = f"{ber:.3g}" if ber > 1e-40 else "below 1e-40"
+            report(f"SJ {amplitude:.3f} UIpp at 1 MHz: BER estimate {shown}, {assumed}")
         return ber <= TARGET_BER
     return search(passes)
 

@@ -88,7 +88,8 @@ def analyse(params, report_line=say):
 
     # Jitter tolerance search
     report_line("jitter tolerance search at 1 MHz")
-    tolerance = jtol.tolerance(params, lock_delay, delays, ber, report=report_line, known={1.0: sample_delays})
+    tolerance = jtol.tolerance(params, lock_delay, delays, ber, report=report_line,
+                               known={1.0: sample_delays}, assumed=assumed)
 
     # Stretch rows, spread-spectrum tracking and lock time
     report_line("spread-spectrum tracking and lock time")
