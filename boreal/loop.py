@@ -355,7 +355,10 @@ class Loop:
 
 
 def _bits(values, name):
-    values = list(values)
+    try:
+        values = list(values)
+    except TypeError:
+        raise ValueError(f"{name} must be {HALF_WORD} bits of 0 or 1, got {values!r}") from None
     if len(values) != HALF_WORD or any(v not in (0, 1) for v in values):
         raise ValueError(f"{name} must be {HALF_WORD} bits of 0 or 1, got {values!r}")
     return [int(v) for v in values]

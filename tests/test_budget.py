@@ -67,3 +67,15 @@ def test_budget_lines_add_up():
     assert lines["dj"] == pytest.approx(dj)
     assert lines["tj"] == pytest.approx(dj + 14.07 * 2e-12)
     assert lines["margin"] == pytest.approx(500e-12 - lines["tj"])
+
+
+def test_spacing_error_picks_the_worst_in_either_order():
+    linear = 640e-12 + 31.25e-12 * np.arange(32)
+    first = linear.copy()
+    first[3] -= 10e-12
+    first[20] += 6e-12
+    second = linear.copy()
+    second[3] += 6e-12
+    second[20] -= 10e-12
+    assert budget.spacing_error(first % 1e-9) == pytest.approx(10e-12)
+    assert budget.spacing_error(second % 1e-9) == pytest.approx(10e-12)

@@ -212,3 +212,9 @@ def test_limit_cycle_span_leaves_out_rare_visits_and_wraps():
     codes = [30] * 2 + [31] * 200 + [0] * 400 + [1] * 200 + [2] * 3
     assert loop.limit_cycle_span(codes) == 3
     assert loop.limit_cycle_span(codes, share=0.0) == 5
+
+
+@pytest.mark.parametrize("d, e", [([0] * 7, [0] * 8), ([0] * 8, [0] * 7 + [2]), (None, [0] * 8)])
+def test_garbled_half_word_fails(d, e):
+    with pytest.raises(ValueError):
+        loop.Loop().clk250(d, e)

@@ -80,3 +80,10 @@ def test_estimate_states_its_noise_and_jitter():
     print(f"BER {ber:.3g}, {text}")
     assert ber == pytest.approx(q(4), rel=0.02)
     assert "50 mV rms" in text and "3 ps rms" in text and "offset 0 mV" in text
+
+
+def test_bathtub_that_never_rises_fails():
+    delays = np.arange(0, 100e-12, 1e-12)
+    with pytest.raises(ValueError, match="does not rise"):
+        stateye.width_at(delays, np.full(delays.size, 1e-20))
+    assert stateye.width_at(delays, np.full(delays.size, 1e-3)) == 0.0
