@@ -31,7 +31,6 @@ REGISTERS = {
     0x8: ("OVERRIDE_CODE", 0x1F, 0),
 }
 ADDRESS = {name: address for address, (name, _, _) in REGISTERS.items()}
-READ_ONLY = {0x9: "STATUS", 0xA: "PHASE", 0xB: "INTEGRAL", 0xC: "PRBS_ERRORS", 0xD: "PRBS_STATUS"}
 OVERRIDE, RESTART, PRBS_CLEAR = 0x1, 0x2, 0x4
 PRBS_DROP = 4
 
@@ -356,7 +355,10 @@ class Loop:
 
 
 def _bits(values, name):
-    values = list(values)
+    try:
+        values = list(values)
+    except TypeError:
+        raise ValueError(f"{name} must be {HALF_WORD} bits of 0 or 1, got {values!r}") from None
     if len(values) != HALF_WORD or any(v not in (0, 1) for v in values):
         raise ValueError(f"{name} must be {HALF_WORD} bits of 0 or 1, got {values!r}")
     return [int(v) for v in values]

@@ -1,6 +1,7 @@
 """Model bench: noise, plant, eyes, budget and jitter tolerance at one corner."""
 
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -87,7 +88,8 @@ def analyse(params, report_line=say):
 
     # Jitter tolerance search
     report_line("jitter tolerance search at 1 MHz")
-    tolerance = jtol.tolerance(params, lock_delay, delays, ber, report=report_line, known={1.0: sample_delays})
+    tolerance = jtol.tolerance(params, lock_delay, delays, ber, report=report_line,
+                               known={1.0: sample_delays}, assumed=assumed)
 
     # Stretch rows, spread-spectrum tracking and lock time
     report_line("spread-spectrum tracking and lock time")
@@ -129,6 +131,7 @@ def run(cfg, blocks, entry):
     """Model entry prints the model's figures; lane entry returns the plant."""
     if entry not in ("model", "lane"):
         raise ValueError(f"entry must be model or lane, got {entry!r}")
+    cfg = dict(cfg, dir=Path(cfg["dir"]))
     cfg["dir"].mkdir(parents=True, exist_ok=True)
     params, figures = build_plant(cfg, blocks)
     say(f"slicer noise {figures['sigma_v_slicer_v'] * 1e3:.3g} mV rms, interpolator noise "

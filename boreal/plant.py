@@ -12,7 +12,6 @@ CODES = 32
 UI = 500e-12
 CLOCK_PERIOD = 1e-9
 HALF_WORD = 8
-PULSE_STEP = 5e-12
 
 # Quarter cycles of clk_d from the sampling clock edge of d[7] to the
 # demux load edge that delivers the half-word (de.q3 in the lane's word order)
@@ -175,15 +174,20 @@ class Plant:
     and t_tx(n) = start_phase_s + n * UI / (1 + ppm * 1e-6) plus sinusoidal
     jitter of sj_uipp peak to peak at sj_hz, and with ssc = (deviation,
     frequency, shift) a triangular down-spread read shift seconds into its
-    period at t = 0. Bits repeat cyclically (PRBS7
-    by default). Each sample adds Gaussian noise of sigma_v_slicer_v and
-    timing jitter of sigma_t_clock_s from one seeded numpy Generator, unless
-    noise is False.
+    period at t = 0. Bits repeat cyclically (PRBS7 by default). Each sample
+    adds Gaussian noise of sigma_v_slicer_v and timing jitter of
+    sigma_t_clock_s from one seeded numpy Generator, unless noise is False.
+    offsets_v holds the sampler offsets (V) of data even, data odd, edge
+    even and edge odd slots.
 
     Data slot m is sampled at m * UI + reference_s + delay(code) +
     aperture_s, odd slots dcd_s later, and the edge sample of slot m lies
     half a UI before it, timed by the edge interpolator's own code. The
     receiver's bench clock I rises at t = 0 and every 1 ns.
+
+    A testbench asks for half_word(k, ...) with k = 0, 1, 2 and so on, and
+    gives the logic each half-word at the clk250 edge ready_time(k). The
+    odd half-words are the ones taken at A edges, where clk125 follows.
     """
 
     def __init__(self, params, bits=None, sj_uipp=0.0, sj_hz=1e6, ppm=0.0, start_phase_s=0.0,
@@ -324,7 +328,10 @@ class Plant:
         return record["data_times"][-1] - self.params["aperture_s"] + LOAD_AFTER_LAST_BIT
 
     def ready_time(self, k):
-        """The clk250 edge at which half-word k enters the logic's input register (s)."""
+        """The clk250 edge at which half-word k enters the logic's input register (s).
+
+        Valid once half_word(k) has been asked for, and for the 64 half-words after it.
+        """
         return self.load_time(k) + self.params["capture_after_load_s"]
 
     def record(self, k):
