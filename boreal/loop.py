@@ -117,6 +117,11 @@ def targets(phase, edge_offset):
     return data, (data + edge_offset) % CODES
 
 
+def offset_update(offset, register):
+    """Edge offset in effect after one update, at most 2 codes toward the register."""
+    return (offset + clamp(fold(register - offset), -2, 2)) % CODES
+
+
 def prbs7_next(history):
     """Next bit of b[n] = b[n-7] xor b[n-6] from the last seven, oldest first."""
     return history[-7] ^ history[-6]
@@ -152,6 +157,7 @@ class Loop:
         self.integral = 0
         self.data_set = code_set(0)
         self.edge_set = code_set(self.reg("EDGE_OFFSET"))
+        self.edge_offset = self.reg("EDGE_OFFSET")
         self.counts = [0, 0]
         self.previous_d7 = 0
         self.last_vote = 0
@@ -243,7 +249,8 @@ class Loop:
         self.sequence(v)
 
     def update_sets(self):
-        data_target, edge_target = targets(self.phase, self.reg("EDGE_OFFSET"))
+        self.edge_offset = offset_update(self.edge_offset, self.reg("EDGE_OFFSET"))
+        data_target, edge_target = targets(self.phase, self.edge_offset)
         self.data_set = next_set(self.data_set, data_target)
         self.edge_set = next_set(self.edge_set, edge_target)
 
@@ -283,7 +290,8 @@ class Loop:
             for bit in bits[7:]:
                 mismatches += bit != prbs7_next(history)
                 history.append(bit)
-            self.prbs_sync = mismatches == 0
+            # Seven zeros never occur in PRBS7, so a stuck lane can't seed
+            self.prbs_sync = mismatches == 0 and any(bits[:7])
             self.prbs_state = history[-7:]
             return
         history = list(self.prbs_state)

@@ -141,7 +141,7 @@ While CTRL.OVERRIDE is set, the data target T moves toward OVERRIDE_CODE by at m
 PRBS7 checker
 -------------
 
-The checker runs on each valid word, oldest bit first, with the sequence b[n] = b[n-7] xor b[n-6]. While unsynchronised it loads its state from the word's bits 0 to 6 and checks bits 7 to 15. Once synchronised it compares all 16 bits with its own sequence and adds every mismatch to PRBS_ERRORS, which saturates at 65535. A word with more than 4 mismatches drops synchronisation, and the next word seeds the checker again. A single wrong bit therefore counts once. CTRL.PRBS_CLEAR clears the count and drops synchronisation.
+The checker runs on each valid word, oldest bit first, with the sequence b[n] = b[n-7] xor b[n-6]. While unsynchronised it loads its state from the word's bits 0 to 6 and checks bits 7 to 15, and it synchronises on a word with no mismatch there. A seed of seven zeros is refused, because PRBS7 never holds seven zeros, so a lane stuck at zero never synchronises. Once synchronised it compares all 16 bits with its own sequence and adds every mismatch to PRBS_ERRORS, which saturates at 65535. A word with more than 4 mismatches drops synchronisation, and the next word seeds the checker again. A single wrong bit therefore counts once. CTRL.PRBS_CLEAR clears the count and drops synchronisation.
 
 Registers
 ---------

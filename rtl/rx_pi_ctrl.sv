@@ -67,6 +67,9 @@ module rx_pi_ctrl (
 
     logic [14:0] data_set;
     logic [14:0] edge_set;
+    logic [4:0]  offset;
+    logic [4:0]  offset_diff;
+    logic [4:0]  offset_next;
     logic [4:0]  edge_base;
     logic [14:0] data_down;
     logic [14:0] data_hold;
@@ -75,16 +78,38 @@ module rx_pi_ctrl (
     logic [14:0] edge_hold;
     logic [14:0] edge_up;
 
+    // Move the offset in effect at most 2 codes toward the register
+    // A write to EDGE_OFFSET would otherwise jump the edge set by up to 16
+    // codes and could flip a sign while its pair still carries units.
+    assign offset_diff = edge_offset - offset;
+    always_comb begin
+        if (offset_diff == 5'd0)
+            offset_next = offset;
+        else if (offset_diff == 5'd1 || offset_diff == 5'd31)
+            offset_next = edge_offset;
+        else if (!offset_diff[4])
+            offset_next = offset + 5'd2;
+        else
+            offset_next = offset - 5'd2;
+    end
+
     // Decode the three candidates ahead of the vote
     // The edge steps subtract the edge code less the offset, which depends
     // on registers only, so no adder follows the edge target's own.
-    assign edge_base = ecode - edge_offset;
+    assign edge_base = ecode - offset_next;
     assign data_down = update ? next_set(data_set, target_down, target_down - dcode) : data_set;
     assign data_hold = update ? next_set(data_set, target_hold, target_hold - dcode) : data_set;
     assign data_up   = update ? next_set(data_set, target_up, target_up - dcode) : data_set;
-    assign edge_down = update ? next_set(edge_set, target_down + edge_offset, target_down - edge_base) : edge_set;
-    assign edge_hold = update ? next_set(edge_set, target_hold + edge_offset, target_hold - edge_base) : edge_set;
-    assign edge_up   = update ? next_set(edge_set, target_up + edge_offset, target_up - edge_base) : edge_set;
+    assign edge_down = update ? next_set(edge_set, target_down + offset_next, target_down - edge_base) : edge_set;
+    assign edge_hold = update ? next_set(edge_set, target_hold + offset_next, target_hold - edge_base) : edge_set;
+    assign edge_up   = update ? next_set(edge_set, target_up + offset_next, target_up - edge_base) : edge_set;
+
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n)
+            offset <= 5'd8;
+        else if (update)
+            offset <= offset_next;
+    end
 
     // Let the vote select
     always_ff @(posedge clk125 or negedge rst125_n) begin

@@ -61,8 +61,9 @@ module rx_prbs7_chk (
                     synced <= 1'b0;
             end else begin
                 // Seed from the word and synchronise on a clean match
+                // Seven zeros never occur in PRBS7, so a stuck lane can't seed.
                 expected <= seeded_next;
-                synced   <= (seeded[8:0] == word[15:7]);
+                synced   <= (word[6:0] != 7'd0) && (seeded[8:0] == word[15:7]);
             end
         end
     end

@@ -177,6 +177,41 @@ def test_prbs_checker_counts_one_wrong_bit_once():
     assert machine.read(0xC) == 1 and machine.read(0xD) == 1
 
 
+def test_edge_offset_moves_two_codes_either_way():
+    assert loop.offset_update(8, 16) == 10
+    assert loop.offset_update(8, 9) == 9
+    assert loop.offset_update(30, 2) == 0
+    assert loop.offset_update(2, 30) == 0
+    assert loop.offset_update(16, 0) == 14
+
+
+def test_edge_offset_write_never_jumps_the_edge_set():
+    machine = loop.Loop()
+    word(machine, QUIET)
+    machine.write(0x4, 24)
+    codes = [machine.edge_set.code]
+    for _ in range(10):
+        word(machine, QUIET)
+        codes.append(machine.edge_set.code)
+    steps = [abs(loop.fold(b - a)) for a, b in zip(codes, codes[1:])]
+    print(f"edge codes after the write: {codes}")
+    assert codes[-1] == 24 and max(steps) <= 2
+
+
+def test_prbs_checker_refuses_a_stuck_lane():
+    from boreal.prbs import prbs7
+    for bits, synced in (([0] * 128, 0), (prbs7(128), 1)):
+        machine = loop.Loop()
+        for n in range(8):
+            chunk = bits[16 * n:16 * n + 16]
+            machine.clk250(chunk[:8], [0] * 8)
+            machine.clk125()
+            machine.clk250(chunk[8:], [0] * 8)
+        machine.clk250(*QUIET)
+        machine.clk125()
+        assert machine.read(0xD) == synced
+
+
 def dr3_code_span(boundary):
     """Limit cycle of a one-code loop around a crossing that sits exactly on a code."""
     params = model_cases.params()
