@@ -288,6 +288,15 @@ async def prbs7_clean(dut):
 
 
 @cocotb.test()
+async def prbs7_stuck_lane(dut):
+    """A lane stuck at zero never synchronises, because PRBS7 never holds seven zeros."""
+    await start_prbs7(dut)
+    await feed(dut, [0] * 20)
+    dut._log.info("stuck at zero: synced = %d", value(dut.synced))
+    assert value(dut.synced) == 0
+
+
+@cocotb.test()
 async def prbs7_planted_errors(dut):
     """Each isolated wrong bit counts exactly once, at any place in the word."""
     await start_prbs7(dut)
