@@ -187,8 +187,11 @@ def _runner():
     return module
 
 
-def lock(plant_path_or_dict, work_dir, seed=1):
+def lock(plant_path_or_dict, work_dir, seed=1, start_phase_s=0.0):
     """Train the logic in Icarus on a corner's plant and return where it locked.
+
+    start_phase_s is the launch time of the transmitter's first bit against
+    the bench clock, whose I phase rises at t = 0 and every 1 ns.
 
     Returns data_code (the most frequent data code over the second half of
     the hold), edge_code, data_span (first and last code the data code
@@ -198,6 +201,8 @@ def lock(plant_path_or_dict, work_dir, seed=1):
     params = load_plant(plant_path_or_dict)
     if isinstance(seed, bool) or not isinstance(seed, numbers.Integral):
         raise ValueError(f"seed must be an integer, got {seed!r}")
+    if not isinstance(start_phase_s, numbers.Real) or not math.isfinite(start_phase_s):
+        raise ValueError(f"start phase must be a finite number of seconds, got {start_phase_s!r}")
     work_dir = Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
     plant_file = lane_plant.save(params, work_dir / "plant.json")
@@ -210,7 +215,8 @@ def lock(plant_path_or_dict, work_dir, seed=1):
     build = runner.build("rx_logic", work_dir / "rx_logic")
     results = runner.run("lane_lock", "rx_logic", build, work_dir / "lane_lock",
                          env={"LOGIC_PLANT": str(plant_file), "LOGIC_RESULT": str(result_file),
-                              "LOGIC_SEED": str(int(seed)), "LOGIC_FIGURES": str(work_dir / "figures.jsonl")},
+                              "LOGIC_SEED": str(int(seed)), "LOGIC_START_PHASE": repr(float(start_phase_s)),
+                              "LOGIC_FIGURES": str(work_dir / "figures.jsonl")},
                          seed=int(seed))
     cases = runner.read_results(results)
     failed = [f"{name}: {reason}" for name, passed, reason in cases if not passed]

@@ -15,7 +15,9 @@ HOLD_WORDS = 128
 async def lane_lock(dut):
     params = load_plant(os.environ["LOGIC_PLANT"])
     seed = int(os.environ.get("LOGIC_SEED", "1"))
-    result = await lock_case(dut, params, seed=seed, hold_words=HOLD_WORDS, log=dut._log.info)
+    start_phase = float(os.environ.get("LOGIC_START_PHASE", "0"))
+    result = await lock_case(dut, params, start_phase_s=start_phase, seed=seed, hold_words=HOLD_WORDS,
+                             log=dut._log.info)
     assert not result["harness_errors"], f"harness errors: {result['harness_errors'][:3]}"
     keep = {name: result[name] for name in
             ("locked", "lock_fail", "lock_time_s", "data_code", "edge_code", "logic_word_ns", "prbs_errors")}
