@@ -16,17 +16,17 @@ The plan was reviewed against the specification before any design work, by revie
      - high
      - A flat 16-transition vote, loop step and code decode in one 125 MHz cycle takes 11 to 13 ns at ss_100C_1v60 with a 5 % derate. A second stage lands the code at k+5, past the loop-latency limit of 4 clk250 cycles.
      - Early-minus-late counts per half-word at clk250, the three candidate codes decoded ahead, and the vote only selects one.
-     - Pending: flow rows flow_setup and flow_hold, loop_latency, and a logic-bench case against the model's vote. The logic is not built yet.
+     - The logic bench's ``control_words_against_model`` cases compare rx_logic's control sets with ``boreal.loop`` every clk125 cycle on random streams, and ``loop_latency`` measures the loop_latency row (3 clk250 cycles, limit 4). Pending: flow rows flow_setup and flow_hold. A synthesis-only timing estimate (no placement, ideal clocks) misses the count and vote paths by up to 1.5 ns at ss_n40C_1v60, so the flow may need one more pipeline stage, which the limit of 4 allows.
    * - DR2
      - high
      - One-code steps landing 1.4 words after the sample give about 250 ps pp of tracking error at 1 UIpp and 1 MHz, which the first budget undercounted.
      - Half-code proportional steps in track mode, the code landing 1.1 to 1.4 words after the sample, and a budget line taken from the loop model at the jitter-tolerance point.
-     - Pending: the model bench prints each budget line at every corner, and the jtol row. The model is not built yet.
+     - The model bench prints every budget line at 1 UIpp and 1 MHz at every corner (``budget_*_ps``), with the loop line taken from the closed loop on the corner's plant, and the jtol row. KP_TRK resets to half a code.
    * - DR3
      - high
      - A loop model that applies each code on the word boundary is about 70 ps optimistic at 1 UIpp.
      - The model applies each code where it lands, from the two loop delays measured at the corner.
-     - Pending: a known-answer test (one-code steps landing 40 % into word n+2 limit-cycle over 5 codes, over 3 on the boundary).
+     - Known-answer tests in ``tests/test_loop.py``: one-code steps landing 40 % into word n+2 limit-cycle over 5 codes, and over 3 on the word boundary. The logic bench's ``closed_loop_against_model`` case runs the RTL and ``boreal.loop.closed_loop`` on the same plant and compares them code for code.
    * - DR4
      - high
      - A peak-distortion eye and a 254-bit PRBS7 eye of the same pulse differ by 16 to 40 %, so the model eye-width row would judge the wrong quantity.
@@ -51,7 +51,7 @@ The plan was reviewed against the specification before any design work, by revie
      - high
      - A code step landing just after an output crossing can make a runt of up to 62.5 ps that the divider counts. A +2 step from code 7 flips sel_i while its pair still carries a unit.
      - A pair's sign changes only on the update after its weight reached zero, and each interpolator unit moves its current over at least 150 ps.
-     - The pi_step bench at every corner (rows pi_min_pulse and pi_slips): ±1 and ±2 steps inside a quadrant, across the I boundary (6 to 8, 7 to 9 in two updates) and across the wrap (31 to 1), each landing at 32 instants over the cycle. The two-update rule is in ``boreal.pistep.update_sequence``, which the logic must match.
+     - The pi_step bench at every corner (rows pi_min_pulse and pi_slips): ±1 and ±2 steps inside a quadrant, across the I boundary (6 to 8, 7 to 9 in two updates) and across the wrap (31 to 1), each landing at 32 instants over the cycle. The two-update rule is in ``boreal.pistep.update_sequence``. The logic's unit tests compare rx_pi_ctrl with it on every ±1 and ±2 step from each of the 32 codes, and the logic bench checks every control step it sees. An edge-offset write moves the edge set 2 codes a word, so it never jumps across a boundary.
    * - DR9
      - high
      - ss at -40 °C, the highest-threshold point of the range, was judged by no row.
@@ -66,7 +66,7 @@ The plan was reviewed against the specification before any design work, by revie
      - medium
      - clk125 trails clk250 by one divider stage, which the half-word to word path loses from its hold margin.
      - The half-word register loads only on the clk250 edge between two clk125 edges, and the SDC gives clk125 its measured skew. The divider now retimes both to clk_d (R2-3), which shrinks that skew.
-     - Pending: flow_hold row, and the logic bench's reset in both phases of clk125.
+     - The logic bench's ``word_order_after_reset`` cases release reset at 8 points across both phases of clk125 mid-run and check the word order against the half-words sent. Pending: flow_hold row.
    * - R2-1
      - high
      - The model picking a new edge offset at each corner gives figures that a shipped part, running the reset default, can't reach.
