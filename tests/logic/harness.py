@@ -123,6 +123,9 @@ class CodeHistory:
         return self.edge[bisect.bisect_right(self.times, t_s) - 1]
 
 
+MAX_LEAD_S = 100e-12
+
+
 class Harness:
     """Drives clk250, clk125, rst_n and the inputs of rx_logic and watches its outputs.
 
@@ -132,7 +135,15 @@ class Harness:
 
     def __init__(self, dut, skew_s=DEFAULT_SKEW_S):
         self.dut = dut
-        self.skew_ps = int(round(skew_s * 1e12))
+
+        # Keep clk125 at least 1 ps behind clk250, even where the divider's
+        # clk125 leads by a few ps. The flops' clock-to-output (about 0.3 ns)
+        # exceeds the skew either way, so at a shared edge each domain sees the
+        # other's old values, and in a zero-delay simulation only a trailing
+        # clk125 gives that.
+        if not -MAX_LEAD_S <= skew_s < HALF_WORD_PS * 1e-12 / 2:
+            raise ValueError(f"clk125 skew of {skew_s:g} s is outside -{MAX_LEAD_S:g} s..2 ns")
+        self.skew_ps = max(1, int(round(skew_s * 1e12)))
         if not 0 < self.skew_ps < HALF_WORD_PS // 2:
             raise ValueError(f"clk125 skew of {skew_s:g} s is outside 0..2 ns")
         self.origin = None
