@@ -17,17 +17,25 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         work = Path(os.environ["SIGNOFF_DIR"]) / "pi"
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"pi bench: {missing.args[0]} is not set", file=sys.stderr)
         return 2
+    except ValueError:
+        print(f"pi bench: SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
+        return 2
 
-    # Simulate every code and reduce the phases
+    # Step through every code in one run and reduce the phases
+    print("# clock path, all 32 codes in one run", flush=True)
     try:
-        delays = clockpath.code_delays(header, netlist, work)
+        clocks = clockpath.sweep(header, netlist, work, vdd)
+        delays = clocks["code_delay_s"] * 1e12
         figures = clockpath.phase_figures(delays)
     except (ValueError, RuntimeError) as error:
         print(f"pi bench failed: {error}", file=sys.stderr)
         return 1
+    for code, delay in enumerate(delays):
+        print(f"# code {code:2d}: {delay:7.2f} ps")
 
     # Print the figures
     print(f"monotonic = {figures['monotonic']}")
@@ -36,6 +44,14 @@ def main():
     print(f"step_min_ps = {figures['step_min_ps']:.3f}")
     print(f"turns = {figures['turns']:.3f}")
     print(f"delay_code0_ps = {delays[0]:.2f}")
+    print(f"dcd_ps = {clocks['dcd_s'] * 1e12:.2f}")
+    print(f"clk_slope_v_per_ns = {clocks['clk_slope_v_per_s'] * 1e-9:.2f}")
+    print(f"pi_slope_v_per_ns = {clocks['pi_slope_v_per_s'] * 1e-9:.2f}")
+    print(f"clk125_skew_ps = {clocks['clk125_skew_s'] * 1e12:.1f}")
+    print(f"load_to_word_ps = {clocks['load_to_word_s'] * 1e12:.1f}")
+    print(f"capture_after_load_ps = {clocks['capture_after_load_s'] * 1e12:.1f}")
+    print(f"control_to_clock_ps = {clocks['control_to_clock_s'] * 1e12:.1f}")
+    print(f"cpu_s = {clocks['cpu_s']:.1f}")
     return 0
 
 

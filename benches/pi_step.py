@@ -2,17 +2,16 @@
 """Interpolator code step bench."""
 
 import os
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from boreal import pistep  # noqa: E402
-from boreal.clockpath import (CODES, EDGE_OFFSET_CODES, ERROR, PERIOD_PS,  # noqa: E402
-                              clock_path, code_controls, prologue)
+from boreal.clockpath import (CODES, EDGE_OFFSET_CODES, PERIOD_PS,  # noqa: E402
+                              SPICE_OPTIONS, clock_path, code_controls, control_sources, prologue,
+                              run_deck)
 from boreal.waves import read_wrdata  # noqa: E402
 
 # Codes visited in one round of each run, returning to the first. The I sign
@@ -23,19 +22,16 @@ PATTERNS = {
 }
 
 # Update timing
-# Updates come every 1.5 ns, faster than the word clock allows, to keep the
-# run short. A unit moves over in about 0.2 ns, so every setting still
-# settles before the next update.
+# Updates come every 1 ns, faster than the word clock allows, to keep the run
+# short. A unit moves over in about 0.2 ns, so every setting settles before
+# the next update. Each round starts 31.25 ps later in the clock cycle.
 INSTANTS = 32
-UPDATE_PS = 1500.0
+UPDATE_PS = 1000.0
 SWEEP_PS = PERIOD_PS / INSTANTS
-FIRST_UPDATE_PS = 8000.0
+FIRST_UPDATE_PS = 7000.0
 SETTLE_PS = 6000.0
-TAIL_PS = 6000.0
-CONTROL_EDGE_PS = 100.0
+TAIL_PS = 3000.0
 DIVIDE_RATIO = 4
-
-CONTROLS = ["sel_i", "sel_q"] + [f"w{j}" for j in range(8)]
 
 
 def pattern_updates(codes):
@@ -59,29 +55,6 @@ def landing_instants(times, count_per_round):
     return min(len(phase) for phase in phases)
 
 
-def control_level(setting, name):
-    if name.startswith("w"):
-        return setting["w"][int(name[1:])]
-    return setting[name]
-
-
-def control_sources(start, updates, times):
-    """PWL sources for sel_i, sel_q and w0..w7 moving at each update time."""
-    sources = []
-    for name in CONTROLS:
-        level = control_level(start, name)
-        points = [f"0 {{{level}*vdd}}"]
-        for setting, at in zip(updates, times):
-            new = control_level(setting, name)
-            if new != level:
-                points.append(f"{at:.2f}p {{{level}*vdd}} {at + CONTROL_EDGE_PS:.2f}p {{{new}*vdd}}")
-                level = new
-        lines = [f"Vd{name} d{name} 0 PWL("]
-        lines += [f"+ {point}" for point in points]
-        sources.append("\n".join(lines) + " )")
-    return "\n".join(sources)
-
-
 def bench_deck(name, codes, header, netlist, data_file):
     """Deck stepping the data interpolator through INSTANTS rounds of one pattern."""
     per_round = pattern_updates(codes)
@@ -100,16 +73,14 @@ def bench_deck(name, codes, header, netlist, data_file):
 * data interpolator controls
 * Sources switch with 100 ps edges like a logic gate. The interpolator buffers
 * every control input itself, so the edges at its steering gates are its own.
-{control_sources(pistep.setting(codes[0]), updates, times)}
+{control_sources('d', pistep.setting(codes[0]), updates, times)}
 
 * edge interpolator, held 8 codes after the starting code
 {chr(10).join(edge_sources)}
 
-{clock_path()}
+{clock_path(demux=False)}
 
-* divider on clk_d
-Xdiv clk_d clk500 clk250 clk250b clk125 ld vdd vss clkdiv
-
+.options {SPICE_OPTIONS}
 .tran 5p {stop_ps:.0f}p 0 50p
 .control
 set num_threads=1
@@ -134,21 +105,7 @@ def run_pattern(name, codes, header, netlist, vdd, work):
     data_file = work / f"{stem}.txt"
     data_file.unlink(missing_ok=True)
     deck, plan = bench_deck(name, codes, Path(header).resolve(), Path(netlist).resolve(), data_file.name)
-    (work / f"{stem}.sp").write_text(deck)
-
-    # Run ngspice and check its log
-    try:
-        run = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=work, capture_output=True, text=True)
-    except OSError as error:
-        raise RuntimeError(f"ngspice did not run on {name}: {error}") from None
-    log = run.stdout + run.stderr
-    (work / f"{stem}.log").write_text(log)
-    if run.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {name} (exit {run.returncode}), see {work / stem}.log")
-    problem = ERROR.search(log)
-    if problem:
-        raise RuntimeError(f"ngspice reported '{problem.group(0).strip()}' on {name}, "
-                           f"see {work / stem}.log")
+    _, cpu = run_deck(deck, stem, work)
 
     # Read the run and keep the settled part
     t, vectors = read_wrdata(data_file, ["ckd", "ckdb", "div"])
@@ -164,7 +121,7 @@ def run_pattern(name, codes, header, netlist, vdd, work):
         high, low = pistep.pulse_widths(t, vectors[clock][keep], level)
         widths += [high.min(), low.min()]
     slips = pistep.divider_slips(t, vectors["ckd"][keep], vectors["div"][keep], level, DIVIDE_RATIO)
-    return dict(plan, min_pulse_ps=min(widths) * 1e12, slips=slips)
+    return dict(plan, min_pulse_ps=min(widths) * 1e12, slips=slips, cpu_s=cpu)
 
 
 def main():
@@ -190,12 +147,11 @@ def main():
     results = []
     try:
         for name, codes in PATTERNS.items():
-            start = time.monotonic()
             result = run_pattern(name, codes, header, netlist, vdd, work)
             results.append(result)
             print(f"{name}: {result['steps']} steps in {result['updates']} updates, "
                   f"narrowest pulse {result['min_pulse_ps']:.1f} ps, {result['slips']} slips, "
-                  f"{time.monotonic() - start:.0f} s", file=sys.stderr)
+                  f"{result['cpu_s']:.0f} CPU s", file=sys.stderr)
     except (ValueError, RuntimeError) as error:
         print(f"pi_step bench failed: {error}", file=sys.stderr)
         return 1
@@ -206,6 +162,7 @@ def main():
     print(f"steps_applied = {sum(r['steps'] for r in results)}")
     print(f"updates_applied = {sum(r['updates'] for r in results)}")
     print(f"instants = {min(r['instants'] for r in results)}")
+    print(f"cpu_s = {sum(r['cpu_s'] for r in results):.1f}")
     return 0
 
 

@@ -1,12 +1,13 @@
 """Clock path delay against interpolator code."""
 
 import re
+import resource
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from boreal.waves import crossings, finite_array, read_wrdata
+from boreal.waves import crossings, finite_array, finite_number, read_wrdata, waveform
 
 CODES = 32
 PERIOD_PS = 1000.0
@@ -16,13 +17,30 @@ EDGE_OFFSET_CODES = 8
 # Bench clock phases (ps after I) and the run
 PHASES_PS = {"cki": 0.0, "ckq": 250.0, "ckib": 500.0, "ckqb": 750.0}
 EDGE_PS = 60.0
-TSTOP_NS = 9.0
-SETTLE_NS = 5.5
+SETTLE_NS = 6.0
 SETTLED_PS = 1.0
 REFERENCE_PS = EDGE_PS / 2
 
-# Wire loads as in the clock hierarchy, plus the flip-flop clock inputs that
-# clk_d and clk_db drive in the lane
+# Sweep timing
+FIRST_UPDATE_NS = 8.0
+UPDATE_GAP_NS = 1.0
+SETTLE_STEP_NS = 4.0
+MEASURE_NS = 2.0
+MEASURE_EDGES = 2
+CONTROL_EDGE_PS = 100.0
+TMAX_PS = 5.0
+
+# Solver settings of the clock-path decks
+# KLU and the looser absolute tolerances move no code delay by more than
+# 0.1 ps against the defaults, and cut the run by a fifth.
+SPICE_OPTIONS = "klu vntol=1e-4 abstol=1e-9 chgtol=1e-13"
+
+CONTROLS = ["sel_i", "sel_q"] + [f"w{j}" for j in range(8)]
+SWEEP_VECTORS = ["ref", "ckd", "ckdb", "pid", "c250", "c125", "load", "ctl", "q0", "q1", "q2", "q3"]
+
+# Wire loads as in the clock hierarchy and the lane. The lane's clk_d also
+# drives the clock inputs of three more demuxes and two retiming inputs, and
+# clk_db one more retiming input, at about 5 fF each.
 LOADS = """Cw_ki ki vss 15f
 Cw_kib kib vss 15f
 Cw_kq kq vss 15f
@@ -33,8 +51,24 @@ Cw_pep pep vss 5f
 Cw_pen pen vss 5f
 Cw_clk_d clk_d vss 40f
 Cw_clk_db clk_db vss 30f
-Cff_clk_d clk_d vss 35f
-Cff_clk_db clk_db vss 10f"""
+Cff_clk_d clk_d vss 25f
+Cff_clk_db clk_db vss 5f
+Cl_clk250 clk250 vss 50f
+Cl_clk250b clk250b vss 50f
+Cl_clk125 clk125 vss 50f"""
+
+WORD_PATH = """* divider and the data-even demux, whose word clk125 toggles
+Xdiv clk_d clk500 clk250 clk250b clk125 ld vdd vss clkdiv
+Xdm clk125 clk_db clk_d ld q0 q1 q2 q3 vdd vss demux4
+Cl_q0 q0 vss 15f
+Cl_q1 q1 vss 15f
+Cl_q2 q2 vss 15f
+Cl_q3 q3 vss 15f"""
+
+DIVIDER_ONLY = """* divider, and the data-even demux's clock inputs as loads
+Xdiv clk_d clk500 clk250 clk250b clk125 ld vdd vss clkdiv
+Cff_demux_ck clk_d vss 5f
+Cff_demux_ckin clk_db vss 5f"""
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|singular matrix|timestep too small|"
                    r"no such vector|unknown (subckt|model|parameter)", re.I | re.M)
@@ -56,7 +90,7 @@ def code_controls(code):
 
 
 def clock_delay(t, reference, output, level, settle=SETTLE_NS * 1e-9, period=PERIOD_PS * 1e-12,
-                settled=SETTLED_PS * 1e-12):
+                settled=SETTLED_PS * 1e-12, least=3):
     """Delay in ps from the reference's rising crossing to the output's, modulo one period.
 
     Only output edges after settle count. Every reference and output cycle
@@ -75,9 +109,9 @@ def clock_delay(t, reference, output, level, settle=SETTLE_NS * 1e-9, period=PER
     out_edges = out_edges[out_edges > settle]
     if len(ref_edges) < 2:
         raise ValueError(f"reference has {len(ref_edges)} rising crossings of {level:g} V, need 2")
-    if len(out_edges) < 3:
+    if len(out_edges) < least:
         raise ValueError(f"output has {len(out_edges)} rising crossings of {level:g} V after "
-                         f"{settle * 1e9:g} ns, need 3")
+                         f"{settle * 1e9:g} ns, need {least}")
 
     # Check that both run at the clock period
     for name, edges in (("reference", ref_edges), ("output", out_edges)):
@@ -162,8 +196,12 @@ Xbias vdd vss nb_ctle nb_pi rx_bias
 {bench_clock_sources()}"""
 
 
-def clock_path():
-    """Four clkbuf, both interpolators and the data c2mos, with a sampler on each output."""
+def clock_path(demux=True):
+    """Clock buffers, both interpolators, the data c2mos and what clk_d drives in the lane.
+
+    Without demux, the data-even demux's two clock inputs become their 5 fF
+    stand-ins and q0..q3 are left out.
+    """
     weights = {prefix: " ".join(f"{prefix}w{j}" for j in range(8)) for prefix in "de"}
     return f"""* clock path
 Xbi cki ki vdd vss clkbuf
@@ -180,88 +218,330 @@ Vsa_n sa_n 0 1.24
 Xsd sa_p sa_n clk_d sd_p sd_n vdd vss strongarm
 Xso sa_p sa_n clk_db so_p so_n vdd vss strongarm
 
-* wire and flip-flop clock loads
+{WORD_PATH if demux else DIVIDER_ONLY}
+
+* wire, flip-flop and logic loads
 {LOADS}"""
 
 
-def bench_deck(code, header, netlist, data_file):
-    """Bench clocks, four clkbuf, both interpolators and the data c2mos, loaded by samplers."""
-    data = code_controls(code)
-    edge = code_controls((code + EDGE_OFFSET_CODES) % CODES)
+def control_level(setting, name):
+    if name.startswith("w"):
+        return setting["w"][int(name[1:])]
+    return setting[name]
 
-    # Hold both interpolator codes, the edge one 8 codes later
-    controls = []
-    for prefix, setting in (("d", data), ("e", edge)):
-        controls.append(f"V{prefix}sel_i {prefix}sel_i 0 {{{setting['sel_i']}*vdd}}")
-        controls.append(f"V{prefix}sel_q {prefix}sel_q 0 {{{setting['sel_q']}*vdd}}")
-        controls += [f"V{prefix}w{j} {prefix}w{j} 0 {{{w}*vdd}}" for j, w in enumerate(setting["w"])]
 
-    return f"""* Clock path at code {code}
+def control_sources(prefix, start, updates, times_ps):
+    """PWL sources for one interpolator's sel_i, sel_q and w0..w7, changing at each update."""
+    if len(updates) != len(times_ps):
+        raise ValueError(f"{len(updates)} updates but {len(times_ps)} times")
+    sources = []
+    for name in CONTROLS:
+        level = control_level(start, name)
+        points = [f"0 {{{level}*vdd}}"]
+        for setting, at in zip(updates, times_ps):
+            new = control_level(setting, name)
+            if new != level:
+                points.append(f"{at:.2f}p {{{level}*vdd}} {at + CONTROL_EDGE_PS:.2f}p {{{new}*vdd}}")
+                level = new
+        lines = [f"V{prefix}{name} {prefix}{name} 0 PWL("]
+        lines += [f"+ {point}" for point in points]
+        sources.append("\n".join(lines) + " )")
+    return "\n".join(sources)
+
+
+def sweep_plan():
+    """Updates and measuring window of every code as the sweep steps 0 to 31.
+
+    Each step follows the two-update sign rule, the edge interpolator 8
+    codes ahead of the data one. A code's window opens once its last
+    update has settled and holds MEASURE_NS of clk_d edges.
+    """
+    from boreal.pistep import setting, update_sequence
+
+    plan = [{"code": 0, "updates": [], "start_ps": SETTLE_NS * 1e3, "end_ps": FIRST_UPDATE_NS * 1e3}]
+    at = FIRST_UPDATE_NS * 1e3
+    for code in range(1, CODES):
+        data = update_sequence(code - 1, code)
+        edge = update_sequence((code - 1 + EDGE_OFFSET_CODES) % CODES, (code + EDGE_OFFSET_CODES) % CODES)
+        if len(data) != len(edge):
+            raise ValueError(f"step to code {code} takes {len(data)} data but {len(edge)} edge updates")
+        updates = [(at + k * UPDATE_GAP_NS * 1e3, d, e) for k, (d, e) in enumerate(zip(data, edge))]
+        start = updates[-1][0] + SETTLE_STEP_NS * 1e3
+        plan.append({"code": code, "updates": updates, "start_ps": start,
+                     "end_ps": start + MEASURE_NS * 1e3})
+        at = start + MEASURE_NS * 1e3
+    return plan
+
+
+def sweep_deck(header, netlist, data_file, tmax_ps=TMAX_PS):
+    """One transient that steps the data interpolator through all 32 codes."""
+    from boreal.pistep import setting
+
+    plan = sweep_plan()
+    updates = [u for entry in plan for u in entry["updates"]]
+    times = [at for at, _, _ in updates]
+    stop_ps = plan[-1]["end_ps"]
+    controls = "\n".join([
+        control_sources("d", setting(0), [d for _, d, _ in updates], times),
+        control_sources("e", setting(EDGE_OFFSET_CODES), [e for _, _, e in updates], times)])
+    return f"""* Clock path sweep over 32 codes
 
 {prologue(header, netlist)}
 
 * interpolator codes
-{chr(10).join(controls)}
+* Both codes step together with 100 ps edges, the edge code 8 ahead.
+{controls}
 
 {clock_path()}
 
-.tran 1p {TSTOP_NS:g}n 0 2p
+.options {SPICE_OPTIONS}
+.tran 1p {stop_ps:.0f}p 0 {tmax_ps:g}p
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(cki_s) v(clk_d)
 let ref = v(cki_s)
-let out = v(clk_d)
-wrdata {data_file} ref out
+let ckd = v(clk_d)
+let ckdb = v(clk_db)
+let pid = v(pdp) - v(pdn)
+let c250 = v(clk250)
+let c125 = v(clk125)
+let load = v(ld)
+let ctl = v(dw0) + v(dw1) + v(dw2) + v(dw3) + v(dw4) + v(dw5) + v(dw6) + v(dw7) + v(dsel_i) + v(dsel_q)
+let q0 = v(q0)
+let q1 = v(q1)
+let q2 = v(q2)
+let q3 = v(q3)
+wrdata {data_file} {" ".join(SWEEP_VECTORS)}
 .endc
 .end
 """
 
 
-def run_code(code, header, netlist, work):
-    """Simulate one code and return its delay in ps."""
+def run_deck(deck, stem, work):
+    """Run one deck in work and return ngspice's log and CPU seconds."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    for path, name in ((header, "header"), (netlist, "netlist")):
-        if not path or not Path(path).is_file():
-            raise ValueError(f"{name} file {path!r} is missing")
-
-    # Write and run the deck
-    stem = f"code{code:02d}"
-    data_file = work / f"{stem}.txt"
-    data_file.unlink(missing_ok=True)
-    deck = work / f"{stem}.sp"
-    deck.write_text(bench_deck(code, Path(header).resolve(), Path(netlist).resolve(), data_file.name))
+    (work / f"{stem}.sp").write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
+        run = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=work, capture_output=True, text=True)
     except OSError as error:
-        raise RuntimeError(f"ngspice did not run on code {code}: {error}") from None
+        raise RuntimeError(f"ngspice did not run on {stem}: {error}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     log = run.stdout + run.stderr
     (work / f"{stem}.log").write_text(log)
     if run.returncode != 0:
-        raise RuntimeError(f"ngspice failed on code {code} (exit {run.returncode}), see {work / stem}.log")
+        raise RuntimeError(f"ngspice failed on {stem} (exit {run.returncode}), see {work / stem}.log")
     problem = ERROR.search(log)
     if problem:
-        raise RuntimeError(f"ngspice reported '{problem.group(0).strip()}' on code {code}, "
-                           f"see {work / stem}.log")
+        raise RuntimeError(f"ngspice reported '{problem.group(0).strip()}' on {stem}, see {work / stem}.log")
+    return log, cpu
+
+
+def sweep(header, netlist, work, vdd):
+    """Simulate the sweep and return the clock path's figures (SI units)."""
+    for path, name in ((header, "header"), (netlist, "netlist")):
+        if not path or not Path(path).is_file():
+            raise ValueError(f"{name} file {path!r} is missing")
+    vdd = finite_number(vdd, "vdd")
+    work = Path(work)
+    data_file = work / "sweep.txt"
+    data_file.unlink(missing_ok=True)
+    _, cpu = run_deck(sweep_deck(Path(header).resolve(), Path(netlist).resolve(), data_file.name),
+                      "sweep", work)
 
     # Read the run and check it reached the end
-    t, vectors = read_wrdata(data_file, ["ref", "out"])
-    if t[-1] < 0.999 * TSTOP_NS * 1e-9:
-        raise RuntimeError(f"code {code} stopped at {t[-1] * 1e9:.3f} ns of {TSTOP_NS:g} ns")
-    vdd = vectors["ref"].max()
-    if not vdd > 1.0:
-        raise RuntimeError(f"code {code}: bench clock peaks at {vdd:.3f} V")
-    return clock_delay(t, vectors["ref"], vectors["out"], vdd / 2, settle=SETTLE_NS * 1e-9)
+    plan = sweep_plan()
+    t, vectors = read_wrdata(data_file, SWEEP_VECTORS)
+    if t[-1] < 0.999 * plan[-1]["end_ps"] * 1e-12:
+        raise RuntimeError(f"sweep stopped at {t[-1] * 1e9:.3f} ns of {plan[-1]['end_ps'] / 1e3:g} ns")
+    return dict(sweep_figures(t, vectors, vdd, plan), cpu_s=cpu)
 
 
-def code_delays(header, netlist, work, report=print):
-    """Delay in ps from the bench I clock to clk_d for each of the 32 codes."""
+def sweep_figures(t, vectors, vdd, plan):
+    """Every clock path figure from one sweep's waveforms."""
+    level = vdd / 2
+    period = PERIOD_PS * 1e-12
+    ref_edges = crossings(t, vectors["ref"], level, "rise")
+    if len(ref_edges) < 2:
+        raise ValueError("the bench clock does not run")
+    reference = ref_edges[0]
+
+    # Delay, duty cycle and slopes of each code in its window
+    delays = np.array(code_delays_from_sweep(t, vectors["ref"], vectors["ckd"], level, plan)) * 1e-12
+    dcd, clock_slope, pi_slope = [], [], []
+    for entry in plan:
+        part_t, part = window(t, vectors, entry["start_ps"] * 1e-12, entry["end_ps"] * 1e-12)
+        dcd.append(duty_distortion(part_t, part["ckd"], part["ckdb"], level, period))
+        clock_slope.append(crossing_slopes(part_t, part["ckd"], level, 0.2 * vdd).min())
+        pi_slope.append(crossing_slopes(part_t, part["pid"], 0.0, 0.2 * np.ptp(part["pid"])).min())
+    dcd = np.array(dcd)
+
+    # Word clocks and the demux after the start-up
+    settled = t >= SETTLE_NS * 1e-9
+    t_on = t[settled]
+    on = {name: v[settled] for name, v in vectors.items()}
+    skew = skew_after(t_on, on["c250"], on["c125"], level)
+    loads = load_edges(t_on, on["ckd"], on["load"], level)
+    loads = loads[loads < t_on[-1] - 1e-9]
+    word = word_settling(t_on, loads, {f"q{k}": on[f"q{k}"] for k in range(4)}, level)
+    clk250 = crossings(t_on, on["c250"], level, "rise")
+    capture = first_edge_after(clk250, loads + word) - loads
+
+    # Code change at the control pins to the moved clock edge
+    changes = np.array([entry["updates"][0][0] + CONTROL_EDGE_PS / 2 for entry in plan[1:]]) * 1e-12
+    clock_edges = crossings(t, vectors["ckd"], level, "rise")
+    control = control_to_clock(clock_edges, reference, changes, delays[:-1], delays[1:], period)
+
+    return {
+        "reference_s": float(reference),
+        "code_delay_s": delays,
+        "code_dcd_s": dcd,
+        "dcd_s": float(dcd[np.argmax(np.abs(dcd))]),
+        "clk_slope_v_per_s": float(min(clock_slope)),
+        "pi_slope_v_per_s": float(min(pi_slope)),
+        "clk125_skew_s": float(skew[np.argmax(np.abs(skew))]),
+        "load_to_word_s": float(word.max()),
+        "capture_after_load_s": float(capture.max()),
+        "control_to_clock_s": float(control.max()),
+        "load_edges": int(loads.size),
+    }
+
+
+def fold(delay, period):
+    """Fold a time difference into (-period/2, period/2]."""
+    return (np.asarray(delay) + period / 2) % period - period / 2
+
+
+def window(t, vectors, start, end):
+    """The samples of every vector between start and end."""
+    keep = (t >= start) & (t <= end)
+    return t[keep], {name: v[keep] for name, v in vectors.items()}
+
+
+def code_delays_from_sweep(t, reference, output, level, plan, period=PERIOD_PS * 1e-12):
+    """Delay in ps from the reference to the output for each code of the sweep plan."""
     delays = []
-    for code in range(CODES):
-        delays.append(run_code(code, header, netlist, work))
-        if report:
-            report(f"code {code:2d}: {delays[-1]:7.2f} ps")
+    for entry in plan:
+        start, end = entry["start_ps"] * 1e-12, entry["end_ps"] * 1e-12
+        keep = (t >= start - 2 * period) & (t <= end)
+        try:
+            delays.append(clock_delay(t[keep], reference[keep], output[keep], level, settle=start,
+                                      period=period, least=MEASURE_EDGES))
+        except ValueError as error:
+            raise ValueError(f"code {entry['code']}: {error}") from None
     return delays
+
+
+def duty_distortion(t, clock, complement, level, period=PERIOD_PS * 1e-12):
+    """Mean delay (s) of the complement's rising edges after half a period past the clock's."""
+    rises = crossings(t, clock, level, "rise")
+    others = crossings(t, complement, level, "rise")
+    if len(rises) < 1 or len(others) < 1:
+        raise ValueError("clock or complement has no rising crossing")
+    next_other = np.searchsorted(others, rises)
+    valid = next_other < len(others)
+    if not np.any(valid):
+        raise ValueError("no complement edge follows a clock edge")
+    gaps = others[next_other[valid]] - rises[valid]
+    if np.any(gaps > 0.75 * period):
+        raise ValueError(f"complement edge {gaps.max() * 1e12:.1f} ps after the clock's, "
+                         f"more than three quarters of a period")
+    return float(np.mean(gaps - period / 2))
+
+
+def crossing_slopes(t, v, level, span, direction="rise"):
+    """Slope magnitude (V/s) at each crossing, over span volts centred on level."""
+    t, v = waveform(t, v)
+    level = finite_number(level, "level")
+    span = finite_number(span, "span")
+    if not span > 0:
+        raise ValueError("span must be positive")
+    low, high = level - span / 2, level + span / 2
+    first, last = (low, high) if direction == "rise" else (high, low)
+
+    # Pair each crossing with the span's crossings around it
+    centres = crossings(t, v, level, direction)
+    befores = crossings(t, v, first, direction)
+    afters = crossings(t, v, last, direction)
+    slopes = []
+    for centre in centres:
+        k = np.searchsorted(befores, centre, side="right") - 1
+        j = np.searchsorted(afters, centre, side="left")
+        if k < 0 or j >= len(afters):
+            continue
+        slopes.append(span / (afters[j] - befores[k]))
+    if not slopes:
+        raise ValueError(f"no complete {direction} edge through {low:g} to {high:g} V")
+    return np.array(slopes)
+
+
+def skew_after(t, early, late, level):
+    """Delay (s) of each rising edge of late after the nearest rising edge of early."""
+    early_edges = crossings(t, early, level, "rise")
+    late_edges = crossings(t, late, level, "rise")
+    if len(early_edges) < 2 or len(late_edges) < 1:
+        raise ValueError("too few rising edges to compare")
+    k = np.clip(np.searchsorted(early_edges, late_edges), 1, len(early_edges) - 1)
+    before, after = early_edges[k - 1], early_edges[k]
+    nearest = np.where(late_edges - before <= after - late_edges, before, after)
+    return late_edges - nearest
+
+
+def load_edges(t, clock, load, level, lead=60e-12):
+    """Rising clock edges with the load pulse high just before them."""
+    rises = crossings(t, clock, level, "rise")
+    rises = rises[(rises - lead > t[0]) & (rises < t[-1])]
+    marked = np.interp(rises - lead, t, load) > level
+    return rises[marked]
+
+
+def word_settling(t, loads, outputs, level, limit=1e-9):
+    """Delay (s) from each load edge to the last output crossing within limit after it.
+
+    Every output must cross after every load edge, so a word that fails to
+    change is caught.
+    """
+    if len(loads) == 0:
+        raise ValueError("no load edges")
+    latest = np.full(len(loads), -np.inf)
+    for name, v in outputs.items():
+        edges = np.sort(np.concatenate([crossings(t, v, level, "rise"), crossings(t, v, level, "fall")]))
+        for n, load in enumerate(loads):
+            inside = edges[(edges > load) & (edges < load + limit)]
+            if inside.size == 0:
+                raise ValueError(f"{name} does not change within {limit * 1e12:.0f} ps of the load "
+                                 f"edge at {load * 1e9:.3f} ns")
+            latest[n] = max(latest[n], inside.max() - load)
+    return latest
+
+
+def first_edge_after(edges, times):
+    """The first of edges after each of times."""
+    k = np.searchsorted(edges, times, side="right")
+    if np.any(k >= len(edges)):
+        raise ValueError("no edge follows the last time")
+    return edges[k]
+
+
+def control_to_clock(clock_edges, reference, changes, before, after, period=PERIOD_PS * 1e-12):
+    """Delay (s) from each code change to the first clock edge that has moved half of its step.
+
+    before and after are the delays (s) of the old and new codes, counted
+    from the reference edge.
+    """
+    delays = []
+    for change, old, new in zip(changes, before, after):
+        step = float(fold(new - old, period))
+        if abs(step) < 1e-13:
+            raise ValueError(f"code change at {change * 1e9:.3f} ns does not move the clock")
+        following = clock_edges[clock_edges > change]
+        moved = fold(following - reference - old, period) * np.sign(step)
+        hit = np.nonzero(moved >= abs(step) / 2)[0]
+        if hit.size == 0:
+            raise ValueError(f"no clock edge moves after the change at {change * 1e9:.3f} ns")
+        delays.append(following[hit[0]] - change)
+    return np.array(delays)

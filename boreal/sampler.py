@@ -1,8 +1,9 @@
 """Sampler aperture at a corner, from the sampler timing testbench."""
 
 import re
-import subprocess
 from pathlib import Path
+
+from boreal.clockpath import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "sampler_timing.sp"
@@ -29,14 +30,7 @@ def parse_aperture(log):
 
 
 def aperture(header, netlist, folder):
-    """Run the bisection at the corner of `header` and return the aperture (s)."""
+    """Run the bisection at the corner of `header` and return the aperture (s) and CPU seconds."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "sampler_timing.sp"
-    deck.write_text(deck_text(header, netlist))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "sampler_timing.log").write_text(log)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode})")
-    return parse_aperture(log)
+    log, cpu = run_deck(deck_text(header, netlist), "sampler_timing", folder)
+    return parse_aperture(log), cpu

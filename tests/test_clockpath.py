@@ -229,23 +229,170 @@ def test_garbled_delays_raise(delays):
         clockpath.phase_figures(delays)
 
 
-# Simulation wrapper
+# Sweep plan and deck
 
-def test_deck_loads_the_clock_with_samplers():
-    deck = clockpath.bench_deck(13, "h.spice", "n.spice", "out.txt")
+def test_plan_visits_every_code_once_in_order():
+    plan = clockpath.sweep_plan()
+    assert [entry["code"] for entry in plan] == list(range(32))
+    for before, entry in zip(plan, plan[1:]):
+        assert entry["updates"][0][0] >= before["end_ps"]
+        assert entry["start_ps"] - entry["updates"][-1][0] == pytest.approx(clockpath.SETTLE_STEP_NS * 1e3)
+        assert entry["end_ps"] - entry["start_ps"] == pytest.approx(clockpath.MEASURE_NS * 1e3)
+
+
+def test_plan_steps_both_codes_by_the_two_update_rule():
+    plan = clockpath.sweep_plan()
+    doubles = [entry["code"] for entry in plan if len(entry["updates"]) == 2]
+    assert doubles == [8, 16, 24]
+    for entry in plan[1:]:
+        _, data, edge = entry["updates"][-1]
+        assert data["code"] == entry["code"]
+        assert edge["code"] == (entry["code"] + 8) % 32
+
+
+def test_sweep_deck_holds_the_word_path():
+    deck = clockpath.sweep_deck("h.spice", "n.spice", "out.txt")
     assert "Xsd sa_p sa_n clk_d sd_p sd_n vdd vss strongarm" in deck
     assert "Xso sa_p sa_n clk_db so_p so_n vdd vss strongarm" in deck
-    assert "rx_bias" in deck
+    assert "Xdiv clk_d clk500 clk250 clk250b clk125 ld vdd vss clkdiv" in deck
+    assert "Xdm clk125 clk_db clk_d ld q0 q1 q2 q3 vdd vss demux4" in deck
     assert deck.count(" clkbuf\n") == 4
-    # Code 13 is quadrant 1 with three units on the Q pair; the edge code is 21
-    assert "Vdsel_i dsel_i 0 {1*vdd}" in deck
-    assert "Vdw2 dw2 0 {1*vdd}" in deck and "Vdw3 dw3 0 {0*vdd}" in deck
-    assert "Vesel_q esel_q 0 {1*vdd}" in deck and "Vew4 ew4 0 {1*vdd}" in deck
+    assert "Cff_clk_d clk_d vss 25f" in deck
+    assert "wrdata out.txt " + " ".join(clockpath.SWEEP_VECTORS) in deck
+    # Code 0 holds no unit on Q; the edge code starts at 8 with all eight
+    assert "Vdw0 dw0 0 PWL(\n+ 0 {0*vdd}" in deck
+    assert "Vew7 ew7 0 PWL(\n+ 0 {1*vdd}" in deck
 
+
+def test_control_sources_ramp_each_change():
+    text = clockpath.control_sources("d", clockpath.code_controls(0),
+                                     [clockpath.code_controls(1), clockpath.code_controls(2)],
+                                     [1000.0, 2000.0])
+    assert "Vdw0 dw0 0 PWL(\n+ 0 {0*vdd}\n+ 1000.00p {0*vdd} 1100.00p {1*vdd} )" in text
+    assert "Vdw1 dw1 0 PWL(\n+ 0 {0*vdd}\n+ 2000.00p {0*vdd} 2100.00p {1*vdd} )" in text
+    assert "Vdsel_i dsel_i 0 PWL(\n+ 0 {0*vdd} )" in text
+    with pytest.raises(ValueError):
+        clockpath.control_sources("d", clockpath.code_controls(0), [clockpath.code_controls(1)], [])
+
+
+# Sweep measurements
+
+def stepped_clock(t, changes, delays, edge=45e-12):
+    """Clock whose delay after the I reference steps at each change."""
+    which = np.searchsorted(changes, t, side="right")
+    return trapezoid(t, np.asarray(delays)[which], edge=edge)
+
+
+def toy_plan(starts, ends):
+    return [{"code": k, "start_ps": a * 1e3, "end_ps": b * 1e3} for k, (a, b) in enumerate(zip(starts, ends))]
+
+
+def test_sweep_delays_follow_each_step():
+    t = np.arange(0, 20e-9, DT)
+    reference = trapezoid(t, 0.0)
+    output = stepped_clock(t, [7e-9, 13e-9], [600e-12, 631e-12, 690e-12], edge=60e-12)
+    plan = toy_plan([3.0, 9.5, 15.5], [7.0, 13.0, 20.0])
+    delays = clockpath.code_delays_from_sweep(t, reference, output, VDD / 2, plan)
+    np.testing.assert_allclose(delays, [600, 631, 690], atol=0.05)
+
+
+def test_sweep_window_that_has_not_settled_raises():
+    t = np.arange(0, 14e-9, DT)
+    reference = trapezoid(t, 0.0)
+    output = stepped_clock(t, [7e-9, 9e-9], [600e-12, 620e-12, 640e-12])
+    with pytest.raises(ValueError, match="code 1"):
+        clockpath.code_delays_from_sweep(t, reference, output, VDD / 2, toy_plan([3.0, 7.5], [7.0, 12.0]))
+
+
+@pytest.mark.parametrize("late", [12e-12, -7e-12])
+def test_duty_distortion_keeps_its_sign(late):
+    t = np.arange(0, 6e-9, DT)
+    clock = trapezoid(t, 200e-12)
+    complement = trapezoid(t, 700e-12 + late)
+    assert clockpath.duty_distortion(t, clock, complement, VDD / 2) == pytest.approx(late, abs=0.1e-12)
+
+
+def test_duty_distortion_rejects_a_missing_complement():
+    t = np.arange(0, 6e-9, DT)
+    with pytest.raises(ValueError):
+        clockpath.duty_distortion(t, trapezoid(t, 0.0), np.zeros_like(t), VDD / 2)
+
+
+@pytest.mark.parametrize("edge", [40e-12, 80e-12])
+def test_slope_of_a_linear_edge(edge):
+    t = np.arange(0, 4e-9, DT)
+    v = trapezoid(t, 100e-12, edge=edge)
+    slopes = clockpath.crossing_slopes(t, v, VDD / 2, 0.2 * VDD)
+    np.testing.assert_allclose(slopes, VDD / edge, rtol=1e-3)
+    falls = clockpath.crossing_slopes(t, v, VDD / 2, 0.2 * VDD, "fall")
+    np.testing.assert_allclose(falls, VDD / edge, rtol=1e-3)
+
+
+def test_slope_without_a_full_edge_raises():
+    t = np.arange(0, 1e-9, DT)
+    with pytest.raises(ValueError):
+        clockpath.crossing_slopes(t, np.full_like(t, 0.5), VDD / 2, 0.2 * VDD)
+
+
+@pytest.mark.parametrize("skew", [35e-12, -20e-12])
+def test_skew_after_keeps_its_sign(skew):
+    t = np.arange(0, 40e-9, DT)
+    early = trapezoid(t, 300e-12, period=4e-9)
+    late = trapezoid(t, 300e-12 + skew, period=8e-9)
+    np.testing.assert_allclose(clockpath.skew_after(t, early, late, VDD / 2), skew, atol=0.1e-12)
+
+
+def word_bench(stuck=None, word_delay=150e-12):
+    t = np.arange(0, 30e-9, DT)
+    clock = trapezoid(t, 200e-12)
+    # ld is high for the cycle around every fourth clock edge
+    load = VDD * ((t - 200e-12 + 500e-12) % 4e-9 < 1e-9)
+    loads = 200e-12 + 4e-9 * np.arange(1, 7)
+    outputs = {}
+    for k in range(4):
+        delay = word_delay + 10e-12 * k
+        outputs[f"q{k}"] = trapezoid(t, loads[0] + delay, period=8e-9)
+    if stuck:
+        outputs[stuck] = np.zeros_like(t)
+    return t, clock, load, outputs
+
+
+def test_load_edges_and_word_settling():
+    t, clock, load, outputs = word_bench()
+    loads = clockpath.load_edges(t, clock, load, VDD / 2)
+    assert np.all(np.abs(np.diff(loads) - 4e-9) < 1e-12)
+    loads = loads[loads < t[-1] - 1e-9]
+    settle = clockpath.word_settling(t, loads, outputs, VDD / 2)
+    np.testing.assert_allclose(settle, 150e-12 + 30e-12 + 45e-12 / 2 - 45e-12 / 2, atol=0.5e-12)
+
+
+def test_word_that_never_changes_raises():
+    t, clock, load, outputs = word_bench(stuck="q2")
+    loads = clockpath.load_edges(t, clock, load, VDD / 2)
+    with pytest.raises(ValueError, match="q2"):
+        clockpath.word_settling(t, loads[loads < t[-1] - 1e-9], outputs, VDD / 2)
+
+
+@pytest.mark.parametrize("step", [31e-12, -31e-12])
+def test_control_to_clock_finds_the_first_moved_edge(step):
+    edges = 0.64e-9 + 1e-9 * np.arange(12)
+    edges[5:] += step / 4
+    edges[6:] += 3 * step / 4
+    delays = clockpath.control_to_clock(edges, 0.0, [4.9e-9], [0.64e-9], [0.64e-9 + step])
+    np.testing.assert_allclose(delays, edges[6] - 4.9e-9)
+
+
+def test_control_to_clock_rejects_a_clock_that_never_moves():
+    edges = 0.64e-9 + 1e-9 * np.arange(12)
+    with pytest.raises(ValueError):
+        clockpath.control_to_clock(edges, 0.0, [4.9e-9], [0.64e-9], [0.671e-9])
+
+
+# Simulation wrapper
 
 def test_missing_files_raise(tmp_path):
     with pytest.raises(ValueError, match="missing"):
-        clockpath.run_code(0, tmp_path / "none.spice", tmp_path / "none.sp", tmp_path)
+        clockpath.sweep(tmp_path / "none.spice", tmp_path / "none.sp", tmp_path, 1.8)
 
 
 def test_failed_simulation_raises(tmp_path):
@@ -254,4 +401,4 @@ def test_failed_simulation_raises(tmp_path):
     header.write_text("* empty header\n.param vdd=1.8\n")
     netlist.write_text("* no cells\n")
     with pytest.raises(RuntimeError):
-        clockpath.run_code(0, header, netlist, tmp_path / "work")
+        clockpath.sweep(header, netlist, tmp_path / "work", 1.8)

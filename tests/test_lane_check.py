@@ -1,6 +1,5 @@
 # Lane comparison tests
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -10,13 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from boreal import placement, prbs, tx  # noqa: E402
-
-# Load the bench by path because benches/ also holds a channel.py that would
-# shadow the channel package on sys.path
-SPEC = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
-lane = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(lane)
+from boreal import lanecheck as lane, placement, prbs, tx  # noqa: E402
 
 VDD = 1.8
 UI = 500e-12

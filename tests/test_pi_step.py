@@ -272,7 +272,7 @@ def test_bench_updates_land_at_every_instant():
 def test_control_sources_ramp_each_change():
     start = pistep.setting(7)
     updates = pistep.update_sequence(7, 9)
-    text = bench.control_sources(start, updates, [10000.0, 20000.0])
+    text = clockpath.control_sources("d", start, updates, [10000.0, 20000.0])
     sel_i = text.split("Vdsel_i")[1].split("Vdsel_q")[0]
     assert "10000.00p" not in sel_i and "20000.00p {0*vdd} 20100.00p {1*vdd}" in sel_i
     w7 = text.split("Vdw7")[1]

@@ -1,0 +1,283 @@
+"""Transistor lane deck, word check and eye."""
+
+from pathlib import Path
+
+import numpy as np
+
+from boreal import blocks, clockpath, measure, placement, tx, waves
+
+UI = 500e-12
+T_STEP = 5e-12
+T_START = 8e-9           # zero differential through the operating point and settling
+BITS_SENT = 272
+BITS_CHECKED = 256
+PIPELINE_TAIL = 10e-9
+MAX_LAG = 120
+
+# Solver settings of the lane
+# At tt these take the lane from 10 to about 2.3 CPU s a ns. Against the
+# 20 ps step limit they move the eye height by 0.6 mV and the width by one
+# 1.5 ps, and leave the bit and edge counts unchanged.
+LANE_OPTIONS = "method=gear klu reltol=2e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13"
+LANE_TMAX_PS = 40
+
+# Sampling slot of each word bit, in quarter cycles of clk_d from its load
+# edge. Data even and edge odd retime on clk_db, the others on clk_d.
+WORD_ORDER = (
+    [("de", q, -20 + 4 * q) for q in range(4)]
+    + [("do", q, -22 + 4 * q) for q in range(4)]
+    + [("ee", q, -23 + 4 * q) for q in range(4)]
+    + [("eo", q, -21 + 4 * q) for q in range(4)]
+)
+DEMUXES = ("de", "do", "ee", "eo")
+
+
+def cursors(grid, pulse, data_delay):
+    main = np.interp(data_delay, grid, pulse)
+    shifts = [data_delay + k * UI for k in (-2, -1, 1, 2)]
+    values = np.interp(shifts, grid, pulse, left=0.0, right=0.0)
+    later = data_delay + np.arange(1, int((grid[-1] - data_delay) / UI) + 1) * UI
+    earlier = data_delay - np.arange(1, int(data_delay / UI) + 1) * UI
+    isi = np.sum(np.abs(np.interp(later, grid, pulse))) + np.sum(np.abs(np.interp(earlier, grid, pulse)))
+    return main, values, 2 * (main - isi)
+
+
+def code_sources(prefix, code, vdd):
+    controls = clockpath.code_controls(code)
+    lines = [f"v{prefix}sel_i {prefix}sel_i 0 {vdd * controls['sel_i']}",
+             f"v{prefix}sel_q {prefix}sel_q 0 {vdd * controls['sel_q']}"]
+    lines += [f"v{prefix}w{j} {prefix}w{j} 0 {vdd * w}" for j, w in enumerate(controls["w"])]
+    return "\n".join(lines)
+
+
+def lane_deck(cfg, bits, data_code):
+    outputs = " ".join(f"{d}{q}" for d in DEMUXES for q in range(4))
+    loads = "\n".join(f"cl_{d}{q} {d}{q} 0 15f" for d in DEMUXES for q in range(4))
+    tstop = T_START + len(bits) * UI + PIPELINE_TAIL
+    probes = ("v(padp) v(padn) v(xlane.slp) v(xlane.sln) v(xlane.clk_d) v(xlane.clk_db) "
+              "v(xlane.clk_e) v(xlane.clk_eb) v(xlane.ld) "
+              + " ".join(f"v({d}{q})" for d in DEMUXES for q in range(4)) + " i(vdd)")
+    names = ("slicer clk_d clk_db ld " + " ".join(f"{d}{q}" for d in DEMUXES for q in range(4)) + " isup")
+    return blocks.header_lines(cfg, "lane") + f""".include {blocks.ROOT}/cells/rx_lane.sp
+{blocks.front_end(cfg)}
+{blocks.tx_sources(tx.bits_to_symbols(bits), T_START)}
+
+* bench quadrature clocks
+{clockpath.bench_clock_sources()}
+
+* interpolator codes
+{code_sources('d', data_code, cfg['vdd'])}
+{code_sources('e', placement.edge_code(data_code), cfg['vdd'])}
+
+xlane padp padn cki ckib ckq ckqb
++ dsel_i dsel_q dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7
++ esel_i esel_q ew0 ew1 ew2 ew3 ew4 ew5 ew6 ew7
++ {outputs}
++ clk250 clk250b clk125 vdd 0 rx_lane
+
+* logic inputs as loads
+{loads}
+cl_clk250 clk250 0 50f
+cl_clk250b clk250b 0 50f
+cl_clk125 clk125 0 50f
+
+.options {LANE_OPTIONS}
+.save {probes}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {tstop:.4e} 0 {LANE_TMAX_PS:g}p
+linearize {probes}
+let slicer = v(xlane.slp) - v(xlane.sln)
+let clk_d = v(xlane.clk_d)
+let clk_db = v(xlane.clk_db)
+let ld = v(xlane.ld)
+let isup = i(vdd)
+{chr(10).join(f'let {d}{q} = v({d}{q})' for d in DEMUXES for q in range(4))}
+wrdata lane.txt {names}
+.endc
+.end
+"""
+
+
+def run_lane(cfg, bits, data_code):
+    """Simulate the transistor lane and return its CPU seconds."""
+    folder = Path(cfg["dir"])
+    (folder / "lane.txt").unlink(missing_ok=True)
+    _, cpu = clockpath.run_deck(lane_deck(cfg, bits, data_code), "lane", folder)
+    return cpu
+
+
+def check_lane(cfg, bits, info):
+    """Compare the demux words with the bits sent and measure the eye."""
+    vdd = cfg["vdd"]
+    names = ["slicer", "clk_d", "clk_db", "ld", "isup"] + [f"{d}{q}" for d in DEMUXES for q in range(4)]
+    t, vec = waves.read_wrdata(Path(cfg["dir"]) / "lane.txt", names)
+
+    # load edges: clk_d rising while ld is high
+    rises = waves.crossings(t, vec["clk_d"], vdd / 2, "rise")
+    rises = rises[(rises > t[0] + 100e-12) & (rises < t[-1] - 2.5e-9)]
+    ld_bits, ld_unknown = measure.bits_at(t, [vec["ld"]], rises - 60e-12, vdd)
+    loads = rises[ld_bits[:, 0] == 1]
+    if loads.size < 10:
+        raise RuntimeError(f"only {loads.size} load edges seen")
+
+    # words, read in the middle of their 4 ns
+    words = {}
+    unknown = 0
+    for d in DEMUXES:
+        b, u = measure.bits_at(t, [vec[f"{d}{q}"] for q in range(4)], loads + 2e-9, vdd)
+        words[d] = b
+        unknown += u
+    data, data_slots, edge, edge_slots = measure.assemble(words, WORD_ORDER)
+    data = np.asarray(data)
+    data_slots = np.asarray(data_slots)
+    edge = np.asarray(edge)
+    edge_slots = np.asarray(edge_slots)
+
+    # sampling time of each slot, from a straight fit of the load edges
+    slope, start = np.polyfit(np.arange(loads.size), loads, 1)
+    slot_time = start + slope * data_slots / 16.0
+
+    # keep bits sampled once the pattern has filled the trace
+    first = T_START + info["data_delay"] + 3 * UI
+    index = np.nonzero(slot_time > first)[0]
+    if index.size < BITS_CHECKED:
+        raise RuntimeError(f"only {index.size} data bits after the pattern started")
+    index = index[:BITS_CHECKED]
+    received = data[index]
+    # Every lag tried must compare the whole checked run, so a short overlap
+    # can never win with fewer raw errors.
+    max_lag = min(MAX_LAG, len(bits) - received.size)
+    if max_lag < 0:
+        raise RuntimeError(f"{len(bits)} bits sent cannot cover {received.size} checked")
+    lag, errors = measure.align(received, bits, max_lag)
+    expected = int(round((slot_time[index[0]] - T_START - info["data_delay"]) / UI))
+    sent = np.asarray(bits[lag:lag + BITS_CHECKED])
+    index = index[:sent.size]
+
+    # The eye is read against the bits that timing puts at the instants, so a
+    # broken word order shows as bit errors and not as a closed eye.
+    if expected < 0 or expected + index.size > len(bits):
+        raise RuntimeError(f"timing puts the first checked bit at {expected}, outside the bits sent")
+    at_instants = np.asarray(bits[expected:expected + index.size])
+
+    # edge samples between the checked data bits
+    lo, hi = data_slots[index[0]], data_slots[index[-1]]
+    pick = (edge_slots > lo) & (edge_slots < hi)
+    edge_errors, edge_checked = measure.edge_errors(edge[pick], sent)
+
+    # slicer input at the data sampling instants
+    clk_rises = np.sort(np.concatenate([
+        waves.crossings(t, vec["clk_d"], vdd / 2, "rise"),
+        waves.crossings(t, vec["clk_db"], vdd / 2, "rise")]))
+    nearest = np.searchsorted(clk_rises, slot_time[index])
+    nearest = np.clip(nearest, 1, clk_rises.size - 1)
+    left = clk_rises[nearest - 1]
+    right = clk_rises[nearest]
+    edges_at = np.where(np.abs(slot_time[index] - left) < np.abs(right - slot_time[index]), left, right)
+    instants = edges_at + info["aperture"]
+    values = waves.value_at(t, vec["slicer"], instants)
+    height = measure.eye_height(values, at_instants)
+
+    # the transistor eye's highest point against the data instants
+    offsets = np.arange(-UI / 2, UI / 2 + T_STEP / 2, T_STEP)
+    heights = []
+    for off in offsets:
+        shifted = instants + off
+        if shifted[0] < t[0] or shifted[-1] > t[-1]:
+            heights.append(-np.inf)
+            continue
+        heights.append(measure.eye_height(waves.value_at(t, vec["slicer"], shifted), at_instants))
+    heights = np.array(heights)
+    peak = int(np.argmax(heights))
+    peak_offset = offsets[peak]
+
+    # measure the width about the middle of the open run that holds the peak
+    lo = peak
+    while lo > 0 and heights[lo - 1] > 0:
+        lo -= 1
+    hi = peak
+    while hi < heights.size - 1 and heights[hi + 1] > 0:
+        hi += 1
+    middle = (offsets[lo] + offsets[hi]) / 2
+    width = measure.eye_width(t, vec["slicer"], instants + middle, at_instants, UI, T_STEP)
+
+    # the model's eye: the corner's pulse superposed on the same bits, same phase
+    model_t, model_v = placement.superpose(info["grid"], info["pulse"], tx.bits_to_symbols(bits))
+    model_width = measure.eye_width(model_t, model_v, instants - T_START + middle, at_instants, UI, T_STEP)
+
+    plot_eye(t, vec["slicer"], instants, height, cfg)
+
+    t0, t1 = instants[0], instants[-1]
+    energy = measure.energy_pj_per_bit(t, vec["isup"], vdd, t0, t1, 1 / UI)
+    mean_mv = measure.mean_differential(t, vec["slicer"], t0, t1)
+
+    # pad to 4-bit word, data demuxes, oldest bit of each word
+    t_cq = word_delay(t, vec, loads, vdd)
+    pad_times, word_times = [], []
+    for n, load in enumerate(loads):
+        for d, base in (("de", -20), ("do", -22)):
+            slot = 16 * n + base
+            k = np.nonzero(data_slots == slot)[0]
+            if k.size == 0 or k[0] not in index:
+                continue
+            j = int(np.nonzero(index == k[0])[0][0]) + lag
+            pad_times.append(T_START + j * UI + info["pad_delay"])
+            word_times.append(load + t_cq)
+    latency = measure.latency_ns(np.array(pad_times), np.array(word_times))
+
+    return {
+        "bit_errors": errors,
+        "bits_checked": int(sent.size),
+        "edge_errors": edge_errors,
+        "edge_bits_checked": edge_checked,
+        "unknown_bits": unknown,
+        "lag_bits": lag,
+        "lag_from_timing_bits": lag - expected,
+        "eye_height_mv": height,
+        "eye_width_ps": width,
+        "model_eye_width_ps": model_width,
+        "eye_width_error_pct": 100 * abs(model_width - width) / width,
+        "sample_from_eye_peak_ps": -peak_offset * 1e12,
+        "slicer_mean_mv": mean_mv,
+        "energy_pj_per_bit": energy,
+        "pad_to_word4_ns": latency,
+    }
+
+
+def plot_eye(t, v, instants, height, cfg):
+    """Fold the slicer input over two UI around each data instant."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    span = np.arange(-UI, UI, T_STEP / 2)
+    figure, axes = plt.subplots(figsize=(7, 4.2), dpi=80)
+    for instant in instants:
+        axes.plot(span * 1e12, 1e3 * np.interp(instant + span, t, v), color="tab:blue", lw=0.4, alpha=0.35)
+    axes.axvline(0, color="k", lw=0.8, ls="--")
+    axes.set_xlabel("time from the data sampling instant (ps)")
+    axes.set_ylabel("slicer input (mV differential)")
+    axes.set_title(f"Transistor lane at {cfg['corner']}: {len(instants)} PRBS7 bits, "
+                   f"eye height {height:.0f} mVppd at the instant")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(Path(cfg["dir"]) / "eye.png")
+    plt.close(figure)
+
+
+def word_delay(t, vec, loads, vdd):
+    """Median delay from a load edge to the demux outputs' crossings."""
+    delays = []
+    for d in DEMUXES:
+        for q in range(4):
+            for direction in ("rise", "fall"):
+                for c in waves.crossings(t, vec[f"{d}{q}"], vdd / 2, direction):
+                    k = np.searchsorted(loads, c) - 1
+                    if k >= 0 and c - loads[k] < 1e-9:
+                        delays.append(c - loads[k])
+    if len(delays) < 16:
+        raise RuntimeError("too few word transitions to time the demux")
+    return float(np.median(delays))
