@@ -22,15 +22,17 @@ PATTERNS = {
 }
 
 # Update timing
-# Updates come every 1 ns, faster than the word clock allows, to keep the run
-# short. A unit moves over in about 0.2 ns, so every setting settles before
-# the next update. Each round starts 31.25 ps later in the clock cycle.
+# Updates come every 1.5 ns, faster than the word clock allows, to keep the
+# run short. Each round starts 31.25 ps later in the clock cycle. Note that
+# clk_d takes up to about 2.6 ns to move half of a step (control_to_clock_ps
+# of the pi bench at tt), so a shorter interval would undo steps before the
+# clock has followed them.
 INSTANTS = 32
-UPDATE_PS = 1000.0
+UPDATE_PS = 1500.0
 SWEEP_PS = PERIOD_PS / INSTANTS
-FIRST_UPDATE_PS = 7000.0
+FIRST_UPDATE_PS = 8000.0
 SETTLE_PS = 6000.0
-TAIL_PS = 3000.0
+TAIL_PS = 6000.0
 DIVIDE_RATIO = 4
 
 

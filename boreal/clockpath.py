@@ -22,6 +22,9 @@ SETTLED_PS = 1.0
 REFERENCE_PS = EDGE_PS / 2
 
 # Sweep timing
+# After a code step, clk_d moves most of the way within 2 ns and then creeps,
+# still 4 ps short 2.7 ns after the update in the pi bench at tt. Each code is
+# therefore read over two edges from 4 ns after its last update.
 FIRST_UPDATE_NS = 8.0
 UPDATE_GAP_NS = 1.0
 SETTLE_STEP_NS = 4.0
@@ -31,12 +34,13 @@ CONTROL_EDGE_PS = 100.0
 TMAX_PS = 5.0
 
 # Solver settings of the clock-path decks
-# KLU and the looser absolute tolerances move no code delay by more than
-# 0.1 ps against the defaults, and cut the run by a fifth.
+# In the first 20 ns of the sweep at tt, these moved the clk_d crossings by at
+# most 0.1 ps and cut the CPU time from 86 to 68 s. A 10 ps step limit would
+# save a third more but moves every crossing by 0.4 ps.
 SPICE_OPTIONS = "klu vntol=1e-4 abstol=1e-9 chgtol=1e-13"
 
 CONTROLS = ["sel_i", "sel_q"] + [f"w{j}" for j in range(8)]
-SWEEP_VECTORS = ["ref", "ckd", "ckdb", "pid", "c250", "c125", "load", "ctl", "q0", "q1", "q2", "q3"]
+SWEEP_VECTORS = ["ref", "ckd", "ckdb", "pid", "c250", "c125", "load", "q0", "q1", "q2", "q3"]
 
 # Wire loads as in the clock hierarchy and the lane. The lane's clk_d also
 # drives the clock inputs of three more demuxes and two retiming inputs, and
@@ -256,7 +260,8 @@ def sweep_plan():
     codes ahead of the data one. A code's window opens once its last
     update has settled and holds MEASURE_NS of clk_d edges.
     """
-    from boreal.pistep import setting, update_sequence
+    # pistep imports this module, so it is imported here
+    from boreal.pistep import update_sequence
 
     plan = [{"code": 0, "updates": [], "start_ps": SETTLE_NS * 1e3, "end_ps": FIRST_UPDATE_NS * 1e3}]
     at = FIRST_UPDATE_NS * 1e3
@@ -308,7 +313,6 @@ let pid = v(pdp) - v(pdn)
 let c250 = v(clk250)
 let c125 = v(clk125)
 let load = v(ld)
-let ctl = v(dw0) + v(dw1) + v(dw2) + v(dw3) + v(dw4) + v(dw5) + v(dw6) + v(dw7) + v(dsel_i) + v(dsel_q)
 let q0 = v(q0)
 let q1 = v(q1)
 let q2 = v(q2)

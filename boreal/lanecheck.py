@@ -8,16 +8,20 @@ from boreal import blocks, clockpath, measure, placement, tx, waves
 
 UI = 500e-12
 T_STEP = 5e-12
-T_START = 8e-9           # zero differential through the operating point and settling
+MAX_LAG = 120
+
+# Run length
+# The TX holds zero differential for T_START. The clock path settles within
+# 6 ns of the operating point, and the trace adds 6.5 ns before the first
+# bit reaches the slicer. The tail lets the last checked bit reach its word.
+T_START = 8e-9
 BITS_SENT = 272
 BITS_CHECKED = 256
 PIPELINE_TAIL = 10e-9
-MAX_LAG = 120
 
 # Solver settings of the lane
-# At tt these take the lane from 10 to about 2.3 CPU s a ns. Against the
-# 20 ps step limit they move the eye height by 0.6 mV and the width by one
-# 1.5 ps, and leave the bit and edge counts unchanged.
+# In a 150 ns lane at tt, the 40 ps step limit took 340 CPU s against 433 s
+# with 20 ps, and moved the eye height by 0.6 mV and the eye width by 1.5 ps.
 LANE_OPTIONS = "method=gear klu reltol=2e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13"
 LANE_TMAX_PS = 40
 

@@ -1,0 +1,53 @@
+# Lane bench code choice tests
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from boreal import lanecheck  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+STEP = 5e-12
+PEAK = 6.6e-9
+
+
+def blocks(reference=30e-12, aperture=30e-12):
+    # A symmetric pulse, so the loop samples at its peak
+    t = np.arange(0, 16e-9, STEP)
+    x = (t - PEAK) / 500e-12
+    pulse = np.where(np.abs(x) < 1.5, 0.3 * np.cos(np.pi * x / 3) ** 2, 0.0)
+    codes = np.arange(32)
+    return {"pulse_t": t, "pulse_v": pulse, "reference_s": reference, "aperture_s": aperture,
+            "code_delay_s": 640e-12 + 31.25e-12 * codes + 0.4e-12 * codes}
+
+
+def sample_error(chosen, block):
+    instant = block["reference_s"] + block["code_delay_s"][chosen["data_code"]] + block["aperture_s"]
+    target = lanecheck.T_START + chosen["data_delay_s"]
+    return (instant - target + 125e-12) % 500e-12 - 125e-12
+
+
+def test_data_sampler_lands_on_the_pulse_peak():
+    block = blocks()
+    chosen = bench.choose_codes({}, block)
+    assert chosen["data_delay_s"] == pytest.approx(PEAK, abs=STEP)
+    assert abs(sample_error(chosen, block)) < 16e-12
+    assert chosen["placement_error_s"] == pytest.approx(sample_error(chosen, block))
+    assert chosen["edge_code"] == (chosen["data_code"] + 8) % 32
+
+
+@pytest.mark.parametrize("shift", [31.6e-12, -31.6e-12])
+def test_a_later_clock_takes_an_earlier_code(shift):
+    early = bench.choose_codes({}, blocks())
+    late = bench.choose_codes({}, blocks(reference=30e-12 + shift))
+    moved = (late["data_code"] - early["data_code"]) % 16
+    assert moved == (15 if shift > 0 else 1)
