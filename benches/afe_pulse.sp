@@ -43,6 +43,10 @@ Xsa1 slp sln clk sa1p sa1n vdd 0 strongarm
 Xsa2 slp sln clk sa2p sa2n vdd 0 strongarm
 Xsa3 slp sln clk sa3p sa3n vdd 0 strongarm
 
+* solver
+* KLU took the run at tt from 17 to 14 CPU s and moved no figure.
+.options klu
+
 * measures
 .control
 set num_threads=1

@@ -78,7 +78,7 @@ xs3 slp sln 0 s3p s3n vdd 0 strongarm
 cw_slp slp 0 20f
 cw_sln sln 0 20f
 
-.options method=gear
+.options method=gear klu
 .control
 set num_threads=1
 set wr_singlescale
