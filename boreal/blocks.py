@@ -132,16 +132,16 @@ def simulate(cfg, report=print):
     folder.mkdir(parents=True, exist_ok=True)
     cpu = {}
 
-    # Pulse through the front end
+    # Send one symbol through the front end
     report("pulse through pads, trace and front end")
     grid, pulse, pad_delay, cpu["pulse"] = pulse_response(cfg)
 
-    # Clock path over every code
+    # Step the clock path through every code
     report("clock path, all 32 codes in one run")
     clocks = clockpath.sweep(cfg["header"], cfg["netlist"], folder / "clockpath", cfg["vdd"])
     cpu["clockpath"] = clocks.pop("cpu_s")
 
-    # Sampler aperture
+    # Find the sampler aperture
     report("sampler aperture")
     aperture, cpu["aperture"] = sampler.aperture(cfg["header"], cfg["netlist"], folder / "aperture")
 

@@ -30,6 +30,7 @@ UPDATE_GAP_NS = 1.0
 SETTLE_STEP_NS = 4.0
 MEASURE_NS = 2.0
 MEASURE_EDGES = 2
+GUARD_PS = 100.0
 CONTROL_EDGE_PS = 100.0
 TMAX_PS = 5.0
 
@@ -285,7 +286,7 @@ def sweep_deck(header, netlist, data_file, tmax_ps=TMAX_PS):
     plan = sweep_plan()
     updates = [u for entry in plan for u in entry["updates"]]
     times = [at for at, _, _ in updates]
-    stop_ps = plan[-1]["end_ps"]
+    stop_ps = plan[-1]["end_ps"] + GUARD_PS
     controls = "\n".join([
         control_sources("d", setting(0), [d for _, d, _ in updates], times),
         control_sources("e", setting(EDGE_OFFSET_CODES), [e for _, _, e in updates], times)])
@@ -360,8 +361,9 @@ def sweep(header, netlist, work, vdd):
     # Read the run and check it reached the end
     plan = sweep_plan()
     t, vectors = read_wrdata(data_file, SWEEP_VECTORS)
-    if t[-1] < 0.999 * plan[-1]["end_ps"] * 1e-12:
-        raise RuntimeError(f"sweep stopped at {t[-1] * 1e9:.3f} ns of {plan[-1]['end_ps'] / 1e3:g} ns")
+    stop = (plan[-1]["end_ps"] + GUARD_PS) * 1e-12
+    if t[-1] < stop - 1e-12:
+        raise RuntimeError(f"sweep stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:g} ns")
     return dict(sweep_figures(t, vectors, vdd, plan), cpu_s=cpu)
 
 
@@ -374,7 +376,7 @@ def sweep_figures(t, vectors, vdd, plan):
         raise ValueError("the bench clock does not run")
     reference = ref_edges[0]
 
-    # Delay, duty cycle and slopes of each code in its window
+    # Read each code's delay, duty cycle and slopes in its window
     delays = np.array(code_delays_from_sweep(t, vectors["ref"], vectors["ckd"], level, plan)) * 1e-12
     dcd, clock_slope, pi_slope = [], [], []
     for entry in plan:
@@ -384,18 +386,18 @@ def sweep_figures(t, vectors, vdd, plan):
         pi_slope.append(crossing_slopes(part_t, part["pid"], 0.0, 0.2 * np.ptp(part["pid"])).min())
     dcd = np.array(dcd)
 
-    # Word clocks and the demux after the start-up
+    # Time the word clocks and the demux after the start-up
     settled = t >= SETTLE_NS * 1e-9
     t_on = t[settled]
     on = {name: v[settled] for name, v in vectors.items()}
     skew = skew_after(t_on, on["c250"], on["c125"], level)
     loads = load_edges(t_on, on["ckd"], on["load"], level)
-    loads = loads[loads < t_on[-1] - 1e-9]
+    loads = loads[loads < t_on[-1] - 5e-9]
     word = word_settling(t_on, loads, {f"q{k}": on[f"q{k}"] for k in range(4)}, level)
     clk250 = crossings(t_on, on["c250"], level, "rise")
     capture = first_edge_after(clk250, loads + word) - loads
 
-    # Code change at the control pins to the moved clock edge
+    # Time each code change at the control pins to the clock edge that follows it
     changes = np.array([entry["updates"][0][0] + CONTROL_EDGE_PS / 2 for entry in plan[1:]]) * 1e-12
     clock_edges = crossings(t, vectors["ckd"], level, "rise")
     control = control_to_clock(clock_edges, reference, changes, delays[:-1], delays[1:], period)
@@ -427,10 +429,14 @@ def window(t, vectors, start, end):
 
 
 def code_delays_from_sweep(t, reference, output, level, plan, period=PERIOD_PS * 1e-12):
-    """Delay in ps from the reference to the output for each code of the sweep plan."""
+    """Delay in ps from the reference to the output for each code of the sweep plan.
+
+    A window reads on GUARD_PS past its end, before the next update can
+    reach the output, so that an edge right at the end is still found.
+    """
     delays = []
     for entry in plan:
-        start, end = entry["start_ps"] * 1e-12, entry["end_ps"] * 1e-12
+        start, end = entry["start_ps"] * 1e-12, (entry["end_ps"] + GUARD_PS) * 1e-12
         keep = (t >= start - 2 * period) & (t <= end)
         try:
             delays.append(clock_delay(t[keep], reference[keep], output[keep], level, settle=start,

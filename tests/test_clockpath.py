@@ -402,3 +402,71 @@ def test_failed_simulation_raises(tmp_path):
     netlist.write_text("* no cells\n")
     with pytest.raises(RuntimeError):
         clockpath.sweep(header, netlist, tmp_path / "work", 1.8)
+
+
+# Whole sweep on ideal waveforms
+
+def wave(t, rises, falls, edge=40e-12, low=0.0, high=VDD):
+    """Rail-to-rail wave with linear edges centred on the given crossings."""
+    times = np.sort(np.concatenate([rises, falls]))
+    up = np.isin(times, rises)
+    level = np.zeros_like(t) + (0.0 if up[0] else 1.0)
+    for at, rising in zip(times, up):
+        ramp = np.clip((t - at) / edge + 0.5, 0, 1)
+        level = level + ramp if rising else level - ramp
+    return low + (high - low) * level
+
+
+def ideal_sweep(lag_ps=300.0):
+    plan = clockpath.sweep_plan()
+    t = np.arange(0, (plan[-1]["end_ps"] + clockpath.GUARD_PS) * 1e-12, 2e-12)
+    delays = 640e-12 + 31.25e-12 * np.arange(32) + 0.3e-12 * np.arange(32) ** 1.5
+    changes = np.array([entry["updates"][0][0] for entry in plan[1:]]) * 1e-12
+    changes += clockpath.CONTROL_EDGE_PS * 1e-12 / 2
+    effect = changes + lag_ps * 1e-12
+
+    # Place each clk_d rise at the delay of the code in force
+    rises, code = [], 0
+    for slot in 30e-12 + 1e-9 * np.arange(int(t[-1] / 1e-9)):
+        while code < 31 and slot + delays[code] > effect[code]:
+            code += 1
+        rises.append(slot + delays[code])
+    rises = np.array(rises)
+    rises = rises[rises < t[-1] - 50e-12]
+    ckd = wave(t, rises, rises + 500e-12)
+    ckdb = wave(t, rises + 490e-12, rises + 990e-12)
+    pid = wave(t, rises - 100e-12, rises + 400e-12, edge=300e-12, low=-0.3, high=0.3)
+
+    # Derive the word clocks, ld and a toggling word from the clk_d rises
+    c250 = wave(t, rises[0::4] + 400e-12, rises[2::4] + 400e-12)
+    c125 = wave(t, rises[0::8] + 385e-12, rises[4::8] + 385e-12)
+    loads = rises[1::4]
+    ld = wave(t, rises[0::4] + 450e-12, rises[1::4] + 450e-12)
+    words = {f"q{k}": wave(t, loads[0::2] + (400 + 10 * k) * 1e-12, loads[1::2] + (400 + 10 * k) * 1e-12)
+             for k in range(4)}
+    vectors = {"ref": trapezoid(t, 0.0), "ckd": ckd, "ckdb": ckdb, "pid": pid, "c250": c250, "c125": c125,
+               "load": ld, **words}
+    return t, vectors, plan, delays, changes, effect, rises
+
+
+def test_sweep_figures_of_an_ideal_clock_path():
+    t, vectors, plan, delays, changes, effect, rises = ideal_sweep()
+    figures = clockpath.sweep_figures(t, vectors, VDD, plan)
+    assert figures["reference_s"] == pytest.approx(30e-12, abs=0.1e-12)
+    np.testing.assert_allclose(figures["code_delay_s"], delays % 1e-9, atol=0.05e-12)
+    assert figures["dcd_s"] == pytest.approx(-10e-12, abs=0.1e-12)
+    assert figures["clk_slope_v_per_s"] == pytest.approx(VDD / 40e-12, rel=1e-2)
+    assert figures["pi_slope_v_per_s"] == pytest.approx(0.6 / 300e-12, rel=1e-2)
+    assert figures["clk125_skew_s"] == pytest.approx(-15e-12, abs=0.1e-12)
+    assert figures["load_to_word_s"] == pytest.approx(430e-12, abs=0.1e-12)
+    # The first clk250 rise after a settled word comes three cycles and 400 ps after its load
+    assert figures["capture_after_load_s"] == pytest.approx(3.4e-9, abs=40e-12)
+    # Each code takes effect at the first clk_d rise after the response lag
+    follow = rises[np.searchsorted(rises, effect)] - changes
+    assert figures["control_to_clock_s"] == pytest.approx(follow.max(), abs=0.1e-12)
+
+
+def test_sweep_figures_see_a_later_clock_response():
+    early = clockpath.sweep_figures(*ideal_sweep()[:2], VDD, clockpath.sweep_plan())
+    late = clockpath.sweep_figures(*ideal_sweep(lag_ps=1300.0)[:2], VDD, clockpath.sweep_plan())
+    assert late["control_to_clock_s"] == pytest.approx(early["control_to_clock_s"] + 1e-9, abs=40e-12)
