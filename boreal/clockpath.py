@@ -22,12 +22,14 @@ SETTLED_PS = 1.0
 REFERENCE_PS = EDGE_PS / 2
 
 # Sweep timing
-# After a code step, clk_d moves most of the way within 2 ns and then creeps,
-# still 4 ps short 2.7 ns after the update in the pi bench at tt. Each code is
-# therefore read over two edges from 4 ns after its last update.
+# After a code step, clk_d moves most of the way within 2 ns and then creeps.
+# In the lane's sweep at ss_cold an edge 4 ns after the update was still up
+# to 1.6 ps short, and every edge from 5 ns on lay within 0.15 ps of the
+# last. Each code is therefore read over two edges from 5 ns after its last
+# update.
 FIRST_UPDATE_NS = 8.0
 UPDATE_GAP_NS = 1.0
-SETTLE_STEP_NS = 4.0
+SETTLE_STEP_NS = 5.0
 MEASURE_NS = 2.0
 MEASURE_EDGES = 2
 GUARD_PS = 100.0
