@@ -65,6 +65,7 @@ def block_figures(blocks, codes):
         "data_code": codes["data_code"],
         "edge_code": codes["edge_code"],
         "placement_error_ps": codes["placement_error_s"] * 1e12,
+        **{f"{name}_cpu_s": seconds for name, seconds in blocks["cpu_s"].items()},
         "blocks_cpu_s": sum(blocks["cpu_s"].values()),
     }
 
