@@ -24,7 +24,7 @@ PATTERNS = {
 # Update timing
 # Updates come every 1.5 ns, faster than the word clock allows, to keep the
 # run short. Each round starts 31.25 ps later in the clock cycle. Note that
-# clk_d takes up to about 2.6 ns to move half of a step (control_to_clock_ps
+# clk_d can take more than 2 ns to move half of a step (control_to_clock_ps
 # of the pi bench at tt), so a shorter interval would undo steps before the
 # clock has followed them.
 INSTANTS = 32
