@@ -7,7 +7,6 @@ import numpy as np
 from boreal import clockpath, sampler, tx, waves
 
 ROOT = Path(__file__).resolve().parents[1]
-UI = 500e-12
 T_STEP = 5e-12
 TX_SWING = 0.4           # each leg's open-circuit swing: 800 mVppd into 100 ohm
 TX_COMMON = 0.9
