@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from boreal import blocks as block_runs, lanecheck, placement, prbs, tx  # noqa: E402
+from boreal import blocks as block_runs, lanecheck, logicrun, placement, prbs, tx  # noqa: E402
 
 
 def say(message):
@@ -62,12 +62,39 @@ def block_figures(blocks, codes):
         "load_to_word_ps": blocks["load_to_word_s"] * 1e12,
         "capture_after_load_ps": blocks["capture_after_load_s"] * 1e12,
         "control_to_clock_ps": blocks["control_to_clock_s"] * 1e12,
-        "data_code": codes["data_code"],
-        "edge_code": codes["edge_code"],
+        "placement_data_code": codes["data_code"],
+        "placement_edge_code": codes["edge_code"],
         "placement_error_ps": codes["placement_error_s"] * 1e12,
         **{f"{name}_cpu_s": seconds for name, seconds in blocks["cpu_s"].items()},
         "blocks_cpu_s": sum(blocks["cpu_s"].values()),
     }
+
+
+def sampling_delay(blocks, code):
+    """Delay from a bit's launch to the data sampler's instant at a code.
+
+    The lane's TX launches bit n at T_START + n UI against a bench clock that
+    rises at 0, and a data sampler fires every UI, so the instant is taken
+    within half a UI of the pulse's peak.
+    """
+    instant = blocks["reference_s"] + blocks["code_delay_s"][code] + blocks["aperture_s"] - lanecheck.T_START
+    peak = blocks["pulse_t"][int(np.argmax(blocks["pulse_v"]))]
+    ui = lanecheck.UI
+    return peak - ui / 2 + (instant - (peak - ui / 2)) % ui
+
+
+def logic_codes(cfg, blocks, model):
+    """The codes that the logic holds in lock, trained in Icarus on the corner's model."""
+    plant = model.run(cfg, blocks, "lane")
+    lock = logicrun.lock(plant.params, Path(cfg["dir"]) / "logic", start_phase_s=lanecheck.T_START)
+    if not lock["locked"]:
+        raise RuntimeError(f"the logic did not lock on the model at {cfg['corner']}: {lock}")
+    data_code = lock["data_code"]
+    low, high = lock["data_span"]
+    return {"data_code": data_code, "edge_code": placement.edge_code(data_code),
+            "data_delay_s": sampling_delay(blocks, data_code), "logic_span_low": low,
+            "logic_span_high": high, "logic_span_codes": (high - low) % 32 + 1,
+            "logic_lock_time_us": lock["lock_time_s"] * 1e6, "logic_word_ns": lock["logic_word_ns"]}
 
 
 def report(figures):
@@ -103,20 +130,28 @@ def main():
     report(block_figures(blocks, codes))
 
     # Run the model on the blocks
+    model = model_module()
+    if model is None:
+        raise RuntimeError("boreal.modelbench is missing")
     if sys.argv[1] == "model":
-        model = model_module()
-        if model is not None:
-            model.run(cfg, blocks, "model")
+        model.run(cfg, blocks, "model")
         report({"total_cpu_s": cpu_seconds()})
         return
 
+    # Train the logic on the model for the lane's codes
+    say("logic lock case on the corner's model")
+    logic = logic_codes(cfg, blocks, model)
+    report({name: value for name, value in logic.items() if name != "data_delay_s"})
+    report({"code_from_placement": (logic["data_code"] - codes["data_code"] + 16) % 32 - 16})
+
     # Run the transistor lane and check it
     bits = prbs.prbs7(lanecheck.BITS_SENT)
-    say(f"transistor lane, {lanecheck.BITS_SENT} bits, data code {codes['data_code']}")
-    lane_cpu = lanecheck.run_lane(cfg, bits, codes["data_code"])
+    say(f"transistor lane, {lanecheck.BITS_SENT} bits, data code {logic['data_code']}")
+    lane_cpu = lanecheck.run_lane(cfg, bits, logic["data_code"])
     info = {"grid": blocks["pulse_t"], "pulse": blocks["pulse_v"], "pad_delay": blocks["pad_delay_s"],
-            "data_delay": codes["data_delay_s"], "aperture": blocks["aperture_s"]}
+            "data_delay": logic["data_delay_s"], "aperture": blocks["aperture_s"]}
     figures = lanecheck.check_lane(cfg, bits, info)
+    figures["latency_ns"] = figures["pad_to_capture_ns"] + logic["logic_word_ns"]
     figures["lane_cpu_s"] = lane_cpu
     figures["cpu_s_per_bit"] = lane_cpu / lanecheck.BITS_SENT
     figures["total_cpu_s"] = cpu_seconds()

@@ -59,9 +59,9 @@ def lane_deck(cfg, bits, data_code):
     loads = "\n".join(f"cl_{d}{q} {d}{q} 0 15f" for d in DEMUXES for q in range(4))
     tstop = T_START + len(bits) * UI + PIPELINE_TAIL
     probes = ("v(padp) v(padn) v(xlane.slp) v(xlane.sln) v(xlane.clk_d) v(xlane.clk_db) "
-              "v(xlane.clk_e) v(xlane.clk_eb) v(xlane.ld) "
+              "v(xlane.clk_e) v(xlane.clk_eb) v(xlane.ld) v(clk250) "
               + " ".join(f"v({d}{q})" for d in DEMUXES for q in range(4)) + " i(vdd)")
-    names = ("slicer clk_d clk_db ld " + " ".join(f"{d}{q}" for d in DEMUXES for q in range(4)) + " isup")
+    names = ("slicer clk_d clk_db ld clk250 " + " ".join(f"{d}{q}" for d in DEMUXES for q in range(4)) + " isup")
     return blocks.header_lines(cfg, "lane") + f""".include {blocks.ROOT}/cells/rx_lane.sp
 {blocks.front_end(cfg)}
 {blocks.tx_sources(tx.bits_to_symbols(bits), T_START)}
@@ -97,6 +97,7 @@ let slicer = v(xlane.slp) - v(xlane.sln)
 let clk_d = v(xlane.clk_d)
 let clk_db = v(xlane.clk_db)
 let ld = v(xlane.ld)
+let clk250 = v(clk250)
 let isup = i(vdd)
 {chr(10).join(f'let {d}{q} = v({d}{q})' for d in DEMUXES for q in range(4))}
 wrdata lane.txt {names}
@@ -116,7 +117,7 @@ def run_lane(cfg, bits, data_code):
 def check_lane(cfg, bits, info):
     """Compare the demux words with the bits sent and measure the eye."""
     vdd = cfg["vdd"]
-    names = ["slicer", "clk_d", "clk_db", "ld", "isup"] + [f"{d}{q}" for d in DEMUXES for q in range(4)]
+    names = ["slicer", "clk_d", "clk_db", "ld", "clk250", "isup"] + [f"{d}{q}" for d in DEMUXES for q in range(4)]
     t, vec = waves.read_wrdata(Path(cfg["dir"]) / "lane.txt", names)
 
     # load edges: clk_d rising while ld is high
@@ -232,6 +233,10 @@ def check_lane(cfg, bits, info):
             word_times.append(load + t_cq)
     latency = measure.latency_ns(np.array(pad_times), np.array(word_times))
 
+    # pad to the clk250 edge that takes the word into the logic
+    captures = capture_edges(waves.crossings(t, vec["clk250"], vdd / 2, "rise"), np.array(word_times))
+    capture = measure.latency_ns(np.array(pad_times), captures)
+
     return {
         "bit_errors": errors,
         "bits_checked": int(sent.size),
@@ -248,6 +253,7 @@ def check_lane(cfg, bits, info):
         "slicer_mean_mv": mean_mv,
         "energy_pj_per_bit": energy,
         "pad_to_word4_ns": latency,
+        "pad_to_capture_ns": capture,
     }
 
 
@@ -270,6 +276,16 @@ def plot_eye(t, v, instants, height, cfg):
     figure.tight_layout()
     figure.savefig(Path(cfg["dir"]) / "eye.png")
     plt.close(figure)
+
+
+def capture_edges(clock_rises, word_times):
+    """The first clk250 rising edge after each demux word has settled."""
+    rises = np.sort(np.asarray(clock_rises, dtype=float))
+    words = np.asarray(word_times, dtype=float)
+    index = np.searchsorted(rises, words, side="right")
+    if words.size == 0 or np.any(index >= rises.size):
+        raise RuntimeError("a demux word has no clk250 edge after it")
+    return rises[index]
 
 
 def word_delay(t, vec, loads, vdd):

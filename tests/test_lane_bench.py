@@ -51,3 +51,17 @@ def test_a_later_clock_takes_an_earlier_code(shift):
     late = bench.choose_codes({}, blocks(reference=30e-12 + shift))
     moved = (late["data_code"] - early["data_code"]) % 16
     assert moved == (15 if shift > 0 else 1)
+
+
+def test_sampling_delay_follows_the_code_within_half_a_ui_of_the_peak():
+    block = blocks()
+    delays = np.array([bench.sampling_delay(block, code) for code in range(32)])
+    assert np.all(np.abs(delays - PEAK) <= 250e-12)
+    instants = block["reference_s"] + block["code_delay_s"] + block["aperture_s"]
+    assert np.allclose((lanecheck.T_START + delays - instants + 1e-9) % 500e-12, 0, atol=1e-15) or \
+        np.allclose((lanecheck.T_START + delays - instants + 1e-9) % 500e-12, 500e-12, atol=1e-15)
+
+    # A later clock samples later, by one code step
+    later = dict(block, code_delay_s=block["code_delay_s"] + 31.25e-12)
+    step = bench.sampling_delay(later, 5) - bench.sampling_delay(block, 5)
+    assert step == pytest.approx(31.25e-12, abs=1e-15)

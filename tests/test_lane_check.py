@@ -31,9 +31,11 @@ APERTURE = 15e-12
 
 # Pipeline timing, from the load edge
 WORD_DELAY = 0.4e-9
+CAPTURE_DELAY = 2.45e-9
 LD_DELAY = 0.1e-9
 FIRST_SAMPLE = {"de": -5.0e-9, "do": -5.5e-9, "ee": -5.75e-9, "eo": -5.25e-9}
 TRUE_LATENCY_NS = 1e9 * (PEAK - PAD_DELAY - APERTURE - FIRST_SAMPLE["do"] + WORD_DELAY)
+TRUE_CAPTURE_NS = TRUE_LATENCY_NS + 1e9 * (CAPTURE_DELAY - WORD_DELAY)
 
 SUPPLY = -11e-3
 ENERGY_PJ = 9.9
@@ -46,7 +48,7 @@ T_LAST = lane.T_START + 80e-9
 CLOCK_PHASE = (lane.T_START + PEAK - APERTURE) % CYCLE
 LOAD_INDEX = 2
 
-NAMES = (["slicer", "clk_d", "clk_db", "ld"]
+NAMES = (["slicer", "clk_d", "clk_db", "ld", "clk250"]
          + [f"{d}{q}" for d in lane.DEMUXES for q in range(4)] + ["isup"])
 
 
@@ -113,6 +115,8 @@ def render(t, slicer, loads, words):
                "clk_db": clock(t, loads[0] + CYCLE / 2)}
     columns["ld"] = steps(t, np.sort(np.concatenate([loads - CYCLE, loads]) + LD_DELAY),
                           [1, 0] * loads.size, 0)
+    columns["clk250"] = steps(t, np.sort(np.concatenate([loads, loads + 2 * CYCLE]) + CAPTURE_DELAY),
+                              [1, 0] * loads.size, 0)
     for d in lane.DEMUXES:
         for q in range(4):
             columns[f"{d}{q}"] = steps(t, loads + WORD_DELAY, words[d][:, q], words[d][0, q])
@@ -198,6 +202,7 @@ def test_clean_lane_energy_and_latency(clean):
     figures, _, _ = clean
     assert figures["energy_pj_per_bit"] == pytest.approx(ENERGY_PJ, rel=0.01)
     assert figures["pad_to_word4_ns"] == pytest.approx(TRUE_LATENCY_NS, abs=0.02)
+    assert figures["pad_to_capture_ns"] == pytest.approx(TRUE_CAPTURE_NS, abs=0.02)
 
 
 # Data faults
@@ -359,3 +364,13 @@ def test_supply_of_wrong_sign_fails(short):
     write_lane(folder, t, columns)
     with pytest.raises(ValueError, match="supply current"):
         lane.check_lane(setting(folder), bits, info())
+
+
+def test_capture_is_the_first_clk250_edge_after_each_word():
+    rises = np.array([1.0, 5.0, 9.0, 13.0]) * 1e-9
+    words = np.array([4.6, 0.2, 9.0]) * 1e-9
+    assert np.allclose(lane.capture_edges(rises, words), np.array([5.0, 1.0, 13.0]) * 1e-9)
+    with pytest.raises(RuntimeError):
+        lane.capture_edges(rises, np.array([13.5e-9]))
+    with pytest.raises(RuntimeError):
+        lane.capture_edges(rises, np.array([]))
