@@ -58,8 +58,8 @@ def test_sampling_delay_follows_the_code_within_half_a_ui_of_the_peak():
     delays = np.array([bench.sampling_delay(block, code) for code in range(32)])
     assert np.all(np.abs(delays - PEAK) <= 250e-12)
     instants = block["reference_s"] + block["code_delay_s"] + block["aperture_s"]
-    assert np.allclose((lanecheck.T_START + delays - instants + 1e-9) % 500e-12, 0, atol=1e-15) or \
-        np.allclose((lanecheck.T_START + delays - instants + 1e-9) % 500e-12, 500e-12, atol=1e-15)
+    slots = (lanecheck.T_START + delays - instants) / 500e-12
+    assert np.allclose(slots, np.round(slots), atol=1e-6)
 
     # A later clock samples later, by one code step
     later = dict(block, code_delay_s=block["code_delay_s"] + 31.25e-12)
