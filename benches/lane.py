@@ -142,7 +142,8 @@ def main():
     say("logic lock case on the corner's model")
     logic = logic_codes(cfg, blocks, model)
     report({name: value for name, value in logic.items() if name != "data_delay_s"})
-    report({"code_from_placement": (logic["data_code"] - codes["data_code"] + 16) % 32 - 16})
+    # Both clk_d and clk_db sample data, so codes 16 apart place the same instants
+    report({"code_from_placement": (logic["data_code"] - codes["data_code"] + 8) % 16 - 8})
 
     # Run the transistor lane and check it
     bits = prbs.prbs7(lanecheck.BITS_SENT)
