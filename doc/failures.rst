@@ -86,3 +86,31 @@ A broken word order read as a closed eye
 
 Peak-distortion eye one cursor short
    The cursor sums left out the earliest pre-cursor and the latest post-cursor on the grid, so ``pda_eye_mv`` read slightly high. Both ranges now include their last cursor.
+
+Clock-path sweep
+----------------
+
+Codes read before the clock had settled
+   With all 32 codes stepped in one transient and 4 ns of settling after each update, ss_cold rejected code 7 because its delay still moved by 1.08 ps over the reading window. clk_d creeps for several ns after an update while the c2mos coupling nodes follow. Each code now settles for 5 ns and is read over the next 2 ns, and the 1 ps criterion stays.
+
+Divider load counted twice
+   The first clock-path deck loaded clk_d with a 35 fF stand-in that already held the divider's input, and the pi_step deck added the real divider on top. clk_d now carries the wire and the other flip-flop inputs as capacitors and the divider as transistors, which moved every code about 2 ps earlier at tt.
+
+Model and logic
+---------------
+
+Slicer of the clock noise biased at its trip point
+   The first clock-path ``.noise`` deck biased the clock buffers at their trip point, and the buffer's small-signal gain read 5.8 mV of noise at ss_hot. The interpolator is now fed through copies of the clock buffer's output network held at mid-swing, so the c2mos and the buffer drivers are left out of the clock noise.
+
+Edge offset write jumped the edge set
+   The logic testbench wrote EDGE_OFFSET while the loop ran, and the edge set moved from code 31 to 0 in one update and flipped esel_q while its Q pair still carried one unit, which the two-update rule forbids. The edge offset in effect now follows the register by at most 2 codes a word, in the logic and in the model.
+
+PRBS7 checker synchronised on a stuck lane
+   A word of zeros predicts zeros, so the checker synchronised on a lane stuck at zero and counted no error. PRBS7 never holds seven zeros, so such a seed is now refused and the checker stays unsynchronised.
+
+clk125 leads clk250
+   The plan has clk125 trailing clk250 by the divider's skew, but the clock-path run reads clk125 14.8 ps ahead at tt and 18 ps at ss_cold. In hardware the flops' clock-to-output of about 0.3 ns still covers it. A zero-delay simulation does not, so the logic testbench keeps clk125 1 ps behind clk250, and the flow's timing must use the measured sign.
+
+Placement and logic a half period apart
+   At tt the logic locked on code 30 and the first-cut placement chose code 14. Both place the data samplers on the same instants, because clk_d and clk_db both sample data and 16 codes are half a clock period. The lane now compares the two codes modulo 16.
+
