@@ -47,9 +47,6 @@ def main():
     print(f"dcd_ps = {clocks['dcd_s'] * 1e12:.2f}")
     print(f"clk_slope_v_per_ns = {clocks['clk_slope_v_per_s'] * 1e-9:.2f}")
     print(f"pi_slope_v_per_ns = {clocks['pi_slope_v_per_s'] * 1e-9:.2f}")
-    print(f"clk125_skew_ps = {clocks['clk125_skew_s'] * 1e12:.1f}")
-    print(f"load_to_word_ps = {clocks['load_to_word_s'] * 1e12:.1f}")
-    print(f"capture_after_load_ps = {clocks['capture_after_load_s'] * 1e12:.1f}")
     print(f"control_to_clock_ps = {clocks['control_to_clock_s'] * 1e12:.1f}")
     print(f"cpu_s = {clocks['cpu_s']:.1f}")
     return 0

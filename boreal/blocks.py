@@ -124,6 +124,18 @@ def pulse_response(cfg):
     return grid, pulse, pad_delay, cpu
 
 
+def timing_figures(clocks, timing):
+    """Word path figures of the timing run, with the slower control-to-clock delay of the two runs.
+
+    The sweep changes the code at 31 points of the clock cycle and the
+    timing run at two, so the sweep usually holds the slowest response.
+    """
+    figures = {name: timing[name] for name in ("clk125_skew_s", "load_to_word_s", "capture_after_load_s",
+                                               "load_edges")}
+    figures["control_to_clock_s"] = max(clocks["control_to_clock_s"], timing["control_to_clock_s"])
+    return figures
+
+
 def simulate(cfg, report=print):
     """Run the lane's block simulations once and return their figures (SI units)."""
     check_setting(cfg)
@@ -139,6 +151,12 @@ def simulate(cfg, report=print):
     report("clock path, all 32 codes in one run")
     clocks = clockpath.sweep(cfg["header"], cfg["netlist"], folder / "clockpath", cfg["vdd"])
     cpu["clockpath"] = clocks.pop("cpu_s")
+
+    # Time the divider, the demux and one code step
+    report(f"clock path timing at code {clockpath.TIMING_CODE}, divider and demux")
+    timing = clockpath.timing(cfg["header"], cfg["netlist"], folder / "clockpath", cfg["vdd"])
+    cpu["timing"] = timing.pop("cpu_s")
+    clocks.update(timing_figures(clocks, timing))
 
     # Find the sampler aperture
     report("sampler aperture")

@@ -43,7 +43,18 @@ TMAX_PS = 5.0
 SPICE_OPTIONS = "klu vntol=1e-4 abstol=1e-9 chgtol=1e-13"
 
 CONTROLS = ["sel_i", "sel_q"] + [f"w{j}" for j in range(8)]
-SWEEP_VECTORS = ["ref", "ckd", "ckdb", "pid", "c250", "c125", "load", "q0", "q1", "q2", "q3"]
+SWEEP_VECTORS = ["ref", "ckd", "ckdb", "pid"]
+TIMING_VECTORS = ["ref", "ckd", "c250", "c125", "load", "q0", "q1", "q2", "q3"]
+
+# Timing run
+# The divider and the demux run at one data code, stepped up by one and
+# back. Code 18 puts the first update where the sweep at tt found its
+# slowest control-to-clock response, about 180 ps before a clk_d edge.
+TIMING_CODE = 18
+TIMING_STEPS = (1, -1)
+TIMING_TAIL_NS = 5.0
+WORD_TAIL_NS = 5.0
+LEAST_LOADS = 2
 
 # Wire loads as in the clock hierarchy and the lane. The lane's clk_d also
 # drives the clock inputs of three more demuxes and two retiming inputs, and
@@ -59,8 +70,9 @@ Cw_pen pen vss 5f
 Cw_clk_d clk_d vss 40f
 Cw_clk_db clk_db vss 30f
 Cff_clk_d clk_d vss 25f
-Cff_clk_db clk_db vss 5f
-Cl_clk250 clk250 vss 50f
+Cff_clk_db clk_db vss 5f"""
+
+WORD_CLOCK_LOADS = """Cl_clk250 clk250 vss 50f
 Cl_clk250b clk250b vss 50f
 Cl_clk125 clk125 vss 50f"""
 
@@ -74,6 +86,17 @@ Cl_q3 q3 vss 15f"""
 
 DIVIDER_ONLY = """* divider, and the data-even demux's clock inputs as loads
 Xdiv clk_d clk500 clk250 clk250b clk125 ld vdd vss clkdiv
+Cff_demux_ck clk_d vss 5f
+Cff_demux_ckin clk_db vss 5f"""
+
+# Each clock input of clkdiv and demux4 is one minimum inverter (0.42/0.84 um
+# by 0.15 um, 0.19 um2 of gate). A charge run of the two cells at tt drew
+# 2.9 fC into each input per rising edge, or 1.6 fF. Each stand-in adds its
+# stub of wire to reach the 5 fF that LOADS counts for the lane's other
+# demux clock inputs. This moved every code delay of the sweep at tt by
+# 2.1 ps.
+CLOCK_INPUTS = """* divider and data-even demux clock inputs as loads
+Cin_div_ck clk_d vss 5f
 Cff_demux_ck clk_d vss 5f
 Cff_demux_ckin clk_db vss 5f"""
 
@@ -203,12 +226,20 @@ Xbias vdd vss nb_ctle nb_pi rx_bias
 {bench_clock_sources()}"""
 
 
-def clock_path(demux=True):
+def clock_path(demux=True, divider=True):
     """Clock buffers, both interpolators, the data c2mos and what clk_d drives in the lane.
 
     Without demux, the data-even demux's two clock inputs become their 5 fF
-    stand-ins and q0..q3 are left out.
+    stand-ins and q0..q3 are left out. Without divider too, the divider's
+    clock input becomes a stand-in as well.
     """
+    if demux and not divider:
+        raise ValueError("the demux needs the divider's clk125 and ld")
+    if demux:
+        word_path = WORD_PATH
+    else:
+        word_path = DIVIDER_ONLY if divider else CLOCK_INPUTS
+    loads = f"{LOADS}\n{WORD_CLOCK_LOADS}" if divider else LOADS
     weights = {prefix: " ".join(f"{prefix}w{j}" for j in range(8)) for prefix in "de"}
     return f"""* clock path
 Xbi cki ki vdd vss clkbuf
@@ -225,10 +256,10 @@ Vsa_n sa_n 0 1.24
 Xsd sa_p sa_n clk_d sd_p sd_n vdd vss strongarm
 Xso sa_p sa_n clk_db so_p so_n vdd vss strongarm
 
-{WORD_PATH if demux else DIVIDER_ONLY}
+{word_path}
 
 * wire, flip-flop and logic loads
-{LOADS}"""
+{loads}"""
 
 
 def control_level(setting, name):
@@ -256,6 +287,22 @@ def control_sources(prefix, start, updates, times_ps):
     return "\n".join(sources)
 
 
+def step_updates(code_from, code_to, at_ps):
+    """Data and edge settings of one code step, one per update from at_ps.
+
+    The edge interpolator runs EDGE_OFFSET_CODES ahead and must take as many
+    updates as the data one.
+    """
+    # pistep imports this module, so it is imported here
+    from boreal.pistep import update_sequence
+
+    data = update_sequence(code_from, code_to)
+    edge = update_sequence((code_from + EDGE_OFFSET_CODES) % CODES, (code_to + EDGE_OFFSET_CODES) % CODES)
+    if len(data) != len(edge):
+        raise ValueError(f"step to code {code_to} takes {len(data)} data but {len(edge)} edge updates")
+    return [(at_ps + k * UPDATE_GAP_NS * 1e3, d, e) for k, (d, e) in enumerate(zip(data, edge))]
+
+
 def sweep_plan():
     """Updates and measuring window of every code as the sweep steps 0 to 31.
 
@@ -263,17 +310,10 @@ def sweep_plan():
     codes ahead of the data one. A code's window opens once its last
     update has settled and holds MEASURE_NS of clk_d edges.
     """
-    # pistep imports this module, so it is imported here
-    from boreal.pistep import update_sequence
-
     plan = [{"code": 0, "updates": [], "start_ps": SETTLE_NS * 1e3, "end_ps": FIRST_UPDATE_NS * 1e3}]
     at = FIRST_UPDATE_NS * 1e3
     for code in range(1, CODES):
-        data = update_sequence(code - 1, code)
-        edge = update_sequence((code - 1 + EDGE_OFFSET_CODES) % CODES, (code + EDGE_OFFSET_CODES) % CODES)
-        if len(data) != len(edge):
-            raise ValueError(f"step to code {code} takes {len(data)} data but {len(edge)} edge updates")
-        updates = [(at + k * UPDATE_GAP_NS * 1e3, d, e) for k, (d, e) in enumerate(zip(data, edge))]
+        updates = step_updates(code - 1, code, at)
         start = updates[-1][0] + SETTLE_STEP_NS * 1e3
         plan.append({"code": code, "updates": updates, "start_ps": start,
                      "end_ps": start + MEASURE_NS * 1e3})
@@ -281,18 +321,46 @@ def sweep_plan():
     return plan
 
 
-def sweep_deck(header, netlist, data_file, tmax_ps=TMAX_PS):
-    """One transient that steps the data interpolator through all 32 codes."""
+def timing_plan(code=TIMING_CODE, steps=TIMING_STEPS):
+    """Updates and windows of the timing run, which steps one code and back.
+
+    Every code but the last gets a measuring window as in the sweep. The
+    run ends TIMING_TAIL_NS after the last update, long enough for the clock
+    to follow it and for the loads before it to be captured.
+    """
+    if not steps or sum(steps) % CODES:
+        raise ValueError(f"steps {steps} must return to the starting code")
+    plan = [{"code": code, "updates": [], "start_ps": SETTLE_NS * 1e3, "end_ps": FIRST_UPDATE_NS * 1e3}]
+    at = FIRST_UPDATE_NS * 1e3
+    for n, step in enumerate(steps):
+        target = (plan[-1]["code"] + step) % CODES
+        updates = step_updates(plan[-1]["code"], target, at)
+        entry = {"code": target, "updates": updates}
+        if n < len(steps) - 1:
+            entry["start_ps"] = updates[-1][0] + SETTLE_STEP_NS * 1e3
+            entry["end_ps"] = entry["start_ps"] + MEASURE_NS * 1e3
+            at = entry["end_ps"]
+        plan.append(entry)
+    return {"code": code, "entries": plan, "stop_ps": plan[-1]["updates"][-1][0] + TIMING_TAIL_NS * 1e3}
+
+
+VECTOR_NODES = {"ref": "v(cki_s)", "ckd": "v(clk_d)", "ckdb": "v(clk_db)", "pid": "v(pdp) - v(pdn)",
+                "c250": "v(clk250)", "c125": "v(clk125)", "load": "v(ld)",
+                **{f"q{k}": f"v(q{k})" for k in range(4)}}
+
+
+def stepped_deck(title, header, netlist, data_file, entries, stop_ps, names, word_path, tmax_ps=TMAX_PS):
+    """A clock path transient that applies the updates of entries from the first entry's code."""
     from boreal.pistep import setting
 
-    plan = sweep_plan()
-    updates = [u for entry in plan for u in entry["updates"]]
+    updates = [u for entry in entries for u in entry["updates"]]
     times = [at for at, _, _ in updates]
-    stop_ps = plan[-1]["end_ps"] + GUARD_PS
+    first = entries[0]["code"]
     controls = "\n".join([
-        control_sources("d", setting(0), [d for _, d, _ in updates], times),
-        control_sources("e", setting(EDGE_OFFSET_CODES), [e for _, _, e in updates], times)])
-    return f"""* Clock path sweep over 32 codes
+        control_sources("d", setting(first), [d for _, d, _ in updates], times),
+        control_sources("e", setting((first + EDGE_OFFSET_CODES) % CODES), [e for _, _, e in updates], times)])
+    vectors = "\n".join(f"let {name} = {VECTOR_NODES[name]}" for name in names)
+    return f"""* {title}
 
 {prologue(header, netlist)}
 
@@ -300,7 +368,7 @@ def sweep_deck(header, netlist, data_file, tmax_ps=TMAX_PS):
 * Both codes step together with 100 ps edges, the edge code 8 ahead.
 {controls}
 
-{clock_path()}
+{clock_path(demux=word_path, divider=word_path)}
 
 .options {SPICE_OPTIONS}
 .tran 1p {stop_ps:.0f}p 0 {tmax_ps:g}p
@@ -309,21 +377,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-let ref = v(cki_s)
-let ckd = v(clk_d)
-let ckdb = v(clk_db)
-let pid = v(pdp) - v(pdn)
-let c250 = v(clk250)
-let c125 = v(clk125)
-let load = v(ld)
-let q0 = v(q0)
-let q1 = v(q1)
-let q2 = v(q2)
-let q3 = v(q3)
-wrdata {data_file} {" ".join(SWEEP_VECTORS)}
+{vectors}
+wrdata {data_file} {" ".join(names)}
 .endc
 .end
 """
+
+
+def sweep_deck(header, netlist, data_file, tmax_ps=TMAX_PS):
+    """One transient that steps the data interpolator through all 32 codes."""
+    plan = sweep_plan()
+    return stepped_deck("Clock path sweep over 32 codes", header, netlist, data_file, plan,
+                        plan[-1]["end_ps"] + GUARD_PS, SWEEP_VECTORS, False, tmax_ps)
+
+
+def timing_deck(header, netlist, data_file, plan=None, tmax_ps=TMAX_PS):
+    """A short transient with the divider and the data-even demux at one code."""
+    plan = plan or timing_plan()
+    return stepped_deck(f"Clock path timing at code {plan['code']}", header, netlist, data_file,
+                        plan["entries"], plan["stop_ps"] + GUARD_PS, TIMING_VECTORS, True, tmax_ps)
 
 
 def run_deck(deck, stem, work):
@@ -348,35 +420,59 @@ def run_deck(deck, stem, work):
     return log, cpu
 
 
-def sweep(header, netlist, work, vdd):
-    """Simulate the sweep and return the clock path's figures (SI units)."""
+def simulate_stepped(header, netlist, work, stem, deck_of, names, stop_ps):
+    """Run one stepped deck and return its waveforms and CPU seconds."""
     for path, name in ((header, "header"), (netlist, "netlist")):
         if not path or not Path(path).is_file():
             raise ValueError(f"{name} file {path!r} is missing")
-    vdd = finite_number(vdd, "vdd")
     work = Path(work)
-    data_file = work / "sweep.txt"
+    data_file = work / f"{stem}.txt"
     data_file.unlink(missing_ok=True)
-    _, cpu = run_deck(sweep_deck(Path(header).resolve(), Path(netlist).resolve(), data_file.name),
-                      "sweep", work)
+    _, cpu = run_deck(deck_of(Path(header).resolve(), Path(netlist).resolve(), data_file.name), stem, work)
 
     # Read the run and check it reached the end
-    plan = sweep_plan()
-    t, vectors = read_wrdata(data_file, SWEEP_VECTORS)
-    stop = (plan[-1]["end_ps"] + GUARD_PS) * 1e-12
+    t, vectors = read_wrdata(data_file, names)
+    stop = stop_ps * 1e-12
     if t[-1] < stop - 1e-12:
-        raise RuntimeError(f"sweep stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:g} ns")
+        raise RuntimeError(f"{stem} stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:g} ns")
+    return t, vectors, cpu
+
+
+def sweep(header, netlist, work, vdd):
+    """Simulate the sweep and return the clock path's figures (SI units)."""
+    vdd = finite_number(vdd, "vdd")
+    plan = sweep_plan()
+    t, vectors, cpu = simulate_stepped(header, netlist, work, "sweep", sweep_deck, SWEEP_VECTORS,
+                                       plan[-1]["end_ps"] + GUARD_PS)
     return dict(sweep_figures(t, vectors, vdd, plan), cpu_s=cpu)
 
 
-def sweep_figures(t, vectors, vdd, plan):
-    """Every clock path figure from one sweep's waveforms."""
-    level = vdd / 2
-    period = PERIOD_PS * 1e-12
-    ref_edges = crossings(t, vectors["ref"], level, "rise")
+def timing(header, netlist, work, vdd):
+    """Simulate the timing run and return the divider, demux and loop figures (SI units)."""
+    vdd = finite_number(vdd, "vdd")
+    plan = timing_plan()
+    t, vectors, cpu = simulate_stepped(header, netlist, work, "timing", timing_deck, TIMING_VECTORS,
+                                       plan["stop_ps"] + GUARD_PS)
+    return dict(timing_figures(t, vectors, vdd, plan), cpu_s=cpu)
+
+
+def bench_reference(t, reference, level):
+    ref_edges = crossings(t, reference, level, "rise")
     if len(ref_edges) < 2:
         raise ValueError("the bench clock does not run")
-    reference = ref_edges[0]
+    return ref_edges[0]
+
+
+def update_changes(entries):
+    """Time (s) at which each entry's first update is half way through its ramp."""
+    return np.array([entry["updates"][0][0] + CONTROL_EDGE_PS / 2 for entry in entries]) * 1e-12
+
+
+def sweep_figures(t, vectors, vdd, plan):
+    """Code delays, duty cycle, slopes and control-to-clock delay from one sweep's waveforms."""
+    level = vdd / 2
+    period = PERIOD_PS * 1e-12
+    reference = bench_reference(t, vectors["ref"], level)
 
     # Read each code's delay, duty cycle and slopes in its window
     delays = np.array(code_delays_from_sweep(t, vectors["ref"], vectors["ckd"], level, plan)) * 1e-12
@@ -388,21 +484,10 @@ def sweep_figures(t, vectors, vdd, plan):
         pi_slope.append(crossing_slopes(part_t, part["pid"], 0.0, 0.2 * np.ptp(part["pid"])).min())
     dcd = np.array(dcd)
 
-    # Time the word clocks and the demux after the start-up
-    settled = t >= SETTLE_NS * 1e-9
-    t_on = t[settled]
-    on = {name: v[settled] for name, v in vectors.items()}
-    skew = skew_after(t_on, on["c250"], on["c125"], level)
-    loads = load_edges(t_on, on["ckd"], on["load"], level)
-    loads = loads[loads < t_on[-1] - 5e-9]
-    word = word_settling(t_on, loads, {f"q{k}": on[f"q{k}"] for k in range(4)}, level)
-    clk250 = crossings(t_on, on["c250"], level, "rise")
-    capture = first_edge_after(clk250, loads + word) - loads
-
     # Time each code change at the control pins to the clock edge that follows it
-    changes = np.array([entry["updates"][0][0] + CONTROL_EDGE_PS / 2 for entry in plan[1:]]) * 1e-12
     clock_edges = crossings(t, vectors["ckd"], level, "rise")
-    control = control_to_clock(clock_edges, reference, changes, delays[:-1], delays[1:], period)
+    control = control_to_clock(clock_edges, reference, update_changes(plan[1:]), delays[:-1], delays[1:],
+                               period)
 
     return {
         "reference_s": float(reference),
@@ -411,6 +496,46 @@ def sweep_figures(t, vectors, vdd, plan):
         "dcd_s": float(dcd[np.argmax(np.abs(dcd))]),
         "clk_slope_v_per_s": float(min(clock_slope)),
         "pi_slope_v_per_s": float(min(pi_slope)),
+        "control_to_clock_s": float(control.max()),
+    }
+
+
+def timing_figures(t, vectors, vdd, plan):
+    """Word clock skew, demux timing and control-to-clock delay from one timing run."""
+    level = vdd / 2
+    period = PERIOD_PS * 1e-12
+    reference = bench_reference(t, vectors["ref"], level)
+    entries = plan["entries"]
+
+    # Read the delay of each code that holds a window
+    measured = [entry for entry in entries if "start_ps" in entry]
+    delays = code_delays_from_sweep(t, vectors["ref"], vectors["ckd"], level, measured)
+    delay_of = {entry["code"]: delay * 1e-12 for entry, delay in zip(measured, delays)}
+    missing = sorted({entry["code"] for entry in entries} - set(delay_of))
+    if missing:
+        raise ValueError(f"code {missing[0]} is never measured in a window")
+
+    # Time the word clocks and the demux after the start-up
+    settled = t >= SETTLE_NS * 1e-9
+    t_on = t[settled]
+    on = {name: v[settled] for name, v in vectors.items()}
+    skew = skew_after(t_on, on["c250"], on["c125"], level)
+    loads = load_edges(t_on, on["ckd"], on["load"], level)
+    loads = loads[loads < t_on[-1] - WORD_TAIL_NS * 1e-9]
+    if loads.size < LEAST_LOADS:
+        raise ValueError(f"{loads.size} load edges before the last {WORD_TAIL_NS:g} ns, need {LEAST_LOADS}")
+    word = word_settling(t_on, loads, {f"q{k}": on[f"q{k}"] for k in range(4)}, level)
+    clk250 = crossings(t_on, on["c250"], level, "rise")
+    capture = first_edge_after(clk250, loads + word) - loads
+
+    # Time each code change at the control pins to the clock edge that follows it
+    before = [delay_of[entry["code"]] for entry in entries[:-1]]
+    after = [delay_of[entry["code"]] for entry in entries[1:]]
+    clock_edges = crossings(t, vectors["ckd"], level, "rise")
+    control = control_to_clock(clock_edges, reference, update_changes(entries[1:]), before, after, period)
+
+    return {
+        "timing_code_delay_s": np.array([delay_of[entry["code"]] for entry in measured]),
         "clk125_skew_s": float(skew[np.argmax(np.abs(skew))]),
         "load_to_word_s": float(word.max()),
         "capture_after_load_s": float(capture.max()),

@@ -72,3 +72,30 @@ def test_pulse_deck_holds_zero_until_the_launch():
     times, levels = np.array(source[0::2], dtype=float), np.array(source[1::2], dtype=float)
     assert np.all(levels[times < START - 100e-12] == pytest.approx(0.9))
     assert levels.max() == pytest.approx(1.3)
+
+
+def timing_runs(sweep_control, timing_control):
+    clocks = {"code_delay_s": np.zeros(32), "control_to_clock_s": sweep_control, "dcd_s": -10e-12}
+    timing = {"clk125_skew_s": -15e-12, "load_to_word_s": 0.4e-9, "capture_after_load_s": 2.46e-9,
+              "control_to_clock_s": timing_control, "load_edges": 2, "timing_code_delay_s": np.zeros(2)}
+    return clocks, timing
+
+
+@pytest.mark.parametrize("sweep_control,timing_control", [(2.2e-9, 1.2e-9), (1.2e-9, 2.2e-9)])
+def test_timing_figures_keep_the_slower_control_response(sweep_control, timing_control):
+    figures = blocks.timing_figures(*timing_runs(sweep_control, timing_control))
+    assert figures["control_to_clock_s"] == 2.2e-9
+
+
+def test_timing_figures_come_from_the_timing_run():
+    figures = blocks.timing_figures(*timing_runs(2.2e-9, 1.2e-9))
+    assert figures == {"clk125_skew_s": -15e-12, "load_to_word_s": 0.4e-9, "capture_after_load_s": 2.46e-9,
+                       "load_edges": 2, "control_to_clock_s": 2.2e-9}
+
+
+@pytest.mark.parametrize("name", ["load_to_word_s", "control_to_clock_s"])
+def test_timing_figures_without_a_figure_raise(name):
+    clocks, timing = timing_runs(2.2e-9, 1.2e-9)
+    del timing[name]
+    with pytest.raises(KeyError):
+        blocks.timing_figures(clocks, timing)

@@ -250,18 +250,74 @@ def test_plan_steps_both_codes_by_the_two_update_rule():
         assert edge["code"] == (entry["code"] + 8) % 32
 
 
-def test_sweep_deck_holds_the_word_path():
-    deck = clockpath.sweep_deck("h.spice", "n.spice", "out.txt")
-    assert "Xsd sa_p sa_n clk_d sd_p sd_n vdd vss strongarm" in deck
-    assert "Xso sa_p sa_n clk_db so_p so_n vdd vss strongarm" in deck
+def test_timing_plan_steps_up_and_back():
+    plan = clockpath.timing_plan()
+    entries = plan["entries"]
+    assert [entry["code"] for entry in entries] == [18, 19, 18]
+    assert [[u[0] for u in entry["updates"]] for entry in entries] == [[], [8000.0], [15000.0]]
+    assert (entries[0]["start_ps"], entries[0]["end_ps"]) == (6000.0, 8000.0)
+    assert (entries[1]["start_ps"], entries[1]["end_ps"]) == (13000.0, 15000.0)
+    assert "start_ps" not in entries[2]
+    assert plan["stop_ps"] == 20000.0
+    for entry in entries[1:]:
+        _, data, edge = entry["updates"][-1]
+        assert data["code"] == entry["code"]
+        assert edge["code"] == entry["code"] + 8
+
+
+def test_timing_plan_across_a_boundary_takes_two_updates():
+    plan = clockpath.timing_plan(code=7)
+    assert [len(entry["updates"]) for entry in plan["entries"]] == [0, 2, 1]
+    assert plan["entries"][1]["start_ps"] == pytest.approx(9000.0 + clockpath.SETTLE_STEP_NS * 1e3)
+
+
+@pytest.mark.parametrize("steps", [(), (1,), (1, 1), (3, -3)])
+def test_timing_plan_that_does_not_return_raises(steps):
+    with pytest.raises(ValueError):
+        clockpath.timing_plan(steps=steps)
+
+
+def test_timing_deck_holds_the_word_path_at_its_code():
+    deck = clockpath.timing_deck("h.spice", "n.spice", "out.txt")
+    assert deck.startswith("* Clock path timing at code 18\n")
     assert "Xdiv clk_d clk500 clk250 clk250b clk125 ld vdd vss clkdiv" in deck
     assert "Xdm clk125 clk_db clk_d ld q0 q1 q2 q3 vdd vss demux4" in deck
+    assert "Cin_div_ck" not in deck and "Cff_demux_ck " not in deck
+    assert "wrdata out.txt " + " ".join(clockpath.TIMING_VECTORS) + "\n" in deck
+    assert "let load = v(ld)" in deck
+    assert ".tran 1p 20100p 0 5p" in deck
+    # Code 18 holds two units on Q and steps to three at 8 ns and back at 15 ns
+    assert "Vdw2 dw2 0 PWL(\n+ 0 {0*vdd}\n+ 8000.00p {0*vdd} 8100.00p {1*vdd}\n" \
+           "+ 15000.00p {1*vdd} 15100.00p {0*vdd} )" in deck
+    assert "Vdsel_i dsel_i 0 PWL(\n+ 0 {1*vdd} )" in deck
+
+
+def test_sweep_deck_holds_stand_ins_for_the_word_path():
+    deck = clockpath.sweep_deck("h.spice", "n.spice", "out.txt")
+    assert deck.startswith("* Clock path sweep over 32 codes\n")
+    assert "Xsd sa_p sa_n clk_d sd_p sd_n vdd vss strongarm" in deck
+    assert "Xso sa_p sa_n clk_db so_p so_n vdd vss strongarm" in deck
+    assert " clkdiv" not in deck and " demux4" not in deck
+    assert "Cin_div_ck clk_d vss 5f" in deck
+    assert "Cff_demux_ck clk_d vss 5f" in deck
+    assert "Cff_demux_ckin clk_db vss 5f" in deck
     assert deck.count(" clkbuf\n") == 4
     assert "Cff_clk_d clk_d vss 25f" in deck
-    assert "wrdata out.txt " + " ".join(clockpath.SWEEP_VECTORS) in deck
+    assert "wrdata out.txt ref ckd ckdb pid\n" in deck
+    assert "let pid = v(pdp) - v(pdn)" in deck
     # Code 0 holds no unit on Q; the edge code starts at 8 with all eight
     assert "Vdw0 dw0 0 PWL(\n+ 0 {0*vdd}" in deck
     assert "Vew7 ew7 0 PWL(\n+ 0 {1*vdd}" in deck
+    plan = clockpath.sweep_plan()
+    assert f".tran 1p {plan[-1]['end_ps'] + clockpath.GUARD_PS:.0f}p 0 5p" in deck
+
+
+def test_clock_path_keeps_the_divider_for_the_step_bench():
+    text = clockpath.clock_path(demux=False)
+    assert "Xdiv clk_d clk500 clk250 clk250b clk125 ld vdd vss clkdiv" in text
+    assert " demux4" not in text and "Cin_div_ck" not in text
+    with pytest.raises(ValueError):
+        clockpath.clock_path(demux=True, divider=False)
 
 
 def test_control_sources_ramp_each_change():
@@ -417,6 +473,34 @@ def wave(t, rises, falls, edge=40e-12, low=0.0, high=VDD):
     return low + (high - low) * level
 
 
+def clock_rises(stop, codes, delays, effect):
+    """clk_d rises, one a cycle, each at the delay of the code in force.
+
+    codes[k + 1] takes over from codes[k] at the first slot whose edge would
+    fall after effect[k].
+    """
+    rises, k = [], 0
+    for slot in 30e-12 + 1e-9 * np.arange(int(stop / 1e-9)):
+        while k < len(effect) and slot + delays[codes[k]] > effect[k]:
+            k += 1
+        rises.append(slot + delays[codes[k]])
+    rises = np.array(rises)
+    return rises[rises < stop - 50e-12]
+
+
+def word_vectors(t, rises, word_ps=400.0, stuck=None):
+    """Word clocks, ld and a toggling word derived from the clk_d rises."""
+    c250 = wave(t, rises[0::4] + 400e-12, rises[2::4] + 400e-12)
+    c125 = wave(t, rises[0::8] + 385e-12, rises[4::8] + 385e-12)
+    loads = rises[1::4]
+    ld = wave(t, rises[0::4] + 450e-12, rises[1::4] + 450e-12)
+    words = {f"q{k}": wave(t, loads[0::2] + (word_ps + 10 * k) * 1e-12, loads[1::2] + (word_ps + 10 * k) * 1e-12)
+             for k in range(4)}
+    if stuck:
+        words[stuck] = np.zeros_like(t)
+    return {"c250": c250, "c125": c125, "load": ld, **words}
+
+
 def ideal_sweep(lag_ps=300.0):
     plan = clockpath.sweep_plan()
     t = np.arange(0, (plan[-1]["end_ps"] + clockpath.GUARD_PS) * 1e-12, 2e-12)
@@ -424,28 +508,11 @@ def ideal_sweep(lag_ps=300.0):
     changes = np.array([entry["updates"][0][0] for entry in plan[1:]]) * 1e-12
     changes += clockpath.CONTROL_EDGE_PS * 1e-12 / 2
     effect = changes + lag_ps * 1e-12
-
-    # Place each clk_d rise at the delay of the code in force
-    rises, code = [], 0
-    for slot in 30e-12 + 1e-9 * np.arange(int(t[-1] / 1e-9)):
-        while code < 31 and slot + delays[code] > effect[code]:
-            code += 1
-        rises.append(slot + delays[code])
-    rises = np.array(rises)
-    rises = rises[rises < t[-1] - 50e-12]
+    rises = clock_rises(t[-1], list(range(32)), delays, effect)
     ckd = wave(t, rises, rises + 500e-12)
     ckdb = wave(t, rises + 490e-12, rises + 990e-12)
     pid = wave(t, rises - 100e-12, rises + 400e-12, edge=300e-12, low=-0.3, high=0.3)
-
-    # Derive the word clocks, ld and a toggling word from the clk_d rises
-    c250 = wave(t, rises[0::4] + 400e-12, rises[2::4] + 400e-12)
-    c125 = wave(t, rises[0::8] + 385e-12, rises[4::8] + 385e-12)
-    loads = rises[1::4]
-    ld = wave(t, rises[0::4] + 450e-12, rises[1::4] + 450e-12)
-    words = {f"q{k}": wave(t, loads[0::2] + (400 + 10 * k) * 1e-12, loads[1::2] + (400 + 10 * k) * 1e-12)
-             for k in range(4)}
-    vectors = {"ref": trapezoid(t, 0.0), "ckd": ckd, "ckdb": ckdb, "pid": pid, "c250": c250, "c125": c125,
-               "load": ld, **words}
+    vectors = {"ref": trapezoid(t, 0.0), "ckd": ckd, "ckdb": ckdb, "pid": pid}
     return t, vectors, plan, delays, changes, effect, rises
 
 
@@ -457,16 +524,98 @@ def test_sweep_figures_of_an_ideal_clock_path():
     assert figures["dcd_s"] == pytest.approx(-10e-12, abs=0.1e-12)
     assert figures["clk_slope_v_per_s"] == pytest.approx(VDD / 40e-12, rel=1e-2)
     assert figures["pi_slope_v_per_s"] == pytest.approx(0.6 / 300e-12, rel=1e-2)
-    assert figures["clk125_skew_s"] == pytest.approx(-15e-12, abs=0.1e-12)
-    assert figures["load_to_word_s"] == pytest.approx(430e-12, abs=0.1e-12)
-    # The first clk250 rise after a settled word comes three cycles and 400 ps after its load
-    assert figures["capture_after_load_s"] == pytest.approx(3.4e-9, abs=40e-12)
     # Each code takes effect at the first clk_d rise after the response lag
     follow = rises[np.searchsorted(rises, effect)] - changes
     assert figures["control_to_clock_s"] == pytest.approx(follow.max(), abs=0.1e-12)
+    assert "load_to_word_s" not in figures
 
 
 def test_sweep_figures_see_a_later_clock_response():
     early = clockpath.sweep_figures(*ideal_sweep()[:2], VDD, clockpath.sweep_plan())
     late = clockpath.sweep_figures(*ideal_sweep(lag_ps=1300.0)[:2], VDD, clockpath.sweep_plan())
     assert late["control_to_clock_s"] == pytest.approx(early["control_to_clock_s"] + 1e-9, abs=40e-12)
+
+
+def test_sweep_figures_without_a_pi_output_raise():
+    t, vectors, plan = ideal_sweep()[:3]
+    del vectors["pid"]
+    with pytest.raises(KeyError):
+        clockpath.sweep_figures(t, vectors, VDD, plan)
+
+
+# Timing run on ideal waveforms
+
+def ideal_timing(lag_ps=300.0, word_ps=400.0, stuck=None, stop_ns=None):
+    plan = clockpath.timing_plan()
+    stop = (stop_ns * 1e3 if stop_ns else plan["stop_ps"] + clockpath.GUARD_PS) * 1e-12
+    t = np.arange(0, stop, 2e-12)
+    delays = {18: 203e-12, 19: 233.5e-12}
+    codes = [entry["code"] for entry in plan["entries"]]
+    changes = np.array([entry["updates"][0][0] for entry in plan["entries"][1:]]) * 1e-12
+    changes += clockpath.CONTROL_EDGE_PS * 1e-12 / 2
+    effect = changes + lag_ps * 1e-12
+    rises = clock_rises(t[-1], codes, delays, effect)
+    vectors = {"ref": trapezoid(t, 0.0), "ckd": wave(t, rises, rises + 500e-12),
+               **word_vectors(t, rises, word_ps, stuck)}
+    return t, vectors, plan, changes, effect, rises
+
+
+def test_timing_figures_of_an_ideal_word_path():
+    t, vectors, plan, changes, effect, rises = ideal_timing()
+    figures = clockpath.timing_figures(t, vectors, VDD, plan)
+    np.testing.assert_allclose(figures["timing_code_delay_s"], [203e-12, 233.5e-12], atol=0.05e-12)
+    assert figures["clk125_skew_s"] == pytest.approx(-15e-12, abs=0.1e-12)
+    assert figures["load_to_word_s"] == pytest.approx(430e-12, abs=0.1e-12)
+    # The first clk250 rise after a settled word comes three cycles and 400 ps after its load
+    assert figures["capture_after_load_s"] == pytest.approx(3.4e-9, abs=40e-12)
+    # Loads come every 4 ns from 6 ns, up to 5 ns before the end at 20.1 ns
+    assert figures["load_edges"] == 2
+    follow = rises[np.searchsorted(rises, effect)] - changes
+    assert figures["control_to_clock_s"] == pytest.approx(follow.max(), abs=0.1e-12)
+
+
+@pytest.mark.parametrize("word_ps", [200.0, 600.0])
+def test_timing_figures_follow_the_word_delay(word_ps):
+    figures = clockpath.timing_figures(*ideal_timing(word_ps=word_ps)[:2], VDD, clockpath.timing_plan())
+    assert figures["load_to_word_s"] == pytest.approx((word_ps + 30) * 1e-12, abs=0.1e-12)
+
+
+def test_timing_figures_see_a_later_clock_response():
+    plan = clockpath.timing_plan()
+    early = clockpath.timing_figures(*ideal_timing()[:2], VDD, plan)
+    late = clockpath.timing_figures(*ideal_timing(lag_ps=1300.0)[:2], VDD, plan)
+    assert late["control_to_clock_s"] == pytest.approx(early["control_to_clock_s"] + 1e-9, abs=40e-12)
+
+
+def test_timing_run_with_a_stuck_word_bit_raises():
+    t, vectors, plan = ideal_timing(stuck="q1")[:3]
+    with pytest.raises(ValueError, match="q1"):
+        clockpath.timing_figures(t, vectors, VDD, plan)
+
+
+def test_timing_run_too_short_for_two_loads_raises():
+    t, vectors, plan = ideal_timing(stop_ns=16.0)[:3]
+    with pytest.raises(ValueError, match="load edges"):
+        clockpath.timing_figures(t, vectors, VDD, plan)
+
+
+def test_timing_run_without_a_load_pulse_raises():
+    t, vectors, plan = ideal_timing()[:3]
+    vectors["load"] = np.zeros_like(t)
+    with pytest.raises(ValueError, match="load edges"):
+        clockpath.timing_figures(t, vectors, VDD, plan)
+
+
+def test_timing_run_with_a_garbled_clock_raises():
+    t, vectors, plan = ideal_timing()[:3]
+    vectors["ckd"] = vectors["ckd"].copy()
+    vectors["ckd"][4000] = np.nan
+    with pytest.raises(ValueError):
+        clockpath.timing_figures(t, vectors, VDD, plan)
+
+
+def test_timing_plan_that_ends_on_an_unmeasured_code_raises():
+    t, vectors, plan = ideal_timing()[:3]
+    plan["entries"][2]["code"] = 20
+    with pytest.raises(ValueError, match="code 20"):
+        clockpath.timing_figures(t, vectors, VDD, plan)
