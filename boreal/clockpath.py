@@ -47,14 +47,21 @@ SWEEP_VECTORS = ["ref", "ckd", "ckdb", "pid"]
 TIMING_VECTORS = ["ref", "ckd", "c250", "c125", "load", "q0", "q1", "q2", "q3"]
 
 # Timing run
-# The divider and the demux run at one data code, stepped up by one and
-# back. Code 18 puts the first update where the sweep at tt found its
-# slowest control-to-clock response, about 180 ps before a clk_d edge.
+# The divider and the demux run at one data code, stepped down by one and
+# back. Updates land about 150 ps before a clk_d edge, close to where the
+# sweep at tt found its slowest control-to-clock response, and the step
+# back lands shortly before a load edge at tt and ss_cold, where a step
+# stretches the load-to-capture time most.
 TIMING_CODE = 18
-TIMING_STEPS = (1, -1)
+TIMING_STEPS = (-1, 1)
 TIMING_TAIL_NS = 5.0
+LOAD_PERIOD_NS = 4.0
 WORD_TAIL_NS = 5.0
 LEAST_LOADS = 2
+
+# At ss_cold the first two loads after start-up still carried part of the
+# operating point's word in the timing run, so the word is read from 8 ns.
+WORD_START_NS = 8.0
 
 # Wire loads as in the clock hierarchy and the lane. The lane's clk_d also
 # drives the clock inputs of three more demuxes and two retiming inputs, and
@@ -326,7 +333,8 @@ def timing_plan(code=TIMING_CODE, steps=TIMING_STEPS):
 
     Every code but the last gets a measuring window as in the sweep. The
     run ends TIMING_TAIL_NS after the last update, long enough for the clock
-    to follow it and for the loads before it to be captured.
+    to follow it, and late enough to capture LEAST_LOADS words read from
+    WORD_START_NS.
     """
     if not steps or sum(steps) % CODES:
         raise ValueError(f"steps {steps} must return to the starting code")
@@ -341,7 +349,9 @@ def timing_plan(code=TIMING_CODE, steps=TIMING_STEPS):
             entry["end_ps"] = entry["start_ps"] + MEASURE_NS * 1e3
             at = entry["end_ps"]
         plan.append(entry)
-    return {"code": code, "entries": plan, "stop_ps": plan[-1]["updates"][-1][0] + TIMING_TAIL_NS * 1e3}
+    stop = max(plan[-1]["updates"][-1][0] + TIMING_TAIL_NS * 1e3,
+               (WORD_START_NS + LEAST_LOADS * LOAD_PERIOD_NS + WORD_TAIL_NS) * 1e3)
+    return {"code": code, "entries": plan, "stop_ps": stop}
 
 
 VECTOR_NODES = {"ref": "v(cki_s)", "ckd": "v(clk_d)", "ckdb": "v(clk_db)", "pid": "v(pdp) - v(pdn)",
@@ -515,8 +525,8 @@ def timing_figures(t, vectors, vdd, plan):
     if missing:
         raise ValueError(f"code {missing[0]} is never measured in a window")
 
-    # Time the word clocks and the demux after the start-up
-    settled = t >= SETTLE_NS * 1e-9
+    # Time the word clocks and the demux once the first words are flushed
+    settled = t >= WORD_START_NS * 1e-9
     t_on = t[settled]
     on = {name: v[settled] for name, v in vectors.items()}
     skew = skew_after(t_on, on["c250"], on["c125"], level)

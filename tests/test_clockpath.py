@@ -250,15 +250,16 @@ def test_plan_steps_both_codes_by_the_two_update_rule():
         assert edge["code"] == (entry["code"] + 8) % 32
 
 
-def test_timing_plan_steps_up_and_back():
+def test_timing_plan_steps_down_and_back():
     plan = clockpath.timing_plan()
     entries = plan["entries"]
-    assert [entry["code"] for entry in entries] == [18, 19, 18]
+    assert [entry["code"] for entry in entries] == [18, 17, 18]
     assert [[u[0] for u in entry["updates"]] for entry in entries] == [[], [8000.0], [15000.0]]
     assert (entries[0]["start_ps"], entries[0]["end_ps"]) == (6000.0, 8000.0)
     assert (entries[1]["start_ps"], entries[1]["end_ps"]) == (13000.0, 15000.0)
     assert "start_ps" not in entries[2]
-    assert plan["stop_ps"] == 20000.0
+    # Two loads read from 8 ns and captured within 5 ns outlast the step back
+    assert plan["stop_ps"] == 21000.0
     for entry in entries[1:]:
         _, data, edge = entry["updates"][-1]
         assert data["code"] == entry["code"]
@@ -266,9 +267,10 @@ def test_timing_plan_steps_up_and_back():
 
 
 def test_timing_plan_across_a_boundary_takes_two_updates():
-    plan = clockpath.timing_plan(code=7)
-    assert [len(entry["updates"]) for entry in plan["entries"]] == [0, 2, 1]
-    assert plan["entries"][1]["start_ps"] == pytest.approx(9000.0 + clockpath.SETTLE_STEP_NS * 1e3)
+    plan = clockpath.timing_plan(code=8)
+    assert [len(entry["updates"]) for entry in plan["entries"]] == [0, 1, 2]
+    assert plan["entries"][2]["updates"][1][0] == pytest.approx(16000.0)
+    assert plan["stop_ps"] == pytest.approx(16000.0 + clockpath.TIMING_TAIL_NS * 1e3)
 
 
 @pytest.mark.parametrize("steps", [(), (1,), (1, 1), (3, -3)])
@@ -285,10 +287,10 @@ def test_timing_deck_holds_the_word_path_at_its_code():
     assert "Cin_div_ck" not in deck and "Cff_demux_ck " not in deck
     assert "wrdata out.txt " + " ".join(clockpath.TIMING_VECTORS) + "\n" in deck
     assert "let load = v(ld)" in deck
-    assert ".tran 1p 20100p 0 5p" in deck
-    # Code 18 holds two units on Q and steps to three at 8 ns and back at 15 ns
-    assert "Vdw2 dw2 0 PWL(\n+ 0 {0*vdd}\n+ 8000.00p {0*vdd} 8100.00p {1*vdd}\n" \
-           "+ 15000.00p {1*vdd} 15100.00p {0*vdd} )" in deck
+    assert ".tran 1p 21100p 0 5p" in deck
+    # Code 18 holds two units on Q and steps to one at 8 ns and back at 15 ns
+    assert "Vdw1 dw1 0 PWL(\n+ 0 {1*vdd}\n+ 8000.00p {1*vdd} 8100.00p {0*vdd}\n" \
+           "+ 15000.00p {0*vdd} 15100.00p {1*vdd} )" in deck
     assert "Vdsel_i dsel_i 0 PWL(\n+ 0 {1*vdd} )" in deck
 
 
@@ -549,7 +551,7 @@ def ideal_timing(lag_ps=300.0, word_ps=400.0, stuck=None, stop_ns=None):
     plan = clockpath.timing_plan()
     stop = (stop_ns * 1e3 if stop_ns else plan["stop_ps"] + clockpath.GUARD_PS) * 1e-12
     t = np.arange(0, stop, 2e-12)
-    delays = {18: 203e-12, 19: 233.5e-12}
+    delays = {18: 203e-12, 17: 172.5e-12}
     codes = [entry["code"] for entry in plan["entries"]]
     changes = np.array([entry["updates"][0][0] for entry in plan["entries"][1:]]) * 1e-12
     changes += clockpath.CONTROL_EDGE_PS * 1e-12 / 2
@@ -563,12 +565,12 @@ def ideal_timing(lag_ps=300.0, word_ps=400.0, stuck=None, stop_ns=None):
 def test_timing_figures_of_an_ideal_word_path():
     t, vectors, plan, changes, effect, rises = ideal_timing()
     figures = clockpath.timing_figures(t, vectors, VDD, plan)
-    np.testing.assert_allclose(figures["timing_code_delay_s"], [203e-12, 233.5e-12], atol=0.05e-12)
+    np.testing.assert_allclose(figures["timing_code_delay_s"], [203e-12, 172.5e-12], atol=0.05e-12)
     assert figures["clk125_skew_s"] == pytest.approx(-15e-12, abs=0.1e-12)
     assert figures["load_to_word_s"] == pytest.approx(430e-12, abs=0.1e-12)
     # The first clk250 rise after a settled word comes three cycles and 400 ps after its load
     assert figures["capture_after_load_s"] == pytest.approx(3.4e-9, abs=40e-12)
-    # Loads come every 4 ns from 6 ns, up to 5 ns before the end at 20.1 ns
+    # Loads come every 4 ns, read from 8 ns up to 5 ns before the end at 21.1 ns
     assert figures["load_edges"] == 2
     follow = rises[np.searchsorted(rises, effect)] - changes
     assert figures["control_to_clock_s"] == pytest.approx(follow.max(), abs=0.1e-12)
