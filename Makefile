@@ -51,5 +51,5 @@ logic:
 # Nominal plant for the logic testbench, and the model's plots, from a tt run of the model bench
 plant:
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
-	$(PYTHON) -m boreal.logicrun keep $(SIM).model/spec/model/tt/plant.json tests/cases/plant_tt.json "signoff sim $(CONFIG) model --corner tt"
+	$(PYTHON) -m boreal.logicrun keep $(SIM).model/spec/model/tt/plant.json tests/cases/plant_tt.json "make plant, from signoff sim $(CONFIG) model --corner tt"
 	$(PYTHON) doc/plot_model.py $(SIM).model/spec/model/tt/plant.json doc/img
