@@ -31,7 +31,7 @@ The plan was reviewed against the specification before any design work, by revie
      - high
      - A peak-distortion eye and a 254-bit PRBS7 eye of the same pulse differ by 16 to 40 %, so the model eye-width row would judge the wrong quantity.
      - The compared model eye superposes the pulse on the same PRBS7 bits at the same phase. Peak distortion stays for the budget and the BER.
-     - The lane compares its transistor eye width with the corner's pulse superposed on the same bits at the same phase (model_eye_width row, 0.4 to 0.8 % at the four corners). The superposition (``boreal.placement.superpose``) has a unit test. Pending: the peak-distortion eye and BER of the full model.
+     - The lane compares its transistor eye width with the corner's pulse superposed on the same bits at the same phase (model_eye_width row, 0.4 to 0.8 % at the four corners). The superposition (``boreal.placement.superpose``) has a unit test. The model bench prints the peak-distortion eye and the statistical eye beside it, and ``tests/test_pda.py`` checks a pulse with a long tail, on which the two eyes differ.
    * - DR5
      - high
      - The bang-bang loop samples half a UI from the median crossing, 80 to 105 ps after the eye's highest point, so a 150 mVppd eye reads 111 to 122 mVppd where it is sampled.
@@ -71,7 +71,7 @@ The plan was reviewed against the specification before any design work, by revie
      - high
      - The model picking a new edge offset at each corner gives figures that a shipped part, running the reset default, can't reach.
      - One fixed edge offset, the reset default of 8 codes, at every corner in the lane placement and later in the model.
-     - The lane bench places the edge interpolator at the data code plus 8 at every corner (``boreal.placement.edge_code``, with a unit test).
+     - EDGE_OFFSET resets to 8 in the logic and in the model's loop, and the lane runs the edge interpolator at the logic's data code plus 8 at every corner (``boreal.placement.edge_code``, with a unit test).
    * - R2-2
      - high
      - The interpolator rows and the eye height bind on the extracted interpolator, but one configuration of kind models judges them on the schematic.
