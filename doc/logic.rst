@@ -138,6 +138,11 @@ The sequencer starts in acquire after reset, or after a write of CTRL.RESTART, w
 
 While CTRL.OVERRIDE is set, the data target T moves toward OVERRIDE_CODE by at most 2 codes a word, the shorter way, P follows it as T << 8, and I holds. The control sets follow through the rule above. Clearing the bit resumes the loop from there.
 
+Same-edge rules
+---------------
+
+A write is seen by the loop from the clk125 edge after the one that takes it, except CTRL.RESTART and CTRL.PRBS_CLEAR, which act at that edge. A restart holds P and both control sets at that edge. The word count that the time-out compares runs at every clk125 edge after reset, whether or not word_valid is high, and a time-out wins over a change of state at the same edge. The step into track is still taken with KP_ACQ. While CTRL.OVERRIDE is set the sequencer and its counters hold, and fail holds through an override. After reset the half-word register is kept from loading for one clk250 edge, because the clk250 domain can leave reset after clk125 has started to toggle.
+
 PRBS7 checker
 -------------
 
