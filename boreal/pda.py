@@ -7,22 +7,9 @@ from boreal import measure, placement, tx, waves
 UI = 500e-12
 
 
-def pulse_grid(t, pulse):
-    t = np.asarray(t, dtype=float)
-    pulse = np.asarray(pulse, dtype=float)
-    if t.ndim != 1 or t.size < 3 or t.size != pulse.size:
-        raise ValueError("pulse and time grid must be equal 1-D arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(pulse))):
-        raise ValueError("pulse holds a non-finite value")
-    step = t[1] - t[0]
-    if step <= 0 or not np.allclose(np.diff(t), step, rtol=1e-6, atol=1e-18):
-        raise ValueError("time grid must be uniform and rising")
-    return t, pulse
-
-
 def cursors(t, pulse, delay, ui=UI):
     """Cursor offsets k and values of the pulse sampled at delay + k * ui inside the record."""
-    t, pulse = pulse_grid(t, pulse)
+    t, pulse = placement.pulse_grid(t, pulse)
     if not t[0] <= delay <= t[-1]:
         raise ValueError(f"delay {delay:.4g} s lies outside the pulse record")
     first = -int(np.floor((delay - t[0]) / ui + 1e-9))
@@ -47,7 +34,7 @@ def eye_height(t, pulse, delay, ui=UI):
 
 def eye(t, pulse, ui=UI, step=1e-12):
     """Worst-case eye: best height (V), its delay (s) and the open width around it (s)."""
-    t, pulse = pulse_grid(t, pulse)
+    t, pulse = placement.pulse_grid(t, pulse)
     peak = t[int(np.argmax(pulse))]
     delays = np.arange(max(t[0], peak - ui), min(t[-1], peak + ui), step)
     heights = np.array([eye_height(t, pulse, delay, ui) for delay in delays])
@@ -75,7 +62,7 @@ def pattern_eye(t, pulse, bits, delay, ui=UI, step=1e-12, settle=None):
     Bits within `settle` of the start (default the pulse length) are left out,
     so the tail of every bit read is filled in.
     """
-    t, pulse = pulse_grid(t, pulse)
+    t, pulse = placement.pulse_grid(t, pulse)
     settle = int(np.ceil((t[-1] - t[0]) / ui)) if settle is None else settle
     wave_t, wave = placement.superpose(t, pulse, tx.bits_to_symbols(bits), ui)
     index = np.arange(settle, len(bits))
@@ -90,7 +77,7 @@ def pattern_eye(t, pulse, bits, delay, ui=UI, step=1e-12, settle=None):
 
 def crossing_slope(t, pulse, bits, ui=UI):
     """Median |dV/dt| (V/s) at the zero crossings of the pulse superposed on the bits."""
-    t, pulse = pulse_grid(t, pulse)
+    t, pulse = placement.pulse_grid(t, pulse)
     wave_t, wave = placement.superpose(t, pulse, tx.bits_to_symbols(bits), ui)
     settle = t[-1] - t[0]
     keep = wave_t > settle

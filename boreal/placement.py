@@ -8,21 +8,28 @@ CLOCK_PERIOD = 1e-9
 EDGE_OFFSET_CODES = 8
 
 
-def superpose(t, pulse, symbols, ui=UI):
-    """Signal of a linear channel: the pulse superposed on the symbols.
-
-    `t` is a uniform grid starting at the launch of symbol 0, `pulse` the
-    response to one +1 symbol launched at t = 0.
-    """
+def pulse_grid(t, pulse):
+    """A pulse and its time grid as float arrays, checked for a uniform rising grid."""
     t = np.asarray(t, dtype=float)
     pulse = np.asarray(pulse, dtype=float)
     if t.ndim != 1 or t.size < 3 or t.size != pulse.size:
         raise ValueError("pulse and time grid must be equal 1-D arrays")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(pulse))):
         raise ValueError("pulse holds a non-finite value")
-    dt = t[1] - t[0]
-    if dt <= 0 or not np.allclose(np.diff(t), dt, rtol=1e-6, atol=1e-18):
+    step = t[1] - t[0]
+    if step <= 0 or not np.allclose(np.diff(t), step, rtol=1e-6, atol=1e-18):
         raise ValueError("time grid must be uniform and rising")
+    return t, pulse
+
+
+def superpose(t, pulse, symbols, ui=UI):
+    """Signal of a linear channel: the pulse superposed on the symbols.
+
+    `t` is a uniform grid starting at the launch of symbol 0, `pulse` the
+    response to one +1 symbol launched at t = 0.
+    """
+    t, pulse = pulse_grid(t, pulse)
+    dt = t[1] - t[0]
     shift = ui / dt
     if abs(shift - round(shift)) > 1e-6:
         raise ValueError("the UI must be a whole number of grid steps")
