@@ -26,7 +26,7 @@ The loop votes on each 8-bit half-word as it enters the logic and decodes the th
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (`signoff run signoff/lane.toml`, all four corners, 173.2 CPU minutes and 26 minutes on 8 cores). Transistor rows are from the schematic, with kit devices, junction areas and estimated wire loads; model rows come from the Python model built at each corner from that run's own block simulations; logic rows come from the RTL in Icarus. Nothing is from an extracted layout yet.
+The figures below come from one run of `.ci/run` on a clean clone (`signoff run signoff/lane.toml`, all four corners, 160.2 CPU minutes and 24 minutes on 8 cores; two earlier runs of the same benches with other jobs on the machine took 173.2 and 178.7 CPU minutes). Transistor rows are from the schematic, with kit devices, junction areas and estimated wire loads; model rows come from the Python model built at each corner from that run's own block simulations; logic rows come from the RTL in Icarus. Nothing is from an extracted layout yet.
 
 ### Lane (transistors, bench lane)
 
@@ -110,7 +110,7 @@ Every BER estimate assumes the slicer noise and clock jitter of its corner as li
 
 The project is judged by `signoff`, a sign-off command installed on the design machines. The project needs it and does not contain it. `signoff run signoff/lane.toml` runs every bench at the corners tt, ss_hot, ss_cold and ff_cold and holds each figure to the specification's limits, which are locked in `signoff/lane.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not met yet, parts not built yet, and faults not written yet, each with its best figure or its reason.
 
-With `--release`, nothing may stand open. The rows that would still block it are flow_setup, flow_hold and flow_routing (no flow yet), the binding interpolator rows and eye_height until they are judged on the extracted interpolator, and the four planted faults. The whole run also takes 173.2 CPU minutes against the 100 that a CI machine of 2 cores needs, which `signoff/pending` records.
+With `--release`, nothing may stand open. The rows that would still block it are flow_setup, flow_hold and flow_routing (no flow yet), the binding interpolator rows and eye_height until they are judged on the extracted interpolator, and the four planted faults. The whole run also takes 160 to 179 CPU minutes against the 100 that a CI machine of 2 cores needs, which `signoff/pending` records.
 
 ## Use
 
