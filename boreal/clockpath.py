@@ -16,10 +16,19 @@ EDGE_OFFSET_CODES = 8
 
 # Bench clock phases (ps after I) and the run
 PHASES_PS = {"cki": 0.0, "ckq": 250.0, "ckib": 500.0, "ckqb": 750.0}
-EDGE_PS = 60.0
 SETTLE_NS = 6.0
 SETTLED_PS = 1.0
-REFERENCE_PS = EDGE_PS / 2
+
+# Bench clock shape
+# Each source is a clipped sine, vdd/2 (1 + tanh(g sin wt)), with 48 ps from
+# 10 to 90 %, as a 60 ps linear ramp has. A PULSE source puts a breakpoint at
+# every corner, sixteen a nanosecond for four phases, and the time step starts
+# small again after each. The clipped sine has none: pi_step's wrap pattern at
+# tt took 91 CPU s in place of 207 s, and every code delay of the sweep moved
+# by less than 0.5 ps.
+EDGE_10_90_PS = 48.0
+REFERENCE_PS = 30.0
+CLIP_GAIN = 2 * np.arctanh(0.8) / (2 * np.pi * EDGE_10_90_PS / PERIOD_PS)
 
 # Sweep timing
 # After a code step, clk_d moves most of the way within 2 ns and then creeps.
@@ -34,13 +43,17 @@ MEASURE_NS = 2.0
 MEASURE_EDGES = 2
 GUARD_PS = 100.0
 CONTROL_EDGE_PS = 100.0
-TMAX_PS = 5.0
+TMAX_PS = 10.0
 
 # Solver settings of the clock-path decks
 # In the first 20 ns of the sweep at tt, these moved the clk_d crossings by at
-# most 0.1 ps and cut the CPU time from 86 to 68 s. A 10 ps step limit would
-# save a third more but moves every crossing by 0.4 ps.
+# most 0.1 ps and cut the CPU time from 86 to 68 s. Against a 5 ps step limit,
+# 10 ps moved every code delay of the sweep at tt by 0.34 ps on average and by
+# 0.08 ps more at most, and saved a third. A 20 ps limit moved them by 2.4 ps.
 SPICE_OPTIONS = "klu vntol=1e-4 abstol=1e-9 chgtol=1e-13"
+
+# The kit's own ngspice settings, which signoff's deck runs use as well
+KIT_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 CONTROLS = ["sel_i", "sel_q"] + [f"w{j}" for j in range(8)]
 SWEEP_VECTORS = ["ref", "ckd", "ckdb", "pid"]
@@ -203,16 +216,16 @@ def bench_clock_sources():
     Each starts from vdd/2 so that the operating point sits at the running
     averages of the interpolator bias and of the c2mos coupling nodes, which
     would otherwise take several ns to settle at ss_cold. The I source
-    crosses vdd/2 at REFERENCE_PS.
+    crosses vdd/2 rising at REFERENCE_PS.
     """
     sources = []
-    high = PERIOD_PS / 2 - EDGE_PS
     for name, phase in PHASES_PS.items():
-        if phase < PERIOD_PS / 2:
-            pulse, start = f"0 {{vdd}} {phase:g}p", "{vdd/2}"
-        else:
-            pulse, start = f"{{vdd}} 0 {phase - PERIOD_PS / 2:g}p", "{-vdd/2}"
-        sources.append(f"V{name} {name}_p 0 PULSE({pulse} {EDGE_PS:g}p {EDGE_PS:g}p {high:g}p {PERIOD_PS:g}p)")
+        rising = phase < PERIOD_PS / 2
+        delay = (phase if rising else phase - PERIOD_PS / 2) + REFERENCE_PS
+        sign = "+" if rising else "-"
+        start = "{vdd/2}" if rising else "{-vdd/2}"
+        sources.append(f"B{name} {name}_p 0 V = {{vdd}} * (0.5 {sign} 0.5 * tanh({CLIP_GAIN:.4f} * "
+                       f"sin(2 * pi * {1e3 / PERIOD_PS:g}e9 * (time - {delay:g}e-12))))")
         sources.append(f"V{name}_start {name}_s {name}_p PWL(0 {start} 10p 0)")
         sources.append(f"R{name} {name}_s {name} 50")
     return "\n".join(sources)
@@ -413,6 +426,7 @@ def run_deck(deck, stem, work):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     (work / f"{stem}.sp").write_text(deck)
+    (work / ".spiceinit").write_text(KIT_INIT)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         run = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=work, capture_output=True, text=True)

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from boreal.clockpath import KIT_INIT
+
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = {"slicer": ROOT / "benches" / "noise_slicer.sp", "clock": ROOT / "benches" / "noise_clock.sp"}
 TOTAL = re.compile(r"^\s*onoise_total\s*=\s*(\S+)\s*$", re.M)
@@ -49,6 +51,7 @@ def run(name, header, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"noise_{name}.sp"
     deck.write_text(deck_text(name, header, netlist))
+    (folder / ".spiceinit").write_text(KIT_INIT)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"noise_{name}.log").write_text(log)
