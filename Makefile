@@ -53,3 +53,13 @@ plant:
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PYTHON) -m boreal.logicrun keep $(SIM).model/spec/model/tt/plant.json tests/cases/plant_tt.json "make plant, from signoff sim $(CONFIG) model --corner tt"
 	$(PYTHON) doc/plot_model.py $(SIM).model/spec/model/tt/plant.json doc/img
+
+.PHONY: layout layout-plot
+
+# Interpolator layout from the kit's device generators
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pi.tcl
+
+# Interpolator layout plot
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/pi.gds doc/img/pi_layout.png

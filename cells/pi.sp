@@ -187,9 +187,4 @@ XCq7 sq7 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XNsi7 ti si7 u7 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNsq7 tq sq7 u7 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads
-Cw_outp outp vss 5f
-Cw_outn outn vss 5f
-Cw_ti ti vss 10f
-Cw_tq tq vss 10f
 .ends pi
