@@ -1,0 +1,185 @@
+Changes forced by SKY130
+========================
+
+The lane recovers 2 Gb/s with a half-rate bang-bang loop. The loop's only actuators are two current-mode interpolators on a 1 GHz quadrature clock, and it closes through rx_logic in the kit's standard cells. On SKY130 the interpolator had to step coarsely and switch slowly, the logic needed more than one word clock to answer an edge sample, and the loop gain follows from both. Unless a figure names another source, it comes from the clean-clone run of ``signoff run signoff/lane.toml`` at all four corners, on the schematic.
+
+Interpolator steps
+------------------
+
+Each interpolator has 32 codes in a 1 GHz cycle, so one step is 31.25 ps, a sixteenth of the 500 ps UI. Eight units of 250 µA are steered between an I pair and a Q pair whose clocks are 250 ps apart, and sel_i and sel_q pick the quadrant. The summed output moves linearly with the weight only when the input edges are slow against the 250 ps spacing and the pairs share their current rather than switch it. On the kit's devices, with fast edges and pairs that switched fully, the first interpolator gave steps of 19 to 45 ps (*Design failures*, Clock path). An error of up to 14 ps is most of the 15.6 ps step of a grid twice as fine, so the lane keeps 32 codes and makes them even by shaping the clock.
+
+Slow-edge clock shaping
+-----------------------
+
+Every edge that reaches the interpolator is slowed on purpose:
+
+- The clock buffer ends in a 0.85 kΩ resistive divider and a MIM capacitor, a 170 ps time constant with the interpolator inputs. Its output rises in about 350 ps (10 to 90 %), a third of the period, and swings between about 1.43 and 1.77 V at tt, which leaves the tails their headroom.
+- That 0.35 V swing switches only about 60 % of each pair's current, which keeps the interpolation close to linear.
+- Each output carries a 300 fF MIM capacitor beside its load resistor (356 Ω at tt). The resulting 130 ps output pole smooths the summed currents and evens out the steps within each quadrant.
+- Each unit's two steering gates have their own drivers, which rise through 16 kΩ and fall through 47 kΩ into about 25 fF. The gate being turned on leads the one being turned off, so a handover never leaves both switches off. It takes about 190 ps (10 to 90 %) even at ff_cold, the fastest corner. A plain RC on the gates handed a unit over in 19 to 40 ps and left both switches off for a moment.
+- A pair's sign changes only on the update after its weight has reached zero, so a step across a quadrant boundary takes two updates.
+
+Without the slow handover and the two-update rule, a code step that lands just after an output crossing can make a runt of up to 62.5 ps, which the divider counts (*Design review*, DR8). With them the pi bench finds every corner monotonic, with the largest step between 34.1 and 39.8 ps (limit 50) and INL between 0.71 and 4.11° (limit 20). The pi_step bench steps the code by ±1 and ±2 at 32 instants of the cycle and finds the narrowest clock pulse between 421 and 464 ps (limit 400) with no divider slip.
+
+The price is a clock that follows a new code slowly. clk_d creeps for several ns after an update while the c2mos coupling nodes follow, so the clock-path sweep reads each code 5 ns after its update (*Design failures*, Clock-path sweep). The loop model takes the delay from the control register to the sampling clock from each corner's own clock-path run, so the loop figures below include it.
+
+Loop latency
+------------
+
+Loop delay sets the bang-bang dither and the tracking error, so the logic answers an edge sample as early as the kit's standard cells allow. A flat vote over 16 transitions, the loop step and the code decode in one 8 ns clk125 cycle take 11 to 13 ns at ss_100C_1v60 with a 5 % derate. A second pipeline stage would land the code at clk250 edge k+5, past the specification's limit of 4 clk250 cycles (*Design review*, DR1).
+
+rx_logic therefore counts early minus late on each 8-bit half-word as it enters at clk250, and decodes the three possible next control sets (down, hold and up) in the clk125 cycle before the vote, so the vote only selects one. An edge bit that enters at clk250 edge k reaches the control register at the clk125 edge that trails clk250 edge k+2 at the latest. The logic bench (``loop_latency`` case, RTL in Icarus) measures 3 clk250 cycles from edge bits entering to the new control set, against the limit of 4.
+
+The logic is not placed and routed yet. A synthesis-only timing run (sizing without placement or wires, ideal clocks, 5 % derate) misses by 0.34 ns at ss_100C_1v60 and 1.52 ns at ss_n40C_1v60 on the path from d and e to the half-word count register, and by 1.13 ns on the vote path. The flow may therefore need one more pipeline stage, which the limit of 4 leaves room for.
+
+Loop gain
+---------
+
+With 31.25 ps codes that land 1.1 to 1.4 words after the sample they answer, the step size sets the largest line of the timing budget. One-code steps landing 1.4 words after the sample give about 250 ps pp of tracking error at 1 UIpp and 1 MHz, half a UI (*Design review*, DR2). The loop therefore counts its phase in 1/256 of a code and takes half-code proportional steps in track, so the code itself moves on about every other vote in one direction. The architecture plan budgets 170 ps pp for this line with half-code steps (Budgets). The gain registers reset to the values below, and *Receiver logic* (Loop filter) gives the arithmetic. You can write other gains through the register port, but every loop figure here holds for the reset values only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 18 50
+
+   * - Register
+     - Reset, 1/256 code
+     - Step
+     - Reason
+   * - KP_ACQ
+     - 512
+     - 2 codes a vote
+     - Acquire at the largest step that the loop filter allows in one word
+   * - KP_TRK
+     - 128
+     - half a code a vote
+     - Hold the tracking error near the 170 ps pp budget
+   * - KI
+     - 2
+     - 1/128 code a vote
+     - The integral, held within ±511, carries up to 2 codes a word, which covers a 0.5 % down-spread (about 1.3 codes a word)
+
+The model's loop, bit-true to the RTL, gives a tracking error at 1 UIpp and 1 MHz of 151.4, 175.1, 171.4 and 164.2 ps pp at tt, ss_hot, ss_cold and ff_cold. ss_hot and ss_cold exceed the 170 ps budget by 5.1 and 1.4 ps, and their margins to 500 ps are still 185.3 and 210.2 ps. Jitter tolerance at 1 MHz is 1.594 to 1.656 UIpp (limit 1), and the worst lock time over 32 start phases is 1.164 to 1.181 µs. In the lane's lock runs of rx_logic on each corner's model, the data code dithers over 3 or 4 codes (29 through 0 at tt, 24 to 27 at ss_hot, 25 to 27 at ss_cold and 2 to 4 at ff_cold).
+
+Schematic to extracted
+----------------------
+
+The interpolator is drawn by a Magic Tcl script from the kit's device generators (``layout/pi.tcl``). The cell measures 93.0 × 120.5 µm and holds the schematic's 148 devices. Its extraction carries 520 fF of wiring capacitance, where the schematic estimated 30 fF of wire loads on four nodes (5 fF on each output and 10 fF on each tail). The specification binds monotonicity, INL, the largest step and the eye height at the slow corner on the extracted cell, and the benches will give every row below with the extracted cell in both positions of the lane. That run has not been made, so the extracted and shift rows hold a dash, and until it is made you should read every interpolator figure and eye height of the lane as a figure of the schematic. The shift is the extracted figure less the schematic one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (bench)
+     - From
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Monotonic over 32 codes (pi)
+     - schematic
+     - yes
+     - yes
+     - yes
+     - yes
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * -
+     - shift
+     - –
+     - –
+     - –
+     - –
+   * - INL, degrees (pi)
+     - schematic
+     - 0.71
+     - 2.07
+     - 1.64
+     - 4.11
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * -
+     - shift
+     - –
+     - –
+     - –
+     - –
+   * - Largest step, ps (pi)
+     - schematic
+     - 34.1
+     - 38.0
+     - 34.3
+     - 39.8
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * -
+     - shift
+     - –
+     - –
+     - –
+     - –
+   * - Narrowest clock pulse while the code steps, ps (pi_step)
+     - schematic
+     - 441
+     - 425
+     - 421
+     - 464
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * -
+     - shift
+     - –
+     - –
+     - –
+     - –
+   * - Divider slips while the code steps (pi_step)
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * -
+     - shift
+     - –
+     - –
+     - –
+     - –
+   * - Eye height at the data instants, mVppd (lane)
+     - schematic
+     - 466.6
+     - 647.4
+     - 604.4
+     - 361.7
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * -
+     - shift
+     - –
+     - –
+     - –
+     - –

@@ -1,0 +1,785 @@
+boreal-edge receiver lane
+=========================
+
+boreal-edge is a 2 Gb/s NRZ receiver lane for a processor's host link, on SKY130 at 1.8 V. It takes the differential signal of a lossy board trace at its pads and delivers 16-bit words at 125 MHz. A two-stage CTLE equalises the trace, four half-rate StrongARM samplers take the data and edge samples, and a bang-bang clock and data recovery loop in ``rx_logic`` places them with two 32-code phase interpolators on a 1 GHz quadrature clock that you supply. The logic also checks PRBS7 and holds a small register block. The lane is built for a short latency, from pad to word and around the loop.
+
+Block diagram
+-------------
+
+The analog lane (``rx_lane``) is hand-written SPICE on the kit's devices, and the logic (``rx_logic``) is synthesisable SystemVerilog.
+
+::
+
+                         rx_lane (transistors)                                     |  rx_logic (RTL)
+                                                                                   |
+   padp, padn -> rx_term -> ctle_stage -> ctle_stage -> slp, sln                   |
+                                                         |                         |
+             +-----------------+-----------------+-------+----------+              |
+      strongarm clk_d   strongarm clk_e   strongarm clk_db   strongarm clk_eb      |
+      sr_latch          sr_latch          sr_latch           sr_latch              |
+      demux4            demux4            demux4             demux4                |
+      de0..de3          ee0..ee3          do0..do3           eo0..eo3  ------------+-> d[7:0], e[7:0]
+      (words loaded on the clk_d edge that ld marks)                               |   half-word counts (clk250)
+                                                                                   |   vote, loop filter (clk125)
+   dsel_i, dsel_q, dw0..dw7  <-----------------------------------------------------+-- data control set
+   esel_i, esel_q, ew0..ew7  <-----------------------------------------------------+-- edge control set
+                                                                                   |
+   cki, ckib, ckq, ckqb -> clkbuf x4 -> pi (data) -> c2mos -> clk_d, clk_db        |
+                                     -> pi (edge) -> c2mos -> clk_e, clk_eb        |   word[15:0], word_valid
+   clk_d -> clkdiv -> clk250, clk125, ld  -----------------------------------------+-> clk250, clk125
+   rx_bias -> nb_ctle (CTLE tails), nb_pi (interpolator tails)                     |   locked, lock_fail, registers
+
+Pins
+----
+
+The lane's pins are those of ``rx_lane`` and the logic's those of ``rx_logic``. You connect the demux words to d and e in the order of the next section, the control sets pin for pin, and the lane's clk250 and clk125 to the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 8 18 40
+
+   * - Pin
+     - Block
+     - Direction
+     - Domain
+     - Function
+   * - padp, padn
+     - rx_lane
+     - in
+     - analog
+     - Differential line input, terminated 50 Ω a side to an internal common mode of two thirds of vdd. The line must be AC coupled (the benches use 10 nF).
+   * - cki, ckib, ckq, ckqb
+     - rx_lane
+     - in
+     - 1 GHz clock
+     - Quadrature clock phases at 0°, 180°, 90° and 270°, each buffered once and shared by both interpolators
+   * - dsel_i, dsel_q, dw0 to dw7
+     - rx_lane
+     - in
+     - clk125
+     - Data interpolator control set
+   * - esel_i, esel_q, ew0 to ew7
+     - rx_lane
+     - in
+     - clk125
+     - Edge interpolator control set
+   * - de0 to de3, do0 to do3
+     - rx_lane
+     - out
+     - clk250
+     - Words of the data even and data odd demuxes, loaded on the clk_d edge that ld marks. q0 is the first bit shifted in.
+   * - ee0 to ee3, eo0 to eo3
+     - rx_lane
+     - out
+     - clk250
+     - Words of the edge even and edge odd demuxes, loaded with the data words
+   * - clk250, clk250b
+     - rx_lane
+     - out
+     - clk_d
+     - 250 MHz half-word clock and its complement, retimed to clk_d. rx_logic does not use clk250b.
+   * - clk125
+     - rx_lane
+     - out
+     - clk_d
+     - 125 MHz word clock, retimed to clk_d
+   * - vdd, vss
+     - rx_lane
+     - supply
+     -
+     - 1.8 V supply and ground
+   * - clk250
+     - rx_logic
+     - in
+     -
+     - Half-word clock
+   * - clk125
+     - rx_logic
+     - in
+     -
+     - Word clock
+   * - rst_n
+     - rx_logic
+     - in
+     - async
+     - Reset, asserted low asynchronously and released synchronously in each clock domain
+   * - d[7:0], e[7:0]
+     - rx_logic
+     - in
+     - clk250
+     - Data and edge bits of one half-word
+   * - reg_addr[3:0], reg_wdata[15:0], reg_we
+     - rx_logic
+     - in
+     - clk125
+     - Register write, taken at the clk125 edge while reg_we is high
+   * - reg_rdata[15:0]
+     - rx_logic
+     - out
+     - clk125
+     - Register read data, one clk125 edge after reg_addr
+   * - word[15:0], word_valid
+     - rx_logic
+     - out
+     - clk125
+     - 16-bit data word, word[0] the oldest bit, and its valid flag
+   * - dsel_i, dsel_q, dw[7:0]
+     - rx_logic
+     - out
+     - clk125
+     - Data interpolator control set
+   * - esel_i, esel_q, ew[7:0]
+     - rx_logic
+     - out
+     - clk125
+     - Edge interpolator control set
+   * - locked, lock_fail
+     - rx_logic
+     - out
+     - clk125
+     - Lock status
+
+Bit order
+---------
+
+The table gives the demux bit that drives each bit of d and e, the clock that samples it, and its time. d[0] is the oldest data bit and d[7] the newest, one UI (500 ps) apart, and each e[k] is sampled half a UI before d[k]. The last column counts from the clk_d edge that loads the demux words. word[7:0] holds the older half-word and word[15:8] the newer. At each corner the lane bench reads the demux words in this order and compares the data bits, and the edge bits that lie between two equal bits, with the bits sent. The logic bench checks the word order against the half-words that it sends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Demux bit
+     - Sampled by
+     - Time after d[0], UI
+     - Sampling edge before the load edge, ns
+   * - e[0]
+     - ee.q0
+     - clk_e
+     - -0.5
+     - 5.75
+   * - d[0]
+     - do.q0
+     - clk_db
+     - 0
+     - 5.50
+   * - e[1]
+     - eo.q0
+     - clk_eb
+     - 0.5
+     - 5.25
+   * - d[1]
+     - de.q0
+     - clk_d
+     - 1
+     - 5.00
+   * - e[2]
+     - ee.q1
+     - clk_e
+     - 1.5
+     - 4.75
+   * - d[2]
+     - do.q1
+     - clk_db
+     - 2
+     - 4.50
+   * - e[3]
+     - eo.q1
+     - clk_eb
+     - 2.5
+     - 4.25
+   * - d[3]
+     - de.q1
+     - clk_d
+     - 3
+     - 4.00
+   * - e[4]
+     - ee.q2
+     - clk_e
+     - 3.5
+     - 3.75
+   * - d[4]
+     - do.q2
+     - clk_db
+     - 4
+     - 3.50
+   * - e[5]
+     - eo.q2
+     - clk_eb
+     - 4.5
+     - 3.25
+   * - d[5]
+     - de.q2
+     - clk_d
+     - 5
+     - 3.00
+   * - e[6]
+     - ee.q3
+     - clk_e
+     - 5.5
+     - 2.75
+   * - d[6]
+     - do.q3
+     - clk_db
+     - 6
+     - 2.50
+   * - e[7]
+     - eo.q3
+     - clk_eb
+     - 6.5
+     - 2.25
+   * - d[7]
+     - de.q3
+     - clk_d
+     - 7
+     - 2.00
+
+Operating conditions
+--------------------
+
+The lane runs from 1.8 V ±5 % (1.71 to 1.89 V) over -40 to 125 °C. The benches run at the four corners below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply, V
+     - Temperature, °C
+     - Resistors
+     - Capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+     - typical
+   * - ss_hot
+     - ss
+     - 1.71
+     - 125
+     - high
+     - high
+   * - ss_cold
+     - ss
+     - 1.71
+     - -40
+     - high
+     - high
+   * - ff_cold
+     - ff
+     - 1.89
+     - -40
+     - low
+     - low
+
+The benches drive the pads with PRBS7 at 800 mVppd from 2 × 50 Ω with 80 ps edges, through 10 nF of coupling and the project's own RLGC model of a board trace (14.25 dB at 1 GHz, pads excluded, in the channel bench of the run under Results). The four clock phases come through 50 Ω with 60 ps edges. No compliance with a standard is claimed for the channel or the clocks.
+
+Registers
+---------
+
+The register port runs on clk125. Writes to read-only and unused addresses are ignored, and unused addresses read zero. The fields and the same-edge rules of writes are given in *Receiver logic*, sections Registers and Same-edge rules. You can change the gains and counts at any time, but the results below hold for the reset values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Function
+   * - 0x0
+     - CTRL
+     - rw
+     - 0
+     - Code override, loop restart and PRBS count clear
+   * - 0x1
+     - KP_ACQ
+     - rw
+     - 512
+     - Proportional gain in acquire, 1/256 code
+   * - 0x2
+     - KP_TRK
+     - rw
+     - 128
+     - Proportional gain in track and locked, 1/256 code
+   * - 0x3
+     - KI
+     - rw
+     - 2
+     - Integral gain, 1/256 code
+   * - 0x4
+     - EDGE_OFFSET
+     - rw
+     - 8
+     - Edge code after the data code
+   * - 0x5
+     - TIMEOUT_WORDS
+     - rw
+     - 1024
+     - Words from acquire to lock_fail
+   * - 0x6
+     - LOCK_WORDS
+     - rw
+     - 128
+     - Words in track before locked
+   * - 0x7
+     - ACQ_REVERSALS
+     - rw
+     - 4
+     - Vote reversals that end acquire
+   * - 0x8
+     - OVERRIDE_CODE
+     - rw
+     - 0
+     - Data code while the override is set
+   * - 0x9
+     - STATUS
+     - ro
+     - 0x1000
+     - Loop state, lock flags, data and edge codes
+   * - 0xA
+     - PHASE
+     - ro
+     - 0
+     - Loop phase P
+   * - 0xB
+     - INTEGRAL
+     - ro
+     - 0
+     - Loop integral I
+   * - 0xC
+     - PRBS_ERRORS
+     - ro
+     - 0
+     - Mismatches counted while the checker is synchronised
+   * - 0xD
+     - PRBS_STATUS
+     - ro
+     - 0
+     - Checker synchronised
+
+Results
+-------
+
+The schematic rows come from one clean-clone run of ``.ci/run``, which ran ``signoff run signoff/lane.toml`` at all four corners in 160.2 CPU minutes. Transistor figures are from the schematic, with kit devices, junction areas and estimated wire loads. Each extracted row is the same figure with the drawn interpolator's extracted netlist in both positions of the lane. That run has not been made, so its cells hold a dash.
+
+Lane
+~~~~
+
+Bench lane, transistors. At each corner the bench trains rx_logic on the corner's model in Icarus and runs the transistor lane on the codes that the logic holds in lock. The pad-to-word row adds the logic's 4.00 ns from that lock run. The lane checks 256 bits at each corner and ngspice's devices are noiseless in transient, so these runs prove no low error rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (limit)
+     - From
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - PRBS7 bit errors (0)
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - PRBS7 bits checked (at least 254)
+     - schematic
+     - 256
+     - 256
+     - 256
+     - 256
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Edge errors between equal bits (0)
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Edge samples checked (at least 120)
+     - schematic
+     - 127
+     - 127
+     - 127
+     - 127
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Eye height at the data instants, mVppd (at least 120)
+     - schematic
+     - 466.6
+     - 647.4
+     - 604.4
+     - 361.7
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Eye width, ps
+     - schematic
+     - 459.6
+     - 439.6
+     - 447.0
+     - 455.5
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Model against transistor eye width, % (at most 20)
+     - schematic
+     - 0.65
+     - 1.29
+     - 1.20
+     - 1.24
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Energy of the analog lane, pJ/bit (at most 28 at tt)
+     - schematic
+     - 10.29
+     - 8.56
+     - 8.70
+     - 12.28
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Pad to 16-bit word, ns (at most 40)
+     - schematic
+     - 12.05
+     - 12.22
+     - 12.20
+     - 11.96
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+
+Interpolator and clock path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of ±1 and ±2 landing at 32 instants of the cycle, with the divider), transistors. The last row belongs to the interpolator's own configuration, ``signoff run signoff/pi.toml``, which judges the drawn cell alone, requires zero DRC errors and an LVS match, and has no schematic figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (limit)
+     - From
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Monotonic over 32 codes
+     - schematic
+     - yes
+     - yes
+     - yes
+     - yes
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - INL, degrees of the 1 GHz cycle (at most 20)
+     - schematic
+     - 0.71
+     - 2.07
+     - 1.64
+     - 4.11
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Largest step, ps (at most 50)
+     - schematic
+     - 34.1
+     - 38.0
+     - 34.3
+     - 39.8
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Narrowest clock pulse while the code steps, ps (at least 400)
+     - schematic
+     - 441
+     - 425
+     - 421
+     - 464
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Divider slips while the code steps (0)
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Largest step of the drawn interpolator alone, at its own output, ps (at most 50)
+     - extracted
+     - –
+     - –
+     - –
+     - –
+
+Model
+~~~~~
+
+Bench model. The model is built at each corner from that run's own block simulations (the pulse through pads, trace and front end, the clock path at all 32 codes, the sampler aperture and two ``.noise`` runs), so its schematic rows rest on the schematic blocks and its extracted rows will rest on the extracted interpolator. Jitter tolerance is computed at 1 MHz only, one point a corner, and no tolerance curve over frequency exists yet. Every BER estimate assumes the corner's slicer noise from ``.noise`` (0.94, 1.08, 0.94 and 0.79 mV rms at tt, ss_hot, ss_cold and ff_cold), the clock jitter in the table, a sampler offset of 30 mV at 3 sigma on its worse side (the specification's limit, not measured in the same run) and random data with the corner's ISI. -40 is the floor that the estimate prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (limit)
+     - From
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Jitter tolerance at 1 MHz for a BER estimate of 1e-12, UIpp (at least 1)
+     - schematic
+     - 1.656
+     - 1.625
+     - 1.625
+     - 1.594
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Loop tracking error at 1 UIpp and 1 MHz, ps pp
+     - schematic
+     - 151.4
+     - 175.1
+     - 171.4
+     - 164.2
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - TJ = DJ + 14.07 RJrms, ps
+     - schematic
+     - 264.2
+     - 314.7
+     - 289.8
+     - 285.3
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Margin to 500 ps, ps
+     - schematic
+     - 235.8
+     - 185.3
+     - 210.2
+     - 214.7
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Clock jitter from ``.noise`` over the slope, ps rms
+     - schematic
+     - 0.34
+     - 0.48
+     - 0.37
+     - 0.33
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - Lock time, worst of 32 start phases, µs (stretch, at most 4)
+     - schematic
+     - 1.172
+     - 1.181
+     - 1.181
+     - 1.164
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+   * - BER estimate while tracking a 0.5 % down-spread, log10 (stretch, at most -12)
+     - schematic
+     - -40
+     - -40
+     - -40
+     - -40
+   * -
+     - extracted
+     - –
+     - –
+     - –
+     - –
+
+Pads, sampler and channel
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench term, transistors. The pads and the termination hold no interpolator, so the drawn cell does not change these rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (limit)
+     - From
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Pad capacitance, fF (at least 200)
+     - schematic
+     - 224
+     - 241
+     - 234
+     - 206
+   * - Termination, Ω (stretch, 45 to 55)
+     - schematic
+     - 49.9
+     - 59.0
+     - 55.4
+     - 42.1
+
+The sampler offset and the channel are each judged at one point of the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure (limit)
+     - Bench
+     - From
+     - Value
+   * - Sampler offset at 3 sigma, 30 mismatch samples at tt, mV (at most 30)
+     - sampler_offset
+     - schematic
+     - 22.7
+   * - Trace loss at 1 GHz, pads excluded, dB (14.0 to 14.5)
+     - channel
+     - trace model
+     - 14.25
+   * - Channel pulse against the inverse FFT of S21, % (at most 5)
+     - channel
+     - trace model
+     - 0.002
+
+Logic
+~~~~~
+
+Bench logic, the RTL in Icarus under cocotb with the tt model as its plant, in the same run. No process corner or layout bears on these rows. ``make synth`` maps rx_logic to 3033 sky130_fd_sc_hd cells with 277 flip-flops and no latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Figure (limit)
+     - RTL
+   * - Failed cases (0)
+     - 0
+   * - Cases (at least 6)
+     - 43
+   * - Outputs unknown while reset is asserted with every other input unknown (0)
+     - 0
+   * - clk250 cycles from edge bits entering to the new control set (at most 4)
+     - 3
+   * - Worst time from the clk250 edge that takes a word's first half to the word register, ns
+     - 4.06
+
+Plots
+-----
+
+Loss of the trace model with and without the 200 fF pads, from an ngspice AC run of the channel model (``make plots``).
+
+.. image:: img/channel_loss.png
+   :alt: Channel loss against frequency
+
+Eye at the slicer input at ss_hot, the slow corner, with the extracted interpolator in both positions, from ``make lane CORNER=ss_hot``. This run has not been made yet.
+
+.. image:: img/eye_ss_hot.png
+   :alt: Eye at the slicer input at ss_hot, extracted interpolator
+
+Bathtub of the statistical eye at tt with and without the 30 mV sampler offset, from the model bench at tt (``make plant``, model built on the schematic's block simulations).
+
+.. image:: img/bathtub_tt.png
+   :alt: Bathtub at tt
+
+Data and edge codes as the model's loop trains from reset at tt, from the same ``make plant`` run.
+
+.. image:: img/training_tt.png
+   :alt: Training at tt
+
+The drawn interpolator, 93.0 × 120.5 µm, from the layout script's GDS (``make layout-plot``).
+
+.. image:: img/pi_layout.png
+   :alt: Interpolator layout
+
+Not met or not built
+--------------------
+
+The sign-off's pending list holds every item below but the last. Its stretch rows gate nothing, and the other items keep the lane from a release.
+
+- The logic's OpenROAD flow is not built, so the setup, hold and routing rows are not judged. A synthesis-only estimate (sizing without placement or wires, ideal clocks, 5 % derate) gives -0.34 ns at ss_100C_1v60 and -1.52 ns at ss_n40C_1v60 on the path from d and e to the half-word count register, and -1.13 ns on the vote path. The flow will likely need one more pipeline stage, which the loop latency limit of 4 clk250 cycles leaves room for.
+- The interpolator is drawn, but its DRC, LVS and extracted figures have not been run. Until they are, the interpolator rows and the eye height are figures of the schematic, and the binding rows that need the extracted interpolator stay open.
+- The termination reads 42.1 Ω at ff_cold, 59.0 Ω at ss_hot and 55.4 Ω at ss_cold against the stretch range of 45 to 55 Ω. Only a trim of the poly legs can hold it over the resistor corners, and no trim is built.
+- The spread-spectrum estimate runs 600 words around one turn of the triangular spread, starting in track with the integral preloaded. It is not a whole 30 µs period from lock, and it reads the floor that the estimate prints.
+- The lock time is the worst of 32 start phases in the model, each run stopped where track begins plus LOCK_WORDS words. The RTL's own lock is run from 8 start phases only, in the logic bench (1.14 to 1.18 µs on the tt plant).
+- None of the four planted faults is written yet. They are the edge bus reversed in the circuit, a circuit fault that must move a row of the model, a fault in the logic and a fault in the interpolator's layout.
+- The whole sign-off run takes 160.2 CPU minutes, against the 100 that a CI machine of 2 cores allows.
+- No jitter tolerance curve over frequency is built. The model computes only the 1 MHz point that the specification sets.
