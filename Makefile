@@ -25,11 +25,18 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The CPU time counts every simulation that the run starts, on all cores.
-signoff:
+# Every configuration in signoff/, the lane's last. The CPU time counts every
+# simulation that the runs start, on all cores.
+CONFIGS := signoff/pi.toml signoff/lane.toml
+
+signoff: layout
 	mkdir -p build
-	/usr/bin/time -f "signoff_cpu_minutes = %U %S" -o build/signoff_cpu.raw $(SIGNOFF) run $(CONFIG)
-	awk '{ printf "signoff_cpu_minutes = %.1f\n", ($$3 + $$4) / 60 }' build/signoff_cpu.raw | tee build/signoff_cpu.txt
+	rm -f build/signoff_cpu.raw
+	for config in $(CONFIGS); do \
+	  /usr/bin/time -a -f "$$config %U %S" -o build/signoff_cpu.raw $(SIGNOFF) run $$config || exit 1; \
+	done
+	awk '{ printf "%s: %.1f CPU minutes\n", $$1, ($$2 + $$3) / 60; total += $$2 + $$3 } \
+	  END { printf "signoff_cpu_minutes = %.1f\n", total / 60 }' build/signoff_cpu.raw | tee build/signoff_cpu.txt
 
 plots:
 	$(PYTHON) channel/plot_loss.py

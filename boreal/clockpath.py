@@ -421,6 +421,79 @@ def timing_deck(header, netlist, data_file, plan=None, tmax_ps=TMAX_PS):
                         plan["entries"], plan["stop_ps"] + GUARD_PS, TIMING_VECTORS, True, tmax_ps)
 
 
+CELL_VECTORS = ["ref", "pid"]
+
+
+def cell_deck(header, netlist, data_file, cells, tmax_ps=TMAX_PS):
+    """The sweep on the data interpolator alone, its clocks through clkbuf and its outputs into c2mos.
+
+    The netlist holds the interpolator; clkbuf, c2mos and the bias cell come
+    from the schematic files in cells. The wires between the blocks keep
+    the loads that the lane gives them.
+    """
+    from boreal.pistep import setting
+
+    plan = sweep_plan()
+    updates = [u for entry in plan for u in entry["updates"]]
+    controls = control_sources("d", setting(plan[0]["code"]), [d for _, d, _ in updates],
+                               [at for at, _, _ in updates])
+    weights = " ".join(f"dw{j}" for j in range(8))
+    cells = Path(cells)
+    vectors = "\n".join(f"let {name} = {VECTOR_NODES[name]}" for name in CELL_VECTORS)
+    return f"""* Interpolator alone, sweep over 32 codes
+
+{prologue(header, netlist)}
+.include {cells / 'rx_bias.sp'}
+.include {cells / 'clkbuf.sp'}
+.include {cells / 'c2mos.sp'}
+
+* interpolator code, stepped with 100 ps edges
+{controls}
+
+* clock buffers, the interpolator and its c2mos load
+Xbi cki ki vdd vss clkbuf
+Xbib ckib kib vdd vss clkbuf
+Xbq ckq kq vdd vss clkbuf
+Xbqb ckqb kqb vdd vss clkbuf
+Xpd ki kib kq kqb dsel_i dsel_q {weights} nb_pi pdp pdn vdd vss pi
+Xcd pdp pdn clk_d clk_db vdd vss c2mos
+
+* wires between the blocks
+Cw_ki ki vss 15f
+Cw_kib kib vss 15f
+Cw_kq kq vss 15f
+Cw_kqb kqb vss 15f
+Cw_pdp pdp vss 5f
+Cw_pdn pdn vss 5f
+
+.options {SPICE_OPTIONS}
+.tran 1p {plan[-1]['end_ps'] + GUARD_PS:.0f}p 0 {tmax_ps:g}p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+{vectors}
+wrdata {data_file} {" ".join(CELL_VECTORS)}
+.endc
+.end
+"""
+
+
+def cell_sweep(header, netlist, cells, work, vdd):
+    """Code delays (s) of the interpolator alone, at the rising zero crossing of its own output."""
+    vdd = finite_number(vdd, "vdd")
+    plan = sweep_plan()
+    t, vectors, cpu = simulate_stepped(header, netlist, work, "cell",
+                                       lambda h, n, data: cell_deck(h, n, data, cells), CELL_VECTORS,
+                                       plan[-1]["end_ps"] + GUARD_PS)
+
+    # Lift the differential output by vdd/2 so that both cross the one level
+    level = vdd / 2
+    delays = code_delays_from_sweep(t, vectors["ref"], vectors["pid"] + level, level, plan)
+    return {"code_delay_s": np.array(delays) * 1e-12, "cpu_s": cpu}
+
+
 def run_deck(deck, stem, work):
     """Run one deck in work and return ngspice's log and CPU seconds."""
     work = Path(work)

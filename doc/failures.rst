@@ -114,3 +114,32 @@ clk125 leads clk250
 Placement and logic a half period apart
    At tt the logic locked on code 30 and the first-cut placement chose code 14. Both place the data samplers on the same instants, because clk_d and clk_db both sample data and 16 codes are half a clock period. The lane now compares the two codes modulo 16.
 
+
+Interpolator layout
+-------------------
+
+The failures below were met while drawing layout/pi.tcl. All but the last were found by Magic's DRC or the kit's KLayout deck in ``signoff run signoff/pi.toml``.
+
+Earlier cells painted over
+   Magic's ``load`` read the previous run's ``pi.mag`` and the new wiring landed on top of it, leaving old vias in place (3,460 DRC errors). The script now deletes the earlier ``.mag`` files before it draws.
+
+Bare via boxes
+   Vias painted as bare cut boxes broke the enclosure rules (via.5a, met2.5, via2.4a, met3.4) in about 3,500 places. Each via is now the kit's minimum cut with the metal overlap that the rules ask for on each side.
+
+Metal3 pads too small
+   The metal3 pads of the via stacks under via3 broke the metal3 minimum area (met3.6). They are now 0.5 µm square.
+
+Tap ring notches
+   Notches where the substrate-tap strips met at the corners broke diff/tap.1 and li.3. The strips now run from corner to corner.
+
+MIM capacitors near other metal3
+   The 12 by 12 µm output capacitors sat within 1.34 µm of the outp bus and of the riser pads (capm.11). They moved up and outward.
+
+Metal4 notch at the capacitor plate
+   A 0.2 µm notch between the metal4 strap and a capacitor's top plate broke met4.2 and met4.5b. One solid metal4 block now runs from the riser into the plate.
+
+N diffusion far from a p tap
+   The middle of the pair row lay more than 15 µm from a substrate tap (LU.2). The taps between the unit columns now reach up to the switch gates.
+
+Risers on a 2.4 µm pitch
+   At a 2.4 µm pitch the pair row's tail risers would have met the switch drain risers on metal2. The floorplan showed it before anything was drawn. The pair row uses a 2.25 µm pitch from x = 26.5 µm, so it sits 3.1 µm left of the cell's centre line, still symmetric about its own centre.
