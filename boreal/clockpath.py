@@ -16,7 +16,7 @@ EDGE_OFFSET_CODES = 8
 
 # Bench clock phases (ps after I) and the run
 PHASES_PS = {"cki": 0.0, "ckq": 250.0, "ckib": 500.0, "ckqb": 750.0}
-SETTLE_NS = 6.0
+SETTLE_NS = 8.0
 SETTLED_PS = 1.0
 
 # Bench clock shape
@@ -35,8 +35,10 @@ CLIP_GAIN = 2 * np.arctanh(0.8) / (2 * np.pi * EDGE_10_90_PS / PERIOD_PS)
 # In the lane's sweep at ss_cold an edge 4 ns after the update was still up
 # to 1.6 ps short, and every edge from 5 ns on lay within 0.15 ps of the
 # last. Each code is therefore read over two edges from 5 ns after its last
-# update.
-FIRST_UPDATE_NS = 8.0
+# update. From the operating point, clk_d starts only after about 4 ns at
+# ss_hot, and its delay still moved by 1.2 ps from 6.4 to 7.4 ns, so the
+# first code is read from 8 ns.
+FIRST_UPDATE_NS = 10.0
 UPDATE_GAP_NS = 1.0
 SETTLE_STEP_NS = 5.0
 MEASURE_NS = 2.0
@@ -72,9 +74,10 @@ LOAD_PERIOD_NS = 4.0
 WORD_TAIL_NS = 5.0
 LEAST_LOADS = 2
 
-# At ss_cold the first two loads after start-up still carried part of the
-# operating point's word in the timing run, so the word is read from 8 ns.
-WORD_START_NS = 8.0
+# At ss_cold the first loads after start-up still carried part of the
+# operating point's word in the timing run, the second as late as 9.4 ns,
+# so the word is read from 10 ns.
+WORD_START_NS = 10.0
 
 # Wire loads as in the clock hierarchy and the lane. The lane's clk_d also
 # drives the clock inputs of three more demuxes and two retiming inputs, and
@@ -462,11 +465,12 @@ def simulate_stepped(header, netlist, work, stem, deck_of, names, stop_ps):
     return t, vectors, cpu
 
 
-def sweep(header, netlist, work, vdd):
+def sweep(header, netlist, work, vdd, tmax_ps=TMAX_PS):
     """Simulate the sweep and return the clock path's figures (SI units)."""
     vdd = finite_number(vdd, "vdd")
     plan = sweep_plan()
-    t, vectors, cpu = simulate_stepped(header, netlist, work, "sweep", sweep_deck, SWEEP_VECTORS,
+    t, vectors, cpu = simulate_stepped(header, netlist, work, "sweep",
+                                       lambda h, n, data: sweep_deck(h, n, data, tmax_ps), SWEEP_VECTORS,
                                        plan[-1]["end_ps"] + GUARD_PS)
     return dict(sweep_figures(t, vectors, vdd, plan), cpu_s=cpu)
 

@@ -21,7 +21,7 @@ def trapezoid(t, delay, edge=60e-12, period=PERIOD, vdd=VDD):
     return vdd * (rise - fall)
 
 
-def clocks(delay, stop=9e-9, out_period=PERIOD, out_edge=45e-12):
+def clocks(delay, stop=11e-9, out_period=PERIOD, out_edge=45e-12):
     t = np.arange(0, stop, DT)
     reference = trapezoid(t, 0.0)
     output = trapezoid(t, delay, edge=out_edge, period=out_period)
@@ -254,12 +254,12 @@ def test_timing_plan_steps_down_and_back():
     plan = clockpath.timing_plan()
     entries = plan["entries"]
     assert [entry["code"] for entry in entries] == [18, 17, 18]
-    assert [[u[0] for u in entry["updates"]] for entry in entries] == [[], [8000.0], [15000.0]]
-    assert (entries[0]["start_ps"], entries[0]["end_ps"]) == (6000.0, 8000.0)
-    assert (entries[1]["start_ps"], entries[1]["end_ps"]) == (13000.0, 15000.0)
+    assert [[u[0] for u in entry["updates"]] for entry in entries] == [[], [10000.0], [17000.0]]
+    assert (entries[0]["start_ps"], entries[0]["end_ps"]) == (8000.0, 10000.0)
+    assert (entries[1]["start_ps"], entries[1]["end_ps"]) == (15000.0, 17000.0)
     assert "start_ps" not in entries[2]
-    # Two loads read from 8 ns and captured within 5 ns outlast the step back
-    assert plan["stop_ps"] == 21000.0
+    # Two loads read from 10 ns and captured within 5 ns outlast the step back
+    assert plan["stop_ps"] == 23000.0
     for entry in entries[1:]:
         _, data, edge = entry["updates"][-1]
         assert data["code"] == entry["code"]
@@ -269,8 +269,8 @@ def test_timing_plan_steps_down_and_back():
 def test_timing_plan_across_a_boundary_takes_two_updates():
     plan = clockpath.timing_plan(code=8)
     assert [len(entry["updates"]) for entry in plan["entries"]] == [0, 1, 2]
-    assert plan["entries"][2]["updates"][1][0] == pytest.approx(16000.0)
-    assert plan["stop_ps"] == pytest.approx(16000.0 + clockpath.TIMING_TAIL_NS * 1e3)
+    assert plan["entries"][2]["updates"][1][0] == pytest.approx(18000.0)
+    assert plan["stop_ps"] == pytest.approx(23000.0)
 
 
 @pytest.mark.parametrize("steps", [(), (1,), (1, 1), (3, -3)])
@@ -287,10 +287,10 @@ def test_timing_deck_holds_the_word_path_at_its_code():
     assert "Cin_div_ck" not in deck and "Cff_demux_ck " not in deck
     assert "wrdata out.txt " + " ".join(clockpath.TIMING_VECTORS) + "\n" in deck
     assert "let load = v(ld)" in deck
-    assert ".tran 1p 21100p 0 10p" in deck
-    # Code 18 holds two units on Q and steps to one at 8 ns and back at 15 ns
-    assert "Vdw1 dw1 0 PWL(\n+ 0 {1*vdd}\n+ 8000.00p {1*vdd} 8100.00p {0*vdd}\n" \
-           "+ 15000.00p {0*vdd} 15100.00p {1*vdd} )" in deck
+    assert ".tran 1p 23100p 0 10p" in deck
+    # Code 18 holds two units on Q and steps to one at 10 ns and back at 17 ns
+    assert "Vdw1 dw1 0 PWL(\n+ 0 {1*vdd}\n+ 10000.00p {1*vdd} 10100.00p {0*vdd}\n" \
+           "+ 17000.00p {0*vdd} 17100.00p {1*vdd} )" in deck
     assert "Vdsel_i dsel_i 0 PWL(\n+ 0 {1*vdd} )" in deck
 
 
@@ -570,7 +570,7 @@ def test_timing_figures_of_an_ideal_word_path():
     assert figures["load_to_word_s"] == pytest.approx(430e-12, abs=0.1e-12)
     # The first clk250 rise after a settled word comes three cycles and 400 ps after its load
     assert figures["capture_after_load_s"] == pytest.approx(3.4e-9, abs=40e-12)
-    # Loads come every 4 ns, read from 8 ns up to 5 ns before the end at 21.1 ns
+    # Loads come every 4 ns, read from 10 ns up to 5 ns before the end at 23.1 ns
     assert figures["load_edges"] == 2
     follow = rises[np.searchsorted(rises, effect)] - changes
     assert figures["control_to_clock_s"] == pytest.approx(follow.max(), abs=0.1e-12)
@@ -596,7 +596,7 @@ def test_timing_run_with_a_stuck_word_bit_raises():
 
 
 def test_timing_run_too_short_for_two_loads_raises():
-    t, vectors, plan = ideal_timing(stop_ns=16.0)[:3]
+    t, vectors, plan = ideal_timing(stop_ns=18.0)[:3]
     with pytest.raises(ValueError, match="load edges"):
         clockpath.timing_figures(t, vectors, VDD, plan)
 
