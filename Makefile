@@ -25,18 +25,20 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, the lane's last. The CPU time counts every
-# simulation that the runs start, on all cores.
-CONFIGS := signoff/pi.toml signoff/lane.toml
+# Every configuration in signoff/. The CPU time counts every simulation that
+# the runs start, on all cores.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: layout
 	mkdir -p build
 	rm -f build/signoff_cpu.raw
+	status=0; \
 	for config in $(CONFIGS); do \
-	  /usr/bin/time -a -f "$$config %U %S" -o build/signoff_cpu.raw $(SIGNOFF) run $$config || exit 1; \
-	done
-	awk '{ printf "%s: %.1f CPU minutes\n", $$1, ($$2 + $$3) / 60; total += $$2 + $$3 } \
-	  END { printf "signoff_cpu_minutes = %.1f\n", total / 60 }' build/signoff_cpu.raw | tee build/signoff_cpu.txt
+	  /usr/bin/time -a -f "$$config %U %S" -o build/signoff_cpu.raw $(SIGNOFF) run $$config || status=1; \
+	done; \
+	awk '/^signoff/ { printf "%s: %.1f CPU minutes\n", $$1, ($$2 + $$3) / 60; total += $$2 + $$3 } \
+	  END { printf "signoff_cpu_minutes = %.1f\n", total / 60 }' build/signoff_cpu.raw | tee build/signoff_cpu.txt; \
+	exit $$status
 
 plots:
 	$(PYTHON) channel/plot_loss.py

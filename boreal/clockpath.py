@@ -490,11 +490,16 @@ def cell_sweep(header, netlist, cells, work, vdd):
     t, vectors, cpu = simulate_stepped(header, netlist, work, "cell",
                                        lambda h, n, data: cell_deck(h, n, data, cells), CELL_VECTORS,
                                        plan[-1]["end_ps"] + GUARD_PS)
+    return {"code_delay_s": cell_delays(t, vectors, vdd, plan), "cpu_s": cpu}
+
+
+def cell_delays(t, vectors, vdd, plan):
+    """Delay (s) from the bench clock to the rising zero crossing of pdp - pdn, for each code of plan."""
+    level = finite_number(vdd, "vdd") / 2
 
     # Lift the differential output by vdd/2 so that both cross the one level
-    level = vdd / 2
     delays = code_delays_from_sweep(t, vectors["ref"], vectors["pid"] + level, level, plan)
-    return {"code_delay_s": np.array(delays) * 1e-12, "cpu_s": cpu}
+    return np.array(delays) * 1e-12
 
 
 def run_deck(deck, stem, work):

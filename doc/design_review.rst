@@ -75,8 +75,8 @@ The plan was reviewed against the specification before any design work, by revie
    * - R2-2
      - high
      - The interpolator rows and the eye height bind on the extracted interpolator, but one configuration of kind models judges them on the schematic.
-     - A configuration of kind analog for pi with DRC, LVS and its three rows on the extracted netlist, and the lane instantiating that netlist in both positions.
-     - Pending: the pi layout and its configuration. Until then the pi rows and eye_height are figures of the schematic, and the pending key ``pi_extracted`` says so.
+     - A configuration of kind analog for pi with DRC, LVS and its row on the extracted netlist, and the lane instantiating that netlist in both positions.
+     - ``signoff run signoff/pi.toml`` at every corner: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the row pi_cell_step on the extracted cell alone (bench pi_cell). In ``signoff/lane.toml`` the pi carries its layout key, so the lane (both interpolators), model, pi and pi_step benches simulate the extracted netlist, and the rows pi_monotonic, pi_inl, pi_step, pi_min_pulse, pi_slips, eye_height, prbs_errors and edge_errors are judged on it.
    * - R2-3
      - high
      - One clk250 edge rippled through two TSPC stages can't capture four demuxes whose data change 250 ps apart at every corner.

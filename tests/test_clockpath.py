@@ -545,6 +545,46 @@ def test_sweep_figures_without_a_pi_output_raise():
         clockpath.sweep_figures(t, vectors, VDD, plan)
 
 
+# Interpolator alone
+
+def test_cell_delays_read_the_pi_output_zero_crossing():
+    t, vectors, plan, delays = ideal_sweep()[:4]
+    found = clockpath.cell_delays(t, vectors, VDD, plan)
+    # The ideal pi output crosses zero 100 ps ahead of clk_d
+    np.testing.assert_allclose(found, (delays - 100e-12) % 1e-9, atol=0.05e-12)
+
+
+def test_cell_delays_of_an_inverted_output_read_its_other_edge():
+    t, vectors, plan, delays = ideal_sweep()[:4]
+    vectors["pid"] = -vectors["pid"]
+    found = clockpath.cell_delays(t, vectors, VDD, plan)
+    np.testing.assert_allclose(found, (delays + 400e-12) % 1e-9, atol=0.05e-12)
+
+
+def test_cell_delays_without_a_pi_output_raise():
+    t, vectors, plan = ideal_sweep()[:3]
+    del vectors["pid"]
+    with pytest.raises(KeyError):
+        clockpath.cell_delays(t, vectors, VDD, plan)
+
+
+def test_cell_delays_of_a_stuck_output_raise():
+    t, vectors, plan = ideal_sweep()[:3]
+    vectors["pid"] = np.full_like(t, -0.3)
+    with pytest.raises(ValueError):
+        clockpath.cell_delays(t, vectors, VDD, plan)
+
+
+def test_cell_deck_holds_the_pi_alone_with_its_neighbours():
+    deck = clockpath.cell_deck("h.spice", "n.spice", "out.txt", "/cells")
+    assert deck.startswith("* Interpolator alone, sweep over 32 codes\n")
+    for line in (".include /cells/clkbuf.sp", ".include /cells/c2mos.sp", ".include /cells/rx_bias.sp",
+                 "Xpd ki kib kq kqb dsel_i dsel_q dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7 nb_pi pdp pdn vdd vss pi",
+                 "Xcd pdp pdn clk_d clk_db vdd vss c2mos", "wrdata out.txt ref pid"):
+        assert line in deck, line
+    assert "Xpe " not in deck and "Vesel_i" not in deck and "strongarm" not in deck
+
+
 # Timing run on ideal waveforms
 
 def ideal_timing(lag_ps=300.0, word_ps=400.0, stuck=None, stop_ns=None):
