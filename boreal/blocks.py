@@ -17,12 +17,6 @@ TX_COMMON = 0.9
 PULSE_START = 2e-9
 PULSE_SPAN = 16e-9
 
-# Step limit of the model's clock-path sweep
-# The model needs each code's delay to a few ps, not the pi bench's
-# fraction of one. At tt a 20 ps limit moved the code delays by 1.7 ps on
-# average and 2.2 ps at most, against 10 ps, and halved the run.
-SWEEP_TMAX_PS = 20.0
-
 REQUIRED = ("header", "netlist", "dir", "corner", "vdd")
 
 
@@ -155,7 +149,7 @@ def simulate(cfg, report=print):
 
     # Step the clock path through every code
     report("clock path, all 32 codes in one run")
-    clocks = clockpath.sweep(cfg["header"], cfg["netlist"], folder / "clockpath", cfg["vdd"], SWEEP_TMAX_PS)
+    clocks = clockpath.sweep(cfg["header"], cfg["netlist"], folder / "clockpath", cfg["vdd"])
     cpu["clockpath"] = clocks.pop("cpu_s")
 
     # Time the divider, the demux and one code step

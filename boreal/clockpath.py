@@ -465,12 +465,11 @@ def simulate_stepped(header, netlist, work, stem, deck_of, names, stop_ps):
     return t, vectors, cpu
 
 
-def sweep(header, netlist, work, vdd, tmax_ps=TMAX_PS):
+def sweep(header, netlist, work, vdd):
     """Simulate the sweep and return the clock path's figures (SI units)."""
     vdd = finite_number(vdd, "vdd")
     plan = sweep_plan()
-    t, vectors, cpu = simulate_stepped(header, netlist, work, "sweep",
-                                       lambda h, n, data: sweep_deck(h, n, data, tmax_ps), SWEEP_VECTORS,
+    t, vectors, cpu = simulate_stepped(header, netlist, work, "sweep", sweep_deck, SWEEP_VECTORS,
                                        plan[-1]["end_ps"] + GUARD_PS)
     return dict(sweep_figures(t, vectors, vdd, plan), cpu_s=cpu)
 

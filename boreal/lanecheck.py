@@ -121,8 +121,11 @@ def check_lane(cfg, bits, info):
     t, vec = waves.read_wrdata(Path(cfg["dir"]) / "lane.txt", names)
 
     # load edges: clk_d rising while ld is high
+    # clk_d can start with a runt while the clock path leaves its operating
+    # point (0.74 ns before the next load at ss_cold), so the load edges are
+    # read from the time the clock-path runs allow for settling.
     rises = waves.crossings(t, vec["clk_d"], vdd / 2, "rise")
-    rises = rises[(rises > t[0] + 100e-12) & (rises < t[-1] - 2.5e-9)]
+    rises = rises[(rises > max(t[0] + 100e-12, clockpath.SETTLE_NS * 1e-9)) & (rises < t[-1] - 2.5e-9)]
     ld_bits, ld_unknown = measure.bits_at(t, [vec["ld"]], rises - 60e-12, vdd)
     loads = rises[ld_bits[:, 0] == 1]
     if loads.size < 10:

@@ -96,6 +96,12 @@ Codes read before the clock had settled
 Divider load counted twice
    The first clock-path deck loaded clk_d with a 35 fF stand-in that already held the divider's input, and the pi_step deck added the real divider on top. clk_d now carries the wire and the other flip-flop inputs as capacitors and the divider as transistors, which moved every code about 2 ps earlier at tt.
 
+Start-up longer than the first window
+   With clipped-sine bench clocks and a 10 ps step limit, the timing run at ss_hot rejected its first code: clk_d starts toggling only about 4 ns after the operating point there, and its delay still moved by 1.23 ps between the edges at 6.4 and 7.4 ns. At ss_cold the second load after start-up, at 9.4 ns, still carried the operating point's word, so q3 did not change. The first code is now read from 8 ns and the word from 10 ns, which adds 2 ns to each clock-path run.
+
+Start-up runt taken for a load edge
+   In the lane at ss_cold with clipped-sine clocks, clk_d made a runt while it left the operating point and ld was high, so the check counted a load edge 0.74 ns before the first real one. The straight fit of the load edges then put the sampling slots about 250 ps off the clock edges and read the eye at the wrong bits (-192 mV), although no bit was wrong. The lane check now reads load edges from 8 ns, the settling time that the clock-path runs allow.
+
 Model and logic
 ---------------
 

@@ -220,6 +220,24 @@ def swap_data(words):
     words["de"], words["do"] = words["do"], words["de"]
 
 
+def test_start_up_runt_marks_no_load(clean, tmp_path):
+    figures, bits, _ = clean
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(lane, "BITS_SENT", BITS_SENT)
+        patch.setattr(lane, "BITS_CHECKED", BITS_CHECKED)
+        t, slicer, loads, words = ideal_lane(bits)
+        columns = render(t, slicer, loads, words)
+
+        # A clk_d runt while ld is high, before the clock path has settled
+        runt = (t > 5.0e-9) & (t < 5.2e-9)
+        columns["clk_d"] = np.where(runt, VDD, columns["clk_d"])
+        columns["ld"] = np.where((t > 4.9e-9) & (t < 5.3e-9), VDD, columns["ld"])
+        write_lane(tmp_path, t, columns)
+        found = lane.check_lane(setting(tmp_path), bits, info())
+    for name in ("bit_errors", "edge_errors", "eye_height_mv", "eye_width_ps", "pad_to_capture_ns"):
+        assert found[name] == pytest.approx(figures[name], abs=1e-6), name
+
+
 def test_one_flipped_bit_is_one_error(short):
     folder, bits = short
     figures = run(folder, bits, flip_one)
@@ -332,7 +350,7 @@ def test_truncated_rows_fail(short):
     path = folder / "lane.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
-    with pytest.raises(RuntimeError, match="data bits"):
+    with pytest.raises(RuntimeError, match="load edges|data bits"):
         lane.check_lane(setting(folder), bits, info())
 
 
