@@ -34,13 +34,15 @@ CLIP_GAIN = 2 * np.arctanh(0.8) / (2 * np.pi * EDGE_10_90_PS / PERIOD_PS)
 # After a code step, clk_d moves most of the way within 2 ns and then creeps.
 # In the lane's sweep at ss_cold an edge 4 ns after the update was still up
 # to 1.6 ps short, and every edge from 5 ns on lay within 0.15 ps of the
-# last. Each code is therefore read over two edges from 5 ns after its last
+# last. With the extracted interpolator the creep lasts longer, and at ss_hot
+# code 8 still moved by 1.01 ps over its two edges 5 ns after its update.
+# Each code is therefore read over two edges from 6 ns after its last
 # update. From the operating point, clk_d starts only after about 4 ns at
 # ss_hot, and its delay still moved by 1.2 ps from 6.4 to 7.4 ns, so the
 # first code is read from 8 ns.
 FIRST_UPDATE_NS = 10.0
 UPDATE_GAP_NS = 1.0
-SETTLE_STEP_NS = 5.0
+SETTLE_STEP_NS = 6.0
 MEASURE_NS = 2.0
 MEASURE_EDGES = 2
 GUARD_PS = 100.0

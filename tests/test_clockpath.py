@@ -254,9 +254,9 @@ def test_timing_plan_steps_down_and_back():
     plan = clockpath.timing_plan()
     entries = plan["entries"]
     assert [entry["code"] for entry in entries] == [18, 17, 18]
-    assert [[u[0] for u in entry["updates"]] for entry in entries] == [[], [10000.0], [17000.0]]
+    assert [[u[0] for u in entry["updates"]] for entry in entries] == [[], [10000.0], [18000.0]]
     assert (entries[0]["start_ps"], entries[0]["end_ps"]) == (8000.0, 10000.0)
-    assert (entries[1]["start_ps"], entries[1]["end_ps"]) == (15000.0, 17000.0)
+    assert (entries[1]["start_ps"], entries[1]["end_ps"]) == (16000.0, 18000.0)
     assert "start_ps" not in entries[2]
     # Two loads read from 10 ns and captured within 5 ns outlast the step back
     assert plan["stop_ps"] == 23000.0
@@ -269,8 +269,8 @@ def test_timing_plan_steps_down_and_back():
 def test_timing_plan_across_a_boundary_takes_two_updates():
     plan = clockpath.timing_plan(code=8)
     assert [len(entry["updates"]) for entry in plan["entries"]] == [0, 1, 2]
-    assert plan["entries"][2]["updates"][1][0] == pytest.approx(18000.0)
-    assert plan["stop_ps"] == pytest.approx(23000.0)
+    assert plan["entries"][2]["updates"][1][0] == pytest.approx(19000.0)
+    assert plan["stop_ps"] == pytest.approx(24000.0)
 
 
 @pytest.mark.parametrize("steps", [(), (1,), (1, 1), (3, -3)])
@@ -288,9 +288,9 @@ def test_timing_deck_holds_the_word_path_at_its_code():
     assert "wrdata out.txt " + " ".join(clockpath.TIMING_VECTORS) + "\n" in deck
     assert "let load = v(ld)" in deck
     assert ".tran 1p 23100p 0 10p" in deck
-    # Code 18 holds two units on Q and steps to one at 10 ns and back at 17 ns
+    # Code 18 holds two units on Q and steps to one at 10 ns and back at 18 ns
     assert "Vdw1 dw1 0 PWL(\n+ 0 {1*vdd}\n+ 10000.00p {1*vdd} 10100.00p {0*vdd}\n" \
-           "+ 17000.00p {0*vdd} 17100.00p {1*vdd} )" in deck
+           "+ 18000.00p {0*vdd} 18100.00p {1*vdd} )" in deck
     assert "Vdsel_i dsel_i 0 PWL(\n+ 0 {1*vdd} )" in deck
 
 
@@ -636,7 +636,7 @@ def test_timing_run_with_a_stuck_word_bit_raises():
 
 
 def test_timing_run_too_short_for_two_loads_raises():
-    t, vectors, plan = ideal_timing(stop_ns=18.0)[:3]
+    t, vectors, plan = ideal_timing(stop_ns=18.5)[:3]
     with pytest.raises(ValueError, match="load edges"):
         clockpath.timing_figures(t, vectors, VDD, plan)
 
