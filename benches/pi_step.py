@@ -35,6 +35,14 @@ SETTLE_PS = 6000.0
 TAIL_PS = 6000.0
 DIVIDE_RATIO = 4
 
+# Step limit of the transient
+# The c2mos outputs switch in about 40 ps, and ngspice does not shorten its
+# step across them on its own, so the step limit sets how well a clock edge
+# is placed. With 50 ps the pulses of a clock at a constant code scattered by
+# about 20 ps from cycle to cycle. 10 ps reads the same narrowest pulse as
+# 5 ps within 0.1 ps (the extracted interpolator at ss_cold, three rounds).
+STEP_LIMIT_PS = 10.0
+
 
 def pattern_updates(codes):
     """Control settings of one round trip, one per update."""
@@ -83,7 +91,7 @@ def bench_deck(name, codes, header, netlist, data_file):
 {clock_path(demux=False)}
 
 .options {SPICE_OPTIONS}
-.tran 5p {stop_ps:.0f}p 0 50p
+.tran 5p {stop_ps:.0f}p 0 {STEP_LIMIT_PS:g}p
 .control
 set num_threads=1
 set wr_singlescale

@@ -91,7 +91,7 @@ Clock-path sweep
 ----------------
 
 Codes read before the clock had settled
-   With all 32 codes stepped in one transient and 4 ns of settling after each update, ss_cold rejected code 7 because its delay still moved by 1.08 ps over the reading window. clk_d creeps for several ns after an update while the c2mos coupling nodes follow. Each code now settles for 5 ns and is read over the next 2 ns, and the 1 ps criterion stays.
+   With all 32 codes stepped in one transient and 4 ns of settling after each update, ss_cold rejected code 7 because its delay still moved by 1.08 ps over the reading window. clk_d creeps for several ns after an update while the c2mos coupling nodes follow. Each code then settled for 5 ns. With the extracted interpolator at ss_hot, code 8 still moved by 1.01 ps over its window 5 ns after its update, so each code now settles for 6 ns and is read over the next 2 ns, and the 1 ps criterion stays.
 
 Divider load counted twice
    The first clock-path deck loaded clk_d with a 35 fF stand-in that already held the divider's input, and the pi_step deck added the real divider on top. clk_d now carries the wire and the other flip-flop inputs as capacitors and the divider as transistors, which moved every code about 2 ps earlier at tt.
@@ -101,6 +101,9 @@ Start-up longer than the first window
 
 Start-up runt taken for a load edge
    In the lane at ss_cold with clipped-sine clocks, clk_d made a runt while it left the operating point and ld was high, so the check counted a load edge 0.74 ns before the first real one. The straight fit of the load edges then put the sampling slots about 250 ps off the clock edges and read the eye at the wrong bits (-192 mV), although no bit was wrong. The lane check now reads load edges from 8 ns, the settling time that the clock-path runs allow.
+
+Clock pulses read between coarse time points
+   With the extracted interpolator, pi_step at ss_cold read a narrowest pulse of 359.6 ps against the limit of 400. The bench ran with a 50 ps step limit, and ngspice kept its 50 ps steps across c2mos edges of about 40 ps (the charge tolerance is too loose for the LTE check to shorten them), so at a constant code the high pulses scattered from 480 to 557 ps. Tighter reltol or chgtol at 50 ps cost as much as a shorter limit and moved the figure less. pi_step now runs with a 10 ps step limit, which reads the same narrowest pulse as 5 ps within 0.1 ps on three rounds, and the full run at ss_cold reads 402.8 ps.
 
 Model and logic
 ---------------

@@ -278,3 +278,9 @@ def test_control_sources_ramp_each_change():
     w7 = text.split("Vdw7")[1]
     assert "10000.00p {0*vdd} 10100.00p {1*vdd}" in w7 and "20000.00p {1*vdd} 20100.00p {0*vdd}" in w7
     assert "Vdw0 dw0 0 PWL(\n+ 0 {1*vdd} )" in text
+
+
+def test_bench_deck_limits_the_step_to_place_the_clock_edges():
+    deck, plan = bench.bench_deck("wrap", bench.PATTERNS["wrap"], "/h.spice", "/n.spice", "x.txt")
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+    assert tran == [f".tran 5p {plan['stop_ps']:.0f}p 0 10p"]
