@@ -1,7 +1,7 @@
 Changes forced by SKY130
 ========================
 
-The lane recovers 2 Gb/s with a half-rate bang-bang loop. The loop's only actuators are two current-mode interpolators on a 1 GHz quadrature clock, and it closes through rx_logic in the kit's standard cells. On SKY130 the interpolator had to step coarsely and switch slowly, the logic needed more than one word clock to answer an edge sample, and the loop gain follows from both. Unless a figure names another source, it comes from the clean-clone run of ``signoff run signoff/lane.toml`` at all four corners, on the schematic.
+The lane recovers 2 Gb/s with a half-rate bang-bang loop. The loop's only actuators are two current-mode interpolators on a 1 GHz quadrature clock, and it closes through rx_logic in the kit's standard cells. On SKY130 the interpolator had to step coarsely and switch slowly, the logic needed more than one word clock to answer an edge sample, and the loop gain follows from both. Unless a figure names another source, it comes from the last clean-clone run of ``.ci/run``, which ran ``signoff run`` on ``signoff/lane.toml`` and ``signoff/pi.toml`` at all four corners with the drawn interpolator's extracted netlist in both positions of the lane. The schematic figures of the last section come from the same benches at the same commit with the schematic interpolator, run once outside CI.
 
 Interpolator steps
 ------------------
@@ -13,15 +13,15 @@ Slow-edge clock shaping
 
 Every edge that reaches the interpolator is slowed on purpose:
 
-- The clock buffer ends in a 0.85 kΩ resistive divider and a MIM capacitor, a 170 ps time constant with the interpolator inputs. Its output rises in about 350 ps (10 to 90 %), a third of the period, and swings between about 1.43 and 1.77 V at tt, which leaves the tails their headroom.
+- The clock buffer ends in a 0.85 kΩ resistive divider and a MIM capacitor, which with the inputs of the two interpolators that it drives sets a slow edge. At tt its output rises in about 370 ps (10 to 90 %), more than a third of the period, and swings between about 1.45 and 1.75 V, which leaves the tails their headroom (a 12 ns run of the pi bench's deck with the extracted interpolators).
 - That 0.35 V swing switches only about 60 % of each pair's current, which keeps the interpolation close to linear.
 - Each output carries a 300 fF MIM capacitor beside its load resistor (356 Ω at tt). The resulting 130 ps output pole smooths the summed currents and evens out the steps within each quadrant.
 - Each unit's two steering gates have their own drivers, which rise through 16 kΩ and fall through 47 kΩ into about 25 fF. The gate being turned on leads the one being turned off, so a handover never leaves both switches off. It takes about 190 ps (10 to 90 %) even at ff_cold, the fastest corner. A plain RC on the gates handed a unit over in 19 to 40 ps and left both switches off for a moment.
 - A pair's sign changes only on the update after its weight has reached zero, so a step across a quadrant boundary takes two updates.
 
-Without the slow handover and the two-update rule, a code step that lands just after an output crossing can make a runt of up to 62.5 ps, which the divider counts (*Design review*, DR8). With them the pi bench finds every corner monotonic, with the largest step between 34.1 and 39.8 ps (limit 50) and INL between 0.71 and 4.11° (limit 20). The pi_step bench steps the code by ±1 and ±2 at 32 instants of the cycle and finds the narrowest clock pulse between 421 and 464 ps (limit 400) with no divider slip.
+Without the slow handover and the two-update rule, a code step that lands just after an output crossing can make a runt of up to 62.5 ps, which the divider counts (*Design review*, DR8). With them the pi bench finds every corner monotonic on the extracted interpolator, with the largest step between 34.2 and 43.3 ps (limit 50) and INL between 1.96 and 4.46° (limit 20). The pi_step bench steps the code by ±1 and ±2 at 32 instants of the cycle and finds the narrowest clock pulse between 402.8 ps (ss_cold) and 457.7 ps (limit 400) with no divider slip. At ss_cold the narrowest pulses follow the +1 step from code 6 to 7 that comes 1.5 ns after the -2 step from 8 to 6, and they are low pulses that start 0.19 to 0.28 ns after it.
 
-The price is a clock that follows a new code slowly. clk_d creeps for several ns after an update while the c2mos coupling nodes follow, so the clock-path sweep reads each code 5 ns after its update (*Design failures*, Clock-path sweep). The loop model takes the delay from the control register to the sampling clock from each corner's own clock-path run, so the loop figures below include it.
+The price is a clock that follows a new code slowly. clk_d creeps for several ns after an update while the c2mos coupling nodes follow, so the clock-path sweep reads each code 6 ns after its update (*Design failures*, Clock-path sweep). The loop model takes the delay from the control register to the sampling clock from each corner's own clock-path run, so the loop figures below include it.
 
 Loop latency
 ------------
@@ -58,12 +58,21 @@ With 31.25 ps codes that land 1.1 to 1.4 words after the sample they answer, the
      - 1/128 code a vote
      - The integral, held within ±511, carries up to 2 codes a word, which covers a 0.5 % down-spread (about 1.3 codes a word)
 
-The model's loop, bit-true to the RTL, gives a tracking error at 1 UIpp and 1 MHz of 151.4, 175.1, 171.4 and 164.2 ps pp at tt, ss_hot, ss_cold and ff_cold. ss_hot and ss_cold exceed the 170 ps budget by 5.1 and 1.4 ps, and their margins to 500 ps are still 185.3 and 210.2 ps. Jitter tolerance at 1 MHz is 1.594 to 1.656 UIpp (limit 1), and the worst lock time over 32 start phases is 1.164 to 1.181 µs. In the lane's lock runs of rx_logic on each corner's model, the data code dithers over 3 or 4 codes (29 through 0 at tt, 24 to 27 at ss_hot, 25 to 27 at ss_cold and 2 to 4 at ff_cold).
+The model's loop, bit-true to the RTL, gives a tracking error at 1 UIpp and 1 MHz of 146.5, 174.0, 223.1 and 155.6 ps pp at tt, ss_hot, ss_cold and ff_cold. ss_hot and ss_cold exceed the 170 ps budget by 4.0 and 53.1 ps, and their margins to 500 ps are still 175.5 and 149.4 ps. Jitter tolerance at 1 MHz is 1.594 to 1.625 UIpp (limit 1), and the worst lock time over 32 start phases is 1.172 to 1.189 µs. In the lane's lock runs of rx_logic on each corner's model, the data code dithers over 3 codes (27 to 29 at tt, 6 to 8 at ss_hot, 7 to 9 at ss_cold and 0 to 2 at ff_cold).
 
 Schematic to extracted
 ----------------------
 
-The interpolator is drawn by a Magic Tcl script from the kit's device generators (``layout/pi.tcl``). The cell measures 93.0 × 120.5 µm and holds the schematic's 148 devices. Its extraction carries 520 fF of wiring capacitance, where the schematic estimated 30 fF of wire loads on four nodes (5 fF on each output and 10 fF on each tail). The specification binds monotonicity, INL, the largest step and the eye height at the slow corner on the extracted cell, and the benches will give every row below with the extracted cell in both positions of the lane. That run has not been made, so the extracted and shift rows hold a dash, and until it is made you should read every interpolator figure and eye height of the lane as a figure of the schematic. The shift is the extracted figure less the schematic one.
+The interpolator is drawn by a Magic Tcl script from the kit's device generators (``layout/pi.tcl``). The cell measures 93.0 × 120.5 µm and holds the schematic's 148 devices. Its extraction carries 520 fF of wiring capacitance, where the schematic estimated 30 fF of wire loads on four nodes (5 fF on each output and 10 fF on each tail). The lane and its benches take the extraction's capacitance only, without wire resistance. The specification binds monotonicity, INL, the largest step and the eye height at the slow corner on the extracted cell. The table gives each figure with the extracted cell in both positions of the lane (the last clean-clone run) beside the same benches with the schematic interpolator (the same commit, ``signoff run signoff/lane.toml`` once outside CI, 97.2 CPU minutes). The shift is the extracted figure less the schematic one.
+
+What the drawn cell changes:
+
+- The wiring slows each code's settling. The delay from the control register to the clock grows by 200 to 520 ps, and the clock-path sweep now reads each code 6 ns after its update, where 5 ns was enough for the schematic (*Design failures*, Clock-path sweep).
+- The steps are less even at tt and the slow corners (largest step up by 2.4 to 6.5 ps, INL up by 1.3 to 2.4°) and more even at ff_cold. Every interpolator row of the lane is still met, the closest being the largest step at ss_hot, 43.3 ps against 50.
+- The narrowest clock pulse while the code steps falls by 17.9 ps at ss_cold to 402.8 ps, 2.8 ps above its limit of 400.
+- At ss_cold the loop's tracking error grows from 170.8 to 223.1 ps pp. The model's loop takes the code delays and the control-to-clock delay from the corner's own clock-path run, and there the extracted cell reads 2962 ps of control-to-clock delay against 2635 and a largest step of 40.7 ps against 34.2. The margin to 500 ps falls from 211.1 to 149.4 ps. The jitter tolerance at 1 MHz holds at 1.625 UIpp.
+- The eye height moves by at most 6.0 mV at any corner, and no bit or edge error appears.
+- The drawn cell alone, driven by one clock buffer on each input, steps 52.7 ps at ff_cold against the limit of 50 (``signoff run signoff/pi.toml``). In the lane each buffer drives both interpolators, and the slower edges keep its steps within 34.2 to 43.3 ps.
 
 .. list-table::
    :header-rows: 1
@@ -83,70 +92,70 @@ The interpolator is drawn by a Magic Tcl script from the kit's device generators
      - yes
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - yes
+     - yes
+     - yes
+     - yes
    * -
      - shift
-     - –
-     - –
-     - –
-     - –
+     - none
+     - none
+     - none
+     - none
    * - INL, degrees (pi)
      - schematic
-     - 0.71
-     - 2.07
-     - 1.64
-     - 4.11
+     - 0.72
+     - 2.06
+     - 1.58
+     - 4.09
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 2.06
+     - 4.46
+     - 3.04
+     - 1.96
    * -
      - shift
-     - –
-     - –
-     - –
-     - –
+     - +1.34
+     - +2.40
+     - +1.46
+     - -2.13
    * - Largest step, ps (pi)
      - schematic
      - 34.1
-     - 38.0
-     - 34.3
+     - 38.3
+     - 34.2
      - 39.8
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 36.5
+     - 43.3
+     - 40.7
+     - 34.2
    * -
      - shift
-     - –
-     - –
-     - –
-     - –
+     - +2.4
+     - +5.0
+     - +6.5
+     - -5.6
    * - Narrowest clock pulse while the code steps, ps (pi_step)
      - schematic
-     - 441
-     - 425
-     - 421
-     - 464
+     - 446.6
+     - 427.4
+     - 420.7
+     - 464.3
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 440.8
+     - 427.5
+     - 402.8
+     - 457.7
    * -
      - shift
-     - –
-     - –
-     - –
-     - –
+     - -5.8
+     - +0.1
+     - -17.9
+     - -6.6
    * - Divider slips while the code steps (pi_step)
      - schematic
      - 0
@@ -155,31 +164,85 @@ The interpolator is drawn by a Magic Tcl script from the kit's device generators
      - 0
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 0
+     - 0
+     - 0
+     - 0
    * -
      - shift
-     - –
-     - –
-     - –
-     - –
-   * - Eye height at the data instants, mVppd (lane)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Delay from the control register to the clock, ps (pi)
      - schematic
-     - 466.6
-     - 647.4
-     - 604.4
-     - 361.7
+     - 2216
+     - 2644
+     - 2635
+     - 1957
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 2540
+     - 3161
+     - 2962
+     - 2157
    * -
      - shift
-     - –
-     - –
-     - –
-     - –
+     - +324
+     - +517
+     - +327
+     - +200
+   * - Eye height at the data instants, mVppd (lane)
+     - schematic
+     - 465.5
+     - 645.5
+     - 601.3
+     - 362.8
+   * -
+     - extracted
+     - 466.9
+     - 644.4
+     - 598.0
+     - 356.8
+   * -
+     - shift
+     - +1.4
+     - -1.1
+     - -3.3
+     - -6.0
+   * - Loop tracking error at 1 UIpp and 1 MHz, ps pp (model)
+     - schematic
+     - 170.9
+     - 175.2
+     - 170.8
+     - 164.3
+   * -
+     - extracted
+     - 146.5
+     - 174.0
+     - 223.1
+     - 155.6
+   * -
+     - shift
+     - -24.4
+     - -1.2
+     - +52.3
+     - -8.7
+   * - Jitter tolerance at 1 MHz, UIpp (model)
+     - schematic
+     - 1.656
+     - 1.625
+     - 1.625
+     - 1.531
+   * -
+     - extracted
+     - 1.625
+     - 1.625
+     - 1.625
+     - 1.594
+   * -
+     - shift
+     - -0.031
+     - 0
+     - 0
+     - +0.063

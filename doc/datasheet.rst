@@ -272,7 +272,7 @@ The lane runs from 1.8 V ±5 % (1.71 to 1.89 V) over -40 to 125 °C. The benches
      - low
      - low
 
-The benches drive the pads with PRBS7 at 800 mVppd from 2 × 50 Ω with 80 ps edges, through 10 nF of coupling and the project's own RLGC model of a board trace (14.25 dB at 1 GHz, pads excluded, in the channel bench of the run under Results). The four clock phases come through 50 Ω with 60 ps edges. No compliance with a standard is claimed for the channel or the clocks.
+The benches drive the pads with PRBS7 at 800 mVppd from 2 × 50 Ω with 80 ps edges, through 10 nF of coupling and the project's own RLGC model of a board trace (14.25 dB at 1 GHz, pads excluded, in the channel bench of the run under Results). The four clock phases are clipped sines with 48 ps edges (10 to 90 %) through 50 Ω. No compliance with a standard is claimed for the channel or the clocks.
 
 Registers
 ---------
@@ -361,7 +361,7 @@ The register port runs on clk125. Writes to read-only and unused addresses are i
 Results
 -------
 
-The schematic rows come from one clean-clone run of ``.ci/run``, which ran ``signoff run signoff/lane.toml`` at all four corners in 160.2 CPU minutes. Transistor figures are from the schematic, with kit devices, junction areas and estimated wire loads. Each extracted row is the same figure with the drawn interpolator's extracted netlist in both positions of the lane. That run has not been made, so its cells hold a dash.
+The extracted rows come from the last clean-clone run of ``.ci/run``, which ran ``signoff run`` on ``signoff/lane.toml`` and ``signoff/pi.toml`` at all four corners with the drawn interpolator's extracted netlist (wiring capacitance, no wire resistance) in both positions of the lane and in every bench that holds it. The schematic rows come from the same benches at the same commit with the schematic interpolator and its estimated wire loads, run once outside CI with ``signoff run signoff/lane.toml``. Every other transistor block is a schematic with kit devices, junction areas and estimated wire loads in both runs. The extracted rows are the product's figures.
 
 Lane
 ~~~~
@@ -386,10 +386,10 @@ Bench lane, transistors. At each corner the bench trains rx_logic on the corner'
      - 0
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 0
+     - 0
+     - 0
+     - 0
    * - PRBS7 bits checked (at least 254)
      - schematic
      - 256
@@ -398,10 +398,10 @@ Bench lane, transistors. At each corner the bench trains rx_logic on the corner'
      - 256
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 256
+     - 256
+     - 256
+     - 256
    * - Edge errors between equal bits (0)
      - schematic
      - 0
@@ -410,10 +410,10 @@ Bench lane, transistors. At each corner the bench trains rx_logic on the corner'
      - 0
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 0
+     - 0
+     - 0
+     - 0
    * - Edge samples checked (at least 120)
      - schematic
      - 127
@@ -422,70 +422,94 @@ Bench lane, transistors. At each corner the bench trains rx_logic on the corner'
      - 127
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 127
+     - 127
+     - 127
+     - 127
    * - Eye height at the data instants, mVppd (at least 120)
      - schematic
-     - 466.6
-     - 647.4
-     - 604.4
-     - 361.7
+     - 465.5
+     - 645.5
+     - 601.3
+     - 362.8
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 466.9
+     - 644.4
+     - 598.0
+     - 356.8
    * - Eye width, ps
      - schematic
-     - 459.6
-     - 439.6
-     - 447.0
-     - 455.5
+     - 454.1
+     - 438.0
+     - 440.1
+     - 451.7
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 456.6
+     - 428.0
+     - 420.7
+     - 451.5
    * - Model against transistor eye width, % (at most 20)
      - schematic
-     - 0.65
-     - 1.29
-     - 1.20
-     - 1.24
+     - 0.96
+     - 0.95
+     - 1.06
+     - 1.14
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 0.68
+     - 0.57
+     - 1.05
+     - 1.04
    * - Energy of the analog lane, pJ/bit (at most 28 at tt)
      - schematic
-     - 10.29
-     - 8.56
-     - 8.70
-     - 12.28
+     - 10.31
+     - 8.57
+     - 8.71
+     - 12.30
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 10.34
+     - 8.62
+     - 8.71
+     - 12.29
    * - Pad to 16-bit word, ns (at most 40)
      - schematic
-     - 12.05
+     - 12.06
+     - 12.24
      - 12.22
-     - 12.20
      - 11.96
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 12.07
+     - 12.24
+     - 12.21
+     - 11.96
+   * - Data and edge codes held by the logic in lock
+     - schematic
+     - 30, 6
+     - 25, 1
+     - 26, 2
+     - 3, 11
+   * -
+     - extracted
+     - 28, 4
+     - 7, 15
+     - 7, 15
+     - 1, 9
+   * - Codes the data code dithered over in lock
+     - schematic
+     - 29 to 0
+     - 24 to 27
+     - 25 to 27
+     - 2 to 5
+   * -
+     - extracted
+     - 27 to 29
+     - 6 to 8
+     - 7 to 9
+     - 0 to 2
 
 Interpolator and clock path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -510,46 +534,46 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - yes
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - yes
+     - yes
+     - yes
+     - yes
    * - INL, degrees of the 1 GHz cycle (at most 20)
      - schematic
-     - 0.71
-     - 2.07
-     - 1.64
-     - 4.11
+     - 0.72
+     - 2.06
+     - 1.58
+     - 4.09
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 2.06
+     - 4.46
+     - 3.04
+     - 1.96
    * - Largest step, ps (at most 50)
      - schematic
      - 34.1
-     - 38.0
-     - 34.3
+     - 38.3
+     - 34.2
      - 39.8
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 36.5
+     - 43.3
+     - 40.7
+     - 34.2
    * - Narrowest clock pulse while the code steps, ps (at least 400)
      - schematic
-     - 441
-     - 425
-     - 421
-     - 464
+     - 446.6
+     - 427.4
+     - 420.7
+     - 464.3
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 440.8
+     - 427.5
+     - 402.8
+     - 457.7
    * - Divider slips while the code steps (0)
      - schematic
      - 0
@@ -558,21 +582,21 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - 0
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 0
+     - 0
+     - 0
+     - 0
    * - Largest step of the drawn interpolator alone, at its own output, ps (at most 50)
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 35.0
+     - 42.3
+     - 35.9
+     - 52.7
 
 Model
 ~~~~~
 
-Bench model. The model is built at each corner from that run's own block simulations (the pulse through pads, trace and front end, the clock path at all 32 codes, the sampler aperture and two ``.noise`` runs), so its schematic rows rest on the schematic blocks and its extracted rows will rest on the extracted interpolator. Jitter tolerance is computed at 1 MHz only, one point a corner, and no tolerance curve over frequency exists yet. Every BER estimate assumes the corner's slicer noise from ``.noise`` (0.94, 1.08, 0.94 and 0.79 mV rms at tt, ss_hot, ss_cold and ff_cold), the clock jitter in the table, a sampler offset of 30 mV at 3 sigma on its worse side (the specification's limit, not measured in the same run) and random data with the corner's ISI. -40 is the floor that the estimate prints.
+Bench model. The model is built at each corner from that run's own block simulations (the pulse through pads, trace and front end, the clock path at all 32 codes, the sampler aperture and two ``.noise`` runs), so its schematic rows rest on the schematic interpolator and its extracted rows on the extracted one. Jitter tolerance is computed at 1 MHz only, one point a corner, and no tolerance curve over frequency exists yet. Every BER estimate assumes the corner's slicer noise from ``.noise`` (0.94, 1.08, 0.94 and 0.79 mV rms at tt, ss_hot, ss_cold and ff_cold), the clock jitter in the table, a sampler offset of 30 mV at 3 sigma on its worse side (the specification's limit, not measured in the same run) and random data with the corner's ISI. -40 is the floor that the estimate prints.
 
 .. list-table::
    :header-rows: 1
@@ -589,49 +613,49 @@ Bench model. The model is built at each corner from that run's own block simulat
      - 1.656
      - 1.625
      - 1.625
-     - 1.594
+     - 1.531
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 1.625
+     - 1.625
+     - 1.625
+     - 1.594
    * - Loop tracking error at 1 UIpp and 1 MHz, ps pp
      - schematic
-     - 151.4
-     - 175.1
-     - 171.4
-     - 164.2
+     - 170.9
+     - 175.2
+     - 170.8
+     - 164.3
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 146.5
+     - 174.0
+     - 223.1
+     - 155.6
    * - TJ = DJ + 14.07 RJrms, ps
      - schematic
-     - 264.2
-     - 314.7
-     - 289.8
-     - 285.3
+     - 283.7
+     - 315.3
+     - 288.9
+     - 285.5
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 266.2
+     - 324.5
+     - 350.6
+     - 282.3
    * - Margin to 500 ps, ps
      - schematic
-     - 235.8
-     - 185.3
-     - 210.2
-     - 214.7
+     - 216.3
+     - 184.7
+     - 211.1
+     - 214.5
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 233.8
+     - 175.5
+     - 149.4
+     - 217.7
    * - Clock jitter from ``.noise`` over the slope, ps rms
      - schematic
      - 0.34
@@ -640,22 +664,22 @@ Bench model. The model is built at each corner from that run's own block simulat
      - 0.33
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 0.37
+     - 0.57
+     - 0.41
+     - 0.30
    * - Lock time, worst of 32 start phases, µs (stretch, at most 4)
      - schematic
      - 1.172
      - 1.181
-     - 1.181
+     - 1.173
      - 1.164
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - 1.173
+     - 1.189
+     - 1.189
+     - 1.172
    * - BER estimate while tracking a 0.5 % down-spread, log10 (stretch, at most -12)
      - schematic
      - -40
@@ -664,10 +688,10 @@ Bench model. The model is built at each corner from that run's own block simulat
      - -40
    * -
      - extracted
-     - –
-     - –
-     - –
-     - –
+     - -40
+     - -40
+     - -40
+     - -40
 
 Pads, sampler and channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -750,12 +774,12 @@ Loss of the trace model with and without the 200 fF pads, from an ngspice AC run
 .. image:: img/channel_loss.png
    :alt: Channel loss against frequency
 
-Eye at the slicer input at ss_hot, the slow corner, with the extracted interpolator in both positions, from ``make lane CORNER=ss_hot``. This run has not been made yet.
+Eye at the slicer input at ss_hot, the slow corner, with the extracted interpolator in both positions, from the lane bench at ss_hot in the last clean-clone run (``make lane CORNER=ss_hot`` makes the same plot).
 
 .. image:: img/eye_ss_hot.png
    :alt: Eye at the slicer input at ss_hot, extracted interpolator
 
-Bathtub of the statistical eye at tt with and without the 30 mV sampler offset, from the model bench at tt (``make plant``, model built on the schematic's block simulations).
+Bathtub of the statistical eye at tt with and without the 30 mV sampler offset, from the model bench at tt (``make plant``, the model built on block simulations with the extracted interpolator).
 
 .. image:: img/bathtub_tt.png
    :alt: Bathtub at tt
@@ -775,11 +799,12 @@ Not met or not built
 
 The sign-off's pending list holds every item below but the last. Its stretch rows gate nothing, and the other items keep the lane from a release.
 
+- The drawn interpolator alone, with one clock buffer on each input, steps 52.7 ps at ff_cold against the limit of 50 (``signoff run signoff/pi.toml``, row pi_cell_step). In the lane, where each buffer drives both interpolators, the same cell steps at most 43.3 ps. Three attempts are recorded in the pending list and in *Design failures*, Extracted interpolator.
+- Every extracted figure takes the layout's wiring capacitance only. With wire resistance extracted too, the narrowest clock pulse while the code steps reads 383.6 ps at ss_cold over pi_step's three worst rounds, below the limit of 400 (402.8 ps with capacitance only), so the pulse row holds only without resistance. The pending list carries this.
 - The logic's OpenROAD flow is not built, so the setup, hold and routing rows are not judged. A synthesis-only estimate (sizing without placement or wires, ideal clocks, 5 % derate) gives -0.34 ns at ss_100C_1v60 and -1.52 ns at ss_n40C_1v60 on the path from d and e to the half-word count register, and -1.13 ns on the vote path. The flow will likely need one more pipeline stage, which the loop latency limit of 4 clk250 cycles leaves room for.
-- The interpolator is drawn, but its DRC, LVS and extracted figures have not been run. Until they are, the interpolator rows and the eye height are figures of the schematic, and the binding rows that need the extracted interpolator stay open.
 - The termination reads 42.1 Ω at ff_cold, 59.0 Ω at ss_hot and 55.4 Ω at ss_cold against the stretch range of 45 to 55 Ω. Only a trim of the poly legs can hold it over the resistor corners, and no trim is built.
 - The spread-spectrum estimate runs 600 words around one turn of the triangular spread, starting in track with the integral preloaded. It is not a whole 30 µs period from lock, and it reads the floor that the estimate prints.
-- The lock time is the worst of 32 start phases in the model, each run stopped where track begins plus LOCK_WORDS words. The RTL's own lock is run from 8 start phases only, in the logic bench (1.14 to 1.18 µs on the tt plant).
+- The lock time is the worst of 32 start phases in the model, each run stopped where track begins plus LOCK_WORDS words. The RTL's own lock is run from 8 start phases only, in the logic bench (1.12 to 1.17 µs on the tt plant).
 - None of the four planted faults is written yet. They are the edge bus reversed in the circuit, a circuit fault that must move a row of the model, a fault in the logic and a fault in the interpolator's layout.
-- The whole sign-off run takes 160.2 CPU minutes, against the 100 that a CI machine of 2 cores allows.
+- The whole sign-off run takes CPU_FIGURE, against the 100 CPU minutes that a CI machine of 2 cores allows.
 - No jitter tolerance curve over frequency is built. The model computes only the 1 MHz point that the specification sets.

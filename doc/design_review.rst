@@ -31,7 +31,7 @@ The plan was reviewed against the specification before any design work, by revie
      - high
      - A peak-distortion eye and a 254-bit PRBS7 eye of the same pulse differ by 16 to 40 %, so the model eye-width row would judge the wrong quantity.
      - The compared model eye superposes the pulse on the same PRBS7 bits at the same phase. Peak distortion stays for the budget and the BER.
-     - The lane compares its transistor eye width with the corner's pulse superposed on the same bits at the same phase (model_eye_width row, 0.4 to 0.8 % at the four corners). The superposition (``boreal.placement.superpose``) has a unit test. The model bench prints the peak-distortion eye and the statistical eye beside it, and ``tests/test_pda.py`` checks a pulse with a long tail, on which the two eyes differ.
+     - The lane compares its transistor eye width with the corner's pulse superposed on the same bits at the same phase (model_eye_width row, 0.57 to 1.05 % at the four corners in the last clean-clone run, on the extracted interpolator). The superposition (``boreal.placement.superpose``) has a unit test. The model bench prints the peak-distortion eye and the statistical eye beside it, and ``tests/test_pda.py`` checks a pulse with a long tail, on which the two eyes differ.
    * - DR5
      - high
      - The bang-bang loop samples half a UI from the median crossing, 80 to 105 ps after the eye's highest point, so a 150 mVppd eye reads 111 to 122 mVppd where it is sampled.
@@ -76,7 +76,7 @@ The plan was reviewed against the specification before any design work, by revie
      - high
      - The interpolator rows and the eye height bind on the extracted interpolator, but one configuration of kind models judges them on the schematic.
      - A configuration of kind analog for pi with DRC, LVS and its row on the extracted netlist, and the lane instantiating that netlist in both positions.
-     - ``signoff run signoff/pi.toml`` at every corner: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the row pi_cell_step on the extracted cell alone (bench pi_cell). In ``signoff/lane.toml`` the pi carries its layout key, so the lane (both interpolators), model, pi and pi_step benches simulate the extracted netlist, and the rows pi_monotonic, pi_inl, pi_step, pi_min_pulse, pi_slips, eye_height, prbs_errors and edge_errors are judged on it.
+     - ``signoff run signoff/pi.toml`` at every corner: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the row pi_cell_step on the extracted cell alone (bench pi_cell). In ``signoff/lane.toml`` the pi carries its layout key, so the lane (both interpolators), model, pi and pi_step benches simulate the extracted netlist, and the rows pi_monotonic, pi_inl, pi_step, pi_min_pulse, pi_slips, eye_height, prbs_errors and edge_errors are judged on it. In the last clean-clone run all of them are met at the four corners, and pi_cell_step misses at ff_cold (52.7 ps against 50), which the pending list carries with its attempts.
    * - R2-3
      - high
      - One clk250 edge rippled through two TSPC stages can't capture four demuxes whose data change 250 ps apart at every corner.

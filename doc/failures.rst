@@ -152,3 +152,12 @@ N diffusion far from a p tap
 
 Risers on a 2.4 µm pitch
    At a 2.4 µm pitch the pair row's tail risers would have met the switch drain risers on metal2. The floorplan showed it before anything was drawn. The pair row uses a 2.25 µm pitch from x = 26.5 µm, so it sits 3.1 µm left of the cell's centre line, still symmetric about its own centre.
+
+Extracted interpolator
+----------------------
+
+The drawn interpolator alone steps too far at ff_cold
+   In ``signoff run signoff/pi.toml`` the extracted interpolator, driven by one clock buffer on each input, steps 52.7 ps at ff_cold against the limit of 50, in the middle of each quadrant. In the lane each buffer drives both interpolators, so their edges are slower, and the same cell steps at most 43.3 ps. A larger output capacitor in the clock buffer slows the edge for one load: 10 µm square in place of 8.5 gave 35.8, 45.1, 39.5 and 45.4 ps at tt, ss_hot, ss_cold and ff_cold, but in the lane the slower edges narrowed the clock pulse after a code step at ss_cold to 378.7 ps (pi_step, limit 400). The narrowest pulse depends on how fast the c2mos coupling nodes follow the interpolator output after a step: with the c2mos feedback resistors halved it was 392.9 ps over the three worst rounds, still short, with a quarter of them 285.8 ps, and with an eighth the c2mos stopped toggling. The buffer keeps 8.5 µm, and the row stays open in the pending list.
+
+Wire resistance narrows the clock pulse
+   The lane and both configurations take the extraction's wiring capacitance only. Extracted with wire resistance too, the interpolator alone steps 48.2 ps at ff_cold, within its limit, but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against 404.2 ps with capacitance only (limit 400). The extraction with resistance costs about 8 times the CPU of the cell. The lane stays on capacitance only, and the pending list carries the finding until the c2mos follows a code step faster.
