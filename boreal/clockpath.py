@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from boreal import shared
 from boreal.waves import crossings, finite_array, finite_number, read_wrdata, waveform
 
 CODES = 32
@@ -505,6 +506,15 @@ def cell_delays(t, vectors, vdd, plan):
 
 
 def run_deck(deck, stem, work):
+    """Run one deck, or take its run from another bench of the same sign-off run.
+
+    Returns ngspice's log and the CPU seconds that this call spent.
+    """
+    log, cpu, _ = shared.run_once(deck, stem, work, run_in_folder)
+    return log, cpu
+
+
+def run_in_folder(deck, stem, work):
     """Run one deck in work and return ngspice's log and CPU seconds."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)

@@ -51,7 +51,7 @@ The figures below come from the last run of `.ci/run` on a clean clone (commit f
 | First-cut placement's data code (same instants modulo 16) | 12 | 7 | 23 | 1 |
 | CPU seconds of the lane transient a bit | 0.98 | 0.94 | 0.93 | 1.81 |
 
-The lane's codes come from the logic. At each corner the lane bench builds the model from its own block simulations (pulse through pads, trace and front end, the clock path at all 32 codes, a timing run of the divider and demux, the sampler aperture and two `.noise` runs), trains rx_logic on it in Icarus from reset with the transmitter's phase of the transistor lane, and runs the transistor lane with the data code that the logic holds most often in lock and that code plus 8 for the edge. The first-cut placement is printed beside it as a cross-check. The lane checks 256 bits at each corner, and ngspice's devices are noiseless in transient, so these runs prove no low error rate.
+The lane's codes come from the logic. At each corner the lane bench builds the model from the corner's block simulations (pulse through pads, trace and front end, the clock path at all 32 codes, a timing run of the divider and demux, the sampler aperture and two `.noise` runs), trains rx_logic on it in Icarus from reset with the transmitter's phase of the transistor lane, and runs the transistor lane with the data code that the logic holds most often in lock and that code plus 8 for the edge. The first-cut placement is printed beside it as a cross-check. The lane, model and pi benches of one sign-off run share their block simulations: the first bench to reach a deck at a corner runs it, and the others wait for it and copy its results (`boreal/shared.py`), so each deck runs once. The lane checks 256 bits at each corner, and ngspice's devices are noiseless in transient, so these runs prove no low error rate.
 
 ![Eye at ss_hot, extracted interpolator](doc/img/eye_ss_hot.png)
 
