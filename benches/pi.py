@@ -1,28 +1,21 @@
 #!/usr/bin/env python3
 """Interpolator phase bench."""
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from boreal import clockpath  # noqa: E402
+from boreal import clockpath, corner  # noqa: E402
 
 
 def main():
     # Read the corner's files from signoff
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = Path(os.environ["SIGNOFF_DIR"]) / "pi"
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"pi bench: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
-    except ValueError:
-        print(f"pi bench: SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
+        header, netlist, work, vdd = corner.corner_files("pi")
+    except ValueError as error:
+        print(f"pi bench: {error}", file=sys.stderr)
         return 2
 
     # Step through every code in one run and reduce the phases

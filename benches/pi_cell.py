@@ -1,28 +1,21 @@
 #!/usr/bin/env python3
 """Interpolator cell bench."""
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from boreal import clockpath  # noqa: E402
+from boreal import clockpath, corner  # noqa: E402
 
 
 def main():
     # Read the corner's files from signoff
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = Path(os.environ["SIGNOFF_DIR"]) / "pi_cell"
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"pi_cell bench: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
-    except ValueError:
-        print(f"pi_cell bench: SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
+        header, netlist, work, vdd = corner.corner_files("pi_cell")
+    except ValueError as error:
+        print(f"pi_cell bench: {error}", file=sys.stderr)
         return 2
 
     # Step the interpolator alone through every code

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Interpolator code step bench."""
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from boreal import pistep  # noqa: E402
+from boreal import corner, pistep  # noqa: E402
 from boreal.clockpath import (CODES, EDGE_OFFSET_CODES, PERIOD_PS,  # noqa: E402
                               SPICE_OPTIONS, clock_path, code_controls, control_sources, prologue,
                               run_deck)
@@ -137,21 +136,10 @@ def run_pattern(name, codes, header, netlist, vdd, work):
 def main():
     # Read the corner's files from signoff
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = Path(os.environ["SIGNOFF_DIR"]) / "pi_step"
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"pi_step bench: {missing.args[0]} is not set", file=sys.stderr)
+        header, netlist, work, vdd = corner.corner_files("pi_step")
+    except ValueError as error:
+        print(f"pi_step bench: {error}", file=sys.stderr)
         return 2
-    except ValueError:
-        print(f"pi_step bench: SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
-        return 2
-    for path, label in ((header, "header"), (netlist, "netlist")):
-        if not Path(path).is_file():
-            print(f"pi_step bench: {label} file {path!r} is missing", file=sys.stderr)
-            return 2
-    work.mkdir(parents=True, exist_ok=True)
 
     # Step each pattern over every instant
     results = []
