@@ -806,5 +806,5 @@ The sign-off's pending list holds every item below but the last. Its stretch row
 - The spread-spectrum estimate runs 600 words around one turn of the triangular spread, starting in track with the integral preloaded. It is not a whole 30 µs period from lock, and it reads the floor that the estimate prints.
 - The lock time is the worst of 32 start phases in the model, each run stopped where track begins plus LOCK_WORDS words. The RTL's own lock is run from 8 start phases only, in the logic bench (1.12 to 1.17 µs on the tt plant).
 - None of the four planted faults is written yet. They are the edge bus reversed in the circuit, a circuit fault that must move a row of the model, a fault in the logic and a fault in the interpolator's layout.
-- The whole sign-off run on both configurations took 93.5 CPU minutes in the last clean-clone run and 109.4 in the run before it on the same decks, against the 100 CPU minutes that a CI machine of 2 cores allows, so the budget is not held reliably yet.
+- The whole sign-off run on both configurations took 98.9 CPU minutes in the last clean-clone run, and 93.5 and 109.4 in two earlier runs of the same decks, against the 100 CPU minutes that a CI machine of 2 cores allows, so the budget is not held reliably yet.
 - No jitter tolerance curve over frequency is built. The model computes only the 1 MHz point that the specification sets.

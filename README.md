@@ -26,7 +26,7 @@ The loop votes on each 8-bit half-word as it enters the logic and decodes the th
 
 ## Results
 
-The figures below come from the last run of `.ci/run` on a clean clone (commit 4775e58, `signoff run` on `signoff/lane.toml` and `signoff/pi.toml`, all four corners; its CPU time is under Sign-off). The interpolator in both positions of the lane, and in every bench that holds it, is the drawn cell's extracted netlist (wiring capacitance, no wire resistance). The other transistor blocks are schematics with kit devices, junction areas and estimated wire loads. Model rows come from the Python model built at each corner from that run's own block simulations, and logic rows from the RTL in Icarus. `doc/changes.rst` puts every interpolator figure of the extracted cell beside the schematic's, and `doc/datasheet.rst` gives the same results with their runs.
+The figures below come from the last run of `.ci/run` on a clean clone (commit 0e9ba18, `signoff run` on `signoff/lane.toml` and `signoff/pi.toml`, all four corners; its CPU time is under Sign-off). The interpolator in both positions of the lane, and in every bench that holds it, is the drawn cell's extracted netlist (wiring capacitance, no wire resistance). The other transistor blocks are schematics with kit devices, junction areas and estimated wire loads. Model rows come from the Python model built at each corner from that run's own block simulations, and logic rows from the RTL in Icarus. `doc/changes.rst` puts every interpolator figure of the extracted cell beside the schematic's, and `doc/datasheet.rst` gives the same results with their runs.
 
 ### Lane (bench lane, transistors with the extracted interpolator)
 
@@ -49,7 +49,7 @@ The figures below come from the last run of `.ci/run` on a clean clone (commit 4
 | Data and edge codes held by the logic in lock | 28, 4 | 7, 15 | 7, 15 | 1, 9 |
 | Codes the data code dithered over in lock | 27 to 29 | 6 to 8 | 7 to 9 | 0 to 2 |
 | First-cut placement's data code (same instants modulo 16) | 12 | 7 | 23 | 1 |
-| CPU seconds of the lane transient a bit | 1.12 | 0.99 | 1.08 | 1.75 |
+| CPU seconds of the lane transient a bit | 1.12 | 1.03 | 1.06 | 1.99 |
 
 The lane's codes come from the logic. At each corner the lane bench builds the model from the corner's block simulations (pulse through pads, trace and front end, the clock path at all 32 codes, a timing run of the divider and demux, the sampler aperture and two `.noise` runs), trains rx_logic on it in Icarus from reset with the transmitter's phase of the transistor lane, and runs the transistor lane with the data code that the logic holds most often in lock and that code plus 8 for the edge. The first-cut placement is printed beside it as a cross-check. The lane, model and pi benches of one sign-off run share their block simulations: the first bench to reach a deck at a corner runs it, and the others wait for it and copy its results (`boreal/shared.py`), so each deck runs once. The lane checks 256 bits at each corner, and ngspice's devices are noiseless in transient, so these runs prove no low error rate.
 
@@ -128,7 +128,7 @@ The pi_cell row belongs to `signoff/pi.toml`, which judges the drawn cell alone:
 
 The project is judged by `signoff`, a sign-off command installed on the design machines. The project needs it and does not contain it. `signoff run signoff/lane.toml` runs every bench of the lane at the corners tt, ss_hot, ss_cold and ff_cold and holds each figure to the specification's limits, which are locked in `signoff/lane.limits.toml`. `signoff run signoff/pi.toml` judges the drawn interpolator: DRC, LVS, extraction and its own bench at the same corners, against `signoff/pi.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not met yet, parts not built yet, and faults not written yet, each with its best figure or its reason. Both configurations end OPEN today.
 
-With `--release`, nothing may stand open. The rows that would still block it are flow_setup, flow_hold and flow_routing (no flow yet), pi_cell_step (52.7 ps at ff_cold against 50), and the four planted faults, which are not written yet. A review would also hold the narrowest clock pulse at ss_cold: it is met on the extraction's capacitance (402.8 ps against 400), but with wire resistance extracted too it reads 383.6 ps over pi_step's three worst rounds, which `signoff/pending` records. The whole sign-off took 93.5 CPU minutes in the last clean-clone run (16.1 minutes on 8 cores), within the 100 CPU minutes that a CI machine of 2 cores needs, but the run before it took 109.4 on the same decks and the same commit's figures. The machine's speed varies by about 15 % from run to run, so the budget is not held reliably yet, and `signoff/pending` keeps it open with the attempts made so far.
+With `--release`, nothing may stand open. The rows that would still block it are flow_setup, flow_hold and flow_routing (no flow yet), pi_cell_step (52.7 ps at ff_cold against 50), and the four planted faults, which are not written yet. A review would also hold the narrowest clock pulse at ss_cold: it is met on the extraction's capacitance (402.8 ps against 400), but with wire resistance extracted too it reads 383.6 ps over pi_step's three worst rounds, which `signoff/pending` records. The whole sign-off took 98.9 CPU minutes in the last clean-clone run (17.0 minutes on 8 cores), within the 100 CPU minutes that a CI machine of 2 cores needs. Three clean-clone runs of the same decks, with the same figures, took 109.4, 93.5 and 98.9, because the machine's speed varies by about 15 % from run to run. The budget is therefore not held reliably yet, and `signoff/pending` keeps it open with the attempts made so far.
 
 ## Use
 
