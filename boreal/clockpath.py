@@ -7,7 +7,6 @@ from pathlib import Path
 
 import numpy as np
 
-from boreal import shared
 from boreal.waves import crossings, finite_array, finite_number, read_wrdata, waveform
 
 CODES = 32
@@ -435,15 +434,19 @@ def cell_deck(header, netlist, data_file, cells, tmax_ps=TMAX_PS):
 
     The netlist holds the interpolator; clkbuf, c2mos and the bias cell come
     from the schematic files in cells. The wires between the blocks keep
-    the loads that the lane gives them.
+    the loads that the lane gives them, and each clkbuf drives a second
+    interpolator, 8 codes ahead, as in the lane and the clock-path sweep.
     """
     from boreal.pistep import setting
 
     plan = sweep_plan()
     updates = [u for entry in plan for u in entry["updates"]]
-    controls = control_sources("d", setting(plan[0]["code"]), [d for _, d, _ in updates],
-                               [at for at, _, _ in updates])
-    weights = " ".join(f"dw{j}" for j in range(8))
+    times = [at for at, _, _ in updates]
+    first = plan[0]["code"]
+    controls = "\n".join([
+        control_sources("d", setting(first), [d for _, d, _ in updates], times),
+        control_sources("e", setting((first + EDGE_OFFSET_CODES) % CODES), [e for _, _, e in updates], times)])
+    weights = {prefix: " ".join(f"{prefix}w{j}" for j in range(8)) for prefix in "de"}
     cells = Path(cells)
     vectors = "\n".join(f"let {name} = {VECTOR_NODES[name]}" for name in CELL_VECTORS)
     return f"""* Interpolator alone, sweep over 32 codes
@@ -453,7 +456,7 @@ def cell_deck(header, netlist, data_file, cells, tmax_ps=TMAX_PS):
 .include {cells / 'clkbuf.sp'}
 .include {cells / 'c2mos.sp'}
 
-* interpolator code, stepped with 100 ps edges
+* interpolator codes, stepped with 100 ps edges
 {controls}
 
 * clock buffers, the interpolator and its c2mos load
@@ -461,8 +464,13 @@ Xbi cki ki vdd vss clkbuf
 Xbib ckib kib vdd vss clkbuf
 Xbq ckq kq vdd vss clkbuf
 Xbqb ckqb kqb vdd vss clkbuf
-Xpd ki kib kq kqb dsel_i dsel_q {weights} nb_pi pdp pdn vdd vss pi
+Xpd ki kib kq kqb dsel_i dsel_q {weights['d']} nb_pi pdp pdn vdd vss pi
 Xcd pdp pdn clk_d clk_db vdd vss c2mos
+
+* second interpolator on the clock buffers
+* In the lane every clkbuf drives the data and the edge interpolator. With one
+* load its edges are faster, and the steps in mid-quadrant grow at ff_cold.
+Xpe ki kib kq kqb esel_i esel_q {weights['e']} nb_pi pep pen vdd vss pi
 
 * wires between the blocks
 Cw_ki ki vss 15f
@@ -471,6 +479,8 @@ Cw_kq kq vss 15f
 Cw_kqb kqb vss 15f
 Cw_pdp pdp vss 5f
 Cw_pdn pdn vss 5f
+Cw_pep pep vss 5f
+Cw_pen pen vss 5f
 
 .options {SPICE_OPTIONS}
 .tran 1p {plan[-1]['end_ps'] + GUARD_PS:.0f}p 0 {tmax_ps:g}p
@@ -506,15 +516,6 @@ def cell_delays(t, vectors, vdd, plan):
 
 
 def run_deck(deck, stem, work):
-    """Run one deck, or take its run from another bench of the same sign-off run.
-
-    Returns ngspice's log and the CPU seconds that this call spent.
-    """
-    log, cpu, _ = shared.run_once(deck, stem, work, run_in_folder)
-    return log, cpu
-
-
-def run_in_folder(deck, stem, work):
     """Run one deck in work and return ngspice's log and CPU seconds."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)

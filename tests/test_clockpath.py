@@ -580,9 +580,20 @@ def test_cell_deck_holds_the_pi_alone_with_its_neighbours():
     assert deck.startswith("* Interpolator alone, sweep over 32 codes\n")
     for line in (".include /cells/clkbuf.sp", ".include /cells/c2mos.sp", ".include /cells/rx_bias.sp",
                  "Xpd ki kib kq kqb dsel_i dsel_q dw0 dw1 dw2 dw3 dw4 dw5 dw6 dw7 nb_pi pdp pdn vdd vss pi",
+                 "Xpe ki kib kq kqb esel_i esel_q ew0 ew1 ew2 ew3 ew4 ew5 ew6 ew7 nb_pi pep pen vdd vss pi",
                  "Xcd pdp pdn clk_d clk_db vdd vss c2mos", "wrdata out.txt ref pid"):
         assert line in deck, line
-    assert "Xpe " not in deck and "Vesel_i" not in deck and "strongarm" not in deck
+    assert "strongarm" not in deck and "clkdiv" not in deck and deck.count(" c2mos\n") == 1
+
+
+def test_cell_deck_holds_the_second_interpolator_eight_codes_ahead():
+    deck = clockpath.cell_deck("h.spice", "n.spice", "out.txt", "/cells")
+    ahead = clockpath.code_controls(clockpath.EDGE_OFFSET_CODES)
+    behind = clockpath.code_controls(0)
+    for j in range(8):
+        assert f"Vew{j} ew{j} 0 PWL(\n+ 0 {{{ahead['w'][j]}*vdd}}" in deck
+        assert f"Vdw{j} dw{j} 0 PWL(\n+ 0 {{{behind['w'][j]}*vdd}}" in deck
+    assert ahead != behind
 
 
 # Timing run on ideal waveforms
