@@ -95,21 +95,33 @@ def eye_opening(params, step_s=5e-12):
 
 
 def summarise(cases, figures):
-    """Figure lines of the bench, worst of each figure; raises ValueError if one is missing."""
+    """Figure lines of the bench, worst of each figure.
+
+    A figure whose cases all failed before recording it is left out with a
+    comment line, so that its row has no value while the failures are still
+    counted. With no failed case, a missing figure raises ValueError.
+    """
     if not cases:
         raise ValueError("no case results")
+    failed = [name for name, passed, _ in cases if not passed]
     missing = [name for name in FIGURES if not figures.get(name)]
-    if missing:
+    if missing and not failed:
         raise ValueError(f"no figure recorded for {', '.join(missing)}")
     for name in FIGURES:
-        for value in figures[name]:
+        for value in figures.get(name) or []:
             if not math.isfinite(value) or value < 0:
                 raise ValueError(f"{name} recorded as {value}")
-    failed = [name for name, passed, _ in cases if not passed]
-    return [f"failures = {len(failed)}", f"cases = {len(cases)}",
-            f"reset_unknown_outputs = {int(max(figures['reset_unknown_outputs']))}",
-            f"loop_latency_clocks = {int(max(figures['loop_latency_clocks']))}",
-            f"logic_word_ns = {max(figures['logic_word_ns']):.3f}"]
+
+    formats = {"reset_unknown_outputs": lambda values: f"{int(max(values))}",
+               "loop_latency_clocks": lambda values: f"{int(max(values))}",
+               "logic_word_ns": lambda values: f"{max(values):.3f}"}
+    lines = [f"failures = {len(failed)}", f"cases = {len(cases)}"]
+    for name in FIGURES:
+        if name in missing:
+            lines.append(f"# {name}: not recorded, its cases failed")
+        else:
+            lines.append(f"{name} = {formats[name](figures[name])}")
+    return lines
 
 
 def read_lock(path):

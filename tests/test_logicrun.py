@@ -149,10 +149,24 @@ def test_summarise_fails_on_a_missing_or_garbled_figure():
         partial[name] = []
         with pytest.raises(ValueError):
             logicrun.summarise(cases, partial)
+        del partial[name]
+        with pytest.raises(ValueError):
+            logicrun.summarise(cases, partial)
     with pytest.raises(ValueError):
         logicrun.summarise(cases, dict(figures, logic_word_ns=[math.nan]))
     with pytest.raises(ValueError):
         logicrun.summarise([], figures)
+    with pytest.raises(ValueError):
+        logicrun.summarise([("tb_a.one", False, "boom")], dict(figures, loop_latency_clocks=[-1]))
+
+
+def test_summarise_counts_failures_when_a_failed_case_left_a_figure_out():
+    cases = [("tb_a.one", True, ""), ("tb_a.two", False, "stepped the wrong way"), ("tb_a.three", False, "")]
+    figures = {"reset_unknown_outputs": [0], "logic_word_ns": [4.06]}
+    lines = logicrun.summarise(cases, figures)
+    assert lines == ["failures = 2", "cases = 3", "reset_unknown_outputs = 0",
+                     "# loop_latency_clocks: not recorded, its cases failed", "logic_word_ns = 4.060"]
+    assert not any(line.startswith("loop_latency_clocks =") for line in lines)
 
 
 # Lock results
