@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # put the project root in place of benches/, whose channel.py would shadow the channel package
 sys.path[0] = str(ROOT)
 
-from channel import analysis  # noqa: E402
+from channel import analysis, trace  # noqa: E402
 
 DF = 5e6                 # linear sweep step, 200 ns period
 F_TOP = 20e9
@@ -100,6 +100,11 @@ def main():
     s21 = cols["s21_re"] + 1j * cols["s21_im"]
     loss = analysis.loss_at(freq, s21, 1e9)
 
+    say("ladder against the distributed line")
+    line = trace.distributed_s21(freq, trace.build_model())
+    ladder_error, ladder_freq = analysis.largest(*analysis.loss_difference(freq, s21, line, trace.F_TOP))
+    ladder_used = trace.tolerance_used(freq, s21, line)
+
     say("transient of a one-UI pulse")
     times, incident = analysis.trapezoid(LAUNCH, UI, EDGE, INCIDENT)
     analysis.run_ngspice(tran_deck(times, incident), "channel_tran", folder)
@@ -116,6 +121,9 @@ def main():
     print(f"dc_loss_db = {-20 * np.log10(abs(s21_dc)):.3f}")
     print(f"pulse_peak_mv = {v_fft[peak] * 1e3:.2f}")
     print(f"pulse_peak_ns = {(t_fft[peak] - LAUNCH - EDGE / 2) * 1e9:.3f}")
+    print(f"ladder_error_db = {abs(ladder_error):.3f}")
+    print(f"ladder_error_ghz = {ladder_freq / 1e9:.3f}")
+    print(f"ladder_tolerance_used_pct = {100 * ladder_used:.1f}")
 
 
 if __name__ == "__main__":

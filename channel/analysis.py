@@ -79,6 +79,30 @@ def loss_at(freq, s21, at):
     return -float(np.interp(at, freq, level))
 
 
+def loss_difference(freq, s21, reference, top):
+    """Loss of s21 minus loss of reference in dB, at each frequency up to top."""
+    freq = np.asarray(freq, dtype=float)
+    s21 = np.asarray(s21, dtype=complex)
+    reference = np.asarray(reference, dtype=complex)
+    if freq.ndim != 1 or freq.size < 2 or s21.shape != freq.shape or reference.shape != freq.shape:
+        raise ValueError("frequency, S21 and reference need the same length and at least two points")
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError("the frequencies do not rise")
+    if not (freq[0] <= top <= freq[-1]):
+        raise ValueError(f"{top:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    band = freq <= top
+    levels = np.abs(np.array([s21[band], reference[band]]))
+    if not np.all(np.isfinite(levels)) or np.any(levels == 0):
+        raise ValueError("S21 or its reference holds a zero or a value that is not finite")
+    return freq[band], 20 * np.log10(levels[1] / levels[0])
+
+
+def largest(freq, values):
+    """Value of largest magnitude and its frequency."""
+    worst = int(np.argmax(np.abs(values)))
+    return float(values[worst]), float(freq[worst])
+
+
 def pwl_spectrum(times, values, freq):
     """Fourier transform of a piecewise-linear waveform that starts and ends at zero."""
     times = np.asarray(times, dtype=float)

@@ -168,3 +168,49 @@ def test_ngspice_error_raises(tmp_path, body):
     print("a deck that ngspice rejects")
     with pytest.raises(RuntimeError):
         analysis.run_ngspice(f"* broken\n{body}.end\n", "broken", tmp_path)
+
+
+def bumps(freq, *pairs):
+    """Loss in dB made of Gaussian bumps, each (dB, centre)."""
+    return sum(height * np.exp(-((freq - centre) / 100e6) ** 2) for height, centre in pairs)
+
+
+def test_loss_difference_known_answer():
+    print("loss difference of a reference with two bumps")
+    freq = np.linspace(10e6, 8e9, 800)
+    reference = rc_s21(freq)
+    lossier = reference * 10 ** (-bumps(freq, (1.5, 2e9), (-0.8, 1e9), (3.0, 6e9)) / 20)
+    band, difference = analysis.loss_difference(freq, lossier, reference, 5e9)
+    assert band[-1] <= 5e9
+    assert analysis.largest(band, difference) == pytest.approx((1.5, 2e9), rel=1e-2)
+    assert analysis.largest(*analysis.loss_difference(freq, reference, lossier, 5e9)) == pytest.approx((-1.5, 2e9), rel=1e-2)
+    half = analysis.loss_difference(freq, reference / 2, reference, 5e9)[1]
+    assert np.allclose(half, 6.0206, atol=1e-4)
+
+
+def test_largest_either_sign_and_order():
+    freq = np.array([1e9, 2e9, 3e9])
+    assert analysis.largest(freq, np.array([0.5, -1.2, 0.9])) == (-1.2, 2e9)
+    assert analysis.largest(freq, np.array([-0.5, 1.2, -0.9])) == (1.2, 2e9)
+    assert analysis.largest(freq, np.array([0.9, -1.2, 0.5])) == (-1.2, 2e9)
+    assert analysis.largest(freq, np.array([1.3, -1.2, 0.5])) == (1.3, 1e9)
+
+
+@pytest.mark.parametrize("case", ["nan", "zero", "short", "top", "order"])
+def test_loss_difference_rejects_garbled(case):
+    freq = np.linspace(10e6, 8e9, 100)
+    s21 = rc_s21(freq)
+    reference = rc_s21(freq)
+    top = 5e9
+    if case == "nan":
+        s21[3] = np.nan
+    elif case == "zero":
+        reference[5] = 0
+    elif case == "short":
+        s21 = s21[:-1]
+    elif case == "top":
+        top = 9e9
+    elif case == "order":
+        freq = freq[::-1]
+    with pytest.raises(ValueError):
+        analysis.loss_difference(freq, s21, reference, top)
