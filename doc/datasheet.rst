@@ -272,7 +272,7 @@ The lane runs from 1.8 V ±5 % (1.71 to 1.89 V) over -40 to 125 °C. The benches
      - low
      - low
 
-The benches drive the pads with PRBS7 at 800 mVppd from 2 × 50 Ω with 80 ps edges, through 10 nF of coupling and the project's own RLGC model of a board trace (14.25 dB at 1 GHz, pads excluded, in the channel bench of the run under Results). The four clock phases are clipped sines with 48 ps edges (10 to 90 %) through 50 Ω. No compliance with a standard is claimed for the channel or the clocks.
+The benches drive the pads with PRBS7 at 800 mVppd from 2 × 50 Ω with 80 ps edges, through 10 nF of coupling and the project's own RLGC model of a board trace (14.25 dB at 1 GHz, pads excluded, in the channel bench of the run under Results). The trace is a ladder of 35 pi sections, which carries the loss and 5.3 % of L and C, ahead of a lossless line for the rest of the delay. The share follows the difference between the copper's and the dielectric's loss angles at 5 GHz, which holds the ladder within 0.5 dB plus 3 % of the distributed line's loss up to 5 GHz. The four clock phases are clipped sines with 48 ps edges (10 to 90 %) through 50 Ω. No compliance with a standard is claimed for the channel or the clocks.
 
 Registers
 ---------
@@ -721,7 +721,7 @@ Bench term, transistors. The pads and the termination hold no interpolator, so t
      - 55.4
      - 42.1
 
-The sampler offset and the channel are each judged at one point of the same run.
+The sampler offset is judged at one point of the same run. The channel rows come from ``signoff sim signoff/lane.toml channel`` at commit a4dec76, after the ladder's share was sized to the loss angles, and the lane rows above still come from the earlier ladder.
 
 .. list-table::
    :header-rows: 1
@@ -742,7 +742,11 @@ The sampler offset and the channel are each judged at one point of the same run.
    * - Channel pulse against the inverse FFT of S21, % (at most 5)
      - channel
      - trace model
-     - 0.002
+     - 0.003
+   * - Ladder against the distributed line up to 5 GHz, largest loss difference, dB
+     - channel
+     - trace model
+     - 1.14
 
 Logic
 ~~~~~

@@ -3,6 +3,12 @@ Design failures
 
 Each failure met while building the lane, with its cause and its fix. The runs named are schematic runs at the corner given.
 
+Channel
+-------
+
+Ladder shunt resistive at a high loss tangent
+   The trace model's ladder carried 2 % of the line's L and C but all of its conductance and dielectric branches, so the shunt of each section grew resistive as the loss tangent rose, and the ladder left the distributed line. With only the dielectric (tan δ 0.11, no copper loss), channel/trace.py's own functions gave 7.75 dB at 1 GHz for the ladder against 17.30 dB for the distributed line. A ladder whose series and shunt loss angles (R/ωL and tan δ) are equal splits exactly from its lossless rest, so the share now follows their difference at 5 GHz (4 % plus 16 times the difference, at most all of the line), and the section count follows the share so that each section stays within 0.3 rad at 5 GHz. The ladder now stays within 0.5 dB plus 3 % of the line's loss up to 5 GHz for every loss tangent from 0.001 to 0.080, above which the 14.25 dB target leaves no copper loss and the generator stops. The tan δ 0.11 dielectric gives 17.31 dB against 17.30. At the design's tan δ 0.025 the ladder holds 5.3 % of L and C in 35 sections (2 % in 30 before), and the channel bench of ``signoff sim signoff/lane.toml channel`` at commit a4dec76 measures the ladder within 1.14 dB of the line at 5 GHz, 81 % of the tolerance (trace model).
+
 Termination
 -----------
 

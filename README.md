@@ -90,9 +90,12 @@ Every BER estimate assumes the slicer noise and clock jitter of its corner as li
 | Divider slips while the code steps (0) | pi_step | 0 | 0 | 0 | 0 |
 | Sampler offset at 3 sigma, 30 mismatch samples, mV (at most 30) | sampler_offset | 22.7 | | | |
 | Trace loss at 1 GHz, pads excluded, dB (14.0 to 14.5) | channel | 14.25 | | | |
-| Channel pulse against the inverse FFT of S21, % (at most 5) | channel | 0.002 | | | |
+| Channel pulse against the inverse FFT of S21, % (at most 5) | channel | 0.003 | | | |
+| Ladder against the distributed line up to 5 GHz, largest loss difference, dB | channel | 1.14 | | | |
 | Pad capacitance, fF (at least 200) | term | 224 | 241 | 234 | 206 |
 | Termination, ohm (45 to 55, stretch) | term | 49.9 | 59.0 | 55.4 | 42.1 |
+
+The three channel rows come from the trace model in `signoff sim signoff/lane.toml channel` at commit a4dec76, whose ladder holds 5.3 % of L and C in 35 sections, sized to the loss angles (2 % in 30 before). The ladder's 1.14 dB at 5 GHz is 81 % of its tolerance of 0.5 dB plus 3 % of the line's loss (*Design failures*, Channel). The lane and model rows above still come from the clean-clone run on the earlier ladder.
 
 The pi_cell row belongs to `signoff/pi.toml`, which judges the drawn cell alone: there each clock buffer drives one interpolator, not two as in the lane, so the edges are faster and the steps in the middle of each quadrant grow at ff_cold. `signoff/pending` holds the row with three attempts (*Design failures*, Extracted interpolator).
 
