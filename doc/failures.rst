@@ -163,7 +163,17 @@ Extracted interpolator
 ----------------------
 
 The drawn interpolator alone steps too far at ff_cold
-   In ``signoff run signoff/pi.toml`` the extracted interpolator, driven by one clock buffer on each input, steps 52.7 ps at ff_cold against the limit of 50, in the middle of each quadrant. In the lane each buffer drives both interpolators, so their edges are slower, and the same cell steps at most 43.3 ps. A larger output capacitor in the clock buffer slows the edge for one load: 10 µm square in place of 8.5 gave 35.8, 45.1, 39.5 and 45.4 ps at tt, ss_hot, ss_cold and ff_cold, but in the lane the slower edges narrowed the clock pulse after a code step at ss_cold to 378.7 ps (pi_step, limit 400). The narrowest pulse depends on how fast the c2mos coupling nodes follow the interpolator output after a step: with the c2mos feedback resistors halved it was 392.9 ps over the three worst rounds, still short, with a quarter of them 285.8 ps, and with an eighth the c2mos stopped toggling. The buffer keeps 8.5 µm, and the row stays open in the pending list.
+   In ``signoff run signoff/pi.toml`` the extracted interpolator, driven by one clock buffer on each input, stepped 52.7 ps at ff_cold against the limit of 50, in the middle of each quadrant. In the lane each buffer drives both interpolators, so their edges are slower, and the same cell steps at most 43.3 ps. Three changes to the product were tried first. A larger output capacitor in the clock buffer slows the edge for one load: 10 µm square in place of 8.5 gave 35.8, 45.1, 39.5 and 45.4 ps at tt, ss_hot, ss_cold and ff_cold, but in the lane the slower edges narrowed the clock pulse after a code step at ss_cold to 378.7 ps (pi_step, limit 400). 11.5 µm gave 38.8 ps at ff_cold but 47.6 at ss_hot. With 10 µm and the c2mos feedback resistors halved the narrowest pulse was 392.9 ps over the three worst rounds, still short. The cause was the bench: no clock buffer of the lane drives one interpolator alone. The cell bench now hangs the second interpolator, held 8 codes ahead as in the lane, on the same four buffers, and the cell steps 39.5 ps at tt and 40.5 ps at ff_cold (``signoff sim signoff/pi.toml pi_cell --corner ff_cold,tt``). The buffer keeps 8.5 µm.
 
 Wire resistance narrows the clock pulse
    The lane and both configurations take the extraction's wiring capacitance only. Extracted with wire resistance too, the interpolator alone steps 48.2 ps at ff_cold, within its limit, but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against 404.2 ps with capacitance only (limit 400). The extraction with resistance costs about 8 times the CPU of the cell. The lane stays on capacitance only, and the pending list carries the finding until the c2mos follows a code step faster.
+
+Sign-off runs
+-------------
+
+Block runs shared between benches
+   The lane, model and pi benches of one sign-off run shared their block simulations through a folder of the run, so that each block deck ran once at a corner. That breaks the project's rule that benches share no results and that no script writes a cache: a bench's figures then depend on which bench reached a deck first, and a bench run alone differs from one run beside the others. The sharing was removed, and every bench simulates its own blocks again. The sign-off run costs about 20 CPU minutes more (model about 12, pi about 8, in the last run that did not share).
+
+Logic bench stopped on a figure that a failed case left out
+   With early and late swapped in rx_bbpd, the loop-latency case failed before it recorded a latency, and the bench stopped with "no figure recorded for loop_latency_clocks" in place of counting the 17 failed cases. A crash catches no fault. The bench now prints the failures and leaves out only the figure that its failed cases did not record, so that row has no value and fails on its own.
+
