@@ -159,6 +159,7 @@ class Loop:
         self.edge_set = code_set(self.reg("EDGE_OFFSET"))
         self.edge_offset = self.reg("EDGE_OFFSET")
         self.counts = [0, 0]
+        self.pending_count = 0
         self.previous_d7 = 0
         self.last_vote = 0
         self.reversals = 0
@@ -184,8 +185,9 @@ class Loop:
         a_edge = self.pending_a_edge
         self.pending_a_edge = False
 
-        # Register the half-word count
-        self.counts = [self.counts[1], half_word_count(self.previous_d7, d, e)]
+        # Register the half-word count, one edge behind the pair counts
+        self.counts = [self.counts[1], self.pending_count]
+        self.pending_count = half_word_count(self.previous_d7, d, e)
         self.previous_d7 = d[7]
 
         # Form the word on A edges, take the first half on B edges

@@ -11,6 +11,9 @@ module rx_lock_seq (
     input  logic [15:0] lock_words,
     input  logic [15:0] timeout_words,
     output logic [1:0]  state,
+    output logic [1:0]  state_up,
+    output logic [1:0]  state_down,
+    output logic [1:0]  state_hold,
     output logic        locked,
     output logic        lock_fail
 );
@@ -93,6 +96,9 @@ module rx_lock_seq (
     // Tell which vote would be a reversal
     assign reverse_on_up   = last_valid && !last_up;
     assign reverse_on_down = last_valid && last_up;
+    assign state_up        = reverse_on_up ? state_reversal : state_plain;
+    assign state_down      = reverse_on_down ? state_reversal : state_plain;
+    assign state_hold      = state_plain;
 
     // Let the vote select
     always_ff @(posedge clk125 or negedge rst125_n) begin
@@ -100,13 +106,13 @@ module rx_lock_seq (
             state     <= ACQUIRE;
             reversals <= '0;
         end else if (vote_up) begin
-            state     <= reverse_on_up ? state_reversal : state_plain;
+            state     <= state_up;
             reversals <= reverse_on_up ? reversals_reversal : reversals_plain;
         end else if (vote_down) begin
-            state     <= reverse_on_down ? state_reversal : state_plain;
+            state     <= state_down;
             reversals <= reverse_on_down ? reversals_reversal : reversals_plain;
         end else begin
-            state     <= state_plain;
+            state     <= state_hold;
             reversals <= reversals_plain;
         end
     end

@@ -30,11 +30,16 @@ module rx_logic (
     logic              vote_up;
     logic              vote_down;
     logic [1:0]        state;
+    logic [1:0]        state_up;
+    logic [1:0]        state_down;
+    logic [1:0]        state_hold;
     logic              override;
     logic              restart;
     logic              prbs_clear;
     logic [9:0]        kp_acq;
     logic [9:0]        kp_trk;
+    logic [9:0]        kp_acq_next;
+    logic [9:0]        kp_trk_next;
     logic [7:0]        ki;
     logic [4:0]        edge_offset;
     logic [15:0]       timeout_words;
@@ -68,12 +73,12 @@ module rx_logic (
     rx_lock_seq lock_seq (
         .clk125, .rst125_n, .restart, .override, .vote_up, .vote_down,
         .acq_reversals, .lock_words, .timeout_words,
-        .state, .locked, .lock_fail
+        .state, .state_up, .state_down, .state_hold, .locked, .lock_fail
     );
 
     rx_loop_filter loop_filter (
-        .clk125, .rst125_n, .vote_up, .vote_down, .state, .restart,
-        .override, .override_code, .kp_acq, .kp_trk, .ki,
+        .clk125, .rst125_n, .vote_up, .vote_down, .state, .state_up, .state_down, .state_hold,
+        .restart, .override, .override_code, .kp_acq_next, .kp_trk_next, .ki,
         .phase, .integral, .target_down, .target_hold, .target_up
     );
 
@@ -94,7 +99,7 @@ module rx_logic (
         .clk125, .rst125_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .state, .locked, .lock_fail, .dcode, .ecode, .phase, .integral,
         .prbs_errors, .prbs_synced,
-        .override, .restart, .prbs_clear, .kp_acq, .kp_trk, .ki, .edge_offset,
+        .override, .restart, .prbs_clear, .kp_acq, .kp_trk, .kp_acq_next, .kp_trk_next, .ki, .edge_offset,
         .timeout_words, .lock_words, .acq_reversals, .override_code
     );
 

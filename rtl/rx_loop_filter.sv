@@ -6,11 +6,14 @@ module rx_loop_filter (
     input  logic              vote_up,
     input  logic              vote_down,
     input  logic [1:0]        state,
+    input  logic [1:0]        state_up,
+    input  logic [1:0]        state_down,
+    input  logic [1:0]        state_hold,
     input  logic              restart,
     input  logic              override,
     input  logic [4:0]        override_code,
-    input  logic [9:0]        kp_acq,
-    input  logic [9:0]        kp_trk,
+    input  logic [9:0]        kp_acq_next,
+    input  logic [9:0]        kp_trk_next,
     input  logic [7:0]        ki,
     output logic [12:0]       phase,
     output logic signed [9:0] integral,
@@ -22,6 +25,7 @@ module rx_loop_filter (
     localparam logic [1:0] ACQUIRE = 2'd0;
     localparam logic [1:0] FAIL    = 2'd3;
 
+    logic [9:0]         kp;
     logic signed [11:0] gain;
     logic signed [11:0] integral_wide;
     logic [12:0]        integral_phase;
@@ -46,7 +50,26 @@ module rx_loop_filter (
     logic signed [9:0]  next_integral_hold;
     logic signed [9:0]  next_integral_down;
 
-    assign gain           = (state == ACQUIRE) ? {2'b0, kp_acq} : {2'b0, kp_trk};
+    // Gain of the state in effect
+    // It is registered with the state, because the state decode and the
+    // choice between the two gains would otherwise lead every adder below.
+    // The reset value is KP_ACQ's, as the sequencer starts in acquire.
+    function automatic logic [9:0] gain_of(input logic [1:0] next_state);
+        return (next_state == ACQUIRE) ? kp_acq_next : kp_trk_next;
+    endfunction
+
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n)
+            kp <= 10'd512;
+        else if (vote_up)
+            kp <= gain_of(state_up);
+        else if (vote_down)
+            kp <= gain_of(state_down);
+        else
+            kp <= gain_of(state_hold);
+    end
+
+    assign gain           = {2'b0, kp};
     assign integral_wide  = {{2{integral[9]}}, integral};
     assign integral_phase = {{3{integral[9]}}, integral};
 
@@ -107,9 +130,12 @@ module rx_loop_filter (
         end
     end
 
-    assign target_up   = next_up[12:8];
-    assign target_hold = next_hold[12:8];
-    assign target_down = next_down[12:8];
+    // Targets of the control sets
+    // rx_pi_ctrl holds both sets under a restart and in fail, so the targets
+    // leave those two cases out and stay clear of the register port.
+    assign target_up   = override ? override_next : phase_up[12:8];
+    assign target_hold = override ? override_next : phase_hold[12:8];
+    assign target_down = override ? override_next : phase_down[12:8];
 
     // Let the vote select
     always_ff @(posedge clk125 or negedge rst125_n) begin

@@ -15,7 +15,12 @@ module rx_prbs7_chk (
     logic [15:0] seeded_next;
     logic [15:0] expected_next;
     logic [15:0] mismatch;
+    logic [1:0]  mismatch_pair [8];
+    logic [2:0]  mismatch_quad [4];
+    logic [3:0]  mismatch_octet [2];
     logic [4:0]  mismatches;
+    logic [5:0]  errors_low;
+    logic [10:0] errors_upper;
     logic [16:0] errors_sum;
 
     // Run the sequence on from seven bits, oldest first
@@ -35,13 +40,26 @@ module rx_prbs7_chk (
     // Count mismatches while synchronised
     assign mismatch = word ^ expected;
 
+    // Count them in a tree
     always_comb begin
-        mismatches = '0;
-        for (int n = 0; n < 16; n++)
-            mismatches = mismatches + {4'b0, mismatch[n]};
+        for (int n = 0; n < 8; n++)
+            mismatch_pair[n] = {1'b0, mismatch[2 * n]} + {1'b0, mismatch[2 * n + 1]};
+        for (int n = 0; n < 4; n++)
+            mismatch_quad[n] = {1'b0, mismatch_pair[2 * n]} + {1'b0, mismatch_pair[2 * n + 1]};
+        for (int n = 0; n < 2; n++)
+            mismatch_octet[n] = {1'b0, mismatch_quad[2 * n]} + {1'b0, mismatch_quad[2 * n + 1]};
+        mismatches = {1'b0, mismatch_octet[0]} + {1'b0, mismatch_octet[1]};
     end
 
-    assign errors_sum = {1'b0, errors} + {12'b0, mismatches};
+    // Add the count to the low bits only
+    // The upper bits take at most a carry, and their increment and the
+    // saturation test depend on the register alone, so they are ready before
+    // the count.
+    assign errors_low   = {1'b0, errors[4:0]} + {1'b0, mismatches};
+    assign errors_upper = errors[15:5] + 11'd1;
+    assign errors_sum   = !errors_low[5] ? {1'b0, errors[15:5], errors_low[4:0]}
+                        : (&errors[15:5]) ? 17'h1ffff
+                        : {1'b0, errors_upper, errors_low[4:0]};
 
     // The expected word is kept a word ahead, so the count starts at a register.
     always_ff @(posedge clk125 or negedge rst125_n) begin

@@ -85,20 +85,27 @@ def test_half_word_counts_both_signs():
     assert loop.half_word_count(1, [0] * 8, [0] * 8) == -1
 
 
-def test_vote_reads_the_counts_before_the_a_edge():
+def test_vote_reads_the_counts_one_edge_behind_the_input():
     machine = loop.Loop()
+
+    # The second half-word is still in the pair registers at the A edge
     machine.clk250(*EARLY)
     machine.clk250(*EARLY)
     machine.clk125()
     assert machine.vote_value == 1
+    assert machine.counts == [0, 8]
+
+    # Its count meets the first late one
     machine.clk250(*LATE)
-    machine.clk250(*LATE)
-    machine.clk125()
-    assert machine.vote_value == -1
-    machine.clk250(*EARLY)
     machine.clk250(*LATE)
     machine.clk125()
     assert machine.vote_value == 0
+
+    # Both late ones
+    machine.clk250(*LATE)
+    machine.clk250(*QUIET)
+    machine.clk125()
+    assert machine.vote_value == -1
 
 
 def test_acquire_steps_two_codes_and_an_early_clock_moves_up():
@@ -109,9 +116,10 @@ def test_acquire_steps_two_codes_and_an_early_clock_moves_up():
 
 
 def test_reversals_end_acquire_and_lock_follows():
+    # Each vote pairs a B half-word with the A half-word after it
     machine = loop.Loop(LOCK_WORDS=3)
     for k in range(6):
-        word(machine, EARLY if k % 2 else LATE)
+        word(machine, *((EARLY, LATE) if k % 2 else (LATE, EARLY)))
     assert machine.state == loop.TRACK
     for _ in range(3):
         word(machine, QUIET)
@@ -223,24 +231,24 @@ def dr3_code_span(boundary):
     return span
 
 
-def test_dr3_codes_landing_in_word_n_plus_2_cycle_over_five():
-    assert dr3_code_span(boundary=False) == 5
+def test_dr3_codes_landing_late_in_word_n_plus_2_cycle_over_seven():
+    assert dr3_code_span(boundary=False) == 7
 
 
 def test_dr3_codes_on_the_word_boundary_cycle_over_three():
     assert dr3_code_span(boundary=True) == 3
 
 
-def test_dr3_landing_is_forty_percent_into_word_n_plus_2():
-    # Vote word (half-words k-2, k-1) starts with the edge sample of slot 8(k-2)
+def test_dr3_landing_is_ninety_percent_into_word_n_plus_2():
+    # Vote word (half-words k-3, k-2) starts with the edge sample of slot 8(k-3)
     params = model_cases.params()
     plant = Plant(params, noise=False)
     for k in range(8):
         plant.half_word(k, lambda t: 4, lambda t: 12)
     k = 7
-    start = plant.record(k - 2)["edge_times"][0]
+    start = plant.record(k - 3)["edge_times"][0]
     landing = plant.ready_time(k) + params["clk125_skew_s"] + params["control_to_clock_s"]
-    assert (landing - start) / 8e-9 == pytest.approx(2.4, abs=1e-9)
+    assert (landing - start) / 8e-9 == pytest.approx(2.9, abs=1e-9)
 
 
 def test_limit_cycle_span_leaves_out_rare_visits_and_wraps():

@@ -18,9 +18,9 @@ COMPARED_SEGMENTS = {
 LATENCY_PLANTS = [("early", "A"), ("early", "B"), ("late", "A"), ("late", "B")]
 
 # The control register takes edge bits of clk250 edge k at the clk125 edge
-# that trails edge k + 2 at the latest. That set appears a skew after edge
-# k + 2, so the first clk250 edge at or after it is k + 3.
-DOC_LATENCY_CLOCKS = 3
+# that trails edge k + 3 at the latest. That set appears a skew after edge
+# k + 3, so the first clk250 edge at or after it is k + 4.
+DOC_LATENCY_CLOCKS = 4
 UNUSED_ADDRESSES = (0xE, 0xF)
 READ_ONLY = ("STATUS", "PHASE", "INTEGRAL", "PRBS_ERRORS", "PRBS_STATUS")
 

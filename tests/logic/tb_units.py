@@ -81,7 +81,7 @@ def biased_half_word(rng, early_share):
 
 @cocotb.test()
 async def bbpd_vote(dut):
-    """The vote after each B edge is the sign of the last two half-word counts."""
+    """The vote after each B edge is the sign of the two half-word counts before that edge's own."""
     check_toplevel(dut, "rx_bbpd")
     cocotb.start_soon(Clock(dut.clk250, 4, unit="ns").start())
     dut.rst250_n.value = 0
@@ -98,7 +98,7 @@ async def bbpd_vote(dut):
     for share in (0.0, 0.3, 0.5, 0.7, 1.0):
         halves += [biased_half_word(rng, share) for _ in range(60)]
     previous_d7 = 0
-    counts = []
+    counts = [0]
     outcomes = {-1: 0, 0: 0, 1: 0}
     misses = []
     for index, (d, e) in enumerate(halves):
@@ -108,13 +108,14 @@ async def bbpd_vote(dut):
         counts.append(half_word_count(previous_d7, d, e))
         previous_d7 = d >> 7
         await FallingEdge(dut.clk250)
+        # The pair registers still hold this half-word at its own B edge
         if index % 2:
-            total = counts[-2] + counts[-1]
+            total = counts[-3] + counts[-2]
             want = (total > 0) - (total < 0)
             got = value(dut.vote_up) - value(dut.vote_down)
             outcomes[want] += 1
             if got != want or (value(dut.vote_up) and value(dut.vote_down)):
-                misses.append(f"half-words {index - 1} and {index}: counts {counts[-2]}, {counts[-1]}, "
+                misses.append(f"half-words {index - 2} and {index - 1}: counts {counts[-3]}, {counts[-2]}, "
                               f"vote {got}, want {want}")
     dut._log.info("votes checked = %d (down %d, zero %d, up %d), misses = %d",
                   len(halves) // 2, outcomes[-1], outcomes[0], outcomes[1], len(misses))
