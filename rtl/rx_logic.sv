@@ -48,9 +48,10 @@ module rx_logic (
     logic [4:0]        override_code;
     logic [12:0]       phase;
     logic signed [9:0] integral;
-    logic [4:0]        target_down;
-    logic [4:0]        target_hold;
-    logic [4:0]        target_up;
+    logic [9:0]        kp;
+    logic              over_up;
+    logic              under_down;
+    logic [4:0]        override_next;
     logic [4:0]        dcode;
     logic [4:0]        ecode;
     logic [15:0]       prbs_errors;
@@ -79,13 +80,14 @@ module rx_logic (
     rx_loop_filter loop_filter (
         .clk125, .rst125_n, .vote_up, .vote_down, .state, .state_up, .state_down, .state_hold,
         .restart, .override, .override_code, .kp_acq_next, .kp_trk_next, .ki,
-        .phase, .integral, .target_down, .target_hold, .target_up
+        .phase, .integral, .kp, .over_up, .under_down, .override_next
     );
 
     rx_pi_ctrl pi_ctrl (
         .clk125, .rst125_n,
         .update(state != FAIL && !restart),
-        .vote_up, .vote_down, .target_down, .target_hold, .target_up, .edge_offset,
+        .vote_up, .vote_down, .phase, .integral, .kp, .over_up, .under_down, .override, .override_next,
+        .edge_offset,
         .dsel_i, .dsel_q, .dw, .dcode,
         .esel_i, .esel_q, .ew, .ecode
     );

@@ -17,20 +17,18 @@ module rx_loop_filter (
     input  logic [7:0]        ki,
     output logic [12:0]       phase,
     output logic signed [9:0] integral,
-    output logic [4:0]        target_down,
-    output logic [4:0]        target_hold,
-    output logic [4:0]        target_up
+    output logic [9:0]        kp,
+    output logic              over_up,
+    output logic              under_down,
+    output logic [4:0]        override_next
 );
 
     localparam logic [1:0] ACQUIRE = 2'd0;
     localparam logic [1:0] FAIL    = 2'd3;
 
-    logic [9:0]         kp;
     logic signed [11:0] gain;
     logic signed [11:0] integral_wide;
     logic [12:0]        integral_phase;
-    logic               over_up;
-    logic               under_down;
     logic [12:0]        sum_up;
     logic [12:0]        sum_down;
     logic [12:0]        phase_up;
@@ -42,7 +40,6 @@ module rx_loop_filter (
     logic signed [9:0]  integral_down;
     logic [4:0]         code_now;
     logic [4:0]         distance;
-    logic [4:0]         override_next;
     logic [12:0]        next_up;
     logic [12:0]        next_hold;
     logic [12:0]        next_down;
@@ -129,13 +126,6 @@ module rx_loop_filter (
             next_integral_down = integral_down;
         end
     end
-
-    // Targets of the control sets
-    // rx_pi_ctrl holds both sets under a restart and in fail, so the targets
-    // leave those two cases out and stay clear of the register port.
-    assign target_up   = override ? override_next : phase_up[12:8];
-    assign target_hold = override ? override_next : phase_hold[12:8];
-    assign target_down = override ? override_next : phase_down[12:8];
 
     // Let the vote select
     always_ff @(posedge clk125 or negedge rst125_n) begin

@@ -6,9 +6,13 @@ module rx_pi_ctrl (
     input  logic       update,
     input  logic       vote_up,
     input  logic       vote_down,
-    input  logic [4:0] target_down,
-    input  logic [4:0] target_hold,
-    input  logic [4:0] target_up,
+    input  logic [12:0] phase,
+    input  logic signed [9:0] integral,
+    input  logic [9:0] kp,
+    input  logic       over_up,
+    input  logic       under_down,
+    input  logic       override,
+    input  logic [4:0] override_next,
     input  logic [4:0] edge_offset,
     output logic       dsel_i,
     output logic       dsel_q,
@@ -77,6 +81,23 @@ module rx_pi_ctrl (
     logic [14:0] edge_down;
     logic [14:0] edge_hold;
     logic [14:0] edge_up;
+    logic [12:0] integral_phase;
+    logic [12:0] gain_up;
+    logic [12:0] gain_down;
+    logic [4:0]  code_above;
+    logic [4:0]  code_below;
+    logic [4:0]  data_target_up;
+    logic [4:0]  data_target_hold;
+    logic [4:0]  data_target_down;
+    logic [4:0]  data_step_up;
+    logic [4:0]  data_step_hold;
+    logic [4:0]  data_step_down;
+    logic [4:0]  edge_target_up;
+    logic [4:0]  edge_target_hold;
+    logic [4:0]  edge_target_down;
+    logic [4:0]  edge_step_up;
+    logic [4:0]  edge_step_hold;
+    logic [4:0]  edge_step_down;
 
     // Move the offset in effect at most 2 codes toward the register
     // A write to EDGE_OFFSET would otherwise jump the edge set by up to 16
@@ -93,16 +114,69 @@ module rx_pi_ctrl (
             offset_next = offset - 5'd2;
     end
 
+    // Upper bits of one vote's next phase with a code added
+    // The code joins the loop filter's phase step in one sum, so each set's
+    // target and step come out of one carry chain rather than two in a row.
+    // The cases follow rx_loop_filter, which keeps the phase itself. Under a
+    // restart and in fail both sets hold, so those cases are left out. Every
+    // input is an argument, because Icarus updates a continuous assignment
+    // only when a function's arguments change.
+    function automatic logic [4:0] code_after(input logic overridden, input logic [4:0] override_code_next,
+                                              input logic clamped, input logic [4:0] clamped_code,
+                                              input logic [12:0] phase_now, input logic [12:0] integral_now,
+                                              input logic [12:0] gain_step, input logic [4:0] code);
+        logic [12:0] sum;
+        sum = phase_now + integral_now + gain_step + {code, 8'b0};
+        if (overridden)
+            return override_code_next + code;
+        else if (clamped)
+            return clamped_code + code;
+        else
+            return sum[12:8];
+    endfunction
+
+    assign integral_phase = {{3{integral[9]}}, integral};
+    assign gain_up        = {3'b0, kp};
+    assign gain_down      = -{3'b0, kp};
+    assign code_above     = phase[12:8] + 5'd2;
+    assign code_below     = phase[12:8] - 5'd2;
+
+    // Targets and steps of both sets for each vote
+    assign data_target_up   = code_after(override, override_next, over_up, code_above, phase, integral_phase,
+                                         gain_up, 5'd0);
+    assign data_target_hold = code_after(override, override_next, 1'b0, code_above, phase, integral_phase,
+                                         13'd0, 5'd0);
+    assign data_target_down = code_after(override, override_next, under_down, code_below, phase, integral_phase,
+                                         gain_down, 5'd0);
+    assign data_step_up     = code_after(override, override_next, over_up, code_above, phase, integral_phase,
+                                         gain_up, -dcode);
+    assign data_step_hold   = code_after(override, override_next, 1'b0, code_above, phase, integral_phase,
+                                         13'd0, -dcode);
+    assign data_step_down   = code_after(override, override_next, under_down, code_below, phase, integral_phase,
+                                         gain_down, -dcode);
+    assign edge_target_up   = code_after(override, override_next, over_up, code_above, phase, integral_phase,
+                                         gain_up, offset_next);
+    assign edge_target_hold = code_after(override, override_next, 1'b0, code_above, phase, integral_phase,
+                                         13'd0, offset_next);
+    assign edge_target_down = code_after(override, override_next, under_down, code_below, phase, integral_phase,
+                                         gain_down, offset_next);
+    assign edge_step_up     = code_after(override, override_next, over_up, code_above, phase, integral_phase,
+                                         gain_up, -edge_base);
+    assign edge_step_hold   = code_after(override, override_next, 1'b0, code_above, phase, integral_phase,
+                                         13'd0, -edge_base);
+    assign edge_step_down   = code_after(override, override_next, under_down, code_below, phase, integral_phase,
+                                         gain_down, -edge_base);
+
     // Decode the three candidates ahead of the vote
     // The edge steps subtract the edge code less the offset, which depends
-    // on registers only, so no adder follows the edge target's own.
+    // on registers only.
     assign edge_base = ecode - offset_next;
-    assign data_down = update ? next_set(data_set, target_down, target_down - dcode) : data_set;
-    assign data_hold = update ? next_set(data_set, target_hold, target_hold - dcode) : data_set;
-    assign data_up   = update ? next_set(data_set, target_up, target_up - dcode) : data_set;
-    assign edge_down = update ? next_set(edge_set, target_down + offset_next, target_down - edge_base) : edge_set;
-    assign edge_hold = update ? next_set(edge_set, target_hold + offset_next, target_hold - edge_base) : edge_set;
-    assign edge_up   = update ? next_set(edge_set, target_up + offset_next, target_up - edge_base) : edge_set;
+    assign data_down = update ? next_set(data_set, data_target_down, data_step_down) : data_set;
+    assign data_hold = update ? next_set(data_set, data_target_hold, data_step_hold) : data_set;
+    assign data_up   = update ? next_set(data_set, data_target_up, data_step_up) : data_set;
+    assign edge_down = update ? next_set(edge_set, edge_target_down, edge_step_down) : edge_set;
+    assign edge_hold = update ? next_set(edge_set, edge_target_hold, edge_step_hold) : edge_set;
+    assign edge_up   = update ? next_set(edge_set, edge_target_up, edge_step_up) : edge_set;
 
     always_ff @(posedge clk125 or negedge rst125_n) begin
         if (!rst125_n)

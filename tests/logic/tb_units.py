@@ -154,18 +154,27 @@ async def start_pi_ctrl(dut):
     dut.update.value = 1
     dut.vote_up.value = 0
     dut.vote_down.value = 0
-    dut.target_down.value = 0
-    dut.target_hold.value = 0
-    dut.target_up.value = 0
+    dut.over_up.value = 0
+    dut.under_down.value = 0
+    dut.override.value = 0
+    dut.override_next.value = 0
+    aim(dut, 0, 0)
     dut.edge_offset.value = 8
     await reset(dut, dut.clk125)
+
+
+def aim(dut, hold_code, spread):
+    """Phase on hold_code with no integral, and the up and down targets spread codes either side."""
+    dut.phase.value = (hold_code % CODES) << 8
+    dut.integral.value = 0
+    dut.kp.value = spread << 8
 
 
 async def settle_at(dut, code, offset):
     """Hold the target at code until both sets are the codes' own."""
     dut.vote_up.value = 0
     dut.vote_down.value = 0
-    dut.target_hold.value = code
+    aim(dut, code, 0)
     for _ in range(40):
         await FallingEdge(dut.clk125)
         if set_of(dut, "d") == own_set(code) and set_of(dut, "e") == own_set((code + offset) % CODES):
@@ -174,12 +183,9 @@ async def settle_at(dut, code, offset):
 
 
 async def step(dut, code_to, step_size):
-    """One update with the vote selecting code_to, the other candidates elsewhere."""
+    """One update with the vote selecting code_to, the other candidates 3 and 6 codes away."""
     up = step_size > 0
-    decoy = (code_to + 16) % CODES
-    dut.target_up.value = code_to if up else decoy
-    dut.target_down.value = decoy if up else code_to
-    dut.target_hold.value = (code_to + 5) % CODES
+    aim(dut, code_to - 3 if up else code_to + 3, 3)
     dut.vote_up.value = int(up)
     dut.vote_down.value = int(not up)
     await FallingEdge(dut.clk125)
@@ -215,14 +221,9 @@ async def pi_ctrl_steps(dut):
 async def pi_ctrl_vote_selects(dut):
     """Each vote picks its own candidate, and update low holds both sets."""
     await start_pi_ctrl(dut)
-    await settle_at(dut, 12, 8)
-    dut.target_down.value = 11
-    dut.target_hold.value = 12
-    dut.target_up.value = 13
     for up, down, expected in ((1, 0, 13), (0, 1, 11), (0, 0, 12)):
         await settle_at(dut, 12, 8)
-        dut.target_down.value = 11
-        dut.target_up.value = 13
+        aim(dut, 12, 1)
         dut.vote_up.value = up
         dut.vote_down.value = down
         await FallingEdge(dut.clk125)
@@ -233,7 +234,7 @@ async def pi_ctrl_vote_selects(dut):
     # Hold both sets while update is low
     await settle_at(dut, 12, 8)
     dut.update.value = 0
-    dut.target_up.value = 13
+    aim(dut, 12, 1)
     dut.vote_up.value = 1
     for _ in range(3):
         await FallingEdge(dut.clk125)
