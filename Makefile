@@ -8,7 +8,7 @@ SIM := build/signoff/lane.sim
 
 BENCHES := channel term sampler_offset sampler_timing pi pi_step demux ctle_ac afe_pulse
 
-.PHONY: lane test unit signoff plots clean synth $(BENCHES)
+.PHONY: lane test unit signoff plots clean synth flow $(BENCHES)
 
 # Whole transistor lane at one corner, with its eye plot
 lane:
@@ -50,6 +50,10 @@ clean:
 synth:
 	mkdir -p build/synth
 	TMPDIR=/tmp TERM=xterm yosys -q -l build/synth/yosys.log -c flow/synth.tcl
+
+# The logic through the stock flow, timed at three corners, in build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 .PHONY: logic plant
 

@@ -4,6 +4,9 @@ yosys -import
 
 set top rx_logic
 set out build/synth
+if {[info exists ::env(SYNTH_DIR)]} {
+    set out $::env(SYNTH_DIR)
+}
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 file mkdir $out
 
@@ -25,9 +28,14 @@ read_liberty -lib $liberty
 read_slang {*}[lsort [glob rtl/*.sv]] --top $top
 hierarchy -check -top $top
 
-# Synthesise and refuse latches before mapping
+# Synthesise
 puts "synthesising $top"
 synth -top $top -flatten
+
+# Name each cell after the net it drives, for readable timing reports
+yosys rename -wire
+
+# Refuse latches before mapping
 select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr t:\$_DLATCH_* t:\$_DLATCHSR_*
 
 # Map to the kit's cells

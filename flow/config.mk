@@ -1,0 +1,29 @@
+# Receiver logic on sky130hd
+
+LOGIC_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = rx_logic
+export PLATFORM = sky130hd
+
+# Netlist from flow/synth.tcl
+# ABC maps it for delay. The flow's own synthesis left the loop filter's
+# path about 3.5 ns longer at ss_n40C_1v60.
+export VERILOG_FILES = $(sort $(wildcard $(LOGIC_ROOT)/rtl/*.sv))
+export SYNTH_NETLIST_FILES = $(WORK_HOME)/synth/rx_logic.v
+export SDC_FILE = $(LOGIC_ROOT)/flow/rx_logic.sdc
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+
+# Repair at both ends of the kit's range
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+# No timing repair after global routing
+# On this design it cost about 160 CPU s of the flow, and the repair after
+# the clock tree has already run at both corners.
+export SKIP_INCREMENTAL_REPAIR = 1
