@@ -28,9 +28,9 @@ Loop latency
 
 Loop delay sets the bang-bang dither and the tracking error, so the logic answers an edge sample as early as the kit's standard cells allow. A flat vote over 16 transitions, the loop step and the code decode in one 8 ns clk125 cycle take 11 to 13 ns at ss_100C_1v60 with a 5 % derate. A second pipeline stage would land the code at clk250 edge k+5, past the specification's limit of 4 clk250 cycles (*Design review*, DR1).
 
-rx_logic therefore counts early minus late on each 8-bit half-word as it enters at clk250, and decodes the three possible next control sets (down, hold and up) in the clk125 cycle before the vote, so the vote only selects one. An edge bit that enters at clk250 edge k reaches the control register at the clk125 edge that trails clk250 edge k+2 at the latest. The logic bench (``loop_latency`` case, RTL in Icarus) measures 3 clk250 cycles from edge bits entering to the new control set, against the limit of 4.
+rx_logic therefore counts early minus late on each 8-bit half-word at clk250, and decodes the three possible next control sets (down, hold and up) in the clk125 cycle before the vote, so the vote only selects one. The pair counts are registered as the half-word enters, because the demux word settles only about 2 ns before the edge that takes it. An edge bit that enters at clk250 edge k reaches the control register at the clk125 edge that trails clk250 edge k+3 at the latest. The logic bench (``loop_latency`` case, RTL in Icarus) measures 4 clk250 cycles from edge bits entering to the new control set, the limit.
 
-The logic is not placed and routed yet. A synthesis-only timing run (sizing without placement or wires, ideal clocks, 5 % derate) misses by 0.34 ns at ss_100C_1v60 and 1.52 ns at ss_n40C_1v60 on the path from d and e to the half-word count register, and by 1.13 ns on the vote path. The flow may therefore need one more pipeline stage, which the limit of 4 leaves room for.
+The routed logic still misses setup by 1.463 ns at ss_100C_1v60 and 2.637 ns at ss_n40C_1v60 (flow bench), worst on the path from the loop filter to the control sets (*Design failures*, Logic timing).
 
 Loop gain
 ---------

@@ -747,7 +747,7 @@ The sampler offset and the channel are each judged at one point of the same run.
 Logic
 ~~~~~
 
-Bench logic, the RTL in Icarus under cocotb with the tt model as its plant, in the same run. No process corner or layout bears on these rows. ``make synth`` maps rx_logic to 3033 sky130_fd_sc_hd cells with 277 flip-flops and no latch.
+Bench logic, the RTL in Icarus under cocotb with the tt model as its plant, in the same run. No process corner or layout bears on these rows. ``make synth`` maps rx_logic to 3267 sky130_fd_sc_hd cells with 295 flip-flops and no latch.
 
 .. list-table::
    :header-rows: 1
@@ -762,7 +762,7 @@ Bench logic, the RTL in Icarus under cocotb with the tt model as its plant, in t
    * - Outputs unknown while reset is asserted with every other input unknown (0)
      - 0
    * - clk250 cycles from edge bits entering to the new control set (at most 4)
-     - 3
+     - 4
    * - Worst time from the clk250 edge that takes a word's first half to the word register, ns
      - 4.06
 
@@ -801,7 +801,7 @@ The sign-off's pending list holds every item below but the last. Its stretch row
 
 - The drawn interpolator alone, with one clock buffer on each input, steps 52.7 ps at ff_cold against the limit of 50 (``signoff run signoff/pi.toml``, row pi_cell_step). In the lane, where each buffer drives both interpolators, the same cell steps at most 43.3 ps. Three attempts are recorded in the pending list and in *Design failures*, Extracted interpolator.
 - Every extracted figure takes the layout's wiring capacitance only. With wire resistance extracted too, the narrowest clock pulse while the code steps reads 383.6 ps at ss_cold over pi_step's three worst rounds, below the limit of 400 (402.8 ps with capacitance only), so the pulse row holds only without resistance. The pending list carries this.
-- The logic's OpenROAD flow is not built, so the setup, hold and routing rows are not judged. A synthesis-only estimate (sizing without placement or wires, ideal clocks, 5 % derate) gives -0.34 ns at ss_100C_1v60 and -1.52 ns at ss_n40C_1v60 on the path from d and e to the half-word count register, and -1.13 ns on the vote path. The flow will likely need one more pipeline stage, which the loop latency limit of 4 clk250 cycles leaves room for.
+- The routed logic misses setup by 1.463 ns at ss_100C_1v60 and 2.637 ns at ss_n40C_1v60 (flow bench), on the path from the loop filter to the control sets, ahead of the vote and the half-word count. Hold is met at every corner and routing is clean. The pair counts that the flow needed at the input put the loop latency at 4 clk250 cycles, the limit, and the model's figures in this datasheet were taken with 3 (*Design failures*, Logic timing).
 - The termination reads 42.1 Ω at ff_cold, 59.0 Ω at ss_hot and 55.4 Ω at ss_cold against the stretch range of 45 to 55 Ω. Only a trim of the poly legs can hold it over the resistor corners, and no trim is built.
 - The spread-spectrum estimate runs 600 words around one turn of the triangular spread, starting in track with the integral preloaded. It is not a whole 30 µs period from lock, and it reads the floor that the estimate prints.
 - The lock time is the worst of 32 start phases in the model, each run stopped where track begins plus LOCK_WORDS words. The RTL's own lock is run from 8 start phases only, in the logic bench (1.12 to 1.17 µs on the tt plant).

@@ -16,7 +16,7 @@ The plan was reviewed against the specification before any design work, by revie
      - high
      - A flat 16-transition vote, loop step and code decode in one 125 MHz cycle takes 11 to 13 ns at ss_100C_1v60 with a 5 % derate. A second stage lands the code at k+5, past the loop-latency limit of 4 clk250 cycles.
      - Early-minus-late counts per half-word at clk250, the three candidate codes decoded ahead, and the vote only selects one.
-     - The logic bench's ``control_words_against_model`` cases compare rx_logic's control sets with ``boreal.loop`` every clk125 cycle on random streams, and ``loop_latency`` measures the loop_latency row (3 clk250 cycles, limit 4). Pending: flow rows flow_setup and flow_hold. A synthesis-only timing estimate (no placement, ideal clocks) misses the count and vote paths by up to 1.5 ns at ss_n40C_1v60, so the flow may need one more pipeline stage, which the limit of 4 allows.
+     - The logic bench's ``control_words_against_model`` cases compare rx_logic's control sets with ``boreal.loop`` every clk125 cycle on random streams, and ``loop_latency`` measures the loop_latency row (4 clk250 cycles with the pair counts registered at the input, limit 4). The flow bench meets flow_hold and flow_routing. Pending: flow_setup, -1.463 ns at ss_100C_1v60 and -2.637 ns at ss_n40C_1v60 on the routed logic.
    * - DR2
      - high
      - One-code steps landing 1.4 words after the sample give about 250 ps pp of tracking error at 1 UIpp and 1 MHz, which the first budget undercounted.

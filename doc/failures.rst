@@ -124,6 +124,38 @@ Placement and logic a half period apart
    At tt the logic locked on code 30 and the first-cut placement chose code 14. Both place the data samplers on the same instants, because clk_d and clk_db both sample data and 16 codes are half a clock period. The lane now compares the two codes modulo 16.
 
 
+Logic timing
+------------
+
+These were met taking rx_logic through the stock OpenROAD flow (*Receiver logic*, Flow). Estimates named below size the synthesised netlist in OpenROAD at the three Liberty corners with ideal clocks and no wires. Flow runs time the routed database.
+
+Half-word count too late for its input
+   The demux word settles about 2 ns before the clk250 edge that takes it, and the count of its eight edge bits went straight into the count register. The first routed run (the RTL before this fix) missed on that path by 2.65 ns at ss_100C_1v60 and 3.37 ns at ss_n40C_1v60. The pair counts are now registered at the input and summed a clk250 cycle later, so an edge bit reaches the control register one clk250 cycle later, 4 cycles in the logic bench against the limit of 4. The loop model follows the RTL. At tt (model bench, extracted interpolator) jitter tolerance went from 1.625 to 1.594 UIpp, the loop's tracking error at 1 UIpp and 1 MHz from 146.5 to 184.4 ps pp, the timing margin from 233.8 to 195.8 ps, and the worst lock time from 1.173 to 1.221 µs.
+
+Stock synthesis slow on the loop
+   The flow's own Yosys script left the path from the lock state through the loop filter to the edge control set at -5.50 ns at ss_n40C_1v60 in the estimate, against -2.02 ns for the netlist of ``flow/synth.tcl``. The flow now starts from that netlist.
+
+Register port in every target
+   CTRL.RESTART is decoded from the register port and acts at the edge that takes the write. It chose the loop filter's candidates ahead of the code targets, so with 4 ns of input delay the port led the whole path to the control sets (-2.91 ns at ss_n40C_1v60 in the estimate). rx_pi_ctrl holds both sets under a restart and in fail, so the targets now leave those cases out. The SDC gives the host 1.5 ns, which it meets only by driving the port straight from its own clk125 flip-flops.
+
+Gain chosen ahead of the adders
+   The state decode and the choice between KP_ACQ and KP_TRK led every adder of the loop filter. The gain is now a register, loaded with the state from the same vote.
+
+Vote thresholds in set flip-flops
+   The two thresholds of the vote reset to +1 and -1, so they took set flip-flops, whose clock-to-output was about 0.3 ns longer at ss_n40C_1v60, and fed two comparators. The older count is now kept negated with a reset of zero, and one compare gives both votes.
+
+PRBS7 error count in a chain
+   The mismatch count was a chain of sixteen 1-bit adds followed by a 16-bit add. It is now a tree, and the count is added to the low five bits only, with the upper bits' increment and saturation test taken from the register alone.
+
+Targets and steps in two carry chains
+   Each control set's target came from the loop filter's phase add, and its step or edge target from a second 5-bit add after it. Both now come out of one sum with the phase step.
+
+Setup still missed after the fixes
+   After these fixes the routed logic misses setup by 1.463 ns at ss_100C_1v60 and 2.637 ns at ss_n40C_1v60 (flow bench, last run), against 2.646 and 3.372 ns in the first routed run. The loop path from the loop filter's registers to the control sets is the worst at both corners, ahead of the vote and the half-word count (*Receiver logic*, Flow). Hold is met at every corner and routing is clean. The row stays open in the pending list.
+
+Detailed routing takes most of the flow's CPU
+   The flow bench takes 1138 CPU seconds on one core, 755 of them in detailed routing, which starts from about 1,800 violations and needs four iterations, and 158 in the global router's pin access. Timing repair after global routing added about 160 CPU seconds to the first routed run and is now skipped.
+
 Interpolator layout
 -------------------
 

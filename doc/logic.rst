@@ -100,7 +100,7 @@ clk125 rises on every other clk250 rising edge, late by the skew of the divider'
 Phase detector
 --------------
 
-For each bit k, let a be the data bit before e[k] (d[k-1], or the previous half-word's d[7] for k = 0), b = e[k] and c = d[k]. Where a differs from c, the clock is early if b equals a and late if b equals c. Each half-word's count, early minus late (-8 to 8), is registered at every clk250 edge. At the clk125 edge the word's vote is the sign of the sum of the two counts registered at the two clk250 edges before it. An early clock votes +1, which moves the code up and delays the sampling clock. The vote selects one of three control sets that were computed in the previous clk125 cycle, so an edge bit that enters the logic at clk250 edge k reaches the control register at the clk125 edge that trails clk250 edge k+2 at the latest. Counted in whole clk250 cycles to the first clk250 edge at or after the new set appears, that is 3.
+For each bit k, let a be the data bit before e[k] (d[k-1], or the previous half-word's d[7] for k = 0), b = e[k] and c = d[k]. Where a differs from c, the clock is early if b equals a and late if b equals c. The early-minus-late counts of the four bit pairs are registered at the clk250 edge that takes the half-word, and their sum, the half-word's count (-8 to 8), at the next clk250 edge. At the clk125 edge the word's vote is the sign of the sum of the two counts registered at the two clk250 edges before it, so the word is the half-word taken at a B edge and the one taken at the A edge after it. An early clock votes +1, which moves the code up and delays the sampling clock. The vote selects one of three control sets that were computed in the previous clk125 cycle, so an edge bit that enters the logic at clk250 edge k reaches the control register at the clk125 edge that trails clk250 edge k+3 at the latest. Counted in whole clk250 cycles to the first clk250 edge at or after the new set appears, that is 4. The pair registers are there because the demux word settles only about 2 ns before the edge that takes it, which is too late for the whole count at the slow corners (*Design failures*, Logic timing).
 
 Loop filter
 -----------
@@ -233,3 +233,116 @@ Writes to read-only and unused addresses are ignored, and unused addresses read 
      - [0] synchronised
 
 After reset the data set is code 0's and the edge set is code EDGE_OFFSET's.
+
+Flow
+----
+
+``make flow`` takes rx_logic to a routed layout on sky130hd and times it. It runs the flow bench (``benches/flow.py``, also ``signoff sim signoff/lane.toml flow``), which calls ``flow/flow.sh`` once in an empty folder:
+
+1. ``flow/synth.tcl`` synthesises the RTL to the kit's cells, as ``make synth`` does.
+2. OpenROAD-flow-scripts' stock flow runs from floorplan to detailed routing with ``flow/config.mk`` and ``flow/rx_logic.sdc``. It repairs timing at two corners, ss_100C_1v60 and ff_n40C_1v95, with 0.05 ns of setup and hold margin.
+3. ``flow/timing.tcl`` extracts the routed wires with OpenRCX and times the routed database at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with propagated clocks. The kit's extraction rules hold one process corner, so every corner takes the same parasitics.
+
+The bench prints the worst setup and hold slack over the three corners, the detailed router's violation count after its last iteration, and the worst setup and hold paths. It fails when a step fails or a report can't be read. The flow's ``make lvs`` fails as installed and is not run. The flow's timing repair after global routing is skipped (``SKIP_INCREMENTAL_REPAIR``) to save CPU. The SDC's port delays count from the clock ports and do not follow the tree, so the stock repair after clock tree synthesis serves and no ``POST_CTS_TCL`` is needed.
+
+Constraints
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Constraint
+     - Value
+     - Source
+   * - clk250, clk125
+     - 4 ns, 8 ns
+     - Word clocks of clkdiv
+   * - clk125 source latency
+     - -18.0 to -12.6 ps, at every corner
+     - The lane's clk125_skew_ps, -17.98 at ss_hot to -12.62 at ff_cold (schematic clock path). clk125 leads clk250.
+   * - Setup uncertainty
+     - 0.1 ns
+     - A step of 2 codes shortens one cycle of every divided clock by up to 2 × 50 ps, the pi_step row's limit
+   * - Derate
+     - 0.95 early, 1.05 late
+     - Cells and nets
+   * - d, e input delay from clk250
+     - 1.982 ns max, 1.423 ns min
+     - 4000 ps less the lane's capture_after_load_ps plus load_to_word_ps at ss_hot (2577 and 559 ps). The earliest change is taken as the next load edge, because only the settled word is measured.
+   * - d, e driver
+     - sky130_fd_sc_hd__inv_1
+     - The demux's minimum output inverter
+   * - Register port input delay from clk125
+     - 1.5 ns max, 0 min
+     - The host must drive the port from its own clk125 flip-flops
+   * - Control set output delay to clk125
+     - 3.161 ns max, 0 min
+     - A new set must move the clock before the next update. The extracted interpolator takes up to 3161 ps from its control pins to the clock (ss_hot).
+   * - word, word_valid, reg_rdata, locked, lock_fail output delay to clk125
+     - 4.0 ns max, 0 min
+     - Half the word clock is left to the host
+   * - Output load
+     - 50 fF
+     - sel_i drives about 14 µm of gate in the interpolator, plus its route
+   * - rst_n
+     - false path
+     - Asserted asynchronously and released through each domain's synchroniser
+
+Results
+~~~~~~~
+
+The flow bench's last run (``signoff sim signoff/lane.toml flow`` on the present RTL and flow files) gives the figures below. They are from the routed layout with OpenRCX parasitics. Detailed routing ends with no violation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 50
+
+   * - Corner
+     - Setup slack, ns
+     - Hold slack, ns
+     - Worst setup path
+   * - ss_100C_1v60
+     - -1.463
+     - 0.254
+     - loop_filter.integral[1] to pi_ctrl.edge_set[6]
+   * - ss_n40C_1v60
+     - -2.637
+     - 0.140
+     - loop_filter.integral[1] to pi_ctrl.data_set[6]
+   * - ff_n40C_1v95
+     - 1.335
+     - 0.081
+     - d[6] to bbpd.pair_held[2]
+
+The worst hold path runs from reg_addr[2] to regs.override at ff_n40C_1v95. Setup is not met at either slow corner, so the flow_setup row stays open. The same run's worst setup slack by path:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Path
+     - ss_100C_1v60, ns
+     - ss_n40C_1v60, ns
+   * - Loop filter registers to the control sets (clk125)
+     - -1.463
+     - -2.637
+   * - Vote registers to the clk125 registers
+     - -0.455
+     - -1.065
+   * - Pair registers to the half-word count (clk250)
+     - -0.265
+     - -0.964
+   * - Register port to the control sets
+     - 0.304
+     - -0.498
+   * - d and e to the pair registers
+     - 0.114
+     - -0.227
+   * - clk125 registers to the outputs
+     - 0.688
+     - 0.166
+
+The loop path is about 30 cells deep. It holds the phase step, the targets and steps of both control sets, the set decode and the vote's select in one word clock, because the loop updates once a word. The vote chain has two clk250 stages after the pair registers, and a third would land the code past the limit of 4 clk250 cycles. The cells of sky130hd are about a quarter slower at ss_n40C_1v60 than at ss_100C_1v60 on these paths.
+
+The run took 1138 CPU seconds on one core (detailed routing 755 s, global routing 175 s of which pin access 158 s, clock tree synthesis and its repair 104 s). The bench's time-out is set for a machine of 2 cores.

@@ -76,7 +76,7 @@ The lane's codes come from the logic. At each corner the lane bench builds the m
 | Lock time, worst of 32 start phases, us (stretch, at most 4) | 1.173 | 1.189 | 1.189 | 1.172 |
 | BER estimate while tracking a 0.5 % down-spread, log10 (stretch, at most -12) | -40 | -40 | -40 | -40 |
 
-Every BER estimate assumes the slicer noise and clock jitter of its corner as listed, a sampler offset of 30 mV at 3 sigma on its worse side (the specification's limit, not measured in the same run), and random data with the corner's ISI. -40 is the floor that the estimate prints. The loop's tracking error at ss_cold grew from 170.8 ps pp on the schematic interpolator to 223.1 on the extracted one (`doc/changes.rst`, Schematic to extracted), and the margin there is still 149.4 ps.
+The model figures above were taken with a loop latency of 3 clk250 cycles. With the present 4, the model bench at tt alone (extracted interpolator) gives 1.594 UIpp of jitter tolerance, 184.4 ps pp of tracking error, a margin of 195.8 ps and a lock time of 1.221 µs, and the other corners are not rerun yet. Every BER estimate assumes the slicer noise and clock jitter of its corner as listed, a sampler offset of 30 mV at 3 sigma on its worse side (the specification's limit, not measured in the same run), and random data with the corner's ISI. -40 is the floor that the estimate prints. The loop's tracking error at ss_cold grew from 170.8 ps pp on the schematic interpolator to 223.1 on the extracted one (`doc/changes.rst`, Schematic to extracted), and the margin there is still 149.4 ps.
 
 ### Clock path, interpolator, sampler and pads (transistors, the interpolator extracted)
 
@@ -116,10 +116,10 @@ The pi_cell row belongs to `signoff/pi.toml`, which judges the drawn cell alone:
 | Failed cases (0) | 0 |
 | Cases (at least 6) | 43 |
 | Outputs unknown while reset is asserted with every other input unknown (0) | 0 |
-| clk250 cycles from edge bits entering to the new control set (at most 4) | 3 |
+| clk250 cycles from edge bits entering to the new control set (at most 4) | 4 |
 | Worst time from the clk250 edge that takes a word's first half to the word register, ns | 4.06 |
 
-`make synth` maps rx_logic to 3033 sky130_fd_sc_hd cells with 277 flip-flops and no latch. The logic's OpenROAD flow is not built yet, so its slack rows stand in `signoff/pending`.
+`make synth` maps rx_logic to 3267 sky130_fd_sc_hd cells with 295 flip-flops and no latch. The flow bench (`make flow`) routes the logic with OpenROAD-flow-scripts with no routing violation and meets hold at every corner (0.081 ns at worst, ff_n40C_1v95), but setup misses by 1.463 ns at ss_100C_1v60 and 2.637 ns at ss_n40C_1v60 on the path from the loop filter to the control sets, so flow_setup stands in `signoff/pending` (`doc/logic.rst`, Flow). The pair counts that the flow needed at the input put the loop latency at 4 clk250 cycles, the limit.
 
 ![Bathtub at tt](doc/img/bathtub_tt.png)
 ![Training at tt](doc/img/training_tt.png)
@@ -128,7 +128,7 @@ The pi_cell row belongs to `signoff/pi.toml`, which judges the drawn cell alone:
 
 The project is judged by `signoff`, a sign-off command installed on the design machines. The project needs it and does not contain it. `signoff run signoff/lane.toml` runs every bench of the lane at the corners tt, ss_hot, ss_cold and ff_cold and holds each figure to the specification's limits, which are locked in `signoff/lane.limits.toml`. `signoff run signoff/pi.toml` judges the drawn interpolator: DRC, LVS, extraction and its own bench at the same corners, against `signoff/pi.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not met yet, parts not built yet, and faults not written yet, each with its best figure or its reason. Both configurations end OPEN today.
 
-With `--release`, nothing may stand open. The rows that would still block it are flow_setup, flow_hold and flow_routing (no flow yet), pi_cell_step (52.7 ps at ff_cold against 50), and the four planted faults, which are not written yet. A review would also hold the narrowest clock pulse at ss_cold: it is met on the extraction's capacitance (402.8 ps against 400), but with wire resistance extracted too it reads 383.6 ps over pi_step's three worst rounds, which `signoff/pending` records. The whole sign-off took 98.9 CPU minutes in the last clean-clone run (17.0 minutes on 8 cores), within the 100 CPU minutes that a CI machine of 2 cores needs. Three clean-clone runs of the same decks, with the same figures, took 109.4, 93.5 and 98.9, because the machine's speed varies by about 15 % from run to run. The budget is therefore not held reliably yet, and `signoff/pending` keeps it open with the attempts made so far.
+With `--release`, nothing may stand open. The rows that would still block it are flow_setup (-2.637 ns at ss_n40C_1v60), pi_cell_step (52.7 ps at ff_cold against 50), and the four planted faults, which are not written yet. A review would also hold the narrowest clock pulse at ss_cold: it is met on the extraction's capacitance (402.8 ps against 400), but with wire resistance extracted too it reads 383.6 ps over pi_step's three worst rounds, which `signoff/pending` records. The whole sign-off took 98.9 CPU minutes in the last clean-clone run (17.0 minutes on 8 cores), within the 100 CPU minutes that a CI machine of 2 cores needs. Three clean-clone runs of the same decks, with the same figures, took 109.4, 93.5 and 98.9, because the machine's speed varies by about 15 % from run to run. The budget is therefore not held reliably yet, and `signoff/pending` keeps it open with the attempts made so far.
 
 ## Use
 
@@ -141,6 +141,7 @@ You need ngspice (45), the SKY130 kit under `$PDK_ROOT`, `signoff`, GNU make, Ic
 | `make logic` | Runs the logic testbench (every `tests/logic/tb_*.py` case in Icarus under cocotb). |
 | `make plant` | Runs the model bench at tt, keeps its plant as `tests/cases/plant_tt.json` for the logic testbench, and redraws the bathtub and training plots. |
 | `make synth` | Synthesises rx_logic to sky130_fd_sc_hd cells with Yosys, checks for latches and multiple drivers, and prints the cell count. |
+| `make flow` | Runs the flow bench: synthesis, OpenROAD-flow-scripts from floorplan to detailed routing, and timing of the routed logic at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95, in `build/flow`. |
 | `make BENCH` | Runs one bench at tt through `signoff sim` (channel, term, sampler_offset, sampler_timing, pi, pi_step, demux, ctle_ac, afe_pulse). |
 | `make plots` | Redraws the channel-loss plot. |
 | `make layout` | Draws the interpolator with Magic from `layout/pi.tcl` into `build/layout/pi.gds` and prints Magic's DRC count. |
@@ -153,7 +154,7 @@ You need ngspice (45), the SKY130 kit under `$PDK_ROOT`, `signoff`, GNU make, Ic
 | `cells/` | One leaf block a file (rx_term, rx_bias, ctle_stage, strongarm, sr_latch, demux4, clkdiv, clkbuf, pi, c2mos) and the hierarchy files rx_afe, rx_clocks, rx_slice and rx_lane, which only instantiate leaves. |
 | `layout/` | The interpolator's Magic script, drawn from the kit's device generators, and the script that plots its GDS. |
 | `rtl/` | The receiver logic, one module a file, with rx_logic on top. |
-| `flow/` | The Yosys synthesis script. |
+| `flow/` | The Yosys synthesis script, and the OpenROAD flow's configuration, constraints, driver script and timing script. |
 | `benches/` | ngspice decks, one a bench, and the command benches (lane and model, pi, pi_step, pi_cell, channel, logic). |
 | `channel/` | The board-trace model, its generator and its analysis. |
 | `boreal/` | Python: the block simulations, the lane's check and eye, the model (pulse and peak distortion, statistical eye, budget, loop, plant, jitter tolerance, noise) and the lock run of the logic. |
