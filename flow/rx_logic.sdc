@@ -56,6 +56,8 @@ set_output_delay -clock clk125 -max 3.161 $control_ports
 set_output_delay -clock clk125 -min 0.0 $control_ports
 
 # Word and status
+# The host takes these on its own clk125 flops, and half the word clock is
+# left to its route and logic.
 set host_ports [get_ports {word[*] word_valid reg_rdata[*] locked lock_fail}]
 set_output_delay -clock clk125 -max 4.0 $host_ports
 set_output_delay -clock clk125 -min 0.0 $host_ports
