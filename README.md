@@ -132,7 +132,7 @@ With `--release`, nothing may stand open. The rows that would still block it are
 
 ## Use
 
-You need ngspice (45), the SKY130 kit under `$PDK_ROOT`, `signoff`, GNU make, Icarus Verilog, Yosys, Magic, Netgen, KLayout and Python 3 with numpy, matplotlib, pytest and cocotb (`.ci/run` installs the Python packages).
+You need ngspice (45), the SKY130 kit under `$PDK_ROOT`, `signoff`, GNU make, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD, Magic, Netgen, KLayout and Python 3 with numpy, matplotlib, pytest and cocotb (`.ci/run` installs the Python packages).
 
 | Command | What it does |
 |---|---|
