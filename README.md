@@ -76,7 +76,7 @@ The lane's codes come from the logic. At each corner the lane bench builds the m
 | Lock time, worst of 32 start phases, us (stretch, at most 4) | 1.173 | 1.189 | 1.189 | 1.172 |
 | BER estimate while tracking a 0.5 % down-spread, log10 (stretch, at most -12) | -40 | -40 | -40 | -40 |
 
-The model figures above were taken with a loop latency of 3 clk250 cycles. With the present 4, the model bench at tt alone (extracted interpolator) gives 1.594 UIpp of jitter tolerance, 184.4 ps pp of tracking error, a margin of 195.8 ps and a lock time of 1.221 µs, and the other corners are not rerun yet. Every BER estimate assumes the slicer noise and clock jitter of its corner as listed, a sampler offset of 30 mV at 3 sigma on its worse side (the specification's limit, not measured in the same run), and random data with the corner's ISI. -40 is the floor that the estimate prints. The loop's tracking error at ss_cold grew from 170.8 ps pp on the schematic interpolator to 223.1 on the extracted one (`doc/changes.rst`, Schematic to extracted), and the margin there is still 149.4 ps.
+The model figures above were taken with a loop latency of 3 clk250 cycles. With the present 4, the model bench (extracted interpolator) gives at tt 1.594 UIpp of jitter tolerance, 184.4 ps pp of tracking error, a margin of 195.8 ps and a lock time of 1.221 µs, and at ss_cold 1.531 UIpp, 205.6 ps pp, 166.9 ps and 1.237 µs. ss_hot and ff_cold are not rerun yet. Every BER estimate assumes the slicer noise and clock jitter of its corner as listed, a sampler offset of 30 mV at 3 sigma on its worse side (the specification's limit, not measured in the same run), and random data with the corner's ISI. -40 is the floor that the estimate prints. The loop's tracking error at ss_cold grew from 170.8 ps pp on the schematic interpolator to 223.1 on the extracted one (`doc/changes.rst`, Schematic to extracted), and the margin there is still 149.4 ps.
 
 ### Clock path, interpolator, sampler and pads (transistors, the interpolator extracted)
 
