@@ -130,7 +130,7 @@ Logic timing
 These were met taking rx_logic through the stock OpenROAD flow (*Receiver logic*, Flow). Estimates named below size the synthesised netlist in OpenROAD at the three Liberty corners with ideal clocks and no wires. Flow runs time the routed database.
 
 Half-word count too late for its input
-   The demux word settles about 2 ns before the clk250 edge that takes it, and the count of its eight edge bits went straight into the count register. The first routed run (the RTL before this fix) missed on that path by 2.65 ns at ss_100C_1v60 and 3.37 ns at ss_n40C_1v60. The pair counts are now registered at the input and summed a clk250 cycle later, so an edge bit reaches the control register one clk250 cycle later, 4 cycles in the logic bench against the limit of 4. The loop model follows the RTL. At tt (model bench, extracted interpolator) jitter tolerance went from 1.625 to 1.594 UIpp, the loop's tracking error at 1 UIpp and 1 MHz from 146.5 to 184.4 ps pp, the timing margin from 233.8 to 195.8 ps, and the worst lock time from 1.173 to 1.221 µs. At ss_cold jitter tolerance went from 1.625 to 1.531 UIpp and the lock time from 1.189 to 1.237 µs, while the tracking error read 205.6 ps pp against 223.1 and the margin 166.9 ps against 149.4. The tracking error now exceeds the budget's 170 ps at both corners, and the margin still holds.
+   The demux word settles about 2 ns before the clk250 edge that takes it, and the count of its eight edge bits went straight into the count register. The first routed run (the RTL before this fix) missed on that path by 2.65 ns at ss_100C_1v60 and 3.37 ns at ss_n40C_1v60. The pair counts are now registered at the input and summed a clk250 cycle later, so an edge bit reaches the control register one clk250 cycle later, 4 cycles in the logic bench against the limit of 4. The loop model follows the RTL. At tt (model bench, extracted interpolator) jitter tolerance went from 1.625 to 1.594 UIpp, the loop's tracking error at 1 UIpp and 1 MHz from 146.5 to 184.4 ps pp, the timing margin from 233.8 to 195.8 ps, and the worst lock time from 1.173 to 1.221 µs. At ss_cold jitter tolerance went from 1.625 to 1.531 UIpp and the lock time from 1.189 to 1.237 µs, while the tracking error read 205.6 ps pp against 223.1 and the margin 166.9 ps against 149.4. The tracking error is above the budget's line of 170 ps at both corners, and the margin still holds.
 
 Stock synthesis slow on the loop
    The flow's own Yosys script left the path from the lock state through the loop filter to the edge control set at -5.50 ns at ss_n40C_1v60 in the estimate, against -2.02 ns for the netlist of ``flow/synth.tcl``. The flow now starts from that netlist.
