@@ -6,17 +6,21 @@ module rx_loop_filter (
     input  logic              vote_up,
     input  logic              vote_down,
     input  logic [1:0]        state,
+    input  logic [1:0]        state_up,
+    input  logic [1:0]        state_down,
+    input  logic [1:0]        state_hold,
     input  logic              restart,
     input  logic              override,
     input  logic [4:0]        override_code,
-    input  logic [9:0]        kp_acq,
-    input  logic [9:0]        kp_trk,
+    input  logic [9:0]        kp_acq_next,
+    input  logic [9:0]        kp_trk_next,
     input  logic [7:0]        ki,
     output logic [12:0]       phase,
     output logic signed [9:0] integral,
-    output logic [4:0]        target_down,
-    output logic [4:0]        target_hold,
-    output logic [4:0]        target_up
+    output logic [9:0]        kp,
+    output logic              over_up,
+    output logic              under_down,
+    output logic [4:0]        override_next
 );
 
     localparam logic [1:0] ACQUIRE = 2'd0;
@@ -25,8 +29,6 @@ module rx_loop_filter (
     logic signed [11:0] gain;
     logic signed [11:0] integral_wide;
     logic [12:0]        integral_phase;
-    logic               over_up;
-    logic               under_down;
     logic [12:0]        sum_up;
     logic [12:0]        sum_down;
     logic [12:0]        phase_up;
@@ -38,7 +40,6 @@ module rx_loop_filter (
     logic signed [9:0]  integral_down;
     logic [4:0]         code_now;
     logic [4:0]         distance;
-    logic [4:0]         override_next;
     logic [12:0]        next_up;
     logic [12:0]        next_hold;
     logic [12:0]        next_down;
@@ -46,7 +47,26 @@ module rx_loop_filter (
     logic signed [9:0]  next_integral_hold;
     logic signed [9:0]  next_integral_down;
 
-    assign gain           = (state == ACQUIRE) ? {2'b0, kp_acq} : {2'b0, kp_trk};
+    // Gain of the state in effect
+    // It is registered with the state, because the state decode and the
+    // choice between the two gains would otherwise lead every adder below.
+    // The reset value is KP_ACQ's, as the sequencer starts in acquire.
+    function automatic logic [9:0] gain_of(input logic [1:0] next_state);
+        return (next_state == ACQUIRE) ? kp_acq_next : kp_trk_next;
+    endfunction
+
+    always_ff @(posedge clk125 or negedge rst125_n) begin
+        if (!rst125_n)
+            kp <= 10'd512;
+        else if (vote_up)
+            kp <= gain_of(state_up);
+        else if (vote_down)
+            kp <= gain_of(state_down);
+        else
+            kp <= gain_of(state_hold);
+    end
+
+    assign gain           = {2'b0, kp};
     assign integral_wide  = {{2{integral[9]}}, integral};
     assign integral_phase = {{3{integral[9]}}, integral};
 
@@ -106,10 +126,6 @@ module rx_loop_filter (
             next_integral_down = integral_down;
         end
     end
-
-    assign target_up   = next_up[12:8];
-    assign target_hold = next_hold[12:8];
-    assign target_down = next_down[12:8];
 
     // Let the vote select
     always_ff @(posedge clk125 or negedge rst125_n) begin
