@@ -56,17 +56,17 @@ The plan was reviewed against the specification before any design work, by revie
      - high
      - ss at -40 °C, the highest-threshold point of the range, was judged by no row.
      - The corner ss_cold is added, and the flow times at ss_n40C_1v60 too.
-     - Every row runs at ss_cold in ``signoff run``. Pending: the flow rows.
+     - Every row runs at ss_cold in ``signoff run``, and the flow bench times the routed logic at ss_n40C_1v60 beside ss_100C_1v60 and ff_n40C_1v95. Pending: flow_setup, which misses at both slow corners (DR1).
    * - DR10
      - high
      - Nothing checks the transistor edge path, so a reversed edge bus leaves every data row met.
      - The lane compares each edge sample lying between two equal sent bits.
-     - Rows edge_errors and edge_bits at every corner. The lane comparison's unit tests reverse and swap the edge bus on a synthetic lane and see edge errors. Pending: the planted fault that reverses the edge bus in the circuit.
+     - Rows edge_errors and edge_bits at every corner, and edge_errors_tt at tt alone. The lane comparison's unit tests reverse and swap the edge bus on a synthetic lane and see edge errors. The planted fault ``tests/faults/edge_bus_reversed.patch`` reverses both edge buses where rx_lane joins its slices, and ``signoff run`` must see edge_errors_tt fail (69 edge errors in 127 at tt when the patched lane was run with ``signoff sim``).
    * - DR11
      - medium
      - clk125 trails clk250 by one divider stage, which the half-word to word path loses from its hold margin.
      - The half-word register loads only on the clk250 edge between two clk125 edges, and the SDC gives clk125 its measured skew. The divider now retimes both to clk_d (R2-3), which shrinks that skew.
-     - The logic bench's ``word_order_after_reset`` cases release reset at 8 points across both phases of clk125 mid-run and check the word order against the half-words sent. Pending: flow_hold row.
+     - The logic bench's ``word_order_after_reset`` cases release reset at 8 points across both phases of clk125 mid-run and check the word order against the half-words sent. The SDC gives clk125 the skew that the lane's timing run measures, and the flow bench meets flow_hold at the three Liberty corners.
    * - R2-1
      - high
      - The model picking a new edge offset at each corner gives figures that a shipped part, running the reset default, can't reach.
@@ -76,7 +76,7 @@ The plan was reviewed against the specification before any design work, by revie
      - high
      - The interpolator rows and the eye height bind on the extracted interpolator, but one configuration of kind models judges them on the schematic.
      - A configuration of kind analog for pi with DRC, LVS and its row on the extracted netlist, and the lane instantiating that netlist in both positions.
-     - ``signoff run signoff/pi.toml`` at every corner: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the row pi_cell_step on the extracted cell alone (bench pi_cell). In ``signoff/lane.toml`` the pi carries its layout key, so the lane (both interpolators), model, pi and pi_step benches simulate the extracted netlist, and the rows pi_monotonic, pi_inl, pi_step, pi_min_pulse, pi_slips, eye_height, prbs_errors and edge_errors are judged on it. In the last clean-clone run all of them are met at the four corners, and pi_cell_step misses at ff_cold (52.7 ps against 50), which the pending list carries with its attempts.
+     - ``signoff run signoff/pi.toml`` at every corner: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the row pi_cell_step on the extracted cell alone (bench pi_cell). In ``signoff/lane.toml`` the pi carries its layout key, so the lane (both interpolators), model, pi and pi_step benches simulate the extracted netlist, and the rows pi_monotonic, pi_inl, pi_step, pi_min_pulse, pi_slips, eye_height, prbs_errors and edge_errors are judged on it. The cell bench drives the cell from the lane's four clock buffers, each loaded by the second interpolator as in the lane (*Design failures*, Extracted interpolator). The planted fault ``tests/faults/pi_missing_via3.patch`` drops the via3 of each Q steering capacitor in ``layout/pi.tcl``, and LVS of ``signoff/pi.toml`` must fail on it.
    * - R2-3
      - high
      - One clk250 edge rippled through two TSPC stages can't capture four demuxes whose data change 250 ps apart at every corner.
