@@ -72,3 +72,32 @@ layout:
 # Interpolator layout plot
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/pi.gds doc/img/pi_layout.png
+
+.PHONY: crossed crossed-runs crossed-table
+
+# Crossed corners, outside CI: each block's shortest bench once at every
+# corner of signoff/crossed/crossed.toml, two simulations at a time
+CROSSED_CONFIG := signoff/crossed/crossed.toml
+CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_rclow_hot,ss_rclow_cold,ff_rchigh_cold,ff_rchigh_hot
+CROSSED_BENCHES := term ctle_ac afe_pulse sampler_timing demux pi pi_cell
+
+crossed: crossed-runs
+	$(MAKE) crossed-table
+
+# A bench that fails still leaves its lines, so signoff's status is not checked here
+crossed-runs: layout
+	rm -rf build/crossed
+	mkdir -p build/crossed
+	git rev-parse --short HEAD > build/crossed/commit
+	git status --porcelain --untracked-files=no -- signoff cells benches boreal layout >> build/crossed/commit
+	for bench in $(CROSSED_BENCHES); do \
+	  echo "crossed: $$bench"; \
+	  /usr/bin/time -f "%U %S %e" -o build/crossed/$$bench.time \
+	    $(SIGNOFF) sim $(CROSSED_CONFIG) $$bench --corner $(CROSSED_CORNERS) -j 2 --out build/crossed/$$bench \
+	    > build/crossed/$$bench.txt 2>&1; \
+	  cat build/crossed/$$bench.txt; \
+	done
+
+# Table of the last runs, each figure against its limit
+crossed-table:
+	$(PYTHON) -m boreal.crossed $(CROSSED_CONFIG) build/crossed doc/sweeps/crossed $(CROSSED_BENCHES)
