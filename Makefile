@@ -73,22 +73,26 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/pi.gds doc/img/pi_layout.png
 
-.PHONY: crossed crossed-runs crossed-table
+.PHONY: crossed crossed-runs crossed-pi-step crossed-table
 
 # Crossed corners, outside CI: each block's shortest bench once at every
-# corner of signoff/crossed/crossed.toml, two simulations at a time
+# corner of signoff/crossed/crossed.toml, two simulations at a time, and
+# pi_step at the corner where the pi and pi_cell benches read the largest steps
 CROSSED_CONFIG := signoff/crossed/crossed.toml
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,ss_rclow_hot,ss_rclow_cold,ff_rchigh_cold,ff_rchigh_hot
 CROSSED_BENCHES := term ctle_ac afe_pulse sampler_timing demux pi pi_cell
+CROSSED_STEP_CORNER := ss_rclow_hot
 
-crossed: crossed-runs
+crossed:
+	$(MAKE) crossed-runs
+	$(MAKE) crossed-pi-step
 	$(MAKE) crossed-table
 
 # A bench that fails still leaves its lines, so signoff's status is not checked here
 crossed-runs: layout
 	rm -rf build/crossed
 	mkdir -p build/crossed
-	git rev-parse --short HEAD > build/crossed/commit
+	echo "$$(git rev-parse --short HEAD) crossed-runs" > build/crossed/commit
 	git status --porcelain --untracked-files=no -- signoff cells benches boreal layout >> build/crossed/commit
 	for bench in $(CROSSED_BENCHES); do \
 	  echo "crossed: $$bench"; \
@@ -98,6 +102,16 @@ crossed-runs: layout
 	  cat build/crossed/$$bench.txt; \
 	done
 
+crossed-pi-step: layout
+	mkdir -p build/crossed
+	echo "$$(git rev-parse --short HEAD) crossed-pi-step" > build/crossed/pi_step.commit
+	git status --porcelain --untracked-files=no -- signoff cells benches boreal layout >> build/crossed/pi_step.commit
+	/usr/bin/time -f "%U %S %e" -o build/crossed/pi_step.time \
+	  $(SIGNOFF) sim $(CROSSED_CONFIG) pi_step --corner $(CROSSED_STEP_CORNER) -j 1 --out build/crossed/pi_step \
+	  > build/crossed/pi_step.txt 2>&1; \
+	cat build/crossed/pi_step.txt
+
 # Table of the last runs, each figure against its limit
 crossed-table:
-	$(PYTHON) -m boreal.crossed $(CROSSED_CONFIG) build/crossed doc/sweeps/crossed $(CROSSED_BENCHES)
+	$(PYTHON) -m boreal.crossed $(CROSSED_CONFIG) build/crossed doc/sweeps/crossed \
+	  $(CROSSED_BENCHES) pi_step@$(CROSSED_STEP_CORNER)

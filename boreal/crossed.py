@@ -128,15 +128,40 @@ def judge(figure, values, corner, limits):
     return row["name"], row["min"], row["max"], status, margin
 
 
+def bench_corners(spec, corners):
+    """Bench name and corners of 'NAME' (every corner) or 'NAME@A+B'."""
+    name, _, wanted = spec.partition("@")
+    if not wanted:
+        return name, corners
+    by_name = {corner["name"]: corner for corner in corners}
+    missing = [item for item in wanted.split("+") if item not in by_name]
+    if missing:
+        raise ValueError(f"{spec}: corners not in the configuration: {missing}")
+    return name, [by_name[item] for item in wanted.split("+")]
+
+
+def read_provenance(text, path):
+    """'make TARGET at commit X' from a record of the commit, the target and any uncommitted changes."""
+    lines = [line for line in text.split("\n") if line.strip()]
+    fields = lines[0].split() if lines else []
+    if len(fields) != 2 or not re.fullmatch(r"[0-9a-f]{7,40}", fields[0]):
+        raise ValueError(f"{path} does not start with 'COMMIT TARGET'")
+    provenance = f"``make {fields[1]}`` at commit {fields[0]}"
+    if len(lines) > 1:
+        provenance += f" with uncommitted changes to {', '.join(line.split()[-1] for line in lines[1:])}"
+    return provenance
+
+
 def reduce_runs(benches, corners, outputs, limits):
     """One record per figure, and one per failed or absent run."""
     records = []
     for bench in benches:
         runs = outputs[bench]["runs"]
-        unknown = set(runs) - {corner["name"] for corner in corners}
+        own = outputs[bench].get("corners", corners)
+        unknown = set(runs) - {corner["name"] for corner in own}
         if unknown:
-            raise ValueError(f"{bench}: corners not in the configuration: {sorted(unknown)}")
-        for corner in corners:
+            raise ValueError(f"{bench}: corners not asked of this bench: {sorted(unknown)}")
+        for corner in own:
             base = {"bench": bench, "corner": corner["name"], "process": corner["process"],
                     "vdd": corner["vdd"], "temp": corner["temp"], "rc": corner["rc"]}
             run = runs.get(corner["name"], "no line printed for this run")
@@ -206,12 +231,11 @@ def grid(header, rows):
     return lines
 
 
-def write_rst(records, benches, corners, outputs, provenance, path):
-    names = [corner["name"] for corner in corners]
+def write_rst(records, benches, corners, outputs, path):
     lines = [f".. Written by make crossed-table (python3 -m boreal.crossed) with {path.with_suffix('.csv').name},",
-             "   from the runs of make crossed-runs. Do not edit.", "",
+             "   from the runs of make crossed. Do not edit.", "",
              "Crossed corners", "===============", "",
-             f"Each block's shortest bench, run once at each corner below by {provenance}.",
+             "Each block's shortest bench is run once at each corner below, outside CI, by ``make crossed``.",
              "The interpolator is the drawn cell's extracted netlist (wiring capacitance) wherever a bench holds it,",
              "and the other blocks are schematics. A figure is marked where the locked limits of the lane or",
              "the drawn interpolator name it and it misses, with the distance to the limit.", ""]
@@ -221,7 +245,8 @@ def write_rst(records, benches, corners, outputs, provenance, path):
     missed = [record for record in records if record["status"] in ("miss", "stretch miss")]
     cpu = sum(output["cpu_s"] for output in outputs.values())
     stretch = len([record for record in missed if record["status"] == "stretch miss"])
-    lines += [f"The {len(benches) * len(corners)} runs took {cpu:.0f} CPU seconds. Failed runs or figures: {len(failed)}.",
+    count = sum(len(outputs[bench]["corners"]) for bench in benches)
+    lines += [f"The {count} runs took {cpu:.0f} CPU seconds. Failed runs or figures: {len(failed)}.",
               f"Figures past a limit: {len(missed)}, of which {stretch} on a stretch row.", ""]
     for record in failed + missed:
         what = record["figure"] or record["note"]
@@ -238,11 +263,13 @@ def write_rst(records, benches, corners, outputs, provenance, path):
     # One table for each bench
     for bench in benches:
         note, cpu, wall = (outputs[bench][key] for key in ("note", "cpu_s", "wall_s"))
+        names = [corner["name"] for corner in outputs[bench]["corners"]]
         title = f"Bench {bench}"
         lines += [title, "-" * len(title), ""]
+        lines += [f"Run by {outputs[bench]['provenance']}, {cpu:.0f} CPU seconds and {wall:.0f} s of wall time "
+                  f"over {len(names)} corner{'s' if len(names) > 1 else ''}.", ""]
         if note:
             lines += [f"signoff reports: {note}", ""]
-        lines += [f"{cpu:.0f} CPU seconds and {wall:.0f} s of wall time over the {len(corners)} corners.", ""]
         mine = [record for record in records if record["bench"] == bench]
         figures = list(dict.fromkeys(record["figure"] for record in mine if record["figure"]))
         rows = []
@@ -271,41 +298,41 @@ def write_rst(records, benches, corners, outputs, provenance, path):
 
 def main(argv):
     if len(argv) < 4:
-        print("usage: python3 -m boreal.crossed CONFIG RUNS_FOLDER OUTPUT_STEM BENCH...", file=sys.stderr)
+        print("usage: python3 -m boreal.crossed CONFIG RUNS_FOLDER OUTPUT_STEM BENCH[@CORNER+CORNER]...",
+              file=sys.stderr)
         return 2
-    config, folder, stem, benches = Path(argv[0]), Path(argv[1]), Path(argv[2]), argv[3:]
+    config, folder, stem, specs = Path(argv[0]), Path(argv[1]), Path(argv[2]), argv[3:]
 
-    # Read the corners, limits and provenance
+    # Read the corners and limits
     corners = read_corners(config)
     limits = read_limits(LIMIT_FILES)
-    commit_lines = (folder / "commit").read_text().split("\n")
-    commit = commit_lines[0].strip()
-    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
-        raise ValueError(f"{folder / 'commit'} does not start with a commit")
-    changed = [line for line in commit_lines[1:] if line.strip()]
-    provenance = f"``make crossed-runs`` at commit {commit}"
-    if changed:
-        provenance += f" with uncommitted changes to {', '.join(line.split()[-1] for line in changed)}"
 
-    # Read each bench's output and time
+    # Read each bench's output, time and commit
     outputs = {}
-    for bench in benches:
+    names = []
+    for spec in specs:
+        bench, own = bench_corners(spec, corners)
         print(f"crossed: reading {bench}", flush=True)
         runs, note = parse_bench((folder / f"{bench}.txt").read_text(), bench)
         cpu, wall = parse_time((folder / f"{bench}.time").read_text())
-        outputs[bench] = {"runs": runs, "note": note, "cpu_s": cpu, "wall_s": wall}
-    records = reduce_runs(benches, corners, outputs, limits)
+        commit = folder / f"{bench}.commit"
+        if not commit.exists():
+            commit = folder / "commit"
+        outputs[bench] = {"runs": runs, "note": note, "cpu_s": cpu, "wall_s": wall, "corners": own,
+                          "provenance": read_provenance(commit.read_text(), commit)}
+        names.append(bench)
+    records = reduce_runs(names, corners, outputs, limits)
 
     # Write the table
     stem.parent.mkdir(parents=True, exist_ok=True)
     write_csv(records, stem.with_suffix(".csv"))
-    write_rst(records, benches, corners, outputs, provenance, stem.with_suffix(".rst"))
+    write_rst(records, names, corners, outputs, stem.with_suffix(".rst"))
     failed = [record for record in records if record["status"] == "failed"]
     missed = [record for record in records if record["status"] == "miss"]
     for record in failed + missed + [record for record in records if record["status"] == "stretch miss"]:
         print(f"crossed: {record['status']}: {record['bench']} {record['corner']} "
               f"{record['figure'] or record['note']} {shown(record['value'])}")
-    print(f"crossed_runs = {len(benches) * len(corners)}")
+    print(f"crossed_runs = {sum(len(output['corners']) for output in outputs.values())}")
     print(f"crossed_failed = {len(failed)}")
     print(f"crossed_misses = {len(missed)}")
     print(f"crossed_cpu_s = {sum(output['cpu_s'] for output in outputs.values()):.0f}")

@@ -148,8 +148,8 @@ def test_failed_and_absent_runs_are_kept(corners, limits):
 
 def test_a_corner_outside_the_configuration_fails(corners, limits):
     print("reducing a run at an unknown corner")
-    outputs = {"term": {"runs": {"tt": {"r_ohm": 50.0}}, "note": None, "cpu_s": 1.0, "wall_s": 1.0}}
-    with pytest.raises(ValueError, match="not in the configuration"):
+    outputs = {"term": {"runs": {"tt": {"r_ohm": (50.0, 50.0)}}, "note": None, "cpu_s": 1.0, "wall_s": 1.0}}
+    with pytest.raises(ValueError, match="not asked of this bench"):
         crossed.reduce_runs(["term"], corners, outputs, limits)
 
 
@@ -174,6 +174,54 @@ def test_whole_reduction_writes_both_files_and_fails(tmp_path, monkeypatch):
     assert "commit abc1234" in text
     assert "51.25 (miss by 1.25)" in text
     assert "At ss_rclow_hot the run failed: ngspice: exit code 1" in text
+
+
+def test_a_bench_at_some_corners_with_its_own_commit(tmp_path, monkeypatch):
+    print("reducing a bench run at one corner")
+    folder = tmp_path / "runs"
+    shutil.copytree(CASES, folder)
+    (folder / "pi.commit").write_text("def5678 crossed-pi-step\n")
+    monkeypatch.chdir(ROOT)
+    crossed.main([str(CONFIG), str(folder), str(tmp_path / "crossed"), "term", "pi@ss_cold_hv+ff_hot_lv"])
+    with open(tmp_path / "crossed.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert {row["corner"] for row in rows if row["bench"] == "pi"} == {"ss_cold_hv", "ff_hot_lv"}
+    assert not [row for row in rows if row["bench"] == "pi" and row["status"] == "failed"]
+    text = (tmp_path / "crossed.rst").read_text()
+    assert "Run by ``make crossed-pi-step`` at commit def5678" in text
+    assert "Run by ``make crossed-runs`` at commit abc1234" in text
+
+
+def test_a_run_at_a_corner_not_asked_fails(corners, limits):
+    print("reducing a run outside the bench's corners")
+    name, own = crossed.bench_corners("term@ss_cold_hv", corners)
+    outputs = {name: {"runs": {"ff_hot_lv": {"r_ohm": (50.0, 50.0)}}, "note": None, "corners": own}}
+    with pytest.raises(ValueError, match="not asked of this bench"):
+        crossed.reduce_runs([name], corners, outputs, limits)
+
+
+@pytest.mark.parametrize("spec", ["pi@tt", "pi@ss_cold_hv+nokit", "pi@"])
+def test_a_corner_list_outside_the_configuration_fails(corners, spec):
+    print(f"reading bench spec {spec}")
+    if spec.endswith("@"):
+        assert crossed.bench_corners(spec, corners) == ("pi", corners)
+        return
+    with pytest.raises(ValueError, match="not in the configuration"):
+        crossed.bench_corners(spec, corners)
+
+
+@pytest.mark.parametrize("text", ["", "abc1234\n", "xyz crossed-runs\n", "abc1234 crossed runs\n"])
+def test_a_garbled_commit_record_fails(text):
+    print(f"reading commit record {text!r}")
+    with pytest.raises(ValueError, match="COMMIT TARGET"):
+        crossed.read_provenance(text, "commit")
+
+
+def test_uncommitted_changes_are_named():
+    print("reading a commit record with changes")
+    text = "abc1234 crossed-runs\n M cells/pi.sp\n"
+    assert crossed.read_provenance(text, "commit") == (
+        "``make crossed-runs`` at commit abc1234 with uncommitted changes to cells/pi.sp")
 
 
 def test_a_missing_bench_file_fails(tmp_path, monkeypatch):
