@@ -238,7 +238,8 @@ def write_rst(records, benches, corners, outputs, path):
              "Each block's shortest bench is run once at each corner below, outside CI, by ``make crossed``.",
              "The interpolator is the drawn cell's extracted netlist (wiring capacitance) wherever a bench holds it,",
              "and the other blocks are schematics. A figure is marked where the locked limits of the lane or",
-             "the drawn interpolator name it and it misses, with the distance to the limit.", ""]
+             "the drawn interpolator name it and it misses, with the distance to the limit. A bench run at",
+             "fewer corners, such as a long one at the corner where its block reads worst, lists only those.", ""]
 
     # Summary
     failed = [record for record in records if record["status"] == "failed"]

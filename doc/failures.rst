@@ -168,6 +168,14 @@ The drawn interpolator alone steps too far at ff_cold
 Wire resistance narrows the clock pulse
    The lane and both configurations take the extraction's wiring capacitance only. Extracted with wire resistance too, the interpolator alone steps 48.2 ps at ff_cold, within its limit, but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against 404.2 ps with capacitance only (limit 400). The extraction with resistance costs about 8 times the CPU of the cell. The lane stays on capacitance only, and the pending list carries the finding until the c2mos follows a code step faster.
 
+Crossed corners
+---------------
+
+The runs of ``make crossed-runs`` at commit 80f940b put each block's shortest bench at six corners that cross process, supply, temperature and the resistor and capacitor corner in ways that the locked corners leave out (schematics, the interpolator extracted). Their figures are in the sweep record *Crossed corners*.
+
+Termination outside 45 to 55 Ω at every crossed corner
+   The termination reads 41.9 Ω with ss transistors, low resistors and -40 °C, and 59.2 Ω with ff transistors, high resistors and 125 °C, against 42.1 to 59.0 Ω over the locked corners. The poly legs follow the resistor corner and the temperature, and the transistor corner and the supply move them by less than 0.5 Ω, so no crossing adds much to the locked spread. Open, as at the locked corners: only a trim of the poly legs can hold the stretch row.
+
 Sign-off runs
 -------------
 
