@@ -145,7 +145,7 @@ You need ngspice (45), the SKY130 kit under `$PDK_ROOT`, `signoff`, GNU make, Ic
 | `make plant` | Runs the model bench at tt, keeps its plant as `tests/cases/plant_tt.json` for the logic testbench, and redraws the bathtub and training plots. |
 | `make synth` | Synthesises rx_logic to sky130_fd_sc_hd cells with Yosys, checks for latches and multiple drivers, and prints the cell count. |
 | `make BENCH` | Runs one bench at tt through `signoff sim` (channel, term, sampler_offset, sampler_timing, pi, pi_step, demux, ctle_ac, afe_pulse). |
-| `make crossed` | Draws the interpolator, runs term, ctle_ac, afe_pulse, sampler_timing, demux, pi and pi_cell once at each corner of `signoff/crossed/crossed.toml` (process, supply, temperature and the resistor and capacitor corner crossed in ways that the locked corners leave out), two simulations at a time, and writes `doc/sweeps/crossed.csv` and `doc/sweeps/crossed.rst`. It takes about 50 CPU minutes and is not part of CI. `make crossed-table` rewrites the table from the last runs. |
+| `make crossed` | Draws the interpolator, runs term, ctle_ac, afe_pulse, sampler_timing, demux, pi and pi_cell once at each corner of `signoff/crossed/crossed.toml` (process, supply, temperature and the resistor and capacitor corner crossed in ways that the locked corners leave out), two simulations at a time, then pi_step at ss_rclow_hot, where the interpolator steps most, and writes `doc/sweeps/crossed.csv` and `doc/sweeps/crossed.rst`. It takes about 60 CPU minutes (35 minutes of wall time) and is not part of CI. `make crossed-table` rewrites the table from the last runs. |
 | `make plots` | Redraws the channel-loss plot. |
 | `make layout` | Draws the interpolator with Magic from `layout/pi.tcl` into `build/layout/pi.gds` and prints Magic's DRC count. |
 | `make layout-plot` | Draws the interpolator and redraws `doc/img/pi_layout.png` with KLayout's Python module (`$PYTHON_EXE`). |
