@@ -72,3 +72,52 @@ layout:
 # Interpolator layout plot
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/pi.gds doc/img/pi_layout.png
+
+.PHONY: grid jtol lane-long
+
+# Longer sweeps, each recorded in doc/sweeps with the commit that ran it.
+# The collector fails the target when a condition gave no value or missed a
+# limit, after it has written the results.
+SWEEPS := build/sweeps
+SWEEP_JOBS := 3
+REVISION = git describe --always --dirty
+
+# signoff sim of one bench for a sweep, timed and kept: sweep, bench, options
+sweep_sim = /usr/bin/time -a -f "$(2) %e %U %S" -o $(SWEEPS)/$(1)/time.txt \
+	$(SIGNOFF) sim $(CONFIG) $(2) -j $(SWEEP_JOBS) --out $(SWEEPS)/$(1)/$(2) $(3) 2>&1 | tee $(SWEEPS)/$(1)/$(2).log
+
+# Grid of process bases, supplies and temperatures
+GRID_CORNERS := tt,ss_hot,ff_cold
+GRID_VDD := 1.71,1.8,1.89
+GRID_TEMP := -40,0,27,85,125
+GRID_AT := --corner $(GRID_CORNERS) --at temp=$(GRID_TEMP) --at vdd=$(GRID_VDD)
+
+grid: layout
+	rm -rf $(SWEEPS)/grid
+	mkdir -p $(SWEEPS)/grid
+	$(REVISION) > $(SWEEPS)/grid/revision
+	$(call sweep_sim,grid,ctle_ac,$(GRID_AT))
+	$(call sweep_sim,grid,sampler_timing,$(GRID_AT) --at vsmall=0.005)
+	$(call sweep_sim,grid,pi,$(GRID_AT))
+	$(PYTHON) -m boreal.sweeps grid $(SWEEPS)/grid doc/sweeps --corners $(GRID_CORNERS) --vdd $(GRID_VDD) --temp=$(GRID_TEMP)
+
+# Model's jitter tolerance against SJ frequency at the four corners
+JTOL_CORNERS := tt,ss_hot,ss_cold,ff_cold
+JTOL_HZ := 100000,200000,500000,1000000,2000000,5000000,10000000,20000000
+
+jtol: layout
+	rm -rf $(SWEEPS)/jtol
+	mkdir -p $(SWEEPS)/jtol
+	$(REVISION) > $(SWEEPS)/jtol/revision
+	JTOL_SWEEP_HZ=$(JTOL_HZ) $(call sweep_sim,jtol,model,--corner $(JTOL_CORNERS))
+	$(PYTHON) -m boreal.sweeps jtol $(SWEEPS)/jtol doc/sweeps --corners $(JTOL_CORNERS) --hz $(JTOL_HZ)
+
+# Transistor lane at tt with a longer PRBS7 run, 1000 bits checked
+LANE_BITS := 1016
+
+lane-long: layout
+	rm -rf $(SWEEPS)/lane-long
+	mkdir -p $(SWEEPS)/lane-long
+	$(REVISION) > $(SWEEPS)/lane-long/revision
+	LANE_BITS=$(LANE_BITS) $(call sweep_sim,lane-long,lane,--corner tt)
+	$(PYTHON) -m boreal.sweeps lane-long $(SWEEPS)/lane-long doc/sweeps --corners tt --bits $(LANE_BITS)

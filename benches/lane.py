@@ -153,6 +153,7 @@ def main():
             "data_delay": logic["data_delay_s"], "aperture": blocks["aperture_s"]}
     figures = lanecheck.check_lane(cfg, bits, info)
     figures["latency_ns"] = figures["pad_to_capture_ns"] + logic["logic_word_ns"]
+    figures["bits_sent"] = len(bits)
     figures["lane_cpu_s"] = lane_cpu
     figures["cpu_s_per_bit"] = lane_cpu / lanecheck.BITS_SENT
     figures["total_cpu_s"] = cpu_seconds()

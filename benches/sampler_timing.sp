@@ -6,12 +6,14 @@
 * parameters
 * tdel places the input step against the clock edge at tedge (positive is later).
 * With search=0 the deck runs that one step and prints its decision, for a script
-* that does the search itself. rsrc stands for the CTLE's poly load.
-.param vcm=1.25 vstep=0.02 vtoggle=0 tdel=0 search=1
+* that does the search itself. rsrc stands for the CTLE's poly load. A vsmall
+* above 0 adds one run that times the decision at that input, for sweeps.
+.param vcm=1.25 vstep=0.02 vtoggle=0 tdel=0 search=1 vsmall=0
 .param rsrc=500 period=1n tedge=1.35n tbuf=50p
 .csparam supply={vdd}
 .csparam tdel={tdel}
 .csparam search={search}
+.csparam vsmall={vsmall}
 .csparam period={period}
 .csparam tedge={tedge}
 
@@ -70,6 +72,8 @@ let x = 0
 let xlo = 0
 let xhi = 0
 let clk_to_q_ps = 0
+let early = lo
+let tsmall = -1
 
 * decide once at tdel, or bisect between an early step (one) and a late step (zero)
 repeat $&runs
@@ -145,6 +149,32 @@ if search
     echo "sampler_timing: the decision did not change once inside the search window"
   end
   echo "i_avg_ua = $&i_avg_ua"
+end
+
+* clock to q at a small input that steps well before the edge
+if vsmall gt 0
+  alterparam vstep = $&vsmall
+  alterparam vtoggle = 0
+  alterparam tdel = $&early
+  reset
+  tran 5p 2.4n
+  let tclk = -1
+  let qbefore = 2
+  let qafter = 0
+  meas tran tclk when v(clk)=$&vhalf rise=1 from=$&window
+  let tbefore = tclk - 0.1 * period
+  let tafter = tclk + 0.9 * period
+  meas tran qbefore find v(q) at=$&tbefore
+  meas tran qafter find v(q) at=$&tafter
+  if (tclk gt 0) and (qbefore lt vhalf) and (qafter gt vhalf)
+    meas tran tsmall when v(q)=$&vhalf rise=1 from=$&tclk
+    let decision_ps = 1e12 * (tsmall - tclk)
+    let vsmall_mv = 1e3 * vsmall
+    echo "vsmall_mv = $&vsmall_mv"
+    echo "decision_ps = $&decision_ps"
+  else
+    echo "sampler_timing: no clean decision at the small input"
+  end
 end
 .endc
 

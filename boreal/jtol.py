@@ -1,5 +1,8 @@
 """Sinusoidal jitter tolerance from the closed loop and the statistical eye."""
 
+import math
+import os
+
 import numpy as np
 
 from boreal import loop, plant
@@ -19,6 +22,9 @@ SSC_DEVIATION = 0.005
 SSC_HZ = 33e3
 SSC_WORDS_EACH_SIDE = 300
 START_PHASES = 32
+
+# A sweep asks for more SJ frequencies through this variable, in Hz with commas
+SWEEP_VARIABLE = "JTOL_SWEEP_HZ"
 
 
 def start_phase(params, lock_delay, code=0):
@@ -71,6 +77,42 @@ def tolerance(params, lock_delay, delays, bathtub_ber, report=None, known=None, 
             report(f"SJ {amplitude:.3f} UIpp at 1 MHz: BER estimate {shown}, {assumed}")
         return ber <= TARGET_BER
     return search(passes)
+
+
+def tolerance_at(params, lock_delay, delays, bathtub_ber, sj_hz, report=None, assumed=""):
+    """Jitter tolerance (UIpp) at any SJ frequency, with the search and BER target of tolerance().
+
+    Below 1 MHz the window grows so that it holds as many SJ periods as at
+    1 MHz, because a window shorter than one period would miss the peaks of
+    the jitter. At 1 MHz this gives tolerance()'s figure.
+    """
+    window = max(WINDOW_WORDS, math.ceil(WINDOW_WORDS * SJ_HZ / sj_hz))
+
+    def passes(amplitude):
+        sample_delays, _ = track(params, lock_delay, amplitude, sj_hz=sj_hz, window_words=window)
+        ber = ber_with_tracking(delays, bathtub_ber, sample_delays)
+        if report:
+            shown = f"{ber:.3g}" if ber > 1e-40 else "below 1e-40"
+            report(f"SJ {amplitude:.3f} UIpp at {sj_hz / 1e6:g} MHz: BER estimate {shown}, {assumed}")
+        return ber <= TARGET_BER
+    return search(passes)
+
+
+def sweep_frequencies(environ=None):
+    """SJ frequencies (Hz) that JTOL_SWEEP_HZ asks for, none when it is unset or empty."""
+    text = (os.environ if environ is None else environ).get(SWEEP_VARIABLE, "").strip()
+    if not text:
+        return []
+    frequencies = []
+    for item in text.split(","):
+        try:
+            value = float(item)
+        except ValueError:
+            raise ValueError(f"{SWEEP_VARIABLE}: {item!r} is not a frequency") from None
+        if not math.isfinite(value) or value <= 0 or value != round(value):
+            raise ValueError(f"{SWEEP_VARIABLE}: {item!r} must be a whole number of Hz above 0")
+        frequencies.append(int(value))
+    return frequencies
 
 
 def ssc_tracking(params, lock_delay, delays, bathtub_ber, deviation=SSC_DEVIATION, frequency=SSC_HZ,

@@ -1,5 +1,6 @@
 """Transistor lane deck, word check and eye."""
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -15,9 +16,28 @@ MAX_LAG = 120
 # 6 ns of the operating point, and the trace adds 6.5 ns before the first
 # bit reaches the slicer. The tail lets the last checked bit reach its word.
 T_START = 8e-9
-BITS_SENT = 272
-BITS_CHECKED = 256
 PIPELINE_TAIL = 10e-9
+
+# Pattern length
+# CI sends 272 bits and checks 256. A longer sweep sets LANE_BITS, and the
+# last 16 bits sent stay unchecked to leave room for the alignment.
+BITS_VARIABLE = "LANE_BITS"
+DEFAULT_BITS = 272
+UNCHECKED_BITS = 16
+
+
+def bits_sent(environ=None):
+    """Bits the lane sends, from LANE_BITS when set."""
+    text = (os.environ if environ is None else environ).get(BITS_VARIABLE, "").strip()
+    if not text:
+        return DEFAULT_BITS
+    if not text.isdigit() or int(text) < DEFAULT_BITS:
+        raise ValueError(f"{BITS_VARIABLE} must be a whole number of at least {DEFAULT_BITS}, got {text!r}")
+    return int(text)
+
+
+BITS_SENT = bits_sent()
+BITS_CHECKED = BITS_SENT - UNCHECKED_BITS
 
 # Solver settings of the lane
 # In a 150 ns lane at tt, the 40 ps step limit took 340 CPU s against 433 s

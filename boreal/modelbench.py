@@ -139,10 +139,27 @@ def run(cfg, blocks, entry):
     if entry == "lane":
         return plant.Plant(params)
 
+    frequencies = jtol.sweep_frequencies()
     start = time.process_time()
-    results, notes, _ = analyse(params)
+    results, notes, found = analyse(params)
     results["model_cpu_s"] = time.process_time() - start
     for note in notes.values():
         say(note)
     report(results)
+
+    # Sweep the SJ frequency when asked
+    if frequencies:
+        curve = tolerance_curve(params, found, frequencies)
+        report(curve)
+        results.update(curve)
     return results
+
+
+def tolerance_curve(params, found, frequencies, report_line=say):
+    """Jitter tolerance at each SJ frequency, named jtol_uipp_<Hz>hz."""
+    assumed = stateye.assumption(params["sigma_v_slicer_v"], params["sigma_t_clock_s"],
+                                 params["sampler_offset_3sigma_v"])
+    report_line(f"jitter tolerance at {len(frequencies)} SJ frequencies, {assumed}")
+    return {f"jtol_uipp_{hz}hz": jtol.tolerance_at(params, found["lock_delay"], found["delays"], found["ber"], hz,
+                                                   report=report_line, assumed=assumed)
+            for hz in frequencies}

@@ -1,0 +1,484 @@
+"""Sweep results from signoff sim printouts."""
+
+import argparse
+import csv
+import io
+import math
+import re
+import sys
+from pathlib import Path
+
+from boreal import jtol
+
+RUN = re.compile(r"^(?P<bench>[a-z]\w*) (?P<corner>[a-z]\w*)(?P<conditions>(?: [a-z]\w*=\S+)*): (?P<rest>.*)$")
+CONDITION = re.compile(r"([a-z]\w*)=(\S+)")
+FIGURE = re.compile(r"^(\w+)=(\S+)$")
+NETLIST = re.compile(r"^Not a sign-off\. (?P<text>.*?)(?:; runs in .*)?$")
+SCHEMATIC = re.compile(r"Schematic of ([\w, ]+)")
+
+SMALL_INPUT_V = 0.005
+
+# Grid figures: bench, figure, heading, unit, limit of the specification
+GRID_FIGURES = [
+    ("ctle_ac", "pair_peaking_db", "CTLE peaking, both stages", "dB", None),
+    ("sampler_timing", "decision_ps", "Sampler clock to q at 5 mV", "ps", None),
+    ("pi", "inl_deg", "Interpolator INL", "deg", ("max", 20.0)),
+]
+GRID_EXTRA = {"sampler_timing": {"vsmall": SMALL_INPUT_V}}
+
+# Jitter tolerance sweep
+JTOL_LIMIT_UIPP = 1.0
+SEARCH_TOP = jtol.SEARCH_HIGH_UIPP * (1 - 0.5 ** jtol.SEARCH_STEPS)
+ASSUMED = [("noise_slicer_mv", "slicer noise, mV rms"), ("rj_clock_ps", "clock jitter, ps rms"),
+           ("sampler_offset_mv", "sampler offset at 3 sigma, mV")]
+
+# Long lane run: figure, heading, limit of the specification
+LANE_FIGURES = [
+    ("bits_sent", "PRBS7 bits sent", None),
+    ("bits_checked", "PRBS7 bits checked", ("min", 254)),
+    ("bit_errors", "Bit errors", ("max", 0)),
+    ("edge_bits_checked", "Edge samples checked", ("min", 120)),
+    ("edge_errors", "Edge errors between equal bits", ("max", 0)),
+    ("eye_height_mv", "Eye height at the data instants, mVppd", ("min", 120)),
+    ("eye_width_ps", "Eye width, ps", None),
+    ("lane_cpu_s", "CPU seconds of the lane transient", None),
+    ("cpu_s_per_bit", "CPU seconds a bit", None),
+    ("total_cpu_s", "CPU seconds of the bench", None),
+]
+
+
+def say(message):
+    print(f"# {message}", flush=True)
+
+
+def number(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"{text} is not a finite number")
+    return value
+
+
+def parse_runs(text, benches):
+    """Runs that a signoff sim printout reports for the given benches.
+
+    Each run is a dict of bench, corner, conditions, figures and reason.
+    figures is None for a failed run, whose reason is the text printed.
+    A figure printed more than once, or not as a number, is kept as text.
+    """
+    runs = []
+    for line in text.splitlines():
+        if not any(line.startswith(f"{bench} ") for bench in benches):
+            continue
+        found = RUN.match(line)
+        if not found or found["bench"] not in benches:
+            raise ValueError(f"garbled run line: {line!r}")
+        conditions = {name: number(value) for name, value in CONDITION.findall(found["conditions"])}
+        run = {"bench": found["bench"], "corner": found["corner"], "conditions": conditions,
+               "figures": None, "reason": None}
+        items = found["rest"].split(", ")
+        if all(FIGURE.match(item) for item in items):
+            run["figures"] = {}
+            for item in items:
+                name, value = FIGURE.match(item).groups()
+                try:
+                    run["figures"][name] = number(value)
+                except ValueError:
+                    run["figures"][name] = value
+        else:
+            run["reason"] = found["rest"].strip() or "no reason printed"
+        runs.append(run)
+    return runs
+
+
+def schematic_cells(text):
+    """Cells that a signoff sim printout says were simulated as schematics."""
+    for line in text.splitlines():
+        found = NETLIST.match(line.strip())
+        if found:
+            cells = SCHEMATIC.search(found["text"])
+            return set(re.split(r",\s*", cells.group(1).strip())) if cells else set()
+    raise ValueError("the printout does not say which cells were schematics")
+
+
+def last_words(text):
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return lines[-1] if lines else "nothing printed"
+
+
+def find_run(runs, bench, corner, conditions):
+    """The one run of a bench at a corner and conditions, or None."""
+    def same(found):
+        if set(found) != set(conditions):
+            return False
+        return all(math.isclose(found[name], value, rel_tol=1e-9, abs_tol=1e-12) for name, value in conditions.items())
+    matches = [run for run in runs if run["bench"] == bench and run["corner"] == corner and same(run["conditions"])]
+    if len(matches) > 1:
+        raise ValueError(f"{bench} at {corner} {conditions} is reported {len(matches)} times")
+    return matches[0] if matches else None
+
+
+def judge(run, figure, limit, missing):
+    """Value, status and reason of one figure of one run; a run that gave no value fails."""
+    if run is None:
+        return None, "failed", missing
+    if run["figures"] is None:
+        return None, "failed", run["reason"]
+    if figure not in run["figures"]:
+        return None, "failed", f"no value of {figure} printed"
+    value = run["figures"][figure]
+    if isinstance(value, str):
+        return None, "failed", f"{figure} printed as {value}"
+    if limit is None:
+        return value, "recorded", ""
+    kind, bound = limit
+    met = value <= bound if kind == "max" else value >= bound
+    return value, "met" if met else "missed", "" if met else f"{'above' if kind == 'max' else 'below'} {bound:g}"
+
+
+def grid_rows(logs, corners, supplies, temperatures):
+    """Every grid figure at every condition, from the printout of each bench.
+
+    Each corner is the base of its process, whose supply and temperature
+    the sweep sets.
+    """
+    rows = []
+    for bench, figure, _, unit, limit in GRID_FIGURES:
+        text = logs.get(bench)
+        if text is None:
+            raise ValueError(f"no printout of {bench}")
+        runs = parse_runs(text, [bench])
+        missing = f"no run reported, signoff printed last: {last_words(text)}"
+        for corner in corners:
+            process = corner.split("_")[0]
+            for vdd in supplies:
+                for temp in temperatures:
+                    conditions = {"temp": float(temp), "vdd": vdd, **GRID_EXTRA.get(bench, {})}
+                    run = find_run(runs, bench, corner, conditions)
+                    value, status, reason = judge(run, figure, limit, missing)
+                    if bench == "sampler_timing" and value is not None:
+                        small = judge(run, "vsmall_mv", None, missing)[0]
+                        if small is None or not math.isclose(small, 1e3 * SMALL_INPUT_V, rel_tol=1e-6):
+                            value, status, reason = None, "failed", "the run does not say it applied 5 mV"
+                    rows.append({"process": process, "base_corner": corner, "vdd_v": vdd, "temp_c": temp,
+                                 "bench": bench, "figure": figure, "value": value, "unit": unit,
+                                 "limit": limit_text(limit), "status": status, "reason": reason})
+    return rows
+
+
+def limit_text(limit):
+    if limit is None:
+        return ""
+    return f"{'at most' if limit[0] == 'max' else 'at least'} {limit[1]:g}"
+
+
+def jtol_rows(text, corners, frequencies):
+    """Jitter tolerance at each corner and SJ frequency, with what each estimate assumes."""
+    runs = parse_runs(text, ["model"])
+    missing = f"no run reported, signoff printed last: {last_words(text)}"
+    rows = []
+    for corner in corners:
+        run = find_run(runs, "model", corner, {})
+        assumed = {name: judge(run, name, None, missing)[0] for name, _ in ASSUMED}
+        ci_value = judge(run, "jtol_uipp", None, missing)[0]
+        for hz in frequencies:
+            limit = ("min", JTOL_LIMIT_UIPP) if hz == jtol.SJ_HZ else None
+            value, status, reason = judge(run, f"jtol_uipp_{hz}hz", limit, missing)
+            top = value is not None and math.isclose(value, SEARCH_TOP, rel_tol=1e-9)
+            if top:
+                reason = f"every amplitude of the search passed, so at least {SEARCH_TOP:g}"
+            if value is not None and hz == jtol.SJ_HZ and not math.isclose(value, ci_value or -1, rel_tol=1e-6):
+                value, status, reason = None, "failed", f"differs from the bench's own jtol_uipp ({ci_value})"
+            rows.append({"corner": corner, "sj_hz": hz, "jtol_uipp": value, "at_search_top": int(top),
+                         "limit": limit_text(limit), "status": status, "reason": reason, **assumed})
+    return rows
+
+
+def lane_rows(text, corner, bits):
+    """The long lane run's figures at one corner, checked against the bits asked for."""
+    runs = parse_runs(text, ["lane"])
+    run = find_run(runs, "lane", corner, {})
+    missing = f"no run reported, signoff printed last: {last_words(text)}"
+    rows = []
+    for figure, heading, limit in LANE_FIGURES:
+        value, status, reason = judge(run, figure, limit, missing)
+        if figure == "bits_sent" and value is not None and value != bits:
+            status, reason = "failed", f"{bits} bits were asked for"
+        if figure == "bits_checked" and value is not None and value < 1000:
+            status, reason = "failed", "fewer than 1000 bits checked"
+        rows.append({"corner": corner, "figure": figure, "heading": heading, "value": value,
+                     "limit": limit_text(limit),
+                     "status": status, "reason": reason})
+    return rows
+
+
+def read_times(path):
+    """Wall and CPU seconds summed over the lines 'label wall user system' of /usr/bin/time."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    wall = cpu = 0.0
+
+    # Skip the line that time adds above a command that failed
+    lines = [line.split() for line in path.read_text().splitlines()
+             if line.strip() and not line.startswith("Command ")]
+    if not lines:
+        raise ValueError(f"{path}: no times")
+    for fields in lines:
+        if len(fields) != 4:
+            raise ValueError(f"{path}: garbled line {' '.join(fields)!r}")
+        wall += number(fields[1])
+        cpu += number(fields[2]) + number(fields[3])
+    return wall, cpu
+
+
+def shown(value, digits=4):
+    if value is None:
+        return ""
+    if float(value).is_integer() and abs(value) < 1e6:
+        return str(int(value))
+    return f"{value:.{digits}g}"
+
+
+def csv_text(rows, header_lines):
+    out = io.StringIO()
+    for line in header_lines:
+        out.write(f"# {line}\n")
+    writer = csv.DictWriter(out, fieldnames=list(rows[0]), lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({name: shown(value) if isinstance(value, float) else value for name, value in row.items()})
+    return out.getvalue()
+
+
+def cell(row):
+    if row["status"] == "failed":
+        return f"failed ({row['reason']})"
+    text = shown(row["value"])
+    return f"**{text}, missed**" if row["status"] == "missed" else text
+
+
+def grid_markdown(rows, made, source, times):
+    table = {}
+    for row in rows:
+        table.setdefault((row["process"], row["vdd_v"], row["temp_c"]), {})[row["bench"]] = row
+    heads = [f"{heading} ({unit}{', ' + limit_text(limit) if limit else ''})"
+             for _, _, heading, unit, limit in GRID_FIGURES]
+    lines = ["# Process, supply and temperature grid", "",
+             f"{made} {source}", "",
+             "| Process | VDD (V) | Temperature (C) | " + " | ".join(heads) + " |",
+             "|---|---|---|" + "---|" * len(heads)]
+    for (process, vdd, temp), found in table.items():
+        values = " | ".join(cell(found[bench]) for bench, *_ in GRID_FIGURES)
+        lines.append(f"| {process} | {vdd:.2f} | {temp} | {values} |")
+    lines += ["", summary_lines(rows), "", time_line(times), ""]
+    return "\n".join(lines)
+
+
+def summary_lines(rows):
+    failed = [row for row in rows if row["status"] == "failed"]
+    missed = [row for row in rows if row["status"] == "missed"]
+    parts = []
+    for bench, figure, heading, unit, _ in GRID_FIGURES:
+        values = [row for row in rows if row["bench"] == bench and row["value"] is not None]
+        if values:
+            low = min(values, key=lambda row: row["value"])
+            high = max(values, key=lambda row: row["value"])
+            parts.append(f"{heading} runs from {shown(low['value'])} {unit} ({where(low)}) "
+                         f"to {shown(high['value'])} {unit} ({where(high)}).")
+    parts.append(f"{len(failed)} of {len(rows)} figures failed to give a value and "
+                 f"{len(missed)} missed the specification's limit.")
+    return " ".join(parts)
+
+
+def where(row):
+    return f"{row['process']}, {row['vdd_v']:.2f} V, {row['temp_c']} C"
+
+
+def time_line(times):
+    wall, cpu = times
+    return f"The target took {cpu:.0f} CPU seconds and {wall:.0f} seconds of wall time, at most 3 simulations at once."
+
+
+def jtol_markdown(rows, made, source, times):
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    frequencies = list(dict.fromkeys(row["sj_hz"] for row in rows))
+    lines = ["# Jitter tolerance against SJ frequency", "", f"{made} {source}", "",
+             "| SJ frequency | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for hz in frequencies:
+        found = {row["corner"]: row for row in rows if row["sj_hz"] == hz}
+        cells = []
+        for corner in corners:
+            row = found[corner]
+            text = cell(row)
+            if row["at_search_top"]:
+                text = f"at least {text}"
+            cells.append(text)
+        lines.append(f"| {hz / 1e6:g} MHz | " + " | ".join(cells) + " |")
+    lines += ["", "| Assumed in every estimate | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for name, heading in ASSUMED:
+        first = {row["corner"]: row[name] for row in rows}
+        lines.append(f"| {heading} | " + " | ".join(shown(first[corner]) or "failed" for corner in corners) + " |")
+    failed = sum(row["status"] == "failed" for row in rows)
+    lines += ["", f"Each figure is the largest SJ amplitude whose BER estimate stays at or below 1e-12, found by "
+              f"the bisection of the model bench in {jtol.SEARCH_STEPS} steps from 0 to "
+              f"{jtol.SEARCH_HIGH_UIPP:g} UIpp, so {SEARCH_TOP:g} UIpp means that every step passed. The "
+              f"specification's limit of {JTOL_LIMIT_UIPP:g} UIpp applies at 1 MHz only. Below 1 MHz the loop "
+              f"runs long enough to see as many SJ periods as at 1 MHz. {failed} of {len(rows)} points failed "
+              f"to give a value.", "", time_line(times), "",
+              "![Jitter tolerance](jtol.png)", ""]
+    return "\n".join(lines)
+
+
+def lane_markdown(rows, made, source, times):
+    lines = [f"# Long transistor lane at {rows[0]['corner']}", "", f"{made} {source}", "",
+             "| Figure (limit) | Value |", "|---|---|"]
+    for row in rows:
+        limit = f" ({row['limit']})" if row["limit"] else ""
+        lines.append(f"| {row['heading']}{limit} | {cell(row)} |")
+    lines += ["", "ngspice's devices are noiseless in transient, so the run proves no low error rate.", "",
+              time_line(times), ""]
+    return "\n".join(lines)
+
+
+def jtol_plot(rows, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=80)
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        points = [row for row in rows if row["corner"] == corner and row["jtol_uipp"] is not None]
+        if not points:
+            continue
+        line, = axes.semilogx([row["sj_hz"] for row in points], [row["jtol_uipp"] for row in points],
+                              marker="o", label=corner)
+        top = [row for row in points if row["at_search_top"]]
+        axes.plot([row["sj_hz"] for row in top], [row["jtol_uipp"] for row in top], ls="none", marker="^",
+                  color=line.get_color(), ms=9, mfc="none")
+    axes.plot([jtol.SJ_HZ], [JTOL_LIMIT_UIPP], "kx", ms=10, label="limit at 1 MHz")
+    axes.set_xlabel("SJ frequency (Hz)")
+    axes.set_ylabel("jitter tolerance (UIpp)")
+    axes.set_title("Model, BER estimate 1e-12 (triangles: search top, at least)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def made_line(target, revision):
+    revision = revision.strip()
+    if not revision:
+        raise ValueError("no commit recorded for the run")
+    note = " (with changes not yet committed)" if revision.endswith("-dirty") else ""
+    return f"Made by `make {target}` at commit {revision.removesuffix('-dirty')}{note}."
+
+
+def source_cells(text, extracted):
+    """Schematic cells that a printout names, checked against the interpolator wanted."""
+    schematics = schematic_cells(text)
+    if extracted and "pi" in schematics:
+        raise ValueError("the interpolator was simulated as its schematic, not extracted")
+    return ", ".join(sorted(schematics))
+
+
+def write(folder, stem, csv_body, markdown):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{stem}.csv").write_text(csv_body)
+    (folder / f"{stem}.md").write_text(markdown)
+    say(f"wrote {folder / stem}.csv and .md")
+
+
+def grid(run_folder, out_folder, corners, supplies, temperatures):
+    run_folder = Path(run_folder)
+    made = made_line("grid", (run_folder / "revision").read_text())
+    logs = {bench: (run_folder / f"{bench}.log").read_text() for bench, *_ in GRID_FIGURES}
+    source = (f"The CTLE peaking comes from schematics ({source_cells(logs['ctle_ac'], False)}), and so does "
+              f"the sampler's decision time ({source_cells(logs['sampler_timing'], False)}). The INL comes "
+              f"from the drawn interpolator's extracted netlist (wiring capacitance), with the other blocks of "
+              f"the clock path as schematics ({source_cells(logs['pi'], True)}).")
+    rows = grid_rows(logs, corners, supplies, temperatures)
+    times = read_times(run_folder / "time.txt")
+    write(out_folder, "grid", csv_text(rows, [made.replace("`", ""), source]),
+          grid_markdown(rows, made, source, times))
+    return rows
+
+
+def jtol_sweep(run_folder, out_folder, corners, frequencies):
+    run_folder = Path(run_folder)
+    made = made_line("jtol", (run_folder / "revision").read_text())
+    text = (run_folder / "model.log").read_text()
+    source = ("The figures come from the model, built at each corner from the block simulations of the same "
+              "run, with the drawn interpolator's extracted netlist (wiring capacitance) and the other blocks "
+              f"as schematics ({source_cells(text, True)}).")
+    rows = jtol_rows(text, corners, frequencies)
+    times = read_times(run_folder / "time.txt")
+    write(out_folder, "jtol", csv_text(rows, [made.replace("`", ""), source]),
+          jtol_markdown(rows, made, source, times))
+    jtol_plot(rows, Path(out_folder) / "jtol.png")
+    return rows
+
+
+def lane_long(run_folder, out_folder, corner, bits):
+    run_folder = Path(run_folder)
+    made = made_line("lane-long", (run_folder / "revision").read_text())
+    text = (run_folder / "lane.log").read_text()
+    source = ("The figures come from the transistor lane, with the drawn interpolator's extracted netlist "
+              f"(wiring capacitance) in both positions and the other blocks as schematics ({source_cells(text, True)}).")
+    rows = lane_rows(text, corner, bits)
+    times = read_times(run_folder / "time.txt")
+    write(out_folder, "lane_long", csv_text(rows, [made.replace("`", ""), source]),
+          lane_markdown(rows, made, source, times))
+    return rows
+
+
+def numbers(text):
+    return [number(item) for item in text.split(",")]
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m boreal.sweeps")
+    parser.add_argument("sweep", choices=["grid", "jtol", "lane-long"])
+    parser.add_argument("run_folder")
+    parser.add_argument("out_folder")
+    parser.add_argument("--corners", type=lambda text: text.split(","), required=True)
+    parser.add_argument("--vdd", type=numbers, help="grid supplies, V")
+    parser.add_argument("--temp", type=numbers, help="grid temperatures, C")
+    parser.add_argument("--hz", type=numbers, help="SJ frequencies of jtol")
+    parser.add_argument("--bits", type=int, help="bits that lane-long sends")
+    args = parser.parse_args(argv)
+    needed = {"grid": ["vdd", "temp"], "jtol": ["hz"], "lane-long": ["bits"]}[args.sweep]
+    for name in needed:
+        if getattr(args, name) is None:
+            parser.error(f"{args.sweep} needs --{name}")
+    return args
+
+
+def main(argv):
+    args = arguments(argv)
+    try:
+        if args.sweep == "grid":
+            rows = grid(args.run_folder, args.out_folder, args.corners, args.vdd, [int(t) for t in args.temp])
+        elif args.sweep == "jtol":
+            rows = jtol_sweep(args.run_folder, args.out_folder, args.corners, [int(hz) for hz in args.hz])
+        else:
+            if len(args.corners) != 1:
+                raise ValueError("lane-long runs at one corner")
+            rows = lane_long(args.run_folder, args.out_folder, args.corners[0], args.bits)
+    except (ValueError, OSError) as error:
+        print(f"sweeps: {error}", file=sys.stderr)
+        return 2
+
+    # Print the figures that failed or missed
+    failed = [row for row in rows if row["status"] in ("failed", "missed")]
+    for row in failed:
+        print(f"# {row['status']}: " + ", ".join(f"{name} {value}" for name, value in row.items()
+                                                   if name not in ("status",)))
+    print(f"figures = {len(rows)}")
+    print(f"failed_or_missed = {len(failed)}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
