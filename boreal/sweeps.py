@@ -12,9 +12,10 @@ from boreal import jtol
 
 RUN = re.compile(r"^(?P<bench>[a-z]\w*) (?P<corner>[a-z]\w*)(?P<conditions>(?: [a-z]\w*=\S+)*): (?P<rest>.*)$")
 CONDITION = re.compile(r"([a-z]\w*)=(\S+)")
-FIGURE = re.compile(r"^(\w+)=(\S+)$")
-NETLIST = re.compile(r"^Not a sign-off\. (?P<text>.*?)(?:; runs in .*)?$")
-SCHEMATIC = re.compile(r"Schematic of ([\w, ]+)")
+SUMMARY_FIGURE = re.compile(r"^\w+=\S+( and \d+ more)?$")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+EXTRACTED = re.compile(r"^\* (\w+), extracted\b", re.M)
+LOGS = ("run.log", "command.log")
 
 SMALL_INPUT_V = 0.005
 
@@ -28,7 +29,8 @@ GRID_EXTRA = {"sampler_timing": {"vsmall": SMALL_INPUT_V}}
 
 # Jitter tolerance sweep
 JTOL_LIMIT_UIPP = 1.0
-SEARCH_TOP = jtol.SEARCH_HIGH_UIPP * (1 - 0.5 ** jtol.SEARCH_STEPS)
+SEARCH_RESOLUTION = jtol.SEARCH_HIGH_UIPP * 0.5 ** jtol.SEARCH_STEPS
+SEARCH_TOP = jtol.SEARCH_HIGH_UIPP - SEARCH_RESOLUTION
 ASSUMED = [("noise_slicer_mv", "slicer noise, mV rms"), ("rj_clock_ps", "clock jitter, ps rms"),
            ("sampler_offset_mv", "sampler offset at 3 sigma, mV")]
 
@@ -61,9 +63,10 @@ def number(text):
 def parse_runs(text, benches):
     """Runs that a signoff sim printout reports for the given benches.
 
-    Each run is a dict of bench, corner, conditions, figures and reason.
-    figures is None for a failed run, whose reason is the text printed.
-    A figure printed more than once, or not as a number, is kept as text.
+    Each run is a dict of bench, corner, conditions, the folder of its
+    files, and the reason printed when it failed (None when it gave figures).
+    signoff shortens a long list of figures to "and N more", so the figures
+    themselves are read from the run's own log.
     """
     runs = []
     for line in text.splitlines():
@@ -72,32 +75,55 @@ def parse_runs(text, benches):
         found = RUN.match(line)
         if not found or found["bench"] not in benches:
             raise ValueError(f"garbled run line: {line!r}")
-        conditions = {name: number(value) for name, value in CONDITION.findall(found["conditions"])}
-        run = {"bench": found["bench"], "corner": found["corner"], "conditions": conditions,
-               "figures": None, "reason": None}
-        items = found["rest"].split(", ")
-        if all(FIGURE.match(item) for item in items):
-            run["figures"] = {}
-            for item in items:
-                name, value = FIGURE.match(item).groups()
-                try:
-                    run["figures"][name] = number(value)
-                except ValueError:
-                    run["figures"][name] = value
-        else:
+        pairs = CONDITION.findall(found["conditions"])
+        run = {"bench": found["bench"], "corner": found["corner"],
+               "conditions": {name: number(value) for name, value in pairs},
+               "folder": found["corner"] + "".join(f"_{name}_{value}" for name, value in pairs),
+               "figures": None, "reason": None, "extracted": set()}
+        if not all(SUMMARY_FIGURE.match(item) for item in found["rest"].split(", ")):
             run["reason"] = found["rest"].strip() or "no reason printed"
         runs.append(run)
     return runs
 
 
-def schematic_cells(text):
-    """Cells that a signoff sim printout says were simulated as schematics."""
+def read_figures(text):
+    """Every 'name = value' line of a run's log; a name printed twice or not as a number is kept as text."""
+    figures, counts = {}, {}
     for line in text.splitlines():
-        found = NETLIST.match(line.strip())
-        if found:
-            cells = SCHEMATIC.search(found["text"])
-            return set(re.split(r",\s*", cells.group(1).strip())) if cells else set()
-    raise ValueError("the printout does not say which cells were schematics")
+        found = FIGURE.match(line)
+        if not found:
+            continue
+        name, value = found.groups()
+        counts[name] = counts.get(name, 0) + 1
+        try:
+            figures[name] = number(value)
+        except ValueError:
+            figures[name] = value
+    for name, count in counts.items():
+        if count > 1:
+            figures[name] = f"printed {count} times"
+    return figures
+
+
+def load_runs(printout, bench, spec_folder, extracted):
+    """Runs of one bench with the figures of their logs, each checked for the extracted cells wanted."""
+    runs = parse_runs(printout, [bench])
+    for run in runs:
+        if run["reason"] is not None:
+            continue
+        folder = Path(spec_folder) / bench / run["folder"]
+        logs = [folder / name for name in LOGS if (folder / name).is_file()]
+        cells = folder / "cells.spice"
+        if len(logs) != 1 or not cells.is_file():
+            run["reason"] = f"no single log and cells file in {folder}"
+            continue
+        run["extracted"] = set(EXTRACTED.findall(cells.read_text()))
+        if run["extracted"] != set(extracted):
+            run["reason"] = (f"extracted cells {sorted(run['extracted']) or 'none'}, "
+                             f"where {sorted(extracted) or 'none'} were wanted")
+            continue
+        run["figures"] = read_figures(logs[0].read_text())
+    return runs
 
 
 def last_words(text):
@@ -135,19 +161,16 @@ def judge(run, figure, limit, missing):
     return value, "met" if met else "missed", "" if met else f"{'above' if kind == 'max' else 'below'} {bound:g}"
 
 
-def grid_rows(logs, corners, supplies, temperatures):
-    """Every grid figure at every condition, from the printout of each bench.
+def grid_rows(runs_of, printouts, corners, supplies, temperatures):
+    """Every grid figure at every condition, from the loaded runs and the printout of each bench.
 
     Each corner is the base of its process, whose supply and temperature
     the sweep sets.
     """
     rows = []
     for bench, figure, _, unit, limit in GRID_FIGURES:
-        text = logs.get(bench)
-        if text is None:
-            raise ValueError(f"no printout of {bench}")
-        runs = parse_runs(text, [bench])
-        missing = f"no run reported, signoff printed last: {last_words(text)}"
+        runs = runs_of[bench]
+        missing = f"no run reported, signoff printed last: {last_words(printouts[bench])}"
         for corner in corners:
             process = corner.split("_")[0]
             for vdd in supplies:
@@ -171,9 +194,8 @@ def limit_text(limit):
     return f"{'at most' if limit[0] == 'max' else 'at least'} {limit[1]:g}"
 
 
-def jtol_rows(text, corners, frequencies):
+def jtol_rows(runs, text, corners, frequencies):
     """Jitter tolerance at each corner and SJ frequency, with what each estimate assumes."""
-    runs = parse_runs(text, ["model"])
     missing = f"no run reported, signoff printed last: {last_words(text)}"
     rows = []
     for corner in corners:
@@ -183,19 +205,18 @@ def jtol_rows(text, corners, frequencies):
         for hz in frequencies:
             limit = ("min", JTOL_LIMIT_UIPP) if hz == jtol.SJ_HZ else None
             value, status, reason = judge(run, f"jtol_uipp_{hz}hz", limit, missing)
-            top = value is not None and math.isclose(value, SEARCH_TOP, rel_tol=1e-9)
+            top = value is not None and abs(value - SEARCH_TOP) < SEARCH_RESOLUTION / 4
             if top:
                 reason = f"every amplitude of the search passed, so at least {SEARCH_TOP:g}"
-            if value is not None and hz == jtol.SJ_HZ and not math.isclose(value, ci_value or -1, rel_tol=1e-6):
+            if value is not None and hz == jtol.SJ_HZ and value != ci_value:
                 value, status, reason = None, "failed", f"differs from the bench's own jtol_uipp ({ci_value})"
             rows.append({"corner": corner, "sj_hz": hz, "jtol_uipp": value, "at_search_top": int(top),
                          "limit": limit_text(limit), "status": status, "reason": reason, **assumed})
     return rows
 
 
-def lane_rows(text, corner, bits):
+def lane_rows(runs, text, corner, bits):
     """The long lane run's figures at one corner, checked against the bits asked for."""
-    runs = parse_runs(text, ["lane"])
     run = find_run(runs, "lane", corner, {})
     missing = f"no run reported, signoff printed last: {last_words(text)}"
     rows = []
@@ -250,10 +271,10 @@ def csv_text(rows, header_lines):
     return out.getvalue()
 
 
-def cell(row):
+def cell(row, key="value"):
     if row["status"] == "failed":
         return f"failed ({row['reason']})"
-    text = shown(row["value"])
+    text = shown(row[key])
     return f"**{text}, missed**" if row["status"] == "missed" else text
 
 
@@ -309,7 +330,7 @@ def jtol_markdown(rows, made, source, times):
         cells = []
         for corner in corners:
             row = found[corner]
-            text = cell(row)
+            text = cell(row, "jtol_uipp")
             if row["at_search_top"]:
                 text = f"at least {text}"
             cells.append(text)
@@ -374,14 +395,6 @@ def made_line(target, revision):
     return f"Made by `make {target}` at commit {revision.removesuffix('-dirty')}{note}."
 
 
-def source_cells(text, extracted):
-    """Schematic cells that a printout names, checked against the interpolator wanted."""
-    schematics = schematic_cells(text)
-    if extracted and "pi" in schematics:
-        raise ValueError("the interpolator was simulated as its schematic, not extracted")
-    return ", ".join(sorted(schematics))
-
-
 def write(folder, stem, csv_body, markdown):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -393,12 +406,14 @@ def write(folder, stem, csv_body, markdown):
 def grid(run_folder, out_folder, corners, supplies, temperatures):
     run_folder = Path(run_folder)
     made = made_line("grid", (run_folder / "revision").read_text())
-    logs = {bench: (run_folder / f"{bench}.log").read_text() for bench, *_ in GRID_FIGURES}
-    source = (f"The CTLE peaking comes from schematics ({source_cells(logs['ctle_ac'], False)}), and so does "
-              f"the sampler's decision time ({source_cells(logs['sampler_timing'], False)}). The INL comes "
-              f"from the drawn interpolator's extracted netlist (wiring capacitance), with the other blocks of "
-              f"the clock path as schematics ({source_cells(logs['pi'], True)}).")
-    rows = grid_rows(logs, corners, supplies, temperatures)
+    printouts = {bench: (run_folder / f"{bench}.log").read_text() for bench, *_ in GRID_FIGURES}
+    runs_of = {bench: load_runs(printouts[bench], bench, run_folder / bench / "spec",
+                                ["pi"] if bench == "pi" else [])
+               for bench in printouts}
+    source = ("The CTLE peaking and the sampler's decision time come from schematics. The INL comes from the "
+              "drawn interpolator's extracted netlist (wiring capacitance), with the other blocks of the clock "
+              "path as schematics.")
+    rows = grid_rows(runs_of, printouts, corners, supplies, temperatures)
     times = read_times(run_folder / "time.txt")
     write(out_folder, "grid", csv_text(rows, [made.replace("`", ""), source]),
           grid_markdown(rows, made, source, times))
@@ -409,10 +424,11 @@ def jtol_sweep(run_folder, out_folder, corners, frequencies):
     run_folder = Path(run_folder)
     made = made_line("jtol", (run_folder / "revision").read_text())
     text = (run_folder / "model.log").read_text()
+    runs = load_runs(text, "model", run_folder / "model" / "spec", ["pi"])
     source = ("The figures come from the model, built at each corner from the block simulations of the same "
               "run, with the drawn interpolator's extracted netlist (wiring capacitance) and the other blocks "
-              f"as schematics ({source_cells(text, True)}).")
-    rows = jtol_rows(text, corners, frequencies)
+              "as schematics.")
+    rows = jtol_rows(runs, text, corners, frequencies)
     times = read_times(run_folder / "time.txt")
     write(out_folder, "jtol", csv_text(rows, [made.replace("`", ""), source]),
           jtol_markdown(rows, made, source, times))
@@ -424,9 +440,10 @@ def lane_long(run_folder, out_folder, corner, bits):
     run_folder = Path(run_folder)
     made = made_line("lane-long", (run_folder / "revision").read_text())
     text = (run_folder / "lane.log").read_text()
+    runs = load_runs(text, "lane", run_folder / "lane" / "spec", ["pi"])
     source = ("The figures come from the transistor lane, with the drawn interpolator's extracted netlist "
-              f"(wiring capacitance) in both positions and the other blocks as schematics ({source_cells(text, True)}).")
-    rows = lane_rows(text, corner, bits)
+              "(wiring capacitance) in both positions and the other blocks as schematics.")
+    rows = lane_rows(runs, text, corner, bits)
     times = read_times(run_folder / "time.txt")
     write(out_folder, "lane_long", csv_text(rows, [made.replace("`", ""), source]),
           lane_markdown(rows, made, source, times))

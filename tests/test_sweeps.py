@@ -12,39 +12,62 @@ sys.path.insert(0, str(ROOT / "tests"))
 import model_cases  # noqa: E402
 from boreal import jtol, lanecheck, modelbench, sweeps  # noqa: E402
 
-NETLIST = "Not a sign-off. Schematic of clkbuf, c2mos, rx_bias, strongarm; runs in build/x/spec"
 PI_LOG = "\n".join([
     "pi tt temp=-40.0 vdd=1.8: monotonic=1, inl_deg=1.772, step_max_ps=35.926",
     "row pi_inl, met on the schematic: 1.772 deg (at most 20) at tt temp=-40.0 vdd=1.8",
     "pi tt temp=125.0 vdd=1.8: monotonic=1, inl_deg=25.5, step_max_ps=35.926",
-    NETLIST,
+    "Not a sign-off. Schematic of clkbuf, c2mos, rx_bias, strongarm; runs in build/x/spec",
 ])
 CTLE_LOG = "\n".join([
     "ctle_ac tt temp=-40.0 vdd=1.8: peaking_db=6.48, pair_peaking_db=13.014",
     "ctle_ac tt temp=125.0 vdd=1.8: peaking_db=5.66, pair_peaking_db=nan",
-    "Not a sign-off. Schematic of rx_bias, rx_term, ctle_stage, strongarm; runs in build/x/spec",
 ])
 SAMPLER_LOG = "\n".join([
     "sampler_timing tt temp=-40.0 vdd=1.8 vsmall=0.005: the measure tq found nothing, and other figures rest "
     "on it; see build/x/run.log",
     "sampler_timing tt temp=125.0 vdd=1.8 vsmall=0.005: tclk=1.42e-09..1.43e-09, vsmall_mv=5, decision_ps=296.33",
-    "Not a sign-off. Schematic of strongarm, sr_latch, demux4; runs in build/x/spec",
 ])
+RUN_LOGS = {
+    ("pi", "tt_temp_-40.0_vdd_1.8"): "# code 0: 702.38 ps\nmonotonic = 1\ninl_deg = 1.772\n",
+    ("pi", "tt_temp_125.0_vdd_1.8"): "monotonic = 1\ninl_deg = 25.5\n",
+    ("ctle_ac", "tt_temp_-40.0_vdd_1.8"): "dc_gain_db          =  3.6e-01\npair_peaking_db = 1.3014e+01\n",
+    ("ctle_ac", "tt_temp_125.0_vdd_1.8"): "pair_peaking_db = nan\n",
+    ("sampler_timing", "tt_temp_125.0_vdd_1.8_vsmall_0.005"):
+        "tclk = 1.42e-09\ntclk = 1.43e-09\nvsmall_mv = 5\ndecision_ps = 296.331\n",
+}
+EXTRACTED_PI = "* The cells of bench pi\n* pi, extracted by Magic\n.subckt pi a b\n.ends\n"
+SCHEMATICS = "* The cells of bench ctle_ac\n.subckt ctle_stage a b\n.ends\n"
 
 
-def grid_logs():
-    return {"ctle_ac": CTLE_LOG, "sampler_timing": SAMPLER_LOG, "pi": PI_LOG}
+def write_runs(folder, logs=None):
+    """Printouts and run folders of a grid sweep as signoff sim leaves them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for bench, text in {"pi": PI_LOG, "ctle_ac": CTLE_LOG, "sampler_timing": SAMPLER_LOG}.items():
+        (folder / f"{bench}.log").write_text(text)
+    for (bench, name), text in (logs or RUN_LOGS).items():
+        run = folder / bench / "spec" / bench / name
+        run.mkdir(parents=True, exist_ok=True)
+        (run / ("command.log" if bench == "pi" else "run.log")).write_text(text)
+        (run / "cells.spice").write_text(EXTRACTED_PI if bench == "pi" else SCHEMATICS)
+    return folder
 
 
-def test_run_lines_give_figures_or_the_reason():
+def loaded(folder):
+    printouts = {bench: (folder / f"{bench}.log").read_text() for bench in ("ctle_ac", "sampler_timing", "pi")}
+    runs = {bench: sweeps.load_runs(text, bench, folder / bench / "spec", ["pi"] if bench == "pi" else [])
+            for bench, text in printouts.items()}
+    return runs, printouts
+
+
+def test_run_lines_give_the_folder_or_the_reason():
     runs = sweeps.parse_runs(SAMPLER_LOG + "\n" + PI_LOG, ["sampler_timing", "pi"])
     assert len(runs) == 4
     failed, passed = runs[0], runs[1]
-    assert failed["figures"] is None and failed["reason"].startswith("the measure tq found nothing")
+    assert failed["reason"].startswith("the measure tq found nothing")
     assert failed["conditions"] == {"temp": -40.0, "vdd": 1.8, "vsmall": 0.005}
-    assert passed["figures"]["decision_ps"] == pytest.approx(296.33)
-    assert passed["figures"]["tclk"] == "1.42e-09..1.43e-09"
-    assert runs[2]["figures"]["inl_deg"] == pytest.approx(1.772)
+    assert passed["reason"] is None and passed["folder"] == "tt_temp_125.0_vdd_1.8_vsmall_0.005"
+    shortened = sweeps.parse_runs("model tt: jtol_uipp=1.625, budget_isi_ps=46.09 and 29 more", ["model"])
+    assert shortened[0]["reason"] is None and shortened[0]["folder"] == "tt"
 
 
 def test_garbled_run_line_fails():
@@ -52,6 +75,11 @@ def test_garbled_run_line_fails():
         sweeps.parse_runs("pi tt temp=0.0 vdd=1.8 monotonic=1", ["pi"])
     with pytest.raises(ValueError):
         sweeps.parse_runs("pi tt temp=cold: inl_deg=1", ["pi"])
+
+
+def test_log_figures_once_and_as_numbers():
+    figures = sweeps.read_figures("# note = 3\na = 1.5\nb          =  2e-3\nc = 1\nc = 2\nd = nan\nSJ 1 UIpp\n")
+    assert figures == {"a": 1.5, "b": 0.002, "c": "printed 2 times", "d": "nan"}
 
 
 def test_limit_is_judged_on_both_sides():
@@ -63,8 +91,9 @@ def test_limit_is_judged_on_both_sides():
     assert sweeps.judge(None, "x", None, "no run") == (None, "failed", "no run")
 
 
-def test_grid_keeps_every_condition_and_each_failure():
-    rows = sweeps.grid_rows(grid_logs(), ["tt", "ss_hot"], [1.8], [-40, 125])
+def test_grid_keeps_every_condition_and_each_failure(tmp_path):
+    runs, printouts = loaded(write_runs(tmp_path))
+    rows = sweeps.grid_rows(runs, printouts, ["tt", "ss_hot"], [1.8], [-40, 125])
     assert len(rows) == 3 * 2 * 2
     found = {(row["bench"], row["base_corner"], row["temp_c"]): row for row in rows}
 
@@ -72,7 +101,7 @@ def test_grid_keeps_every_condition_and_each_failure():
     assert found[("ctle_ac", "tt", 125)]["status"] == "failed"
     assert "nan" in found[("ctle_ac", "tt", 125)]["reason"]
     assert found[("sampler_timing", "tt", -40)]["reason"].startswith("the measure tq found nothing")
-    assert found[("sampler_timing", "tt", 125)]["value"] == pytest.approx(296.33)
+    assert found[("sampler_timing", "tt", 125)]["value"] == pytest.approx(296.331)
     assert found[("pi", "tt", -40)]["status"] == "met"
     assert found[("pi", "tt", 125)]["status"] == "missed"
     for bench in ("ctle_ac", "sampler_timing", "pi"):
@@ -81,18 +110,30 @@ def test_grid_keeps_every_condition_and_each_failure():
         assert missing["process"] == "ss"
 
 
-def test_sampler_run_without_the_small_input_fails():
-    log = SAMPLER_LOG.replace("vsmall_mv=5", "vsmall_mv=20")
-    rows = sweeps.grid_rows(dict(grid_logs(), sampler_timing=log), ["tt"], [1.8], [125])
+def test_run_without_its_log_or_with_the_schematic_interpolator_fails(tmp_path):
+    logs = dict(RUN_LOGS)
+    del logs[("pi", "tt_temp_125.0_vdd_1.8")]
+    folder = write_runs(tmp_path, logs)
+    (folder / "pi" / "spec" / "pi" / "tt_temp_-40.0_vdd_1.8" / "cells.spice").write_text(SCHEMATICS)
+    runs, printouts = loaded(folder)
+    rows = [row for row in sweeps.grid_rows(runs, printouts, ["tt"], [1.8], [-40, 125]) if row["bench"] == "pi"]
+    assert [row["status"] for row in rows] == ["failed", "failed"]
+    assert "where ['pi'] were wanted" in rows[0]["reason"]
+    assert rows[1]["reason"].startswith("no single log")
+
+
+def test_sampler_run_without_the_small_input_fails(tmp_path):
+    key = ("sampler_timing", "tt_temp_125.0_vdd_1.8_vsmall_0.005")
+    logs = dict(RUN_LOGS)
+    logs[key] = RUN_LOGS[key].replace("vsmall_mv = 5", "vsmall_mv = 20")
+    runs, printouts = loaded(write_runs(tmp_path, logs))
+    rows = sweeps.grid_rows(runs, printouts, ["tt"], [1.8], [125])
     sampler = [row for row in rows if row["bench"] == "sampler_timing"][0]
     assert sampler["status"] == "failed" and sampler["value"] is None
 
 
 def test_grid_writes_its_files_and_fails_the_target(tmp_path):
-    run = tmp_path / "run"
-    run.mkdir()
-    for bench, text in grid_logs().items():
-        (run / f"{bench}.log").write_text(text)
+    run = write_runs(tmp_path / "run")
     (run / "revision").write_text("abc1234\n")
     (run / "time.txt").write_text("ctle_ac 2.0 3.0 0.5\nCommand exited with non-zero status 1\n"
                                   "sampler_timing 10 20 1\npi 100 250 5\n")
@@ -119,14 +160,6 @@ def test_missing_printout_or_revision_fails(tmp_path):
         sweeps.made_line("grid", "  \n")
 
 
-def test_interpolator_must_be_extracted():
-    with pytest.raises(ValueError):
-        sweeps.source_cells(NETLIST.replace("c2mos", "c2mos, pi"), True)
-    with pytest.raises(ValueError):
-        sweeps.source_cells("pi tt: inl_deg=1", True)
-    assert sweeps.source_cells(NETLIST, True) == "c2mos, clkbuf, rx_bias, strongarm"
-
-
 def test_times_add_up_and_garbled_times_fail(tmp_path):
     path = tmp_path / "time.txt"
     path.write_text("a 10 4 1\nb 5 2 0.5\n")
@@ -138,14 +171,15 @@ def test_times_add_up_and_garbled_times_fail(tmp_path):
         sweeps.read_times(tmp_path / "none.txt")
 
 
-def model_line(corner, one_mhz, low):
-    return (f"model {corner}: jtol_uipp=1.625, noise_slicer_mv=0.94, rj_clock_ps=0.47, sampler_offset_mv=30, "
-            f"jtol_uipp_100000hz={low}, jtol_uipp_1000000hz={one_mhz}")
+def model_run(corner, one_mhz, low):
+    figures = {"jtol_uipp": 1.625, "noise_slicer_mv": 0.94, "rj_clock_ps": 0.47, "sampler_offset_mv": 30,
+               "jtol_uipp_100000hz": low, "jtol_uipp_1000000hz": one_mhz}
+    return {"bench": "model", "corner": corner, "conditions": {}, "figures": figures, "reason": None}
 
 
 def test_jtol_marks_the_search_top_and_the_limit():
-    text = "\n".join([model_line("tt", 1.625, 3.96875), model_line("ss_hot", 1.5, 2.5), NETLIST])
-    rows = sweeps.jtol_rows(text, ["tt", "ss_hot", "ff_cold"], [100_000, 1_000_000])
+    runs = [model_run("tt", 1.625, 3.969), model_run("ss_hot", 1.5, 2.5)]
+    rows = sweeps.jtol_rows(runs, "model ss_hot: x=1", ["tt", "ss_hot", "ff_cold"], [100_000, 1_000_000])
     assert len(rows) == 6
     found = {(row["corner"], row["sj_hz"]): row for row in rows}
     assert found[("tt", 100_000)]["at_search_top"] == 1
@@ -158,15 +192,18 @@ def test_jtol_marks_the_search_top_and_the_limit():
 
 
 def test_lane_checks_the_bits_asked_for():
-    line = ("lane tt: bit_errors=0, bits_checked=1000, edge_errors=1, edge_bits_checked=500, eye_height_mv=466.9, "
-            "eye_width_ps=456, bits_sent=1016, lane_cpu_s=1100, cpu_s_per_bit=1.08, total_cpu_s=1400")
-    rows = {row["figure"]: row for row in sweeps.lane_rows(line, "tt", 1016)}
+    figures = {"bit_errors": 0, "bits_checked": 1000, "edge_errors": 1, "edge_bits_checked": 500,
+               "eye_height_mv": 466.9, "eye_width_ps": 456, "bits_sent": 1016, "lane_cpu_s": 1100,
+               "cpu_s_per_bit": 1.08, "total_cpu_s": 1400}
+    run = {"bench": "lane", "corner": "tt", "conditions": {}, "figures": figures, "reason": None}
+    rows = {row["figure"]: row for row in sweeps.lane_rows([run], "", "tt", 1016)}
     assert rows["bits_sent"]["status"] == "recorded" and rows["bit_errors"]["status"] == "met"
     assert rows["edge_errors"]["status"] == "missed"
-    rows = {row["figure"]: row for row in sweeps.lane_rows(line.replace("1016", "272"), "tt", 1016)}
+    rows = {row["figure"]: row for row in sweeps.lane_rows([run], "", "tt", 2000)}
     assert rows["bits_sent"]["status"] == "failed"
-    rows = {row["figure"]: row for row in sweeps.lane_rows("lane tt: the lane timed out", "tt", 1016)}
-    assert all(row["status"] == "failed" for row in rows.values())
+    failed = dict(run, figures=None, reason="the lane timed out")
+    rows = {row["figure"]: row for row in sweeps.lane_rows([failed], "", "tt", 1016)}
+    assert all(row["status"] == "failed" and row["reason"] == "the lane timed out" for row in rows.values())
 
 
 def test_lane_bits_from_the_environment():

@@ -143,6 +143,9 @@ You need ngspice (45), the SKY130 kit under `$PDK_ROOT`, `signoff`, GNU make, Ic
 | `make synth` | Synthesises rx_logic to sky130_fd_sc_hd cells with Yosys, checks for latches and multiple drivers, and prints the cell count. |
 | `make BENCH` | Runs one bench at tt through `signoff sim` (channel, term, sampler_offset, sampler_timing, pi, pi_step, demux, ctle_ac, afe_pulse). |
 | `make plots` | Redraws the channel-loss plot. |
+| `make grid` | Runs the CTLE's AC bench, the sampler's timing bench at 5 mV and the interpolator's phase bench at 45 conditions outside CI, and writes `doc/sweeps/grid.csv` and `grid.md`. |
+| `make jtol` | Runs the model bench at the four corners with the jitter tolerance at eight SJ frequencies from 100 kHz to 20 MHz, and writes `doc/sweeps/jtol.csv`, `jtol.md` and `jtol.png`. |
+| `make lane-long` | Runs the transistor lane at tt with 1016 PRBS7 bits sent and 1000 checked, and writes `doc/sweeps/lane_long.csv` and `lane_long.md`. |
 | `make layout` | Draws the interpolator with Magic from `layout/pi.tcl` into `build/layout/pi.gds` and prints Magic's DRC count. |
 | `make layout-plot` | Draws the interpolator and redraws `doc/img/pi_layout.png` with KLayout's Python module (`$PYTHON_EXE`). |
 
