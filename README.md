@@ -124,6 +124,24 @@ The pi_cell row belongs to `signoff/pi.toml`, which judges the drawn cell alone:
 ![Bathtub at tt](doc/img/bathtub_tt.png)
 ![Training at tt](doc/img/training_tt.png)
 
+### Sweeps outside CI
+
+Three longer sweeps run outside CI as make targets, and each keeps its table, its CSV and the commit that made it in `doc/sweeps/`, failures included. Each target's collector (`boreal/sweeps.py`) reads the `name = value` lines of every run that `signoff sim` starts, records a condition that gave no value as failed with its reason, and fails the target after writing the results if any condition failed or missed a limit.
+
+| Target | Conditions | Made from | Result |
+|---|---|---|---|
+| `make grid` | tt, ss and ff bases (the corners tt, ss_hot and ff_cold with their resistor and capacitor corners) at 1.71, 1.80 and 1.89 V and -40, 0, 27, 85 and 125 °C | Schematics, and the extracted interpolator for the INL | CTLE peaking of both stages 9.38 to 16.18 dB, sampler clock to q at 5 mV 235.8 to 391.6 ps, interpolator INL 1.04 to 4.46° (at most 20). No condition failed. |
+| `make jtol` | The four corners, SJ at 0.1, 0.2, 0.5, 1, 2, 5, 10 and 20 MHz | Model, on the block runs of the same run | 1.594 to 1.625 UIpp at 1 MHz (at least 1), falling to 0.41 to 0.47 UIpp at 10 MHz. At 0.1 and 0.2 MHz every amplitude of the search passed, so the tolerance is at least 3.97 UIpp there. |
+| `make lane-long` | tt, 1016 PRBS7 bits sent and 1000 checked | Transistors, the interpolator extracted | No bit error in 1000 bits and no edge error in 497 edge samples, eye height 465.6 mVppd (at least 120) and width 453.5 ps, 0.82 CPU seconds a bit. |
+
+The sampler figure is the clock-to-q delay of the StrongARM and its SR latch with 5 mV of differential input applied well before the clock edge (`vsmall` in the sampler timing testbench, off in CI). Its worst case is 391.6 ps at ss, 1.71 V and -40 °C, where the testbench's demux retimes the bit on the opposite clock phase 500 ps after the sampling edge. The jitter tolerance at other frequencies uses the same bisection, BER target and noise as the 1 MHz row, and below 1 MHz the loop runs long enough to see as many SJ periods as at 1 MHz.
+
+| Target | CPU seconds | Wall seconds, 3 simulations at once |
+|---|---|---|
+| `make grid` | 7374 | 2620 |
+| `make jtol` | 738 | 367 |
+| `make lane-long` | 1033 | 1032 |
+
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command installed on the design machines. The project needs it and does not contain it. `signoff run signoff/lane.toml` runs every bench of the lane at the corners tt, ss_hot, ss_cold and ff_cold and holds each figure to the specification's limits, which are locked in `signoff/lane.limits.toml`. `signoff run signoff/pi.toml` judges the drawn interpolator: DRC, LVS, extraction and its own bench at the same corners, against `signoff/pi.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not met yet, parts not built yet, and faults not written yet, each with its best figure or its reason. Both configurations end OPEN today.
