@@ -26,7 +26,7 @@ The loop votes on each 8-bit half-word as it enters the logic and decodes the th
 
 ## Results
 
-The figures below come from the last run of `.ci/run` on a clean clone (commit 0e9ba18, `signoff run` on `signoff/lane.toml` and `signoff/pi.toml`, all four corners; its CPU time is under Sign-off). The interpolator in both positions of the lane, and in every bench that holds it, is the drawn cell's extracted netlist (wiring capacitance, no wire resistance). The other transistor blocks are schematics with kit devices, junction areas and estimated wire loads. Model rows come from the Python model built at each corner from that run's own block simulations, and logic rows from the RTL in Icarus. `doc/changes.rst` puts every interpolator figure of the extracted cell beside the schematic's, and `doc/datasheet.rst` gives the same results with their runs.
+The figures below come from the last run of `.ci/run` on a clean clone: commit 91b1f40, the unit tests and then `signoff run` on `signoff/lane.toml` and `signoff/pi.toml` at all four corners. Its verdicts and CPU time are under Sign-off. The interpolator in both positions of the lane, and in every bench that holds it, is the drawn cell's extracted netlist (wiring capacitance, no wire resistance). The other transistor blocks are schematics with kit devices, junction areas and estimated wire loads. Note that signoff's own table marks the lane's rows "on the schematic", although the run's netlists hold the interpolator as Magic's extraction. Model rows come from the Python model built at each corner from the model bench's own block simulations in that run, and logic rows from the RTL in Icarus. *Changes forced by SKY130* puts the extracted cell's interpolator figures beside the schematic's, and the datasheet (*boreal-edge receiver lane*) gives the same results with their runs.
 
 ### Lane (bench lane, transistors with the extracted interpolator)
 
@@ -36,47 +36,49 @@ The figures below come from the last run of `.ci/run` on a clean clone (commit 0
 | PRBS7 bits checked (at least 254) | 256 | 256 | 256 | 256 |
 | Edge errors between equal bits (0) | 0 | 0 | 0 | 0 |
 | Edge samples checked (at least 120) | 127 | 127 | 127 | 127 |
-| Eye height at the data instants, mVppd (at least 120) | 466.9 | 644.4 | 598.0 | 356.8 |
-| Eye width, ps | 456.6 | 428.0 | 420.7 | 451.5 |
-| Eye width of the model's superposed PRBS7 eye, ps (model) | 459.7 | 430.4 | 425.1 | 456.2 |
-| Model against transistor eye width, % (at most 20) | 0.68 | 0.57 | 1.05 | 1.04 |
-| Data instant from the eye's highest point, ps | 85 | -60 | 60 | -30 |
-| Mean slicer-input differential, mV | 4.2 | 5.4 | 5.1 | 3.5 |
-| Energy of the analog lane, pJ/bit (at most 28 at tt) | 10.34 | 8.63 | 8.71 | 12.29 |
-| Pad to 4-bit demux word, ns | 6.01 | 6.16 | 6.18 | 5.91 |
-| Pad to the clk250 edge that takes the word, ns | 8.07 | 8.24 | 8.21 | 7.96 |
-| Pad to 16-bit word, ns (at most 40), with the logic's 4.00 ns from the lock run | 12.07 | 12.24 | 12.21 | 11.96 |
+| Eye height at the data instants, mVppd (at least 120) | 464.8 | 647.0 | 596.4 | 352.7 |
+| Eye width, ps | 458.5 | 430.3 | 416.0 | 445.5 |
+| Eye width of the model's superposed PRBS7 eye, ps (model) | 459.4 | 437.7 | 421.7 | 455.0 |
+| Model against transistor eye width, % (at most 20) | 0.21 | 1.72 | 1.38 | 2.13 |
+| Data instant from the eye's highest point, ps | 115 | 75 | 55 | -45 |
+| Mean slicer-input differential, mV | 4.2 | 5.4 | 5.0 | 3.5 |
+| Energy of the analog lane, pJ/bit (at most 28 at tt) | 10.35 | 8.62 | 8.71 | 12.29 |
+| Pad to 4-bit demux word, ns | 6.015 | 6.162 | 6.177 | 5.912 |
+| Pad to the clk250 edge that takes the word, ns | 8.074 | 8.261 | 8.208 | 7.956 |
+| Pad to 16-bit word, ns (at most 40), with the logic's 4.001 ns from the lock run | 12.07 | 12.26 | 12.21 | 11.96 |
 | Data and edge codes held by the logic in lock | 28, 4 | 7, 15 | 7, 15 | 1, 9 |
-| Codes the data code dithered over in lock | 27 to 29 | 6 to 8 | 7 to 9 | 0 to 2 |
-| First-cut placement's data code (same instants modulo 16) | 12 | 7 | 23 | 1 |
-| CPU seconds of the lane transient a bit | 1.12 | 1.03 | 1.06 | 1.99 |
+| Codes the data code dithered over in lock | 27 to 29 | 6 to 9 | 6 to 9 | 0 to 3 |
+| First-cut placement's data code (same instants modulo 16) | 12 | 7 | 23 | 17 |
+| CPU seconds of the lane transient a bit | 0.96 | 0.83 | 0.89 | 1.75 |
 
-The lane's codes come from the logic. At each corner the lane bench builds the model from the corner's block simulations (pulse through pads, trace and front end, the clock path at all 32 codes, a timing run of the divider and demux, the sampler aperture and two `.noise` runs), trains rx_logic on it in Icarus from reset with the transmitter's phase of the transistor lane, and runs the transistor lane with the data code that the logic holds most often in lock and that code plus 8 for the edge. The first-cut placement is printed beside it as a cross-check. The lane, model and pi benches of one sign-off run share their block simulations: the first bench to reach a deck at a corner runs it, and the others wait for it and copy its results (`boreal/shared.py`), so each deck runs once. The lane checks 256 bits at each corner, and ngspice's devices are noiseless in transient, so these runs prove no low error rate.
+The lane's codes come from the logic. At each corner the lane bench runs its own block simulations (pulse through pads, trace and front end, the clock path at all 32 codes, a timing run of the divider and demux, the sampler aperture and two `.noise` runs) and builds the model from them. It then trains rx_logic on that model in Icarus from reset with the transmitter's phase of the transistor lane, and runs the transistor lane with the data code that the logic holds most often in lock and that code plus 8 for the edge. The first-cut placement is printed beside it as a cross-check. The lane, model and pi benches share no results: each simulates the blocks that it needs at each corner, so a block deck runs once for every bench that uses it. The lane checks 256 bits at each corner, and ngspice's devices are noiseless in transient, so these runs prove no low error rate.
 
 ![Eye at ss_hot, extracted interpolator](doc/img/eye_ss_hot.png)
 
-### Model (bench model, built on block runs with the extracted interpolator)
+The eye plot was drawn before the present channel ladder and loop latency (committed at f161a58), so it shows an earlier run. `make lane CORNER=ss_hot` redraws it.
+
+### Model (bench model, built on its own block runs with the extracted interpolator)
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Jitter tolerance at 1 MHz for a BER estimate of 1e-12, UIpp (at least 1) | 1.625 | 1.625 | 1.625 | 1.594 |
-| Residual ISI, statistical eye at 1e-12, ps pp | 46.1 | 63.4 | 50.1 | 56.1 |
-| Loop tracking error at 1 UIpp and 1 MHz, ps pp | 146.5 | 174.0 | 223.1 | 155.6 |
+| Jitter tolerance at 1 MHz for a BER estimate of 1e-12, UIpp (at least 1) | 1.594 | 1.594 | 1.594 | 1.594 |
+| Residual ISI, statistical eye at 1e-12, ps pp | 45.7 | 60.1 | 50.1 | 56.1 |
+| Loop tracking error at 1 UIpp and 1 MHz, ps pp | 163.9 | 245.5 | 227.5 | 170.5 |
 | Edge-to-data spacing error, ps pp | 6.8 | 8.3 | 8.9 | 5.9 |
-| Edge samplers' offset over the crossing slope, ps pp | 18.5 | 15.1 | 13.4 | 25.2 |
+| Edge samplers' offset over the crossing slope, ps pp | 18.4 | 15.1 | 13.4 | 25.2 |
 | Duty-cycle distortion, ps pp | 12.0 | 16.5 | 15.8 | 9.5 |
 | Sampler aperture, ps | 29.9 | 38.5 | 32.8 | 23.7 |
 | Random jitter, ps rms | 0.47 | 0.63 | 0.46 | 0.45 |
-| TJ = DJ + 14.07 RJrms, ps | 266.2 | 324.5 | 350.6 | 282.3 |
-| Margin to 500 ps | 233.8 | 175.5 | 149.4 | 217.7 |
-| Peak-distortion eye, mVppd and ps | 452.9, 453.2 | 616.9, 436.4 | 564.5, 447.2 | 334.9, 444.9 |
-| Statistical eye width at 1e-12, ps | 430.2 | 416.0 | 430.1 | 414.2 |
+| TJ = DJ + 14.07 RJrms, ps | 283.2 | 392.7 | 355.0 | 297.1 |
+| Margin to 500 ps | 216.8 | 107.3 | 145.0 | 202.9 |
+| Peak-distortion eye, mVppd and ps | 454.9, 454.7 | 620.5, 438.5 | 568.6, 449.0 | 331.4, 443.3 |
+| Statistical eye width at 1e-12, ps | 432.3 | 418.1 | 431.6 | 412.4 |
 | Slicer noise from `.noise`, mV rms | 0.94 | 1.08 | 0.94 | 0.79 |
 | Clock jitter from `.noise` over the slope, ps rms | 0.37 | 0.57 | 0.41 | 0.30 |
-| Lock time, worst of 32 start phases, us (stretch, at most 4) | 1.173 | 1.189 | 1.189 | 1.172 |
+| Lock time, worst of 32 start phases, us (stretch, at most 4) | 1.221 | 1.213 | 1.237 | 1.228 |
 | BER estimate while tracking a 0.5 % down-spread, log10 (stretch, at most -12) | -40 | -40 | -40 | -40 |
 
-The model figures above were taken with a loop latency of 3 clk250 cycles. With the present 4, the model bench (extracted interpolator) gives at tt 1.594 UIpp of jitter tolerance, 184.4 ps pp of tracking error, a margin of 195.8 ps and a lock time of 1.221 µs, and at ss_cold 1.531 UIpp, 205.6 ps pp, 166.9 ps and 1.237 µs. ss_hot and ff_cold are not rerun yet. Every BER estimate assumes the slicer noise and clock jitter of its corner as listed, a sampler offset of 30 mV at 3 sigma on its worse side (the specification's limit, not measured in the same run), and random data with the corner's ISI. -40 is the floor that the estimate prints. The loop's tracking error at ss_cold grew from 170.8 ps pp on the schematic interpolator to 223.1 on the extracted one (`doc/changes.rst`, Schematic to extracted), and the margin there is still 149.4 ps.
+The model's loop runs at the logic's latency of 4 clk250 cycles. Every BER estimate assumes the slicer noise and clock jitter of its corner as listed, a sampler offset of 30 mV at 3 sigma on its worse side (the specification's limit, not measured in the same run), and random data with the corner's ISI. -40 is the floor that the estimate prints. The loop's tracking error is the largest line of the timing budget, and at ss_hot it leaves 107.3 ps of margin. Against the clean-clone run at commit 0e9ba18, whose loop had a latency of 3, it grew most at ss_hot, from 174.0 to 245.5 ps pp (*Changes forced by SKY130*, Loop latency).
 
 ### Clock path, interpolator, sampler and pads (transistors, the interpolator extracted)
 
@@ -85,19 +87,19 @@ The model figures above were taken with a loop latency of 3 clk250 cycles. With 
 | Interpolator monotonic over 32 codes, in the lane's clock path | pi | yes | yes | yes | yes |
 | Interpolator INL, degrees (at most 20) | pi | 2.06 | 4.46 | 3.04 | 1.96 |
 | Largest interpolator step, ps (at most 50) | pi | 36.5 | 43.3 | 40.7 | 34.2 |
-| Largest step of the interpolator alone, one clock buffer on each input, ps (at most 50) | pi_cell | 35.0 | 42.3 | 35.9 | **52.7, missed** |
+| Largest step of the interpolator cell at its own output, driven from the lane's four clock buffers, ps (at most 50) | pi_cell | 39.5 | 47.3 | 41.9 | 40.5 |
 | Narrowest clock pulse while the code steps, ps (at least 400) | pi_step | 440.8 | 427.5 | 402.8 | 457.7 |
 | Divider slips while the code steps (0) | pi_step | 0 | 0 | 0 | 0 |
-| Sampler offset at 3 sigma, 30 mismatch samples, mV (at most 30) | sampler_offset | 22.7 | | | |
-| Trace loss at 1 GHz, pads excluded, dB (14.0 to 14.5) | channel | 14.25 | | | |
-| Channel pulse against the inverse FFT of S21, % (at most 5) | channel | 0.003 | | | |
-| Ladder against the distributed line up to 5 GHz, largest loss difference, dB | channel | 1.14 | | | |
-| Pad capacitance, fF (at least 200) | term | 224 | 241 | 234 | 206 |
-| Termination, ohm (45 to 55, stretch) | term | 49.9 | 59.0 | 55.4 | 42.1 |
+| Sampler offset at 3 sigma, 30 mismatch samples, mV (at most 30), schematic | sampler_offset | 22.7 | | | |
+| Trace loss at 1 GHz, pads excluded, dB (14.0 to 14.5), trace model | channel | 14.25 | | | |
+| Channel pulse against the inverse FFT of S21, % (at most 5), trace model | channel | 0.003 | | | |
+| Ladder against the distributed line up to 5 GHz, largest loss difference, dB, trace model | channel | 1.14 | | | |
+| Pad capacitance, fF (at least 200), schematic | term | 224 | 241 | 234 | 206 |
+| Termination, ohm (45 to 55, stretch), schematic | term | 49.9 | 59.0 | 55.4 | 42.1 |
 
-The three channel rows come from the trace model in `signoff sim signoff/lane.toml channel` at commit a4dec76, whose ladder holds 5.3 % of L and C in 35 sections, sized to the loss angles (2 % in 30 before). The ladder's 1.14 dB at 5 GHz is 81 % of its tolerance of 0.5 dB plus 3 % of the line's loss (*Design failures*, Channel). The lane and model rows above still come from the clean-clone run on the earlier ladder.
+The channel rows come from the channel bench of the same run. Its ladder holds 5.3 % of L and C in 35 sections, sized to the loss angles, and the lane and model rows above are on it. The ladder's 1.14 dB at 5 GHz is 80.6 % of its tolerance of 0.5 dB plus 3 % of the line's loss (*Design failures*, Channel).
 
-The pi_cell row belongs to `signoff/pi.toml`, which judges the drawn cell alone: there each clock buffer drives one interpolator, not two as in the lane, so the edges are faster and the steps in the middle of each quadrant grow at ff_cold. `signoff/pending` holds the row with three attempts (*Design failures*, Extracted interpolator).
+The pi_cell row belongs to `signoff/pi.toml`, which judges the drawn cell. Its bench drives the cell from the lane's four clock buffers, each also loaded by the second interpolator held 8 codes ahead as in the lane, and reads each step at the cell's own output. The row is met at every corner, worst at ss_hot.
 
 ### Interpolator layout (signoff/pi.toml)
 
@@ -108,11 +110,11 @@ The pi_cell row belongs to `signoff/pi.toml`, which judges the drawn cell alone:
 | Size | 93.0 x 120.5 um, 11,219 um2 |
 | Extracted wiring capacitance | 520 fF (the schematic estimated 30 fF on four nodes) |
 
-`layout/pi.tcl` draws the cell in Magic from the kit's own device generators: the I and Q pairs interdigitated about the summing nodes, the eight weight units side by side with dummies at both ends, each unit's steering switches beside the tail it feeds, short outputs of equal length and a substrate-tap ring.
+These are the checks of `signoff/pi.toml` in the same run. `layout/pi.tcl` draws the cell in Magic from the kit's own device generators: the I and Q pairs interdigitated about the summing nodes, the eight weight units side by side with dummies at both ends, each unit's steering switches beside the tail it feeds, short outputs of equal length and a substrate-tap ring.
 
 ![Interpolator layout](doc/img/pi_layout.png)
 
-### Logic (bench logic, RTL in Icarus)
+### Logic (bench logic, RTL in Icarus, and bench flow, the routed logic)
 
 | Row (limit) | Figure |
 |---|---|
@@ -120,12 +122,17 @@ The pi_cell row belongs to `signoff/pi.toml`, which judges the drawn cell alone:
 | Cases (at least 6) | 43 |
 | Outputs unknown while reset is asserted with every other input unknown (0) | 0 |
 | clk250 cycles from edge bits entering to the new control set (at most 4) | 4 |
-| Worst time from the clk250 edge that takes a word's first half to the word register, ns | 4.06 |
+| Worst time from the clk250 edge that takes a word's first half to the word register, ns | 4.060 |
+| Worst setup slack of the routed logic at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate, ns (at least 0) | **-2.637, missed** |
+| Worst hold slack at the same corners, ns (at least 0) | 0.081 |
+| Detailed-routing violations (0) | 0 |
 
-`make synth` maps rx_logic to 3267 sky130_fd_sc_hd cells with 295 flip-flops and no latch. The flow bench (`make flow`) routes the logic with OpenROAD-flow-scripts with no routing violation and meets hold at every corner (0.081 ns at worst, ff_n40C_1v95), but setup misses by 1.463 ns at ss_100C_1v60 and 2.637 ns at ss_n40C_1v60 on the path from the loop filter to the control sets, so flow_setup stands in `signoff/pending` (`doc/logic.rst`, Flow). The pair counts that the flow needed at the input put the loop latency at 4 clk250 cycles, the limit.
+The pair counts are registered as each half-word enters, so the loop latency is 4 clk250 cycles, the limit. The flow bench (`make flow`) synthesises rx_logic to 3267 sky130_fd_sc_hd cells with 295 flip-flops and no latch, and routes it with OpenROAD-flow-scripts. In this run setup misses by 1.463 ns at ss_100C_1v60 and 2.637 ns at ss_n40C_1v60, and ff_n40C_1v95 meets it with 1.335 ns to spare. The worst setup path runs from loop_filter.integral[1] to pi_ctrl.data_set[6] at ss_n40C_1v60, and the worst hold path from reg_addr[2] to regs.override at ff_n40C_1v95. flow_setup therefore stands in `signoff/pending` (*Receiver logic*, Flow).
 
 ![Bathtub at tt](doc/img/bathtub_tt.png)
 ![Training at tt](doc/img/training_tt.png)
+
+The bathtub and training plots were drawn by `make plant` and committed at f161a58, before the present ladder and loop latency. `make plant` redraws them.
 
 ### Sweeps outside CI
 
@@ -147,9 +154,55 @@ The sampler figure is the clock-to-q delay of the StrongARM and its SR latch wit
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command installed on the design machines. The project needs it and does not contain it. `signoff run signoff/lane.toml` runs every bench of the lane at the corners tt, ss_hot, ss_cold and ff_cold and holds each figure to the specification's limits, which are locked in `signoff/lane.limits.toml`. `signoff run signoff/pi.toml` judges the drawn interpolator: DRC, LVS, extraction and its own bench at the same corners, against `signoff/pi.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not met yet, parts not built yet, and faults not written yet, each with its best figure or its reason. Both configurations end OPEN today.
+The project is judged by `signoff`, a sign-off command installed on the design machines. The project needs it and does not contain it. `signoff run signoff/lane.toml` runs every bench of the lane at the corners tt, ss_hot, ss_cold and ff_cold and holds each figure to the specification's limits, which are locked in `signoff/lane.limits.toml`. `signoff run signoff/pi.toml` judges the drawn interpolator: DRC, LVS, extraction and its own bench at the same corners, against `signoff/pi.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not met yet and parts not built yet, each with its best figure or its reason.
 
-With `--release`, nothing may stand open. The rows that would still block it are flow_setup (-2.637 ns at ss_n40C_1v60), pi_cell_step (52.7 ps at ff_cold against 50), and the four planted faults, which are not written yet. A review would also hold the narrowest clock pulse at ss_cold: it is met on the extraction's capacitance (402.8 ps against 400), but with wire resistance extracted too it reads 383.6 ps over pi_step's three worst rounds, which `signoff/pending` records. The whole sign-off took 98.9 CPU minutes in the last clean-clone run (17.0 minutes on 8 cores), within the 100 CPU minutes that a CI machine of 2 cores needs. Three clean-clone runs of the same decks, with the same figures, took 109.4, 93.5 and 98.9, because the machine's speed varies by about 15 % from run to run. The budget is therefore not held reliably yet, and `signoff/pending` keeps it open with the attempts made so far.
+In the clean-clone run of commit 91b1f40 (966 unit tests passed, CI exit 0) the two configurations ended as follows.
+
+| Configuration | Verdict | Checks |
+|---|---|---|
+| `signoff/lane.toml` | SIGNOFF OPEN | lock passed, spec 27 of 28 items (flow_setup open, -2.637 ns), faults 3 of 3 caught |
+| `signoff/pi.toml` | SIGNOFF PASS | lock, extraction, LVS, DRC, spec 2 of 2 and faults 1 of 1 passed |
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project, and the row named must fail on that copy. The results are those of the faults check in the same run.
+
+| Fault | File | Row that catches it | Result |
+|---|---|---|---|
+| Edge bus reversed where rx_lane joins its edge slices | `cells/rx_lane.sp` | edge_errors_tt (lane, tt only) | caught, 69 bits (at most 0) |
+| CTLE degeneration capacitor drawn a decade small on each side (1.6 um for 16 um) | `cells/ctle_stage.sp` | jtol_tt (model, tt only) | caught, 0 UIpp (at least 1) |
+| Early and late swapped in the phase detector | `rtl/rx_bbpd.sv` | logic_failures (logic bench) | caught, 17 failed cases (at most 0) |
+| Missing via3 on each Q steering capacitor | `layout/pi.tcl` | lvs of `signoff/pi.toml` | caught, 99 nets in the layout against 91 in the schematic |
+
+### Open rows and CPU time
+
+With `--release` nothing may stand open, so every row that `signoff/pending` holds at this commit would block a release:
+
+| Row | Kind | Best figure or reason |
+|---|---|---|
+| lane:spec:flow_setup | binding | -2.637 ns at ss_n40C_1v60 and -1.463 at ss_100C_1v60, the routed logic in the flow bench |
+| pi_wire_resistance | binding (pi_min_pulse with wire resistance) | the lane takes the extraction's capacitance only. With wire resistance too, the narrowest clock pulse over pi_step's three worst rounds at ss_cold is 383.6 ps against 400 |
+| ci_cpu | CI budget | 128.5 CPU minutes against 100 |
+| termination_trim | stretch | 42.1 to 59.0 ohm against 45 to 55, no trim built |
+| ssc_tracking | stretch | the estimate covers one turn of the spread from track, not a whole period from lock |
+| lock_time | stretch | the model's worst of 32 start phases, the RTL's own lock run from 8 only |
+
+Stretch rows gate no verdict, but they stand in the pending list until their parts are built.
+
+The whole sign-off took 128.5 CPU minutes in this run, 121.5 on `signoff/lane.toml` and 7.0 on `signoff/pi.toml`. The CI run took 36.9 minutes of wall time on 8 cores (2217 s, with the package install and the unit tests). That is over the 100 CPU minutes that a CI machine of 2 cores needs, so ci_cpu stays open. By bench over the four corners, as `signoff/pending` records it, the minutes are:
+
+| Bench | CPU minutes |
+|---|---|
+| pi_step | 40.3 |
+| lane, its own block runs included | 29.1 |
+| flow | 17.5 |
+| The planted faults (the lane at tt 7.7, the model at tt 3.2, the logic 0.5, the layout under 0.1) | 11 |
+| model | 10.8 |
+| pi, the clock-path sweep | 6.9 |
+| pi_cell | 6.7 |
+| sampler_offset, the short decks, channel and logic | about 5 |
+
+The run cost about 30 CPU minutes more than the one before, because each bench simulates its own blocks again, the flow bench and the planted faults are new, and pi_cell loads the clock buffers with a second interpolator. `signoff/pending` keeps the attempts made so far and what is left to try.
 
 ## Use
 
