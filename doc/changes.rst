@@ -1,7 +1,7 @@
 Changes forced by SKY130
 ========================
 
-The lane recovers 2 Gb/s with a half-rate bang-bang loop. The loop's only actuators are two current-mode interpolators on a 1 GHz quadrature clock, and it closes through rx_logic in the kit's standard cells. On SKY130 the interpolator had to step coarsely and switch slowly, the logic needed more than one word clock to answer an edge sample, and the loop gain follows from both. Unless a figure names another source, it comes from the last clean-clone run of ``.ci/run``, which ran ``signoff run`` on ``signoff/lane.toml`` and ``signoff/pi.toml`` at all four corners with the drawn interpolator's extracted netlist in both positions of the lane. The schematic figures of the last section come from the same benches at the same commit with the schematic interpolator, run once outside CI.
+The lane recovers 2 Gb/s with a half-rate bang-bang loop. The loop's only actuators are two current-mode interpolators on a 1 GHz quadrature clock, and it closes through rx_logic in the kit's standard cells. On SKY130 the interpolator had to step coarsely and switch slowly, the logic needed more than one word clock to answer an edge sample, and the loop gain follows from both. Unless a figure names another source, it comes from the last clean-clone run of ``.ci/run`` at commit 91b1f40, which ran ``signoff run`` on ``signoff/lane.toml`` and ``signoff/pi.toml`` at all four corners with the drawn interpolator's extracted netlist in both positions of the lane. The schematic figures of the last section come from the same benches with the schematic interpolator, run once outside CI at an earlier commit.
 
 Interpolator steps
 ------------------
@@ -19,7 +19,7 @@ Every edge that reaches the interpolator is slowed on purpose:
 - Each unit's two steering gates have their own drivers, which rise through 16 kΩ and fall through 47 kΩ into about 25 fF. The gate being turned on leads the one being turned off, so a handover never leaves both switches off. It takes about 190 ps (10 to 90 %) even at ff_cold, the fastest corner. A plain RC on the gates handed a unit over in 19 to 40 ps and left both switches off for a moment.
 - A pair's sign changes only on the update after its weight has reached zero, so a step across a quadrant boundary takes two updates.
 
-Without the slow handover and the two-update rule, a code step that lands just after an output crossing can make a runt of up to 62.5 ps, which the divider counts (*Design review*, DR8). With them the pi bench finds every corner monotonic on the extracted interpolator, with the largest step between 34.2 and 43.3 ps (limit 50) and INL between 1.96 and 4.46° (limit 20). The pi_step bench steps the code by ±1 and ±2 at 32 instants of the cycle and finds the narrowest clock pulse between 402.8 ps (ss_cold) and 457.7 ps (limit 400) with no divider slip. At ss_cold the narrowest pulses follow the +1 step from code 6 to 7 that comes 1.5 ns after the -2 step from 8 to 6, and they are low pulses that start 0.19 to 0.28 ns after it.
+Without the slow handover and the two-update rule, a code step that lands just after an output crossing can make a runt of up to 62.5 ps, which the divider counts (*Design review*, DR8). With them the pi bench finds every corner monotonic on the extracted interpolator, with the largest step between 34.2 and 43.3 ps (limit 50) and INL between 1.96 and 4.46° (limit 20). The pi_step bench steps the code by ±1 and ±2 at 32 instants of the cycle and finds the narrowest clock pulse between 402.8 ps (ss_cold) and 457.7 ps (limit 400) with no divider slip. The bench prints only the narrowest pulse. In the earlier runs of the extracted cell, which read the same 402.8 ps at ss_cold, the narrowest pulses there follow the +1 step from code 6 to 7 that comes 1.5 ns after the -2 step from 8 to 6, and they are low pulses that start 0.19 to 0.28 ns after it.
 
 The price is a clock that follows a new code slowly. clk_d creeps for several ns after an update while the c2mos coupling nodes follow, so the clock-path sweep reads each code 6 ns after its update (*Design failures*, Clock-path sweep). The loop model takes the delay from the control register to the sampling clock from each corner's own clock-path run, so the loop figures below include it.
 
@@ -30,7 +30,70 @@ Loop delay sets the bang-bang dither and the tracking error, so the logic answer
 
 rx_logic therefore counts early minus late on each 8-bit half-word at clk250, and decodes the three possible next control sets (down, hold and up) in the clk125 cycle before the vote, so the vote only selects one. The pair counts are registered as the half-word enters, because the demux word settles only about 2 ns before the edge that takes it. An edge bit that enters at clk250 edge k reaches the control register at the clk125 edge that trails clk250 edge k+3 at the latest. The logic bench (``loop_latency`` case, RTL in Icarus) measures 4 clk250 cycles from edge bits entering to the new control set, the limit.
 
-The routed logic still misses setup by 1.463 ns at ss_100C_1v60 and 2.637 ns at ss_n40C_1v60 (flow bench), worst on the path from the loop filter to the control sets (*Design failures*, Logic timing).
+The routed logic still misses setup by 1.463 ns at ss_100C_1v60 and 2.637 ns at ss_n40C_1v60 (flow bench), worst on the path from loop_filter.integral[1] to pi_ctrl.data_set[6] at ss_n40C_1v60 (*Design failures*, Logic timing).
+
+The pair registers added one clk250 cycle to the loop, which went from 3 to 4 cycles, and the model's loop follows the RTL. The table compares the model bench of the clean-clone run at commit 0e9ba18, at a latency of 3, with that of the run at commit 91b1f40, at 4, both on the extracted interpolator. The clock-path figures are the same in both runs, and the other lines of the timing budget moved by at most 3.3 ps (the ISI at ss_hot, on the channel's new ladder), so the loop's tracking error carries nearly the whole change in margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (model)
+     - Latency
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Loop tracking error at 1 UIpp and 1 MHz, ps pp
+     - 3
+     - 146.5
+     - 174.0
+     - 223.1
+     - 155.6
+   * -
+     - 4
+     - 163.9
+     - 245.5
+     - 227.5
+     - 170.5
+   * - Jitter tolerance at 1 MHz, UIpp (at least 1)
+     - 3
+     - 1.625
+     - 1.625
+     - 1.625
+     - 1.594
+   * -
+     - 4
+     - 1.594
+     - 1.594
+     - 1.594
+     - 1.594
+   * - Margin to 500 ps, ps
+     - 3
+     - 233.8
+     - 175.5
+     - 149.4
+     - 217.7
+   * -
+     - 4
+     - 216.8
+     - 107.3
+     - 145.0
+     - 202.9
+   * - Lock time, worst of 32 start phases, µs (stretch, at most 4)
+     - 3
+     - 1.173
+     - 1.189
+     - 1.189
+     - 1.172
+   * -
+     - 4
+     - 1.221
+     - 1.213
+     - 1.237
+     - 1.228
+
+The tracking error grew by 17.4, 71.5, 4.4 and 14.9 ps pp at tt, ss_hot, ss_cold and ff_cold. It grew most at ss_hot, which also has the longest delay from the control register to the clock (3161 ps), and the margin there fell from 175.5 to 107.3 ps. The jitter tolerance at 1 MHz fell by 0.031 UIpp at tt, ss_hot and ss_cold and now reads 1.594 UIpp at every corner, above the limit of 1. The worst lock time grew by 0.024 to 0.056 µs.
 
 Loop gain
 ---------
@@ -58,21 +121,21 @@ With 31.25 ps codes that land 1.1 to 1.4 words after the sample they answer, the
      - 1/128 code a vote
      - The integral, held within ±511, carries up to 2 codes a word, which covers a 0.5 % down-spread (about 1.3 codes a word)
 
-The model's loop, bit-true to the RTL, gives a tracking error at 1 UIpp and 1 MHz of 146.5, 174.0, 223.1 and 155.6 ps pp at tt, ss_hot, ss_cold and ff_cold. ss_hot and ss_cold exceed the 170 ps budget by 4.0 and 53.1 ps, and their margins to 500 ps are still 175.5 and 149.4 ps. Jitter tolerance at 1 MHz is 1.594 to 1.625 UIpp (limit 1), and the worst lock time over 32 start phases is 1.172 to 1.189 µs. In the lane's lock runs of rx_logic on each corner's model, the data code dithers over 3 codes (27 to 29 at tt, 6 to 8 at ss_hot, 7 to 9 at ss_cold and 0 to 2 at ff_cold).
+The model's loop, bit-true to the RTL with its latency of 4 clk250 cycles, gives a tracking error at 1 UIpp and 1 MHz of 163.9, 245.5, 227.5 and 170.5 ps pp at tt, ss_hot, ss_cold and ff_cold. ss_hot, ss_cold and ff_cold exceed the 170 ps budget by 75.5, 57.5 and 0.5 ps, and their margins to 500 ps are 107.3, 145.0 and 202.9 ps. Jitter tolerance at 1 MHz is 1.594 UIpp at every corner (limit 1), and the worst lock time over 32 start phases is 1.213 to 1.237 µs. In the lane's lock runs of rx_logic on each corner's model, the data code dithers over 3 codes at tt (27 to 29) and over 4 at the other corners (6 to 9 at ss_hot and ss_cold, 0 to 3 at ff_cold).
 
 Schematic to extracted
 ----------------------
 
-The interpolator is drawn by a Magic Tcl script from the kit's device generators (``layout/pi.tcl``). The cell measures 93.0 × 120.5 µm and holds the schematic's 148 devices. Its extraction carries 520 fF of wiring capacitance, where the schematic estimated 30 fF of wire loads on four nodes (5 fF on each output and 10 fF on each tail). The lane and its benches take the extraction's capacitance only, without wire resistance. The specification binds monotonicity, INL, the largest step and the eye height at the slow corner on the extracted cell. The table gives each figure with the extracted cell in both positions of the lane (the last clean-clone run) beside the same benches with the schematic interpolator (the same commit, ``signoff run signoff/lane.toml`` once outside CI, 97.2 CPU minutes). The shift is the extracted figure less the schematic one.
+The interpolator is drawn by a Magic Tcl script from the kit's device generators (``layout/pi.tcl``). The cell measures 93.0 × 120.5 µm and holds the schematic's 148 devices. Its extraction carries 520 fF of wiring capacitance, where the schematic estimated 30 fF of wire loads on four nodes (5 fF on each output and 10 fF on each tail). The lane and its benches take the extraction's capacitance only, without wire resistance. The specification binds monotonicity, INL, the largest step and the eye height at the slow corner on the extracted cell. The table gives each figure with the extracted cell in both positions of the lane (the clean-clone run at commit 91b1f40) beside the same benches with the schematic interpolator (``signoff run signoff/lane.toml`` once outside CI at an earlier commit, 97.2 CPU minutes). The shift is the extracted figure less the schematic one. The schematic run had the channel's earlier ladder and a loop latency of 3, so the eye height's shift also holds the new ladder, and the model's shifts the latency of 4 as well (Loop latency). The interpolator and clock-path figures of the extracted cell are the same as in the earlier clean-clone runs.
 
 What the drawn cell changes:
 
 - The wiring slows each code's settling. The delay from the control register to the clock grows by 200 to 520 ps, and the clock-path sweep now reads each code 6 ns after its update, where 5 ns was enough for the schematic (*Design failures*, Clock-path sweep).
 - The steps are less even at tt and the slow corners (largest step up by 2.4 to 6.5 ps, INL up by 1.3 to 2.4°) and more even at ff_cold. Every interpolator row of the lane is still met, the closest being the largest step at ss_hot, 43.3 ps against 50.
 - The narrowest clock pulse while the code steps falls by 17.9 ps at ss_cold to 402.8 ps, 2.8 ps above its limit of 400.
-- At ss_cold the loop's tracking error grows from 170.8 to 223.1 ps pp. The model's loop takes the code delays and the control-to-clock delay from the corner's own clock-path run, and there the extracted cell reads 2962 ps of control-to-clock delay against 2635 and a largest step of 40.7 ps against 34.2. The margin to 500 ps falls from 211.1 to 149.4 ps. The jitter tolerance at 1 MHz holds at 1.625 UIpp.
-- The eye height moves by at most 6.0 mV at any corner, and no bit or edge error appears.
-- The drawn cell alone, driven by one clock buffer on each input, steps 52.7 ps at ff_cold against the limit of 50 (``signoff run signoff/pi.toml``). In the lane each buffer drives both interpolators, and the slower edges keep its steps within 34.2 to 43.3 ps.
+- At the same loop latency of 3, in the clean-clone run at commit 0e9ba18, the extracted cell took the loop's tracking error at ss_cold from 170.8 to 223.1 ps pp. The model's loop takes the code delays and the control-to-clock delay from the corner's own clock-path run, and there the extracted cell reads 2962 ps of control-to-clock delay against 2635 and a largest step of 40.7 ps against 34.2. With the latency of 4 as well, the tracking error at ss_cold is 227.5 ps pp and the margin to 500 ps 145.0 ps, against 211.1 on the schematic run.
+- The eye height moves by at most 10.1 mV at any corner (ff_cold), and no bit or edge error appears.
+- The drawn cell on its own bench (``signoff run signoff/pi.toml``), driven from the lane's four clock buffers with the second interpolator held 8 codes ahead on them as in the lane, steps 39.5 to 47.3 ps, worst at ss_hot, within the limit of 50 at every corner. With one interpolator on each buffer it stepped 52.7 ps at ff_cold in the clean-clone run at commit 0e9ba18, because the lighter load gave faster edges than any buffer of the lane sees (*Design failures*, Extracted interpolator).
 
 .. list-table::
    :header-rows: 1
@@ -200,16 +263,16 @@ What the drawn cell changes:
      - 362.8
    * -
      - extracted
-     - 466.9
-     - 644.4
-     - 598.0
-     - 356.8
+     - 464.8
+     - 647.0
+     - 596.4
+     - 352.7
    * -
      - shift
-     - +1.4
-     - -1.1
-     - -3.3
-     - -6.0
+     - -0.7
+     - +1.5
+     - -4.9
+     - -10.1
    * - Loop tracking error at 1 UIpp and 1 MHz, ps pp (model)
      - schematic
      - 170.9
@@ -218,16 +281,16 @@ What the drawn cell changes:
      - 164.3
    * -
      - extracted
-     - 146.5
-     - 174.0
-     - 223.1
-     - 155.6
+     - 163.9
+     - 245.5
+     - 227.5
+     - 170.5
    * -
      - shift
-     - -24.4
-     - -1.2
-     - +52.3
-     - -8.7
+     - -7.0
+     - +70.3
+     - +56.7
+     - +6.2
    * - Jitter tolerance at 1 MHz, UIpp (model)
      - schematic
      - 1.656
@@ -236,13 +299,13 @@ What the drawn cell changes:
      - 1.531
    * -
      - extracted
-     - 1.625
-     - 1.625
-     - 1.625
+     - 1.594
+     - 1.594
+     - 1.594
      - 1.594
    * -
      - shift
+     - -0.062
      - -0.031
-     - 0
-     - 0
+     - -0.031
      - +0.063
