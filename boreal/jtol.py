@@ -65,32 +65,24 @@ def tolerance(params, lock_delay, delays, bathtub_ber, report=None, known=None, 
     `known` maps amplitudes already run with track() to their sample delays,
     and `assumed` is the bathtub's noise and jitter, printed with each estimate.
     """
-    known = dict(known or {})
-
-    def passes(amplitude):
-        if amplitude not in known:
-            known[amplitude], _ = track(params, lock_delay, amplitude)
-        sample_delays = known[amplitude]
-        ber = ber_with_tracking(delays, bathtub_ber, sample_delays)
-        if report:
-            shown = f"{ber:.3g}" if ber > 1e-40 else "below 1e-40"
-            report(f"SJ {amplitude:.3f} UIpp at 1 MHz: BER estimate {shown}, {assumed}")
-        return ber <= TARGET_BER
-    return search(passes)
+    return tolerance_at(params, lock_delay, delays, bathtub_ber, SJ_HZ, report, assumed, known)
 
 
-def tolerance_at(params, lock_delay, delays, bathtub_ber, sj_hz, report=None, assumed=""):
+def tolerance_at(params, lock_delay, delays, bathtub_ber, sj_hz, report=None, assumed="", known=None):
     """Jitter tolerance (UIpp) at any SJ frequency, with the search and BER target of tolerance().
 
     Below 1 MHz the window grows so that it holds as many SJ periods as at
     1 MHz, because a window shorter than one period would miss the peaks of
-    the jitter. At 1 MHz this gives tolerance()'s figure.
+    the jitter. At 1 MHz this gives tolerance()'s figure. `known` holds
+    amplitudes already run at 1 MHz, and is used at 1 MHz only.
     """
     window = max(WINDOW_WORDS, math.ceil(WINDOW_WORDS * SJ_HZ / sj_hz))
+    known = dict(known or {}) if sj_hz == SJ_HZ else {}
 
     def passes(amplitude):
-        sample_delays, _ = track(params, lock_delay, amplitude, sj_hz=sj_hz, window_words=window)
-        ber = ber_with_tracking(delays, bathtub_ber, sample_delays)
+        if amplitude not in known:
+            known[amplitude], _ = track(params, lock_delay, amplitude, sj_hz=sj_hz, window_words=window)
+        ber = ber_with_tracking(delays, bathtub_ber, known[amplitude])
         if report:
             shown = f"{ber:.3g}" if ber > 1e-40 else "below 1e-40"
             report(f"SJ {amplitude:.3f} UIpp at {sj_hz / 1e6:g} MHz: BER estimate {shown}, {assumed}")
