@@ -345,4 +345,4 @@ The worst hold path runs from reg_addr[2] to regs.override at ff_n40C_1v95. Setu
 
 The loop path is about 30 cells deep. It holds the phase step, the targets and steps of both control sets, the set decode and the vote's select in one word clock, because the loop updates once a word. The vote chain has two clk250 stages after the pair registers, and a third would land the code past the limit of 4 clk250 cycles. The cells of sky130hd are about a quarter slower at ss_n40C_1v60 than at ss_100C_1v60 on these paths.
 
-The run took 1138 CPU seconds on one core (detailed routing 755 s, global routing 175 s of which pin access 158 s, clock tree synthesis and its repair 104 s). The bench's time-out is set for a machine of 2 cores.
+The flow's first run with these constraints (``signoff sim signoff/lane.toml flow``) took 1138 CPU seconds on one core (detailed routing 755 s, global routing 175 s of which pin access 158 s, clock tree synthesis and its repair 104 s), and the same flow took 1050 CPU seconds in the clean-clone CI run at commit 91b1f40, with the same slacks. The bench's time-out is set for a machine of 2 cores.
