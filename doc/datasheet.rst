@@ -816,12 +816,12 @@ Loss of the trace model with and without the 200 fF pads, from an ngspice AC run
 .. image:: img/channel_loss.png
    :alt: Channel loss against frequency
 
-Eye at the slicer input at ss_hot, the slow corner, with the extracted interpolator in both positions, from the lane bench at ss_hot. The plot was committed at f161a58, before the present ladder and loop latency, and ``make lane CORNER=ss_hot`` redraws it.
+Eye at the slicer input at ss_hot, the slow corner, with the extracted interpolator in both positions, from the lane bench at ss_hot. The plot comes from ``signoff sim signoff/lane.toml lane --corner ss_hot,tt`` at commit 0830d82, whose figures equal the clean-clone run's, and ``make lane CORNER=ss_hot`` redraws it.
 
 .. image:: img/eye_ss_hot.png
    :alt: Eye at the slicer input at ss_hot, extracted interpolator
 
-Bathtub of the statistical eye at tt with and without the 30 mV sampler offset, from the model bench at tt (``make plant``, committed at f161a58, the model built on block simulations with the extracted interpolator, before the present ladder and loop latency).
+Bathtub of the statistical eye at tt with and without the 30 mV sampler offset, from the model bench at tt (``make plant`` at commit 0830d82, the model built on block simulations with the extracted interpolator, on the present ladder and loop).
 
 .. image:: img/bathtub_tt.png
    :alt: Bathtub at tt

@@ -55,7 +55,7 @@ The lane's codes come from the logic. At each corner the lane bench runs its own
 
 ![Eye at ss_hot, extracted interpolator](doc/img/eye_ss_hot.png)
 
-The eye plot was drawn before the present channel ladder and loop latency (committed at f161a58), so it shows an earlier run. `make lane CORNER=ss_hot` redraws it.
+The eye plot comes from `signoff sim signoff/lane.toml lane --corner ss_hot,tt` at commit 0830d82 (eye height 647 mVppd, width 430.3 ps, the same figures as the clean-clone run). `make lane CORNER=ss_hot` redraws it.
 
 ### Model (bench model, built on its own block runs with the extracted interpolator)
 
@@ -132,7 +132,7 @@ The pair counts are registered as each half-word enters, so the loop latency is 
 ![Bathtub at tt](doc/img/bathtub_tt.png)
 ![Training at tt](doc/img/training_tt.png)
 
-The bathtub and training plots were drawn by `make plant` and committed at f161a58, before the present ladder and loop latency. `make plant` redraws them.
+The bathtub and training plots, and the logic testbench's plant in `tests/cases/plant_tt.json`, come from `make plant` on the model at tt at commit 0830d82, on the present ladder and loop. The logic testbench on that plant gives 0 failures in 43 cases (`signoff sim signoff/lane.toml logic` at commit 9008442).
 
 ### Sweeps outside CI
 
