@@ -136,21 +136,21 @@ The bathtub and training plots, and the logic testbench's plant in `tests/cases/
 
 ### Sweeps outside CI
 
-Three longer sweeps run outside CI as make targets, and each keeps its table, its CSV and the commit that made it in `doc/sweeps/`, failures included. Each target's collector (`boreal/sweeps.py`) reads the `name = value` lines of every run that `signoff sim` starts, records a condition that gave no value as failed with its reason, and fails the target after writing the results if any condition failed or missed a limit.
+Three longer sweeps run outside CI as make targets, and each keeps its table, its CSV and the commit that made it in `doc/sweeps/`, failures included. The grid was made at commit c7268dc, before the present channel ladder and loop latency, which none of its figures depends on. Each target's collector (`boreal/sweeps.py`) reads the `name = value` lines of every run that `signoff sim` starts, records a condition that gave no value as failed with its reason, and fails the target after writing the results if any condition failed or missed a limit.
 
 | Target | Conditions | Made from | Result |
 |---|---|---|---|
 | `make grid` | tt, ss and ff bases (the corners tt, ss_hot and ff_cold with their resistor and capacitor corners) at 1.71, 1.80 and 1.89 V and -40, 0, 27, 85 and 125 °C | Schematics, and the extracted interpolator for the INL | CTLE peaking of both stages 9.38 to 16.18 dB, sampler clock to q at 5 mV 235.8 to 391.6 ps, interpolator INL 1.04 to 4.46° (at most 20). No condition failed. |
-| `make jtol` | The four corners, SJ at 0.1, 0.2, 0.5, 1, 2, 5, 10 and 20 MHz | Model, on the block runs of the same run | 1.594 to 1.625 UIpp at 1 MHz (at least 1), falling to 0.41 to 0.47 UIpp at 10 MHz. At 0.1 and 0.2 MHz every amplitude of the search passed, so the tolerance is at least 3.97 UIpp there. |
-| `make lane-long` | tt, 1016 PRBS7 bits sent and 1000 checked | Transistors, the interpolator extracted | No bit error in 1000 bits and no edge error in 497 edge samples, eye height 465.6 mVppd (at least 120) and width 453.5 ps, 0.82 CPU seconds a bit. |
+| `make jtol` | The four corners, SJ at 0.1, 0.2, 0.5, 1, 2, 5, 10 and 20 MHz | Model, on the block runs of the same run, at commit cc2b5da (present ladder, loop latency 4) | 1.594 UIpp at 1 MHz at every corner (at least 1), 0.41 to 0.53 UIpp at 10 MHz. At 0.1 and 0.2 MHz every amplitude of the search passed, so the tolerance is at least 3.97 UIpp there. |
+| `make lane-long` | tt, 1016 PRBS7 bits sent and 1000 checked, at commit cc2b5da (present ladder, loop latency 4) | Transistors, the interpolator extracted | No bit error in 1000 bits and no edge error in 497 edge samples, eye height 464.8 mVppd (at least 120) and width 458.2 ps, 0.92 CPU seconds a bit. |
 
 The sampler figure is the clock-to-q delay of the StrongARM and its SR latch with 5 mV of differential input applied well before the clock edge (`vsmall` in the sampler timing testbench, off in CI). Its worst case is 391.6 ps at ss, 1.71 V and -40 °C, where the testbench's demux retimes the bit on the opposite clock phase 500 ps after the sampling edge. The jitter tolerance at other frequencies uses the same bisection, BER target and noise as the 1 MHz row, and below 1 MHz the loop runs long enough to see as many SJ periods as at 1 MHz.
 
 | Target | CPU seconds | Wall seconds, 3 simulations at once |
 |---|---|---|
 | `make grid` | 7374 | 2620 |
-| `make jtol` | 738 | 367 |
-| `make lane-long` | 1033 | 1032 |
+| `make jtol` | 846 | 439 |
+| `make lane-long` | 1130 | 1130 |
 
 ## Sign-off
 
