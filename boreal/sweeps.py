@@ -420,16 +420,21 @@ def grid(run_folder, out_folder, corners, supplies, temperatures):
     return rows
 
 
-def jtol_sweep(run_folder, out_folder, corners, frequencies):
+def bench_runs(run_folder, target, bench):
+    """Commit line, printout, runs and times of a sweep that ran one bench."""
     run_folder = Path(run_folder)
-    made = made_line("jtol", (run_folder / "revision").read_text())
-    text = (run_folder / "model.log").read_text()
-    runs = load_runs(text, "model", run_folder / "model" / "spec", ["pi"])
+    made = made_line(target, (run_folder / "revision").read_text())
+    text = (run_folder / f"{bench}.log").read_text()
+    runs = load_runs(text, bench, run_folder / bench / "spec", ["pi"])
+    return made, text, runs, read_times(run_folder / "time.txt")
+
+
+def jtol_sweep(run_folder, out_folder, corners, frequencies):
+    made, text, runs, times = bench_runs(run_folder, "jtol", "model")
     source = ("The figures come from the model, built at each corner from the block simulations of the same "
               "run, with the drawn interpolator's extracted netlist (wiring capacitance) and the other blocks "
               "as schematics.")
     rows = jtol_rows(runs, text, corners, frequencies)
-    times = read_times(run_folder / "time.txt")
     write(out_folder, "jtol", csv_text(rows, [made.replace("`", ""), source]),
           jtol_markdown(rows, made, source, times))
     jtol_plot(rows, Path(out_folder) / "jtol.png")
@@ -437,14 +442,10 @@ def jtol_sweep(run_folder, out_folder, corners, frequencies):
 
 
 def lane_long(run_folder, out_folder, corner, bits):
-    run_folder = Path(run_folder)
-    made = made_line("lane-long", (run_folder / "revision").read_text())
-    text = (run_folder / "lane.log").read_text()
-    runs = load_runs(text, "lane", run_folder / "lane" / "spec", ["pi"])
+    made, text, runs, times = bench_runs(run_folder, "lane-long", "lane")
     source = ("The figures come from the transistor lane, with the drawn interpolator's extracted netlist "
               "(wiring capacitance) in both positions and the other blocks as schematics.")
     rows = lane_rows(runs, text, corner, bits)
-    times = read_times(run_folder / "time.txt")
     write(out_folder, "lane_long", csv_text(rows, [made.replace("`", ""), source]),
           lane_markdown(rows, made, source, times))
     return rows
