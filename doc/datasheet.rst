@@ -846,4 +846,4 @@ The sign-off's pending list holds every item below at this commit. Its stretch r
 - The whole sign-off run on both configurations took 128.5 CPU minutes (121.5 on ``signoff/lane.toml`` and 7.0 on ``signoff/pi.toml``) against the 100 CPU minutes that a CI machine of 2 cores allows. Each bench simulating its own blocks, the flow bench, the planted faults and the second interpolator on the cell bench's clock buffers raised it from about 99.
 - The termination reads 42.1 Ω at ff_cold, 59.0 Ω at ss_hot and 55.4 Ω at ss_cold against the stretch range of 45 to 55 Ω. Only a trim of the poly legs can hold it over the resistor corners, and no trim is built.
 - The spread-spectrum estimate (stretch) runs 600 words around one turn of the triangular spread, starting in track with the integral preloaded. It is not a whole 30 µs period from lock, and it reads the floor that the estimate prints.
-- The lock time (stretch) is the worst of 32 start phases in the model, each run stopped where track begins plus LOCK_WORDS words. The RTL's own lock is run from 8 start phases only, in the logic bench (1.12 to 1.17 µs on the tt plant).
+- The lock time (stretch) is the worst of 32 start phases in the model, each run stopped where track begins plus LOCK_WORDS words. The RTL's own lock is run from 8 start phases only, in the logic bench (1.08 to 1.20 µs on the tt plant of ``make plant`` at commit 0830d82).

@@ -176,7 +176,7 @@ Each fault is a patch in `tests/faults/` that `signoff` applies to a copy of the
 
 ### Open rows and CPU time
 
-With `--release` nothing may stand open, so every row that `signoff/pending` holds at this commit would block a release:
+With `--release` no failed item may stand open. In this run the only failed item of either configuration is lane:spec:flow_setup, so that row alone would block `signoff run signoff/lane.toml --release`, and `signoff/pi.toml` would pass it. The other rows of `signoff/pending` are the project's own keys, which no check of `signoff` judges: the project holds them open until they are met, and a release should wait for them too.
 
 | Row | Kind | Best figure or reason |
 |---|---|---|
@@ -187,7 +187,7 @@ With `--release` nothing may stand open, so every row that `signoff/pending` hol
 | ssc_tracking | stretch | the estimate covers one turn of the spread from track, not a whole period from lock |
 | lock_time | stretch | the model's worst of 32 start phases, the RTL's own lock run from 8 only |
 
-Stretch rows gate no verdict, but they stand in the pending list until their parts are built.
+Stretch rows gate no verdict, but they stand in the pending list until their parts are built. pi_wire_resistance is a finding on the extraction, not a locked row: the locked rows take the capacitance-only extraction, which `signoff` makes by default.
 
 The whole sign-off took 128.5 CPU minutes in this run, 121.5 on `signoff/lane.toml` and 7.0 on `signoff/pi.toml`. The CI run took 36.9 minutes of wall time on 8 cores (2217 s, with the package install and the unit tests). That is over the 100 CPU minutes that a CI machine of 2 cores needs, so ci_cpu stays open. By bench over the four corners, as `signoff/pending` records it, the minutes are:
 
