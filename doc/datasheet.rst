@@ -277,7 +277,7 @@ The benches drive the pads with PRBS7 at 800 mVppd from 2 × 50 Ω with 80 ps ed
 Registers
 ---------
 
-The register port runs on clk125. Writes to read-only and unused addresses are ignored, and unused addresses read zero. The fields and the same-edge rules of writes are given in *Receiver logic*, sections Registers and Same-edge rules. You can change the gains and counts at any time, but the results below hold for the reset values.
+The register port runs on clk125. You must drive reg_addr, reg_wdata and reg_we from your own clk125 flip-flops, because the logic's timing constraints allow them at most 1.5 ns after the clk125 edge. Writes to read-only and unused addresses are ignored, and unused addresses read zero. The fields and the same-edge rules of writes are given in *Receiver logic*, sections Registers and Same-edge rules. You can change the gains and counts at any time, but the results below hold for the reset values.
 
 .. list-table::
    :header-rows: 1
