@@ -843,7 +843,7 @@ The sign-off's pending list holds every item below at this commit. Its stretch r
 
 - The routed logic misses setup by 1.463 ns at ss_100C_1v60 and 2.637 ns at ss_n40C_1v60 (flow bench, row flow_setup), worst on the path from the loop filter to the control sets, then the vote to the clk125 registers and the pair registers to the half-word count. Hold is met at every corner and routing is clean. The attempts are recorded in *Design failures*, Logic timing.
 - Every extracted figure takes the layout's wiring capacitance only. With wire resistance extracted too, in runs outside CI, the interpolator alone steps 34.5 to 48.2 ps (limit 50), but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against the limit of 400 (404.2 ps with capacitance only on the same rounds). The pulse row therefore holds only without resistance.
-- The whole sign-off run on both configurations took 128.5 CPU minutes (121.5 on ``signoff/lane.toml`` and 7.0 on ``signoff/pi.toml``) against the 100 CPU minutes that a CI machine of 2 cores allows. Each bench simulating its own blocks, the flow bench, the planted faults and the second interpolator on the cell bench's clock buffers raised it from about 99.
+- The whole sign-off run on both configurations took 128.5 CPU minutes (121.5 on ``signoff/lane.toml`` and 7.0 on ``signoff/pi.toml``), and 129.4 in a second clean-clone run of commit caceac7 with the same figures, against the 100 CPU minutes that a CI machine of 2 cores allows. Each bench simulating its own blocks, the flow bench, the planted faults and the second interpolator on the cell bench's clock buffers raised it from about 99.
 - The termination reads 42.1 Ω at ff_cold, 59.0 Ω at ss_hot and 55.4 Ω at ss_cold against the stretch range of 45 to 55 Ω. Only a trim of the poly legs can hold it over the resistor corners, and no trim is built.
 - The spread-spectrum estimate (stretch) runs 600 words around one turn of the triangular spread, starting in track with the integral preloaded. It is not a whole 30 µs period from lock, and it reads the floor that the estimate prints.
 - The lock time (stretch) is the worst of 32 start phases in the model, each run stopped where track begins plus LOCK_WORDS words. The RTL's own lock is run from 8 start phases only, in the logic bench (1.08 to 1.20 µs on the tt plant of ``make plant`` at commit 0830d82).

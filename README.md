@@ -189,7 +189,7 @@ With `--release` no failed item may stand open. In this run the only failed item
 
 Stretch rows gate no verdict, but they stand in the pending list until their parts are built. pi_wire_resistance is a finding on the extraction, not a locked row: the locked rows take the capacitance-only extraction, which `signoff` makes by default.
 
-The whole sign-off took 128.5 CPU minutes in this run, 121.5 on `signoff/lane.toml` and 7.0 on `signoff/pi.toml`. The CI run took 36.9 minutes of wall time on 8 cores (2217 s, with the package install and the unit tests). That is over the 100 CPU minutes that a CI machine of 2 cores needs, so ci_cpu stays open. By bench over the four corners, as `signoff/pending` records it, the minutes are:
+The whole sign-off took 128.5 CPU minutes in this run, 121.5 on `signoff/lane.toml` and 7.0 on `signoff/pi.toml`. The CI run took 36.9 minutes of wall time on 8 cores (2217 s, with the package install and the unit tests). A second clean-clone run, of commit caceac7 (the plant, plots, sweeps and docs since, and a refactor of the jitter-tolerance search), gave the same values in both configurations' tables and took 129.4 CPU minutes (123.3 and 6.2) and 33.6 minutes of wall time. That is over the 100 CPU minutes that a CI machine of 2 cores needs, so ci_cpu stays open. By bench over the four corners, as `signoff/pending` records it, the minutes are:
 
 | Bench | CPU minutes |
 |---|---|
