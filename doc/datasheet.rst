@@ -751,7 +751,7 @@ The sampler offset is judged at one point of the same run. The channel rows come
 Logic
 ~~~~~
 
-Bench logic, the RTL in Icarus under cocotb, and bench flow, the routed logic, both in the run at commit 91b1f40. The logic bench's plant is the tt model that ``make plant`` keeps in ``tests/cases/plant_tt.json``, committed at f161a58. No process corner bears on the logic bench's rows. The flow bench synthesises rx_logic to 3267 sky130_fd_sc_hd cells with 295 flip-flops and no latch, routes it with OpenROAD-flow-scripts and times the routed layout with OpenRCX parasitics at three of the kit's Liberty corners.
+Bench logic, the RTL in Icarus under cocotb, and bench flow, the routed logic, both in the run at commit 91b1f40. In that run the logic bench's plant was the tt model that ``make plant`` kept in ``tests/cases/plant_tt.json`` at commit f161a58. ``make plant`` at commit 0830d82 renewed it on the present ladder and loop, and the second clean-clone run (commit caceac7) gives the same logic figures on it. No process corner bears on the logic bench's rows. The flow bench synthesises rx_logic to 3267 sky130_fd_sc_hd cells with 295 flip-flops and no latch, routes it with OpenROAD-flow-scripts and times the routed layout with OpenRCX parasitics at three of the kit's Liberty corners.
 
 .. list-table::
    :header-rows: 1
