@@ -5,7 +5,7 @@
 
 * parameters
 * rsrc stands for the CTLE's poly load, which drives the sampler inputs.
-.param vcm=1.25 vramp=0.06 tramp0=8n tramp1=38n tramp2=41n tramp3=71n tstop=74n
+.param vcm=1.25 vcenter=0 vramp=0.06 tramp0=8n tramp1=38n tramp2=41n tramp3=71n tstop=74n
 .param rsrc=500 period=1n
 .param solver_check=0
 .csparam supply={vdd}
@@ -20,11 +20,11 @@
 * supply
 Vdd vdd 0 {vdd}
 
-* differential ramp from -vramp/2 to +vramp/2 and back, 2 mV a cycle
+* differential ramp across vcenter, up by vramp and back down
 * The ramp runs both ways because a decision left over from the previous cycle
 * pulls the threshold toward it. The mean of the two thresholds cancels that memory.
-Vinp inp_s 0 pwl(0 {vcm-vramp/2} {tramp0} {vcm-vramp/2} {tramp1} {vcm+vramp/2} {tramp2} {vcm+vramp/2} {tramp3} {vcm-vramp/2} {tstop} {vcm-vramp/2})
-Vinn inn_s 0 pwl(0 {vcm+vramp/2} {tramp0} {vcm+vramp/2} {tramp1} {vcm-vramp/2} {tramp2} {vcm-vramp/2} {tramp3} {vcm+vramp/2} {tstop} {vcm+vramp/2})
+Vinp inp_s 0 pwl(0 {vcm+vcenter/2-vramp/2} {tramp0} {vcm+vcenter/2-vramp/2} {tramp1} {vcm+vcenter/2+vramp/2} {tramp2} {vcm+vcenter/2+vramp/2} {tramp3} {vcm+vcenter/2-vramp/2} {tstop} {vcm+vcenter/2-vramp/2})
+Vinn inn_s 0 pwl(0 {vcm-vcenter/2+vramp/2} {tramp0} {vcm-vcenter/2+vramp/2} {tramp1} {vcm-vcenter/2-vramp/2} {tramp2} {vcm-vcenter/2-vramp/2} {tramp3} {vcm-vcenter/2+vramp/2} {tstop} {vcm-vcenter/2+vramp/2})
 Rsrcp inp_s inp {rsrc}
 Rsrcn inn_s inn {rsrc}
 Cw_inp inp 0 20f
@@ -57,67 +57,90 @@ Cw_q q 0 8f
 * measures
 * Output on a uniform 40 ps grid, so that the decisions can be read by index.
 * The grid is also the step limit, and solver_check=1 halves it. Against 20 ps,
-* two mismatch samples moved by under 0.04 mV at tt and ss_cold and ran 17 %
-* faster. An 80 ps grid moved one sample of five by 2 mV, a whole ramp step,
-* at each corner.
+* five mismatch samples moved by at most 0.36 mV at tt and 0.32 mV at ss_cold,
+* about one step of the fine ramp. An 80 ps grid moved one sample of five by
+* 2 mV, a whole step of the coarse ramp, at each corner.
 .option interp
 .control
 set num_threads=1
-tran $&step $&tstop
 
-* read the decision at the end of each cycle of both ramps
-let vhalf = supply / 2
-let vdiff = v(inp) - v(inn)
-let tclk0 = -1
-meas tran tclk0 when v(clk)=$&vhalf rise=1
+* Search twice, at 2 mV a cycle over 60 mV and then at 0.4 mV a cycle over
+* 12 mV about the first result. With the coarse ramp alone every threshold
+* fell on its 2 mV grid, and a sample whose threshold lay on a boundary of
+* the grid moved by a whole step with any change of the solver settings.
+repeat 2
+  tran $&step $&tstop
+  let vhalf = supply / 2
 
-* rising ramp: last cycle deciding 0 and first deciding 1
-let kfirst = ceil((tramp0 - tclk0) / period) + 2
-let klast = floor((tramp1 - tclk0) / period) - 2
-let first_one = -1
-let last_zero = -1
-let k = kfirst
-while k le klast
-  let sample = floor((tclk0 + (k + 0.9) * period) / step + 0.5)
-  if v(q)[sample] gt vhalf
-    if first_one lt 0
-      let first_one = k
+  * read the decision at the end of each cycle of both ramps
+  let vdiff = v(inp) - v(inn)
+  let tclk0 = -1
+  meas tran tclk0 when v(clk)=$&vhalf rise=1
+
+  * rising ramp: last cycle deciding 0 and first deciding 1
+  let kfirst = ceil((tramp0 - tclk0) / period) + 2
+  let klast = floor((tramp1 - tclk0) / period) - 2
+  let first_one = -1
+  let last_zero = -1
+  let k = kfirst
+  while k le klast
+    let sample = floor((tclk0 + (k + 0.9) * period) / step + 0.5)
+    if v(q)[sample] gt vhalf
+      if first_one lt 0
+        let first_one = k
+      end
+    else
+      let last_zero = k
     end
-  else
-    let last_zero = k
+    let k = k + 1
   end
-  let k = k + 1
+
+  * falling ramp: last cycle deciding 1 and first deciding 0
+  let kfirst_down = ceil((tramp2 - tclk0) / period) + 2
+  let klast_down = floor((tramp3 - tclk0) / period) - 2
+  let first_zero = -1
+  let last_one = -1
+  let k = kfirst_down
+  while k le klast_down
+    let sample = floor((tclk0 + (k + 0.9) * period) / step + 0.5)
+    if v(q)[sample] gt vhalf
+      let last_one = k
+    else
+      if first_zero lt 0
+        let first_zero = k
+      end
+    end
+    let k = k + 1
+  end
+
+  * Take each threshold halfway across the mixed decisions. Near the threshold a
+  * decision can still be metastable when the precharge starts, so mixed cycles
+  * over up to 4.5 mV of input are allowed.
+  let valid = (tclk0 gt 0) and (first_one gt kfirst) and (last_zero lt klast)
+  let valid = valid and (first_zero gt kfirst_down) and (last_one lt klast_down)
+  if valid
+    let one_at = floor((tclk0 + first_one * period) / step + 0.5)
+    let zero_at = floor((tclk0 + last_zero * period) / step + 0.5)
+    let threshold_up = 500 * (vdiff[one_at] + vdiff[zero_at])
+    let mixed_up = 1000 * abs(vdiff[one_at] - vdiff[zero_at])
+    let one_at = floor((tclk0 + last_one * period) / step + 0.5)
+    let zero_at = floor((tclk0 + first_zero * period) / step + 0.5)
+    let threshold_down = 500 * (vdiff[one_at] + vdiff[zero_at])
+    let mixed_down = 1000 * abs(vdiff[one_at] - vdiff[zero_at])
+    let valid = (mixed_up lt 4.5) and (mixed_down lt 4.5)
+  end
+  if valid eq 0
+    break
+  end
+
+  * center the fine ramp on the coarse thresholds
+  let center = (threshold_up + threshold_down) / 2000
+  alterparam vcenter = $&center
+  alterparam vramp = 0.012
+  reset
 end
 
-* falling ramp: last cycle deciding 1 and first deciding 0
-let kfirst_down = ceil((tramp2 - tclk0) / period) + 2
-let klast_down = floor((tramp3 - tclk0) / period) - 2
-let first_zero = -1
-let last_one = -1
-let k = kfirst_down
-while k le klast_down
-  let sample = floor((tclk0 + (k + 0.9) * period) / step + 0.5)
-  if v(q)[sample] gt vhalf
-    let last_one = k
-  else
-    if first_zero lt 0
-      let first_zero = k
-    end
-  end
-  let k = k + 1
-end
-
-* Take each threshold halfway across the mixed decisions. Near the threshold a decision
-* can still be metastable when the precharge starts, so a few mixed cycles are allowed.
-let valid_up = (tclk0 gt 0) and (first_one gt kfirst) and (last_zero lt klast) and (last_zero - first_one lt 3)
-let valid_down = (first_zero gt kfirst_down) and (last_one lt klast_down) and (last_one - first_zero lt 3)
-if valid_up and valid_down
-  let one_at = floor((tclk0 + first_one * period) / step + 0.5)
-  let zero_at = floor((tclk0 + last_zero * period) / step + 0.5)
-  let threshold_up = 500 * (vdiff[one_at] + vdiff[zero_at])
-  let one_at = floor((tclk0 + last_one * period) / step + 0.5)
-  let zero_at = floor((tclk0 + first_zero * period) / step + 0.5)
-  let threshold_down = 500 * (vdiff[one_at] + vdiff[zero_at])
+if valid
   let offset_mv = -(threshold_up + threshold_down) / 2
   let hysteresis_mv = threshold_up - threshold_down
   echo "offset_mv = $&offset_mv"
