@@ -32,19 +32,23 @@ REFERENCE_PS = 30.0
 CLIP_GAIN = 2 * np.arctanh(0.8) / (2 * np.pi * EDGE_10_90_PS / PERIOD_PS)
 
 # Sweep timing
-# The interpolator output is within 0.4 ps of a new code's delay 3 ns after
-# the update, and the DC-coupled c2mos adds at most 0.5 ps of tail to clk_d,
-# so each code is read over two edges from 3 ns after its last update. From
-# the operating point, clk_d starts within 3 ns and is within 0.6 ps of its
-# delay from 3.9 ns, so the first code is read from 5 ns. Against reading
-# from 6 and 8 ns, this moved the 32 code delays of the pi bench by at most
-# 0.16 ps at tt, 0.46 ps at ss_hot and 0.33 ps at ss_cold, the corners where
-# the clock settles slowest.
-FIRST_UPDATE_NS = 7.0
+# After a code step clk_d keeps its old delay for about 1.2 ns, and is within
+# 2 ps of the new one 2.2 ns after the update at tt and 2.8 ns at ss_hot and
+# ss_cold. A slower tail follows, +0.8 ps at 2.7 ns and -0.3 ps at 4.7 ns at
+# ss_cold, so each code is still read from 3 ns after its last update, but
+# over one edge in place of two. Every step lasts whole nanoseconds, which
+# keeps each update at its place in the clock cycle and so the
+# control-to-clock delays, and steps of 3 ns would read some codes 2.6 ns
+# after their update. Against two edges and the first update at 7 ns, this
+# moved the 32 code delays of the pi bench by at most 0.07 ps at tt, 0.31 ps
+# at ss_hot, 0.41 ps at ss_cold and 0.08 ps at ff_cold, INL by 0.07 degree,
+# the steps and dcd by 0.33 ps and control-to-clock by 0.1 ps, and cut the
+# run from 165 to 133 ns.
+FIRST_UPDATE_NS = 6.0
 UPDATE_GAP_NS = 1.0
 SETTLE_STEP_NS = 3.0
-MEASURE_NS = 2.0
-MEASURE_EDGES = 2
+MEASURE_NS = 1.0
+MEASURE_EDGES = 1
 GUARD_PS = 100.0
 CONTROL_EDGE_PS = 100.0
 TMAX_PS = 10.0
@@ -78,6 +82,7 @@ TIMING_STEPS = (-1, 1)
 TIMING_START_NS = 8.0
 TIMING_FIRST_UPDATE_NS = 10.0
 TIMING_SETTLE_STEP_NS = 6.0
+TIMING_MEASURE_NS = 2.0
 TIMING_TAIL_NS = 5.0
 LOAD_PERIOD_NS = 4.0
 WORD_TAIL_NS = 5.0
@@ -372,7 +377,7 @@ def timing_plan(code=TIMING_CODE, steps=TIMING_STEPS):
         entry = {"code": target, "updates": updates}
         if n < len(steps) - 1:
             entry["start_ps"] = updates[-1][0] + TIMING_SETTLE_STEP_NS * 1e3
-            entry["end_ps"] = entry["start_ps"] + MEASURE_NS * 1e3
+            entry["end_ps"] = entry["start_ps"] + TIMING_MEASURE_NS * 1e3
             at = entry["end_ps"]
         plan.append(entry)
     stop = max(plan[-1]["updates"][-1][0] + TIMING_TAIL_NS * 1e3,
@@ -604,7 +609,7 @@ def sweep_figures(t, vectors, vdd, plan):
     delays = np.array(code_delays_from_sweep(t, vectors["ref"], vectors["ckd"], level, plan)) * 1e-12
     dcd, clock_slope, pi_slope = [], [], []
     for entry in plan:
-        part_t, part = window(t, vectors, entry["start_ps"] * 1e-12, entry["end_ps"] * 1e-12)
+        part_t, part = window(t, vectors, entry["start_ps"] * 1e-12, (entry["end_ps"] + GUARD_PS) * 1e-12)
         dcd.append(duty_distortion(part_t, part["ckd"], part["ckdb"], level, period))
         clock_slope.append(crossing_slopes(part_t, part["ckd"], level, 0.2 * vdd).min())
         pi_slope.append(crossing_slopes(part_t, part["pid"], 0.0, 0.2 * np.ptp(part["pid"])).min())
@@ -700,20 +705,24 @@ def code_delays_from_sweep(t, reference, output, level, plan, period=PERIOD_PS *
 
 
 def duty_distortion(t, clock, complement, level, period=PERIOD_PS * 1e-12):
-    """Mean delay (s) of the complement's rising edges after half a period past the clock's."""
+    """Delay (s) of the complement's rising edges past half a period after the clock's.
+
+    Each set of rising edges is folded onto the clock's first, so that a
+    window of one period that holds a single edge of each still reads.
+    """
     rises = crossings(t, clock, level, "rise")
     others = crossings(t, complement, level, "rise")
     if len(rises) < 1 or len(others) < 1:
         raise ValueError("clock or complement has no rising crossing")
-    next_other = np.searchsorted(others, rises)
-    valid = next_other < len(others)
-    if not np.any(valid):
-        raise ValueError("no complement edge follows a clock edge")
-    gaps = others[next_other[valid]] - rises[valid]
-    if np.any(gaps > 0.75 * period):
-        raise ValueError(f"complement edge {gaps.max() * 1e12:.1f} ps after the clock's, "
-                         f"more than three quarters of a period")
-    return float(np.mean(gaps - period / 2))
+
+    # Average each phase on the circle around the clock's first edge
+    clock_phase = np.mean(fold(rises - rises[0], period))
+    other_phase = np.mean(fold(others - rises[0] - period / 2, period))
+    late = other_phase - clock_phase
+    if abs(late) > period / 4:
+        raise ValueError(f"complement edge {late * 1e12:.1f} ps from half a period after the clock's, "
+                         f"more than a quarter of a period")
+    return float(late)
 
 
 def crossing_slopes(t, v, level, span, direction="rise"):

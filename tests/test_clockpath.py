@@ -240,6 +240,13 @@ def test_plan_visits_every_code_once_in_order():
         assert entry["end_ps"] - entry["start_ps"] == pytest.approx(clockpath.MEASURE_NS * 1e3)
 
 
+def test_plan_updates_keep_their_place_in_the_clock_cycle():
+    plan = clockpath.sweep_plan()
+    times = [at for entry in plan for at, _, _ in entry["updates"]]
+    assert len(times) == 34
+    assert all(at % clockpath.PERIOD_PS == 0 for at in times)
+
+
 def test_plan_steps_both_codes_by_the_two_update_rule():
     plan = clockpath.sweep_plan()
     doubles = [entry["code"] for entry in plan if len(entry["updates"]) == 2]
@@ -368,6 +375,21 @@ def test_duty_distortion_keeps_its_sign(late):
     clock = trapezoid(t, 200e-12)
     complement = trapezoid(t, 700e-12 + late)
     assert clockpath.duty_distortion(t, clock, complement, VDD / 2) == pytest.approx(late, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("start", [0.1e-9, 0.6e-9])
+@pytest.mark.parametrize("late", [12e-12, -7e-12])
+def test_duty_distortion_reads_one_edge_of_each_in_either_order(start, late):
+    t = np.arange(start, start + 1.05e-9, DT)
+    clock = trapezoid(t, 200e-12, edge=20e-12)
+    complement = trapezoid(t, 700e-12 + late, edge=20e-12)
+    assert clockpath.duty_distortion(t, clock, complement, VDD / 2) == pytest.approx(late, abs=0.1e-12)
+
+
+def test_duty_distortion_rejects_a_complement_in_step():
+    t = np.arange(0, 6e-9, DT)
+    with pytest.raises(ValueError, match="quarter"):
+        clockpath.duty_distortion(t, trapezoid(t, 0.0), trapezoid(t, 30e-12), VDD / 2)
 
 
 def test_duty_distortion_rejects_a_missing_complement():
