@@ -78,14 +78,17 @@ TIMING_STEPS = (-1, 1)
 
 # The timing run keeps its own update times, which put the step back just
 # before a load edge. Its length is set by the words it reads, not by the
-# clock's settling.
+# clock's settling. clk250 takes each word within 2.6 ns of its load, and
+# clk_d follows the step back within 2.4 ns, so the run ends 3 ns after the
+# step back in place of 5 and still reads the same two loads. Cut from 23 to
+# 21 ns, the run gave the same figures to 0.001 ps at tt, ss_hot and ss_cold.
 TIMING_START_NS = 8.0
 TIMING_FIRST_UPDATE_NS = 10.0
 TIMING_SETTLE_STEP_NS = 6.0
 TIMING_MEASURE_NS = 2.0
-TIMING_TAIL_NS = 5.0
+TIMING_TAIL_NS = 3.0
 LOAD_PERIOD_NS = 4.0
-WORD_TAIL_NS = 5.0
+WORD_TAIL_NS = 3.0
 LEAST_LOADS = 2
 
 # At ss_cold the first loads after start-up still carried part of the

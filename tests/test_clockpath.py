@@ -265,8 +265,8 @@ def test_timing_plan_steps_down_and_back():
     assert (entries[0]["start_ps"], entries[0]["end_ps"]) == (8000.0, 10000.0)
     assert (entries[1]["start_ps"], entries[1]["end_ps"]) == (16000.0, 18000.0)
     assert "start_ps" not in entries[2]
-    # Two loads read from 10 ns and captured within 5 ns outlast the step back
-    assert plan["stop_ps"] == 23000.0
+    # Two loads read from 10 ns and captured within 3 ns outlast the step back
+    assert plan["stop_ps"] == 21000.0
     for entry in entries[1:]:
         _, data, edge = entry["updates"][-1]
         assert data["code"] == entry["code"]
@@ -277,7 +277,7 @@ def test_timing_plan_across_a_boundary_takes_two_updates():
     plan = clockpath.timing_plan(code=8)
     assert [len(entry["updates"]) for entry in plan["entries"]] == [0, 1, 2]
     assert plan["entries"][2]["updates"][1][0] == pytest.approx(19000.0)
-    assert plan["stop_ps"] == pytest.approx(24000.0)
+    assert plan["stop_ps"] == pytest.approx(22000.0)
 
 
 @pytest.mark.parametrize("steps", [(), (1,), (1, 1), (3, -3)])
@@ -294,7 +294,7 @@ def test_timing_deck_holds_the_word_path_at_its_code():
     assert "Cin_div_ck" not in deck and "Cff_demux_ck " not in deck
     assert "wrdata out.txt " + " ".join(clockpath.TIMING_VECTORS) + "\n" in deck
     assert "let load = v(ld)" in deck
-    assert ".tran 1p 23100p 0 10p" in deck
+    assert ".tran 1p 21100p 0 10p" in deck
     # Code 18 holds two units on Q and steps to one at 10 ns and back at 18 ns
     assert "Vdw1 dw1 0 PWL(\n+ 0 {1*vdd}\n+ 10000.00p {1*vdd} 10100.00p {0*vdd}\n" \
            "+ 18000.00p {0*vdd} 18100.00p {1*vdd} )" in deck
@@ -643,7 +643,7 @@ def test_timing_figures_of_an_ideal_word_path():
     assert figures["load_to_word_s"] == pytest.approx(430e-12, abs=0.1e-12)
     # The first clk250 rise after a settled word comes three cycles and 400 ps after its load
     assert figures["capture_after_load_s"] == pytest.approx(3.4e-9, abs=40e-12)
-    # Loads come every 4 ns, read from 10 ns up to 5 ns before the end at 23.1 ns
+    # Loads come every 4 ns, read from 10 ns up to 3 ns before the end at 21.1 ns
     assert figures["load_edges"] == 2
     follow = rises[np.searchsorted(rises, effect)] - changes
     assert figures["control_to_clock_s"] == pytest.approx(follow.max(), abs=0.1e-12)
