@@ -7,13 +7,16 @@
 * tdel places the input step against the clock edge at tedge (positive is later).
 * With search=0 the deck runs that one step and prints its decision, for a script
 * that does the search itself. rsrc stands for the CTLE's poly load. A vsmall
-* above 0 adds one run that times the decision at that input, for sweeps.
-.param vcm=1.25 vstep=0.02 vtoggle=0 tdel=0 search=1 vsmall=0
+* above 0 adds one run that times the decision at that input, for sweeps. With
+* current=0 the search skips the supply current run, for a script that reads
+* the aperture alone.
+.param vcm=1.25 vstep=0.02 vtoggle=0 tdel=0 search=1 vsmall=0 current=1
 .param rsrc=500 period=1n tedge=1.35n tbuf=50p
 .csparam supply={vdd}
 .csparam tdel={tdel}
 .csparam search={search}
 .csparam vsmall={vsmall}
+.csparam current={current}
 .csparam period={period}
 .csparam tedge={tedge}
 
@@ -133,14 +136,8 @@ if not search
   end
 end
 
-* average DUT supply current over four cycles of toggling decisions
+* print the aperture of the search
 if search
-  alterparam vstep = 0
-  alterparam vtoggle = 0.02
-  reset
-  tran 5p 6n
-  meas tran iavg avg i(Vdut) from=1.8n to=5.8n
-  let i_avg_ua = -1e6 * iavg
   if valid and (hi - lo lt 1e-12)
     let aperture_ps = 1e12 * (xlo + xhi) / 2
     echo "aperture_ps = $&aperture_ps"
@@ -148,6 +145,16 @@ if search
   else
     echo "sampler_timing: the decision did not change once inside the search window"
   end
+end
+
+* average DUT supply current over four cycles of toggling decisions
+if search and current
+  alterparam vstep = 0
+  alterparam vtoggle = 0.02
+  reset
+  tran 5p 6n
+  meas tran iavg avg i(Vdut) from=1.8n to=5.8n
+  let i_avg_ua = -1e6 * iavg
   echo "i_avg_ua = $&i_avg_ua"
 end
 

@@ -9,12 +9,23 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "sampler_timing.sp"
 FIGURE = re.compile(r"^aperture_ps = (\S+)\s*$", re.M)
 
+# The aperture run skips the testbench's 6 ns supply current run, which held
+# 18 % of the deck's time steps at tt and which the aperture does not use. The
+# aperture came out the same to 0.001 ps at tt, ss_hot and ss_cold.
+CURRENT_ON, CURRENT_OFF = "current=1", "current=0"
+
 
 def deck_text(header, netlist):
-    """The timing testbench with the corner's models and cells included."""
+    """The timing testbench with the corner's models and cells included, without its current run."""
     lines = DECK.read_text().splitlines()
     if not lines or not lines[0].startswith("*"):
         raise ValueError(f"{DECK} has no title line")
+
+    # Switch the current run off
+    found = [k for k, line in enumerate(lines) if line.startswith(".param ") and CURRENT_ON in line.split()]
+    if len(found) != 1:
+        raise ValueError(f"{DECK} has {len(found)} .param lines that set {CURRENT_ON}, expected one")
+    lines[found[0]] = " ".join(CURRENT_OFF if word == CURRENT_ON else word for word in lines[found[0]].split())
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 

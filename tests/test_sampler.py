@@ -28,3 +28,19 @@ def test_deck_keeps_title_first():
     lines = text.splitlines()
     assert lines[0].startswith("*")
     assert lines[1] == ".include /h.spice" and lines[2] == ".include /c.spice"
+
+
+def test_deck_skips_the_current_run():
+    text = sampler.deck_text("/h.spice", "/c.spice")
+    params = [line for line in text.splitlines() if line.startswith(".param ")]
+    assert any("current=0" in line.split() for line in params)
+    assert not any("current=1" in line.split() for line in params)
+    assert "if search and current" in text
+
+
+def test_deck_without_the_current_switch_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "sampler_timing.sp"
+    deck.write_text(sampler.DECK.read_text().replace(" current=1", ""))
+    monkeypatch.setattr(sampler, "DECK", deck)
+    with pytest.raises(ValueError, match="current=1"):
+        sampler.deck_text("/h.spice", "/c.spice")
