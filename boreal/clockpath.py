@@ -33,12 +33,12 @@ CLIP_GAIN = 2 * np.arctanh(0.8) / (2 * np.pi * EDGE_10_90_PS / PERIOD_PS)
 
 # Sweep timing
 # After a code step clk_d keeps its old delay for about 1.2 ns, and is within
-# 2 ps of the new one 2.2 ns after the update at tt and 2.8 ns at ss_hot and
-# ss_cold. A slower tail follows, +0.8 ps at 2.7 ns and -0.3 ps at 4.7 ns at
-# ss_cold, so each code is still read from 3 ns after its last update, but
-# over one edge in place of two. Every step lasts whole nanoseconds, which
-# keeps each update at its place in the clock cycle and so the
-# control-to-clock delays, and steps of 3 ns would read some codes 2.6 ns
+# 2 ps of the new one 1.8 ns after the update at tt and 2.6 ns at ss_hot and
+# ss_cold. A slower tail follows, +0.8 to +1.6 ps at 2.7 ns and -0.3 ps at
+# 4.7 ns at ss_cold, so each code is still read from 3 ns after its last
+# update, but over one edge in place of two. Every step lasts whole
+# nanoseconds, which keeps each update at its place in the clock cycle and so
+# the control-to-clock delays, and steps of 3 ns would read some codes 2.6 ns
 # after their update. Against two edges and the first update at 7 ns, this
 # moved the 32 code delays of the pi bench by at most 0.07 ps at tt, 0.31 ps
 # at ss_hot, 0.41 ps at ss_cold and 0.08 ps at ff_cold, INL by 0.07 degree,
