@@ -78,15 +78,16 @@ TIMING_STEPS = (-1, 1)
 
 # The timing run keeps its own update times, which put the step back just
 # before a load edge. Its length is set by the words it reads, not by the
-# clock's settling. clk250 takes each word within 2.6 ns of its load, and
-# clk_d follows the step back within 2.4 ns, so the run ends 3 ns after the
-# step back in place of 5 and still reads the same two loads. Cut from 23 to
-# 21 ns, the run gave the same figures to 0.001 ps at tt, ss_hot and ss_cold.
+# clock's settling. clk250 takes each word within 2.6 ns of its load, so
+# the run ends WORD_TAIL_NS after the load that follows the step back, and
+# the figures fail when that load is not read. Ending 3 and 5 ns after the
+# step back both left it out, and capture_after_load_ps read about 27 ps
+# short at tt, ss_hot and ss_cold.
 TIMING_START_NS = 8.0
 TIMING_FIRST_UPDATE_NS = 10.0
 TIMING_SETTLE_STEP_NS = 6.0
 TIMING_MEASURE_NS = 2.0
-TIMING_TAIL_NS = 3.0
+TIMING_TAIL_NS = 4.5
 LOAD_PERIOD_NS = 4.0
 WORD_TAIL_NS = 3.0
 LEAST_LOADS = 2
@@ -654,10 +655,8 @@ def timing_figures(t, vectors, vdd, plan):
     t_on = t[settled]
     on = {name: v[settled] for name, v in vectors.items()}
     skew = skew_after(t_on, on["c250"], on["c125"], level)
-    loads = load_edges(t_on, on["ckd"], on["load"], level)
-    loads = loads[loads < t_on[-1] - WORD_TAIL_NS * 1e-9]
-    if loads.size < LEAST_LOADS:
-        raise ValueError(f"{loads.size} load edges before the last {WORD_TAIL_NS:g} ns, need {LEAST_LOADS}")
+    last_update = entries[-1]["updates"][-1][0] * 1e-12
+    loads = counted_loads(load_edges(t_on, on["ckd"], on["load"], level), t_on[-1], last_update)
     word = word_settling(t_on, loads, {f"q{k}": on[f"q{k}"] for k in range(4)}, level)
     clk250 = crossings(t_on, on["c250"], level, "rise")
     capture = first_edge_after(clk250, loads + word) - loads
@@ -676,6 +675,20 @@ def timing_figures(t, vectors, vdd, plan):
         "control_to_clock_s": float(control.max()),
         "load_edges": int(loads.size),
     }
+
+
+def counted_loads(loads, end, last_update):
+    """Load edges whose words the run reads, which must include one after the last update."""
+    loads = np.asarray([] if loads is None else loads, dtype=float)
+    if loads.ndim != 1 or not np.all(np.isfinite(loads)):
+        raise ValueError("load edges must be a list of finite times")
+    counted = loads[loads < end - WORD_TAIL_NS * 1e-9]
+    if counted.size < LEAST_LOADS:
+        raise ValueError(f"{counted.size} load edges before the last {WORD_TAIL_NS:g} ns, need {LEAST_LOADS}")
+    if not np.any(counted > last_update):
+        raise ValueError(f"no load edge read after the last update at {last_update * 1e9:.3f} ns; "
+                         f"the run ends too early")
+    return counted
 
 
 def fold(delay, period):

@@ -265,8 +265,8 @@ def test_timing_plan_steps_down_and_back():
     assert (entries[0]["start_ps"], entries[0]["end_ps"]) == (8000.0, 10000.0)
     assert (entries[1]["start_ps"], entries[1]["end_ps"]) == (16000.0, 18000.0)
     assert "start_ps" not in entries[2]
-    # Two loads read from 10 ns and captured within 3 ns outlast the step back
-    assert plan["stop_ps"] == 21000.0
+    # The run ends 4.5 ns after the step back, past the load that follows it
+    assert plan["stop_ps"] == 22500.0
     for entry in entries[1:]:
         _, data, edge = entry["updates"][-1]
         assert data["code"] == entry["code"]
@@ -277,7 +277,7 @@ def test_timing_plan_across_a_boundary_takes_two_updates():
     plan = clockpath.timing_plan(code=8)
     assert [len(entry["updates"]) for entry in plan["entries"]] == [0, 1, 2]
     assert plan["entries"][2]["updates"][1][0] == pytest.approx(19000.0)
-    assert plan["stop_ps"] == pytest.approx(22000.0)
+    assert plan["stop_ps"] == pytest.approx(23500.0)
 
 
 @pytest.mark.parametrize("steps", [(), (1,), (1, 1), (3, -3)])
@@ -294,7 +294,7 @@ def test_timing_deck_holds_the_word_path_at_its_code():
     assert "Cin_div_ck" not in deck and "Cff_demux_ck " not in deck
     assert "wrdata out.txt " + " ".join(clockpath.TIMING_VECTORS) + "\n" in deck
     assert "let load = v(ld)" in deck
-    assert ".tran 1p 21100p 0 10p" in deck
+    assert ".tran 1p 22600p 0 10p" in deck
     # Code 18 holds two units on Q and steps to one at 10 ns and back at 18 ns
     assert "Vdw1 dw1 0 PWL(\n+ 0 {1*vdd}\n+ 10000.00p {1*vdd} 10100.00p {0*vdd}\n" \
            "+ 18000.00p {0*vdd} 18100.00p {1*vdd} )" in deck
@@ -516,8 +516,8 @@ def word_vectors(t, rises, word_ps=400.0, stuck=None):
     """Word clocks, ld and a toggling word derived from the clk_d rises."""
     c250 = wave(t, rises[0::4] + 400e-12, rises[2::4] + 400e-12)
     c125 = wave(t, rises[0::8] + 385e-12, rises[4::8] + 385e-12)
-    loads = rises[1::4]
-    ld = wave(t, rises[0::4] + 450e-12, rises[1::4] + 450e-12)
+    loads = rises[3::4]
+    ld = wave(t, rises[2::4] + 450e-12, rises[3::4] + 450e-12)
     words = {f"q{k}": wave(t, loads[0::2] + (word_ps + 10 * k) * 1e-12, loads[1::2] + (word_ps + 10 * k) * 1e-12)
              for k in range(4)}
     if stuck:
@@ -641,10 +641,11 @@ def test_timing_figures_of_an_ideal_word_path():
     np.testing.assert_allclose(figures["timing_code_delay_s"], [203e-12, 172.5e-12], atol=0.05e-12)
     assert figures["clk125_skew_s"] == pytest.approx(-15e-12, abs=0.1e-12)
     assert figures["load_to_word_s"] == pytest.approx(430e-12, abs=0.1e-12)
-    # The first clk250 rise after a settled word comes three cycles and 400 ps after its load
-    assert figures["capture_after_load_s"] == pytest.approx(3.4e-9, abs=40e-12)
-    # Loads come every 4 ns, read from 10 ns up to 3 ns before the end at 21.1 ns
-    assert figures["load_edges"] == 2
+    # The first clk250 rise after a settled word comes one cycle and 400 ps after its load
+    assert figures["capture_after_load_s"] == pytest.approx(1.4e-9, abs=40e-12)
+    # Loads come every 4 ns, read from 10 ns up to 3 ns before the end at 22.6 ns,
+    # the last of them just after the step back at 18 ns
+    assert figures["load_edges"] == 3
     follow = rises[np.searchsorted(rises, effect)] - changes
     assert figures["control_to_clock_s"] == pytest.approx(follow.max(), abs=0.1e-12)
 
@@ -670,7 +671,7 @@ def test_timing_run_with_a_stuck_word_bit_raises():
 
 def test_timing_run_too_short_for_two_loads_raises():
     t, vectors, plan = ideal_timing(stop_ns=18.5)[:3]
-    with pytest.raises(ValueError, match="load edges"):
+    with pytest.raises(ValueError, match="load edge"):
         clockpath.timing_figures(t, vectors, VDD, plan)
 
 
@@ -693,4 +694,33 @@ def test_timing_plan_that_ends_on_an_unmeasured_code_raises():
     t, vectors, plan = ideal_timing()[:3]
     plan["entries"][2]["code"] = 20
     with pytest.raises(ValueError, match="code 20"):
+        clockpath.timing_figures(t, vectors, VDD, plan)
+
+
+def test_counted_loads_keep_the_load_after_the_last_update():
+    loads = np.array([10e-9, 14e-9, 18e-9])
+    counted = clockpath.counted_loads(loads, 22e-9, 17.5e-9)
+    assert list(counted) == list(loads)
+
+
+def test_counted_loads_drop_a_load_too_close_to_the_end():
+    loads = np.array([10e-9, 14e-9, 18e-9])
+    counted = clockpath.counted_loads(loads, 20e-9, 13.5e-9)
+    assert list(counted) == [10e-9, 14e-9]
+
+
+def test_run_that_ends_before_the_load_after_the_update_raises():
+    with pytest.raises(ValueError, match="after the last update"):
+        clockpath.counted_loads(np.array([10e-9, 14e-9, 18e-9]), 20e-9, 17.5e-9)
+
+
+@pytest.mark.parametrize("loads", [[], [10e-9], [10e-9, float("nan")], None])
+def test_too_few_or_garbled_loads_raise(loads):
+    with pytest.raises(ValueError):
+        clockpath.counted_loads(loads, 30e-9, 5e-9)
+
+
+def test_timing_run_that_ends_before_the_load_after_the_step_back_raises():
+    t, vectors, plan = ideal_timing(stop_ns=21.0)[:3]
+    with pytest.raises(ValueError, match="after the last update"):
         clockpath.timing_figures(t, vectors, VDD, plan)
