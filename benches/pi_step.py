@@ -4,41 +4,46 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from boreal import corner, pistep, solver  # noqa: E402
 from boreal.clockpath import (CODES, EDGE_OFFSET_CODES, PERIOD_PS,  # noqa: E402
-                              SPICE_OPTIONS, clock_path, code_controls, control_sources, prologue,
-                              run_deck)
+                              SPICE_OPTIONS, clock_path, control_sources, prologue, run_deck,
+                              step_updates)
 from boreal.waves import read_wrdata  # noqa: E402
 
-# Codes visited in one round of each run, returning to the first. The I sign
-# flips at code 8 and the Q sign at the wrap, in both directions.
-PATTERNS = {
-    "sel_i": [7, 8, 7, 9, 7, 6, 8, 6],
-    "wrap": [31, 0, 31, 1],
-}
+# Data codes of one round, returning to the first. The edge code runs 8
+# ahead, so the data code crosses the Q sign change at the wrap and the edge
+# code the I sign change at 8, each by steps of 1 and 2 both ways.
+DATA_CODES = [31, 0, 31, 1, 31, 30, 0, 30]
 
 # Update timing
 # Updates come every 1.5 ns, faster than the word clock allows, to keep the
-# run short. Each round starts 31.25 ps later in the clock cycle. Note that
-# the interpolator output can take 2.7 ns to move half of a step (the pi
-# bench at ss_hot), so a shorter interval undoes steps before the clock has
-# followed them. With updates 1 ns apart the narrowest pulse at ss_cold read
-# 461.3 ps against 438.0, so 1.5 ns stays. clk_d starts within 3 ns of the
-# operating point and has no creep of its own, so the first update comes at
-# 5 ns, pulses are read from 4 ns, and the run ends 4 ns after the last
-# update. Against 8, 6 and 6 ns, these moved the narrowest pulse of either
-# pattern by at most 0.1 ps at tt and at ss_cold, the corner with the least
-# margin.
-INSTANTS = 32
+# run short. Note that the interpolator output can take 2.7 ns to move half
+# of a step (the pi bench at ss_hot), so a shorter interval undoes steps
+# before the clock has followed them. With updates 1 ns apart the narrowest
+# pulse at ss_cold read 461.3 ps against 438.0, so 1.5 ns stays. clk_d starts
+# within 3 ns of the operating point and has no creep of its own, so the
+# first update comes at 5 ns, pulses are read from 4 ns, and the run ends
+# 4 ns after the last update. Against 8, 6 and 6 ns, these moved the
+# narrowest pulse of either pattern of the earlier two runs by at most
+# 0.1 ps at tt and at ss_cold, the corner with the least margin.
 UPDATE_PS = 1500.0
-SWEEP_PS = PERIOD_PS / INSTANTS
 FIRST_UPDATE_PS = 5000.0
 SETTLE_PS = 4000.0
 TAIL_PS = 4000.0
 DIVIDE_RATIO = 4
+
+# Rounds
+# A round lasts a whole number of clock cycles and each round starts
+# 31.25 ps later in the cycle than the last.
+ROUNDS = 32
+SWEEP_PS = 31.25
+
+CLOCKS = {"clk_d": "ckd", "clk_db": "ckdb", "clk_e": "cke", "clk_eb": "ckeb"}
 
 # Step limit of the transient
 # The c2mos outputs switch in about 40 ps, and ngspice does not shorten its
@@ -50,51 +55,53 @@ DIVIDE_RATIO = 4
 STEP_LIMIT_PS = 15.0
 
 
-def pattern_updates(codes):
-    """Control settings of one round trip, one per update."""
+def round_updates(codes):
+    """Data and edge settings of one round, one pair per update."""
     updates = []
     for code_from, code_to in zip(codes, codes[1:] + codes[:1]):
-        updates += pistep.update_sequence(code_from, code_to)
+        updates += [(data, edge) for _, data, edge in step_updates(code_from, code_to, 0.0)]
     return updates
 
 
-def update_times(count_per_round, rounds=INSTANTS):
+def update_times(count_per_round, rounds=ROUNDS):
     """Update times in ps, each round delayed by one sweep step more than the last."""
     return [FIRST_UPDATE_PS + (r * count_per_round + u) * UPDATE_PS + r * SWEEP_PS
             for r in range(rounds) for u in range(count_per_round)]
 
 
 def landing_instants(times, count_per_round):
-    """Fewest distinct phases in the 1 GHz cycle at which any one update of a round lands."""
-    phases = [{round(at % PERIOD_PS, 3) for at in times[u::count_per_round]}
-              for u in range(count_per_round)]
+    """Fewest distinct phases of the 1 GHz cycle at which any one update of a round lands.
+
+    A phase against clk_db is counted as the phase half a cycle later against
+    clk_d, its complement.
+    """
+    phases = []
+    for u in range(count_per_round):
+        landings = times[u::count_per_round]
+        phases.append({round((at + shift) % PERIOD_PS, 3)
+                       for at in landings for shift in (0.0, PERIOD_PS / 2)})
     return min(len(phase) for phase in phases)
 
 
-def bench_deck(name, codes, header, netlist, data_file):
-    """Deck stepping the data interpolator through INSTANTS rounds of one pattern."""
-    per_round = pattern_updates(codes)
-    updates = per_round * INSTANTS
-    times = update_times(len(per_round))
+def bench_deck(codes, header, netlist, data_file, rounds=ROUNDS):
+    """Deck stepping both interpolators through the rounds, the edge code 8 ahead."""
+    per_round = round_updates(codes)
+    updates = per_round * rounds
+    times = update_times(len(per_round), rounds)
     stop_ps = times[-1] + TAIL_PS
-    edge = code_controls((codes[0] + EDGE_OFFSET_CODES) % CODES)
-    edge_sources = [f"Vesel_i esel_i 0 {{{edge['sel_i']}*vdd}}",
-                    f"Vesel_q esel_q 0 {{{edge['sel_q']}*vdd}}"]
-    edge_sources += [f"Vew{j} ew{j} 0 {{{w}*vdd}}" for j, w in enumerate(edge["w"])]
+    edge_start = (codes[0] + EDGE_OFFSET_CODES) % CODES
 
-    deck = f"""* Interpolator code steps, {name} pattern
+    deck = f"""* Interpolator code steps, both interpolators
 
 {prologue(header, netlist)}
 
-* data interpolator controls
+* interpolator controls
 * Sources switch with 100 ps edges like a logic gate. The interpolator buffers
 * every control input itself, so the edges at its steering gates are its own.
-{control_sources('d', pistep.setting(codes[0]), updates, times)}
+{control_sources('d', pistep.setting(codes[0]), [data for data, _ in updates], times)}
+{control_sources('e', pistep.setting(edge_start), [edge for _, edge in updates], times)}
 
-* edge interpolator, held 8 codes after the starting code
-{chr(10).join(edge_sources)}
-
-{clock_path(demux=False)}
+{clock_path(demux=False, edge=True)}
 
 .options {solver.options(SPICE_OPTIONS)}
 .tran 5p {stop_ps:.0f}p 0 {solver.step_limit_ps(STEP_LIMIT_PS):g}p
@@ -103,41 +110,71 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(clk_d) v(clk_db) v(clk250)
+linearize v(clk_d) v(clk_db) v(clk_e) v(clk_eb) v(clk250)
 let ckd = v(clk_d)
 let ckdb = v(clk_db)
+let cke = v(clk_e)
+let ckeb = v(clk_eb)
 let div = v(clk250)
-wrdata {data_file} ckd ckdb div
+wrdata {data_file} ckd ckdb cke ckeb div
 .endc
 .end
 """
-    return deck, {"updates": len(updates), "steps": len(codes) * INSTANTS,
+    return deck, {"codes": list(codes), "per_round": per_round, "times": times,
+                  "updates": len(updates), "steps": len(codes) * rounds,
                   "instants": landing_instants(times, len(per_round)), "stop_ps": stop_ps}
 
 
-def run_pattern(name, codes, header, netlist, vdd, work):
-    """Simulate one pattern and return its figures."""
-    stem = f"step_{name}"
-    data_file = work / f"{stem}.txt"
-    data_file.unlink(missing_ok=True)
-    deck, plan = bench_deck(name, codes, Path(header).resolve(), Path(netlist).resolve(), data_file.name)
-    _, cpu = run_deck(deck, stem, work)
+def pulse_place(start_s, plan):
+    """Where a pulse starting at start_s lies against the updates of the plan."""
+    times = plan["times"]
+    count = len(plan["per_round"])
+    k = int(np.searchsorted(np.array(times) * 1e-12, start_s, side="right")) - 1
+    if k < 0:
+        return f"from {start_s * 1e9:.3f} ns, before the first update"
+    rounds, u = divmod(k, count)
+    data, edge = plan["per_round"][u]
+    data_before, edge_before = plan["per_round"][u - 1]
+    return (f"from {start_s * 1e9:.3f} ns, {(start_s - times[k] * 1e-12) * 1e9:.2f} ns after update {u} "
+            f"of round {rounds} (data {data_before['code']} to {data['code']}, "
+            f"edge {edge_before['code']} to {edge['code']}, at {times[k] % PERIOD_PS:.2f} ps of the cycle)")
 
-    # Read the run and keep the settled part
-    t, vectors = read_wrdata(data_file, ["ckd", "ckdb", "div"])
-    if t[-1] < 0.999 * plan["stop_ps"] * 1e-12:
-        raise RuntimeError(f"{name} stopped at {t[-1] * 1e9:.3f} ns of {plan['stop_ps'] / 1e3:g} ns")
+
+def clock_figures(t, vectors, vdd, plan):
+    """Narrowest pulses of each clock with their places, and the divider slips on clk_d."""
+    t = np.asarray(t, dtype=float)
+    for name in [*CLOCKS.values(), "div"]:
+        if name not in vectors:
+            raise ValueError(f"vector {name} is missing")
+        if np.shape(vectors[name]) != t.shape:
+            raise ValueError(f"vector {name} has {np.size(vectors[name])} samples, time has {t.size}")
+
+    # Keep the settled part
     keep = t >= SETTLE_PS * 1e-12
     t = t[keep]
     level = vdd / 2
-
-    # Measure pulses and divider periods
-    widths = []
-    for clock in ("ckd", "ckdb"):
-        high, low = pistep.pulse_widths(t, vectors[clock][keep], level)
-        widths += [high.min(), low.min()]
+    pulses = {}
+    for clock, vector in CLOCKS.items():
+        for kind, (width, start) in pistep.narrowest_pulses(t, vectors[vector][keep], level).items():
+            pulses[clock, kind] = (width, pulse_place(start, plan))
     slips = pistep.divider_slips(t, vectors["ckd"][keep], vectors["div"][keep], level, DIVIDE_RATIO)
-    return dict(plan, min_pulse_ps=min(widths) * 1e12, slips=slips, cpu_s=cpu)
+    return pulses, slips
+
+
+def run_bench(codes, header, netlist, vdd, work, rounds=ROUNDS):
+    """Simulate the rounds and return the figures."""
+    stem = "step"
+    data_file = work / f"{stem}.txt"
+    data_file.unlink(missing_ok=True)
+    deck, plan = bench_deck(codes, Path(header).resolve(), Path(netlist).resolve(), data_file.name, rounds)
+    _, cpu = run_deck(deck, stem, work)
+
+    # Read the run and check it reached the end
+    t, vectors = read_wrdata(data_file, ["ckd", "ckdb", "cke", "ckeb", "div"])
+    if t[-1] < 0.999 * plan["stop_ps"] * 1e-12:
+        raise RuntimeError(f"run stopped at {t[-1] * 1e9:.3f} ns of {plan['stop_ps'] / 1e3:g} ns")
+    pulses, slips = clock_figures(t, vectors, vdd, plan)
+    return dict(plan, pulses=pulses, slips=slips, cpu_s=cpu)
 
 
 def main():
@@ -148,26 +185,23 @@ def main():
         print(f"pi_step bench: {error}", file=sys.stderr)
         return 2
 
-    # Step each pattern over every instant
-    results = []
+    # Step both interpolators over every instant
+    print(f"# {ROUNDS} rounds of data codes {DATA_CODES}, edge codes {EDGE_OFFSET_CODES} ahead", flush=True)
     try:
-        for name, codes in PATTERNS.items():
-            result = run_pattern(name, codes, header, netlist, vdd, work)
-            results.append(result)
-            print(f"{name}: {result['steps']} steps in {result['updates']} updates, "
-                  f"narrowest pulse {result['min_pulse_ps']:.1f} ps, {result['slips']} slips, "
-                  f"{result['cpu_s']:.0f} CPU s", file=sys.stderr)
+        result = run_bench(DATA_CODES, header, netlist, vdd, work)
     except (ValueError, RuntimeError) as error:
         print(f"pi_step bench failed: {error}", file=sys.stderr)
         return 1
+    for (clock, kind), (width, place) in result["pulses"].items():
+        print(f"# {clock} narrowest {kind} {width * 1e12:.1f} ps {place}")
 
     # Print the figures
-    print(f"min_pulse_ps = {min(r['min_pulse_ps'] for r in results):.1f}")
-    print(f"divider_slips = {sum(r['slips'] for r in results)}")
-    print(f"steps_applied = {sum(r['steps'] for r in results)}")
-    print(f"updates_applied = {sum(r['updates'] for r in results)}")
-    print(f"instants = {min(r['instants'] for r in results)}")
-    print(f"cpu_s = {sum(r['cpu_s'] for r in results):.1f}")
+    print(f"min_pulse_ps = {min(width for width, _ in result['pulses'].values()) * 1e12:.1f}")
+    print(f"divider_slips = {result['slips']}")
+    print(f"steps_applied = {result['steps']}")
+    print(f"updates_applied = {result['updates']}")
+    print(f"instants = {result['instants']}")
+    print(f"cpu_s = {result['cpu_s']:.1f}")
     return 0
 
 

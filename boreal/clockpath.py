@@ -104,6 +104,16 @@ Cw_clk_db clk_db vss 30f
 Cff_clk_d clk_d vss 25f
 Cff_clk_db clk_db vss 5f"""
 
+# The edge c2mos drives only the two edge samplers. The edge demuxes clock
+# on clk_d and clk_db, whose loads LOADS already holds.
+EDGE_PATH = """* edge c2mos, and the edge samplers on clk_e and clk_eb
+Xce pep pen clk_e clk_eb vdd vss c2mos
+Xse sa_p sa_n clk_e se_p se_n vdd vss strongarm
+Xseb sa_p sa_n clk_eb seb_p seb_n vdd vss strongarm"""
+
+EDGE_LOADS = """Cw_clk_e clk_e vss 20f
+Cw_clk_eb clk_eb vss 20f"""
+
 WORD_CLOCK_LOADS = """Cl_clk250 clk250 vss 50f
 Cl_clk250b clk250b vss 50f
 Cl_clk125 clk125 vss 50f"""
@@ -258,12 +268,13 @@ Xbias vdd vss nb_ctle nb_pi rx_bias
 {bench_clock_sources()}"""
 
 
-def clock_path(demux=True, divider=True):
+def clock_path(demux=True, divider=True, edge=False):
     """Clock buffers, both interpolators, the data c2mos and what clk_d drives in the lane.
 
     Without demux, the data-even demux's two clock inputs become their 5 fF
     stand-ins and q0..q3 are left out. Without divider too, the divider's
-    clock input becomes a stand-in as well.
+    clock input becomes a stand-in as well. With edge, the edge c2mos and
+    what clk_e and clk_eb drive in the lane are added.
     """
     if demux and not divider:
         raise ValueError("the demux needs the divider's clk125 and ld")
@@ -272,6 +283,9 @@ def clock_path(demux=True, divider=True):
     else:
         word_path = DIVIDER_ONLY if divider else CLOCK_INPUTS
     loads = f"{LOADS}\n{WORD_CLOCK_LOADS}" if divider else LOADS
+    edge_path = f"\n\n{EDGE_PATH}" if edge else ""
+    if edge:
+        loads = f"{loads}\n{EDGE_LOADS}"
     weights = {prefix: " ".join(f"{prefix}w{j}" for j in range(8)) for prefix in "de"}
     return f"""* clock path
 Xbi cki ki vdd vss clkbuf
@@ -286,7 +300,7 @@ Xcd pdp pdn clk_d clk_db vdd vss c2mos
 Vsa_p sa_p 0 1.25
 Vsa_n sa_n 0 1.24
 Xsd sa_p sa_n clk_d sd_p sd_n vdd vss strongarm
-Xso sa_p sa_n clk_db so_p so_n vdd vss strongarm
+Xso sa_p sa_n clk_db so_p so_n vdd vss strongarm{edge_path}
 
 {word_path}
 

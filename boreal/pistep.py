@@ -65,12 +65,8 @@ def update_sequence(code_from, code_to):
     return [setting(boundary, **blocked), target]
 
 
-def pulse_widths(t, v, level):
-    """Widths in s of every complete high and low pulse of a digital waveform.
-
-    Returns (high, low), each in time order. A pulse is complete when both
-    of its edges lie inside the record.
-    """
+def pulse_edges(t, v, level):
+    """Crossing times of a digital waveform and their kinds, +1 rising and -1 falling."""
     t, v = waveform(t, v)
     level = finite_number(level, "level")
     if not v.min() < level < v.max():
@@ -87,12 +83,36 @@ def pulse_widths(t, v, level):
         raise ValueError("rising and falling crossings do not alternate")
     if len(edges) < 3:
         raise ValueError(f"only {len(edges)} crossings of {level:g} V, need 3 for a high and a low pulse")
+    return edges, kinds
 
-    # Measure from each edge to the next
+
+def pulse_widths(t, v, level):
+    """Widths in s of every complete high and low pulse of a digital waveform.
+
+    Returns (high, low), each in time order. A pulse is complete when both
+    of its edges lie inside the record.
+    """
+    edges, kinds = pulse_edges(t, v, level)
     widths = np.diff(edges)
     high = widths[kinds[:-1] > 0]
     low = widths[kinds[:-1] < 0]
     return high, low
+
+
+def narrowest_pulses(t, v, level):
+    """Width and start (s) of the narrowest complete high pulse and low pulse.
+
+    Returns {"high": (width, start), "low": (width, start)}. Of pulses
+    equally narrow, the first is taken.
+    """
+    edges, kinds = pulse_edges(t, v, level)
+    widths = np.diff(edges)
+    narrowest = {}
+    for kind, sign in (("high", 1), ("low", -1)):
+        index = np.nonzero(kinds[:-1] == sign)[0]
+        k = index[np.argmin(widths[index])]
+        narrowest[kind] = (float(widths[k]), float(edges[k]))
+    return narrowest
 
 
 def divider_slips(t, ck, divided, level, ratio):

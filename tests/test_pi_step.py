@@ -169,6 +169,56 @@ def test_pulse_widths_reject_bad_input(case):
         pistep.pulse_widths(t, v, level)
 
 
+def test_narrowest_pulses_find_the_runt_and_its_start():
+    t, v = runt_clock()
+    narrowest = pistep.narrowest_pulses(t, v, LEVEL)
+    print({kind: (round(w * 1e12, 1), round(s * 1e9, 3)) for kind, (w, s) in narrowest.items()})
+    assert narrowest["high"][0] * 1e12 == pytest.approx(60, abs=0.5)
+    assert narrowest["high"][1] * 1e9 == pytest.approx(1.95, abs=1e-3)
+    assert narrowest["low"][0] * 1e12 == pytest.approx(200, abs=0.5)
+    assert narrowest["low"][1] * 1e9 == pytest.approx(1.75, abs=1e-3)
+
+
+def test_narrowest_pulses_of_the_inverted_clock_swap():
+    t, v = runt_clock()
+    narrowest = pistep.narrowest_pulses(t, VDD - v, LEVEL)
+    assert narrowest["low"][0] * 1e12 == pytest.approx(60, abs=0.5)
+    assert narrowest["low"][1] * 1e9 == pytest.approx(1.95, abs=1e-3)
+    assert narrowest["high"][0] * 1e12 == pytest.approx(200, abs=0.5)
+
+
+@pytest.mark.parametrize("first,second", [(80e-12, 120e-12), (120e-12, 80e-12)])
+def test_narrowest_pulses_pick_the_narrower_in_either_order(first, second):
+    t = np.arange(0, 6e-9, DT)
+    edges = [0.25e-9, 0.75e-9, 1.25e-9, 1.25e-9 + first, 2.25e-9, 2.75e-9, 3.25e-9, 3.25e-9 + second,
+             4.25e-9, 4.75e-9]
+    narrowest = pistep.narrowest_pulses(t, digital(t, edges), LEVEL)
+    start = 1.25e-9 if first < second else 3.25e-9
+    assert narrowest["high"][0] * 1e12 == pytest.approx(80, abs=0.5)
+    assert narrowest["high"][1] == pytest.approx(start, abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "flat", "two edges", "backwards", "level"])
+def test_narrowest_pulses_reject_bad_input(case):
+    t, v = runt_clock()
+    level = LEVEL
+    if case == "nan":
+        v = v.copy()
+        v[100] = np.nan
+    elif case == "short":
+        t = t[:-1]
+    elif case == "flat":
+        v = np.full_like(t, VDD)
+    elif case == "two edges":
+        v = digital(t, [1e-9, 2e-9])
+    elif case == "backwards":
+        t = t[::-1]
+    elif case == "level":
+        level = "half"
+    with pytest.raises(ValueError):
+        pistep.narrowest_pulses(t, v, level)
+
+
 # Divider slips
 
 def divided_pair(extra_at=None, missing=None, stop=30e-9):
@@ -250,9 +300,11 @@ def test_divider_slips_reject_bad_input(case):
 
 # Bench plan
 
-def test_bench_patterns_hold_the_required_steps():
+def test_bench_round_holds_the_required_steps():
+    data = bench.DATA_CODES
+    edge = [(code + clockpath.EDGE_OFFSET_CODES) % 32 for code in data]
     steps = set()
-    for codes in bench.PATTERNS.values():
+    for codes in (data, edge):
         steps |= set(zip(codes, codes[1:] + codes[:1]))
     across = {(7, 8), (8, 7), (31, 0), (0, 31), (6, 8), (8, 6), (7, 9), (9, 7), (31, 1), (1, 31)}
     inside = {(a, b) for a, b in steps if a // 8 == b // 8 and a % 8 and b % 8}
@@ -261,12 +313,100 @@ def test_bench_patterns_hold_the_required_steps():
     assert {b - a for a, b in inside} == {1, -1}
 
 
-def test_bench_updates_land_at_every_instant():
-    for name, codes in bench.PATTERNS.items():
-        per_round = bench.pattern_updates(codes)
-        times = bench.update_times(len(per_round))
-        assert bench.landing_instants(times, len(per_round)) == 32, name
-        assert min(np.diff(times)) >= 1000
+def test_bench_round_steps_both_interpolators_together():
+    updates = bench.round_updates(bench.DATA_CODES)
+    print(f"{[(data['code'], edge['code']) for data, edge in updates]}")
+    expected_data, expected_edge = [], []
+    codes = bench.DATA_CODES
+    for code_from, code_to in zip(codes, codes[1:] + codes[:1]):
+        expected_data += pistep.update_sequence(code_from, code_to)
+        expected_edge += pistep.update_sequence((code_from + 8) % 32, (code_to + 8) % 32)
+    assert [data for data, _ in updates] == expected_data
+    assert [edge for _, edge in updates] == expected_edge
+    assert len(updates) == 12
+    assert (updates[-1][0]["code"], updates[-1][1]["code"]) == (31, 7)
+
+
+@pytest.mark.parametrize("rounds", [16, 32])
+def test_bench_updates_land_at_every_instant(rounds):
+    count = len(bench.round_updates(bench.DATA_CODES))
+    times = bench.update_times(count, rounds)
+    assert len(times) == count * rounds
+    assert bench.landing_instants(times, count) == 32
+    assert min(np.diff(times)) >= 1000
+
+
+def test_bench_landing_counts_the_phases_against_the_clock_pair():
+    assert bench.landing_instants([0.0, 31.25, 62.5, 93.75], 1) == 8
+    assert bench.landing_instants([0.0, 500.0, 1000.0], 1) == 2
+    assert bench.landing_instants([0.0, 1531.25, 3000.0, 4531.25], 2) == 2
+
+
+def test_pulse_place_names_the_round_and_update():
+    _, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt", rounds=2)
+    place = bench.pulse_place((plan["times"][16] + 700.0) * 1e-12, plan)
+    print(place)
+    assert "0.70 ns after update 4 of round 1" in place
+    assert "data 0 to 1, edge 8 to 9" in place
+    assert "at 31.25 ps of the cycle" in place
+    assert "update 0 of round 0" in bench.pulse_place(plan["times"][0] * 1e-12, plan)
+    assert "before the first update" in bench.pulse_place(4e-9, plan)
+
+
+def bench_vectors(runt_clock_name=None):
+    """Four clocks at 1 GHz and clk250 from clk_d, with an optional 300 ps high pulse on one clock."""
+    t = np.arange(0, 40e-9, DT)
+    phases = {"ckd": 0.3e-9, "ckdb": 0.8e-9, "cke": 0.55e-9, "ckeb": 1.05e-9}
+    vectors = {}
+    for name, phase in phases.items():
+        edges = []
+        for k in range(38):
+            rise = k * 1e-9 + phase
+            fall = rise + (0.3e-9 if name == runt_clock_name and k == 20 else 0.5e-9)
+            edges += [rise, fall]
+        vectors[name] = digital(t, edges)
+    toggles = [k * 2e-9 + 0.45e-9 for k in range(19)]
+    vectors["div"] = digital(t, toggles)
+    return t, vectors
+
+
+@pytest.mark.parametrize("clock", ["clk_d", "clk_db", "clk_e", "clk_eb"])
+def test_clock_figures_find_a_narrow_pulse_on_each_clock(clock):
+    _, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt", rounds=2)
+    t, vectors = bench_vectors(bench.CLOCKS[clock])
+    pulses, slips = bench.clock_figures(t, vectors, VDD, plan)
+    narrowest = min(pulses, key=lambda key: pulses[key][0])
+    print(f"{narrowest}: {pulses[narrowest][0] * 1e12:.1f} ps {pulses[narrowest][1]}")
+    assert narrowest == (clock, "high")
+    assert pulses[narrowest][0] * 1e12 == pytest.approx(300, abs=0.5)
+    assert sorted(pulses) == sorted((name, kind) for name in bench.CLOCKS for kind in ("high", "low"))
+    assert all(width * 1e12 == pytest.approx(500, abs=0.5) for key, (width, _) in pulses.items()
+               if key != narrowest and key[1] == "high")
+
+
+def test_clock_figures_count_the_slips_on_clk_d():
+    _, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt", rounds=2)
+    t, vectors = bench_vectors()
+    assert bench.clock_figures(t, vectors, VDD, plan)[1] == 0
+    _, ck, _ = divided_pair(extra_at=22.6e-9, stop=40e-9)
+    vectors["ckd"] = ck
+    assert bench.clock_figures(t, vectors, VDD, plan)[1] > 0
+
+
+@pytest.mark.parametrize("case", ["missing", "flat", "nan", "short"])
+def test_clock_figures_reject_a_missing_or_garbled_clock(case):
+    _, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt", rounds=2)
+    t, vectors = bench_vectors()
+    if case == "missing":
+        del vectors["ckeb"]
+    elif case == "flat":
+        vectors["cke"] = np.zeros_like(t)
+    elif case == "nan":
+        vectors["ckdb"][5000] = np.nan
+    elif case == "short":
+        vectors["div"] = vectors["div"][:-10]
+    with pytest.raises(ValueError):
+        bench.clock_figures(t, vectors, VDD, plan)
 
 
 def test_control_sources_ramp_each_change():
@@ -281,6 +421,20 @@ def test_control_sources_ramp_each_change():
 
 
 def test_bench_deck_limits_the_step_to_place_the_clock_edges():
-    deck, plan = bench.bench_deck("wrap", bench.PATTERNS["wrap"], "/h.spice", "/n.spice", "x.txt")
+    deck, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt")
     tran = [line for line in deck.splitlines() if line.startswith(".tran")]
     assert tran == [f".tran 5p {plan['stop_ps']:.0f}p 0 15p"]
+
+
+def test_bench_deck_steps_and_loads_the_edge_clock():
+    deck, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt", rounds=2)
+    lines = deck.splitlines()
+    for line in ["Xce pep pen clk_e clk_eb vdd vss c2mos", "Cw_clk_e clk_e vss 20f",
+                 "Cw_clk_eb clk_eb vss 20f", "wrdata x.txt ckd ckdb cke ckeb div"]:
+        assert line in lines
+    assert any(line.startswith("Xse ") and " clk_e " in line for line in lines)
+    assert any(line.startswith("Xseb ") and " clk_eb " in line for line in lines)
+    esel_i = deck.split("Vesel_i")[1].split("Vesel_q")[0]
+    assert "+ 0 {0*vdd}" in esel_i and f"{plan['times'][0]:.2f}p {{0*vdd}}" not in esel_i
+    assert f"{plan['times'][1]:.2f}p {{0*vdd}}" in esel_i
+    assert "Xce" not in clockpath.clock_path(demux=False)
