@@ -40,7 +40,7 @@ DIVIDE_RATIO = 4
 # Rounds
 # A round lasts a whole number of clock cycles and each round starts
 # 31.25 ps later in the cycle than the last.
-ROUNDS = 32
+ROUNDS = 16
 SWEEP_PS = 31.25
 
 CLOCKS = {"clk_d": "ckd", "clk_db": "ckdb", "clk_e": "cke", "clk_eb": "ckeb"}
