@@ -77,16 +77,9 @@ def update_times(count_per_round, rounds=ROUNDS):
 
 
 def landing_instants(times, count_per_round):
-    """Fewest distinct phases of the 1 GHz cycle at which any one update of a round lands.
-
-    A phase against clk_db is counted as the phase half a cycle later against
-    clk_d, its complement.
-    """
-    phases = []
-    for u in range(count_per_round):
-        landings = times[u::count_per_round]
-        phases.append({round((at + shift) % PERIOD_PS, 3)
-                       for at in landings for shift in (0.0, PERIOD_PS / 2)})
+    """Fewest distinct phases in the 1 GHz cycle at which any one update of a round lands."""
+    phases = [{round(at % PERIOD_PS, 3) for at in times[u::count_per_round]}
+              for u in range(count_per_round)]
     return min(len(phase) for phase in phases)
 
 

@@ -327,19 +327,14 @@ def test_bench_round_steps_both_interpolators_together():
     assert (updates[-1][0]["code"], updates[-1][1]["code"]) == (31, 7)
 
 
-@pytest.mark.parametrize("rounds", [16, 32])
-def test_bench_updates_land_at_every_instant(rounds):
+@pytest.mark.parametrize("rounds,instants", [(32, 32), (16, 16)])
+def test_bench_updates_land_at_every_instant(rounds, instants):
     count = len(bench.round_updates(bench.DATA_CODES))
     times = bench.update_times(count, rounds)
     assert len(times) == count * rounds
-    assert bench.landing_instants(times, count) == 32
+    assert bench.landing_instants(times, count) == instants
+    assert bench.landing_instants(bench.update_times(count), count) == 32
     assert min(np.diff(times)) >= 1000
-
-
-def test_bench_landing_counts_the_phases_against_the_clock_pair():
-    assert bench.landing_instants([0.0, 31.25, 62.5, 93.75], 1) == 8
-    assert bench.landing_instants([0.0, 500.0, 1000.0], 1) == 2
-    assert bench.landing_instants([0.0, 1531.25, 3000.0, 4531.25], 2) == 2
 
 
 def test_pulse_place_names_the_round_and_update():
