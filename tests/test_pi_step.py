@@ -337,6 +337,13 @@ def test_bench_updates_land_at_every_instant(rounds, instants):
     assert min(np.diff(times)) >= 1000
 
 
+def test_bench_landing_counts_the_fewest_phases_of_any_update():
+    assert bench.landing_instants([0.0, 31.25, 62.5, 93.75], 1) == 4
+    assert bench.landing_instants([0.0, 1000.0, 2000.0], 1) == 1
+    assert bench.landing_instants([0.0, 1531.25, 3000.0, 4500.0], 2) == 1
+    assert bench.landing_instants([0.0, 1500.0, 3031.25, 4531.25], 2) == 2
+
+
 def test_pulse_place_names_the_round_and_update():
     _, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt", rounds=2)
     place = bench.pulse_place((plan["times"][16] + 700.0) * 1e-12, plan)
