@@ -19,7 +19,7 @@ Every edge that reaches the interpolator is slowed on purpose:
 - Each unit's two steering gates have their own drivers, which rise through 16 kΩ and fall through 47 kΩ into about 25 fF. The gate being turned on leads the one being turned off, so a handover never leaves both switches off. It takes about 190 ps (10 to 90 %) even at ff_cold, the fastest corner. A plain RC on the gates handed a unit over in 19 to 40 ps and left both switches off for a moment.
 - A pair's sign changes only on the update after its weight has reached zero, so a step across a quadrant boundary takes two updates.
 
-Without the slow handover and the two-update rule, a code step that lands just after an output crossing can make a runt of up to 62.5 ps, which the divider counts (*Design review*, DR8). With them the pi bench finds every corner monotonic on the extracted interpolator, with the largest step between 37.3 and 41.9 ps (limit 50) and INL between 2.45 and 4.57° (limit 20). The pi_step bench steps the code by ±1 and ±2 at 32 instants of the cycle and finds the narrowest clock pulse between 436.9 ps (tt) and 444.9 ps (ss_hot) (limit 400) with no divider slip. The bench prints only the narrowest pulse of each run. In the runs before the DC-coupled c2mos, which read 402.8 ps at ss_cold, the narrowest pulses there follow the +1 step from code 6 to 7 that comes 1.5 ns after the -2 step from 8 to 6, and they are low pulses that start 0.19 to 0.28 ns after it.
+Without the slow handover and the two-update rule, a code step that lands just after an output crossing can make a runt of up to 62.5 ps, which the divider counts (*Design review*, DR8). With them the pi bench finds every corner monotonic on the extracted interpolator, with the largest step between 37.3 and 41.9 ps (limit 50) and INL between 2.45 and 4.57° (limit 20). In the run at commit 1090de9 the pi_step bench, which then stepped the data interpolator only, by ±1 and ±2 at 32 instants of the cycle, found the narrowest clock pulse between 436.9 ps (tt) and 444.9 ps (ss_hot) (limit 400) with no divider slip. The bench now steps both interpolators at each update, as the logic does, and reads clk_e and clk_eb as well. At commit 5e6fc87 it reads 417.6 ps at tt and 411.3 ps at ss_cold with no slip, after the update that takes the data code from 0 to 30 and the edge code from 8 to 6 (*Design failures*, Edge interpolator held while the code stepped). In the runs before the DC-coupled c2mos, which read 402.8 ps at ss_cold, the narrowest pulses there follow the +1 step from code 6 to 7 that comes 1.5 ns after the -2 step from 8 to 6, and they are low pulses that start 0.19 to 0.28 ns after it.
 
 The price is a clock that follows a new code slowly. The first edge of the interpolator output that has moved half a step comes 1.2 to 2.7 ns after the update, and the output settles within 0.4 ps about 3 ns after it. The c2mos adds its 0.20 to 0.41 ns of delay and, since it was DC coupled, no creep of its own, so the clock-path sweep reads each code 3 ns after its update (*Design failures*, Clock crept after a code step). The loop model takes the delay from the control register to the sampling clock from each corner's own clock-path run, so the loop figures below include it.
 

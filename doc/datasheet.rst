@@ -514,7 +514,7 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
 Interpolator and clock path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of ±1 and ±2 landing at 32 instants of the cycle, with the divider), transistors. The narrowest pulse of the extracted run is read with pi_step's 15 ps step limit, and the schematic's with 10 ps. The last row belongs to the interpolator's own configuration, ``signoff run signoff/pi.toml``, in the same run. It judges the drawn cell, requires zero DRC errors and an LVS match, and has no schematic figure. Its bench, pi_cell, drives the cell from the lane's four clock buffers, each also loaded by the second interpolator held 8 codes ahead as in the lane, and reads each step at the cell's own output.
+Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of ±1 and ±2 landing at 32 instants of the cycle, with the divider), transistors. pi_step steps both interpolators at each update, the edge code 8 ahead of the data code, so in one run the data code crosses the Q sign change at the wrap and the edge code the I sign change at code 8, in steps of 1 and 2 both ways. Each round takes the data code through 31, 0, 31, 1, 31, 30, 0 and 30 and back to 31 in 12 updates 1.5 ns apart, and 32 rounds, each 31.25 ps later in the cycle, land every update at 32 instants. The bench reads the narrowest high and low pulse on clk_d, clk_db, clk_e and clk_eb, and the divider slips on clk_d. The narrowest pulse of the extracted run is read with pi_step's 15 ps step limit, and the schematic's with 10 ps. The last row belongs to the interpolator's own configuration, ``signoff run signoff/pi.toml``, in the same run. It judges the drawn cell, requires zero DRC errors and an LVS match, and has no schematic figure. Its bench, pi_cell, drives the cell from the lane's four clock buffers, each also loaded by the second interpolator held 8 codes ahead as in the lane, and reads each step at the cell's own output.
 
 .. list-table::
    :header-rows: 1
@@ -592,6 +592,30 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - 47.5
      - 42.1
      - 39.7
+
+The pi_step rows of the table come from the earlier bench at commit 1090de9, which made two runs a corner (the data code through 7, 8, 7, 9, 7, 6, 8 and 6, and through 31, 0, 31 and 1) with the edge interpolator held still. The present bench has been run at tt and ss_cold only, with the interpolator extracted and the other blocks as schematics (``signoff sim signoff/lane.toml pi_step --corner tt -j 1``, and ``--corner ss_cold``, at commit 5e6fc87):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+   * - Narrowest pulse on clk_d, clk_db, clk_e and clk_eb, ps
+     - 417.6, 418.8, 420.9, 422.1
+     - 411.3, 412.1, 431.7, 429.5
+   * - Divider slips on clk_d
+     - 0
+     - 0
+   * - CPU time, s
+     - 482
+     - 478
+   * - Narrowest pulse of the earlier bench at commit bfc6694, ps
+     - 436.9
+     - 438.5
+
+The narrowest pulses follow the update that takes the data code from 0 to 30 and the edge code from 8 to 6, within 1.5 ns of it or just after the +1 step that follows it 1.5 ns later. They are 19 to 27 ps narrower than the earlier bench read, because both interpolators now step at once. The same deck with the edge controls held at code 7, run once outside the bench, reads 434.6 ps at tt and 430.6 ps at ss_cold on clk_d, and even the held clk_e narrows to 463.8 and 447.8 ps there as the data code steps, so the two interpolators disturb each other through the clock buffers and the bias line that they share. The machine was shared with other simulations, and the CPU time of the same deck moved with their load (668, 554 and 482 s in three runs at tt). Run side by side at tt, the present bench took 554 CPU s and the earlier one 698 s, so one run with both interpolators saves about a fifth. It applies as many updates as the earlier sel_i run alone, which took 467 s of the 698, and the second c2mos and two more samplers cost the rest. Sixteen rounds would land each update at 16 instants of half a cycle, which are the other 16 against clk_db, and take 363 against 668 CPU s at tt, but they read single clocks up to 12.2 ps wider (clk_db at ss_cold), so the bench keeps 32.
 
 Model
 ~~~~~
