@@ -593,6 +593,74 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of Â
      - 42.1
      - 39.7
 
+Demux and divider
+~~~~~~~~~~~~~~~~~
+
+demux4 holds 100 devices from commit 8d4f552 (196 before) and clkdiv 126. The demux retimes its bit in a static flip-flop with clocked keepers and shifts it through four dynamic master-slave stages without keepers, whose nodes are rewritten every 1 GHz cycle. The word latches take their bits from the masters of shift stages 2 to 5 (the fifth is a master only) while ck is high after the load edge, and hold them dynamically for the 4 ns between loads. A latch of ld that is transparent while ck is low gates them, so ld must not change near a rising edge of ck. The divider keeps its static flip-flops.
+
+The table gives the demux bench before (commit bfc6694) and after (commit 8d4f552), each corner run on its own with ``signoff sim signoff/lane.toml demux --corner CORNER -j 1``, schematics. The bench checks 64 words at each corner. The divider is unchanged, and its clk250 delay moves by up to 5 ps with the solver's time steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - Commit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Word errors
+     - bfc6694
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - 8d4f552
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ld high, ns
+     - bfc6694
+     - 1.017
+     - 1.039
+     - 1.024
+     - 0.996
+   * -
+     - 8d4f552
+     - 1.022
+     - 1.040
+     - 1.032
+     - 1.002
+   * - clk_d to clk250, ps
+     - bfc6694
+     - 451.6
+     - 603.7
+     - 598.9
+     - 345.1
+   * -
+     - 8d4f552
+     - 447.4
+     - 598.5
+     - 598.1
+     - 345.1
+   * - Supply current of the divider and four demuxes, ÂµA
+     - bfc6694
+     - 1015
+     - 984
+     - 933
+     - 1051
+   * -
+     - 8d4f552
+     - 880
+     - 856
+     - 810
+     - 911
+
+The model bench's timing run (``signoff sim signoff/lane.toml model --corner CORNER -j 1``, the interpolator extracted) reads the word 74 ps earlier after its load edge at tt (323.6 against 397.4 ps) and 119 ps earlier at ss_cold (422.8 against 541.6 ps). The clk250 edge that takes the word (2423 ps after the load edge at tt, 2562 ps at ss_cold), the skew of clk125 on clk250 (-14.69 and -17.83 ps), the jitter tolerance and the lock time are unchanged.
+
 Model
 ~~~~~
 

@@ -81,6 +81,12 @@ Skew between the two clock phases of a flip-flop
 Two-finger pfets slow at ff_cold
    A pfet_01v8 of 5.04 µm in two fingers drives 0.38 mA at ff_cold against 1.08 mA in one finger (0.80 against 0.96 mA at tt). The kit's model bin for a 2.52 µm finger is far off at ff. It delayed clk250's rise by 120 ps. The divider and demux use single-finger pfets only.
 
+Hold lost with the keepers
+   With every clocked keeper of the demux removed and all pass gates at the minimum length, each latch node carried less capacitance and every clock-to-output fell. A copy of the demux testbench that also timed the latch nodes at ff_cold gave 43 ps of hold from the retiming flop to the first shift master (61 ps with keepers), 37 ps along the shift register (60 ps), and 28 to 36 ps from a master opening to its slave closing (61 ps). The shift slaves now have pass gates 0.65 µm long, the shift masters 0.25 µm (0.2 µm on the first), and ckbuf_neg is halved, so ck_neg falls 5 ps (ff_cold) to 14 ps (ss_cold) after ck_pos. The same copy then gives 64 ps of retiming hold against the later clock phase, 72 ps along the shift register and 65 to 81 ps from master to slave at ff_cold.
+
+Setup lost with a long retiming slave
+   Pass gates 0.65 µm long in the retiming flop's slave as well restored its hold, but the half cycle from clk_db to the first shift master at ss_cold fell from 238 to 158 ps of setup against the later of the two clock phases, and the retiming flop's own margin from master to slave from 61 to 42 ps. The retiming flop keeps its keepers and minimum pass gates, so its timing and its load on ckin are those of before, and the first shift master's 0.2 µm pass gates leave 250 ps of setup against the later clock phase at ss_cold.
+
 Bench comparison that never compared
    In an ngspice ``.control`` block, ``<`` and ``>`` inside ``let`` and ``if`` are taken as file redirection, so the first demux bench reported no errors without comparing. The bench uses ``lt`` and ``gt``, and a shifted, reversed or swapped word now shows as errors.
 
