@@ -11,11 +11,11 @@ Xckbuf2_p ck_stage2 ck_stage1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1
 * ckbuf_neg drives half the gates it did with keepers, so it is halved, and ck_neg now
 * falls 5 to 15 ps after ck_pos. The shift latches hold their margins through the
 * lengths of their pass gates instead.
-Xckbuf_neg_n ck_neg ck_stage2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ halved with the keepers, keeps the skew small
+Xckbuf_neg_n ck_neg ck_stage2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ halved with the keepers, ten pass gates
 Xckbuf_neg_p ck_neg ck_stage2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xckbuf_mid_n ck_stage3 ck_stage2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the skew
 Xckbuf_mid_p ck_stage3 ck_stage2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xckbuf_pos_n ck_pos ck_stage3 vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ nine latch pairs
+Xckbuf_pos_n ck_pos ck_stage3 vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ten pass gates, its old size for the phase timing
 Xckbuf_pos_p ck_pos ck_stage3 vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 Cw_ck_neg ck_neg vss 4f
 Cw_ck_pos ck_pos vss 4f
