@@ -661,6 +661,58 @@ The table gives the demux bench before (commit bfc6694) and after (commit 8d4f55
 
 The model bench's timing run (``signoff sim signoff/lane.toml model --corner CORNER -j 1``, the interpolator extracted) reads the word 74 ps earlier after its load edge at tt (323.6 against 397.4 ps) and 119 ps earlier at ss_cold (422.8 against 541.6 ps). The clk250 edge that takes the word (2423 ps after the load edge at tt, 2562 ps at ss_cold), the skew of clk125 on clk250 (-14.69 and -17.83 ps), the jitter tolerance and the lock time are unchanged.
 
+The lane bench (``signoff sim signoff/lane.toml lane --corner CORNER -j 1``) ran both commits side by side, one simulation each on a shared machine, so the CPU times compare with each other but not with those of other runs. Every bit and edge figure, the eye, the latency and the model's eye width are the same at both commits. The lane's transient takes about a fifth less CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt, bfc6694
+     - tt, 8d4f552
+     - ss_cold, bfc6694
+     - ss_cold, 8d4f552
+   * - Bit errors, edge errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Eye height, mVppd
+     - 464.7
+     - 464.7
+     - 596.9
+     - 596.9
+   * - Eye width, ps
+     - 463.4
+     - 463.4
+     - 453.8
+     - 453.8
+   * - Pad to 16-bit word, ns
+     - 12.05
+     - 12.05
+     - 12.19
+     - 12.19
+   * - Energy, pJ/bit
+     - 11.16
+     - 11.04
+     - 9.402
+     - 9.296
+   * - Lane transient, CPU s
+     - 481.2
+     - 376.7
+     - 456.2
+     - 338.2
+   * - Lane transient, CPU s a bit
+     - 1.769
+     - 1.385
+     - 1.677
+     - 1.243
+   * - Whole bench, CPU s
+     - 720.7
+     - 598.5
+     - 639.9
+     - 506.8
+
 Model
 ~~~~~
 

@@ -87,6 +87,9 @@ Hold lost with the keepers
 Setup lost with a long retiming slave
    Pass gates 0.65 µm long in the retiming flop's slave as well restored its hold, but the half cycle from clk_db to the first shift master at ss_cold fell from 238 to 158 ps of setup against the later of the two clock phases, and the retiming flop's own margin from master to slave from 61 to 42 ps. The retiming flop keeps its keepers and minimum pass gates, so its timing and its load on ckin are those of before, and the first shift master's 0.2 µm pass gates leave 250 ps of setup against the later clock phase at ss_cold.
 
+Divider without keepers
+   A trial divider without keepers, with the demux's pass-gate lengths (0.65 µm in the slaves, 0.25 µm in the masters), gave 44 ps from a master opening to its slave closing at ff_cold in the same copy of the demux testbench, against 63 ps with keepers. The divider keeps its static flip-flops.
+
 Bench comparison that never compared
    In an ngspice ``.control`` block, ``<`` and ``>`` inside ``let`` and ``if`` are taken as file redirection, so the first demux bench reported no errors without comparing. The bench uses ``lt`` and ``gt``, and a shifted, reversed or swapped word now shows as errors.
 
