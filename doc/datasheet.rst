@@ -617,6 +617,126 @@ The pi_step rows of the table come from the earlier bench at commit 1090de9, whi
 
 The narrowest pulses follow the update that takes the data code from 0 to 30 and the edge code from 8 to 6, within 1.5 ns of it or just after the +1 step that follows it 1.5 ns later. They are 19 to 27 ps narrower than the earlier bench read, because both interpolators now step at once. The same deck with the edge controls held at code 7, run once outside the bench, reads 434.6 ps at tt and 430.6 ps at ss_cold on clk_d, and even the held clk_e narrows to 463.8 and 447.8 ps there as the data code steps, so the two interpolators disturb each other through the clock buffers and the bias line that they share. The machine was shared with other simulations, and the CPU time of the same deck moved with their load (668, 554 and 482 s in three runs at tt). Run side by side at tt, the present bench took 554 CPU s and the earlier one 698 s, so one run with both interpolators saves about a fifth. It applies as many updates as the earlier sel_i run alone, which took 467 s of the 698, and the second c2mos and two more samplers cost the rest. Sixteen rounds would land each update at 16 instants of half a cycle, which are the other 16 against clk_db, and take 363 against 668 CPU s at tt, but they read single clocks up to 12.2 ps wider (clk_db at ss_cold), so the bench keeps 32.
 
+Demux and divider
+~~~~~~~~~~~~~~~~~
+
+demux4 holds 100 devices from commit 8d4f552 (196 before) and clkdiv 126. The demux retimes its bit in a static flip-flop with clocked keepers and shifts it through four dynamic master-slave stages without keepers, whose nodes are rewritten every 1 GHz cycle. The word latches take their bits from the masters of shift stages 2 to 5 (the fifth is a master only) while ck is high after the load edge, and hold them dynamically for the 4 ns between loads. A latch of ld that is transparent while ck is low gates them, so ld must not change near a rising edge of ck. The divider keeps its static flip-flops.
+
+The table gives the demux bench before (commit bfc6694) and after (commit 8d4f552), each corner run on its own with ``signoff sim signoff/lane.toml demux --corner CORNER -j 1``, schematics. The bench checks 64 words at each corner. The divider is unchanged, and its clk250 delay moves by up to 5 ps with the solver's time steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - Commit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Word errors
+     - bfc6694
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - 8d4f552
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ld high, ns
+     - bfc6694
+     - 1.017
+     - 1.039
+     - 1.024
+     - 0.996
+   * -
+     - 8d4f552
+     - 1.022
+     - 1.040
+     - 1.032
+     - 1.002
+   * - clk_d to clk250, ps
+     - bfc6694
+     - 451.6
+     - 603.7
+     - 598.9
+     - 345.1
+   * -
+     - 8d4f552
+     - 447.4
+     - 598.5
+     - 598.1
+     - 345.1
+   * - Supply current of the divider and four demuxes, µA
+     - bfc6694
+     - 1015
+     - 984
+     - 933
+     - 1051
+   * -
+     - 8d4f552
+     - 880
+     - 856
+     - 810
+     - 911
+
+The model bench's timing run (``signoff sim signoff/lane.toml model --corner CORNER -j 1``, the interpolator extracted) reads the word 74 ps earlier after its load edge at tt (323.6 against 397.4 ps) and 119 ps earlier at ss_cold (422.8 against 541.6 ps). The clk250 edge that takes the word (2423 ps after the load edge at tt, 2562 ps at ss_cold), the skew of clk125 on clk250 (-14.69 and -17.83 ps), the jitter tolerance and the lock time are unchanged.
+
+The lane bench (``signoff sim signoff/lane.toml lane --corner CORNER -j 1``) ran both commits side by side, one simulation each on a shared machine, so the CPU times compare with each other but not with those of other runs. Every bit and edge figure, the eye, the latency and the model's eye width are the same at both commits. The lane's transient takes about a fifth less CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt, bfc6694
+     - tt, 8d4f552
+     - ss_cold, bfc6694
+     - ss_cold, 8d4f552
+   * - Bit errors, edge errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Eye height, mVppd
+     - 464.7
+     - 464.7
+     - 596.9
+     - 596.9
+   * - Eye width, ps
+     - 463.4
+     - 463.4
+     - 453.8
+     - 453.8
+   * - Pad to 16-bit word, ns
+     - 12.05
+     - 12.05
+     - 12.19
+     - 12.19
+   * - Energy, pJ/bit
+     - 11.16
+     - 11.04
+     - 9.402
+     - 9.296
+   * - Lane transient, CPU s
+     - 481.2
+     - 376.7
+     - 456.2
+     - 338.2
+   * - Lane transient, CPU s a bit
+     - 1.769
+     - 1.385
+     - 1.677
+     - 1.243
+   * - Whole bench, CPU s
+     - 720.7
+     - 598.5
+     - 639.9
+     - 506.8
+
 Model
 ~~~~~
 
