@@ -39,15 +39,16 @@ DIVIDE_RATIO = 4
 
 # Rounds
 # A round lasts a whole number of clock cycles and each round starts
-# 31.25 ps later in the cycle than the last, so over 32 rounds every update
-# lands at 32 phases of clk_d. Over 16 rounds it lands at 16 phases of half
-# a cycle, which are the other 16 against clk_db, its complement. That keeps
-# the narrowest pulse of each pair of clocks within 1.2 ps but not that of
-# each clock. At tt, 16 rounds read clk_d at 420.0 ps against 417.6 with 32
-# and clk_eb at 423.8 against 422.1, in 363 against 668 CPU s. At ss_cold
-# they read clk_db at 424.3 against 412.1 and clk_e at 437.4 against 431.7,
-# in 373 against 662 CPU s. Both kept 0 slips, and 32 rounds stay.
-ROUNDS = 32
+# 31.25 ps later in the cycle than the last. Updates 1.5 ns apart land half
+# a cycle apart within a round, so over 16 rounds every update lands at 16
+# phases of half a cycle against clk_d and at the other 16 against clk_db,
+# its complement, and the pair sees every phase at 31.25 ps. The figure is
+# the narrowest pulse of both pairs. Against 32 rounds, which land every
+# update at 32 phases of each clock, 16 read it 1.2 ps wider at tt (418.8
+# against 417.6 ps) and the same at ss_cold (411.3 ps), in 363 against
+# 668 CPU s, with 0 slips. Single clocks moved by up to 12.2 ps (clk_db at
+# ss_cold), because each sees only half of the instants.
+ROUNDS = 16
 SWEEP_PS = 31.25
 
 CLOCKS = {"clk_d": "ckd", "clk_db": "ckdb", "clk_e": "cke", "clk_eb": "ckeb"}

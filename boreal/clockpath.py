@@ -51,13 +51,15 @@ MEASURE_NS = 1.0
 MEASURE_EDGES = 1
 GUARD_PS = 100.0
 CONTROL_EDGE_PS = 100.0
-TMAX_PS = 10.0
+TMAX_PS = 15.0
 
 # Solver settings of the clock-path decks
 # In the first 20 ns of the sweep at tt, these moved the clk_d crossings by at
 # most 0.1 ps and cut the CPU time from 86 to 68 s. Against a 5 ps step limit,
 # 10 ps moved every code delay of the sweep at tt by 0.34 ps on average and by
 # 0.08 ps more at most, and saved a third. A 20 ps limit moved them by 2.4 ps.
+# The sweep takes a time point about every 10 ps, so its CPU follows the step
+# limit, and 15 ps is held against 7.5 ps by make converge.
 SPICE_OPTIONS = "klu vntol=1e-4 abstol=1e-9 chgtol=1e-13"
 
 # The kit's own ngspice settings, which signoff's deck runs use as well

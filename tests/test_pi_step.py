@@ -333,7 +333,7 @@ def test_bench_updates_land_at_every_instant(rounds, instants):
     times = bench.update_times(count, rounds)
     assert len(times) == count * rounds
     assert bench.landing_instants(times, count) == instants
-    assert bench.landing_instants(bench.update_times(count), count) == 32
+    assert bench.landing_instants(bench.update_times(count), count) == bench.ROUNDS
     assert min(np.diff(times)) >= 1000
 
 
