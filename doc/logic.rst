@@ -320,8 +320,8 @@ Constraints
      - 0.95 early, 1.05 late
      - Cells and nets
    * - d, e input delay from clk250
-     - 1.982 ns max, 1.423 ns min
-     - 4000 ps less the lane's capture_after_load_ps plus load_to_word_ps at ss_hot (2577 and 559 ps). The earliest change is taken as the next load edge, because only the settled word is measured.
+     - 1.893 ns max, 1.404 ns min
+     - 4000 ps less capture_after_load_ps plus load_to_word_ps, largest at ff_cold (2357 and 250 ps), from the model bench's timing run at commit efa41c3 with the load after the step back read. The earliest change is taken as the next load edge, 4000 less 2596 ps at ss_hot, because only the settled word is measured.
    * - d, e driver
      - sky130_fd_sc_hd__inv_1
      - The demux's minimum output inverter

@@ -24,12 +24,13 @@ set_timing_derate -late 1.05
 # The lane measures the settled word load_to_word_ps after the demux's load
 # edge and captures it capture_after_load_ps after that edge, so the word
 # settles 4000 - capture + load_to_word ps after the clk250 edge before the
-# capture: 1982 ps at ss_hot (2577, 559), 1975 at tt and ss_cold, 1967 at
-# ff_cold. The earliest change is taken as the next load edge itself, 4000 -
-# 2577 ps, because only the settled word is measured.
+# capture: 1893 ps at ff_cold (2357, 250), 1873 at tt, 1845 at ss_hot and
+# 1834 at ss_cold. The earliest change is taken as the next load edge
+# itself, 4000 - 2596 ps at ss_hot, because only the settled word is
+# measured.
 set demux_ports [get_ports {d[*] e[*]}]
-set_input_delay -clock clk250 -max 1.982 $demux_ports
-set_input_delay -clock clk250 -min 1.423 $demux_ports
+set_input_delay -clock clk250 -max 1.893 $demux_ports
+set_input_delay -clock clk250 -min 1.404 $demux_ports
 
 # The demux's output inverter (0.42/0.84 um) into the logic, inv_1 the nearest
 # kit cell. Its delay adds to the measured settling.
