@@ -123,6 +123,9 @@ Start-up runt taken for a load edge
 Clock pulses read between coarse time points
    With the extracted interpolator, pi_step at ss_cold read a narrowest pulse of 359.6 ps against the limit of 400. The bench ran with a 50 ps step limit, and ngspice kept its 50 ps steps across c2mos edges of about 40 ps (the charge tolerance is too loose for the LTE check to shorten them), so at a constant code the high pulses scattered from 480 to 557 ps. Tighter reltol or chgtol at 50 ps cost as much as a shorter limit and moved the figure less. pi_step now runs with a 10 ps step limit, which reads the same narrowest pulse as 5 ps within 0.1 ps on three rounds, and the full run at ss_cold reads 402.8 ps.
 
+Load after the step back left out of the timing run
+   The timing run puts its step back shortly before a load edge, where a code step stretches the load-to-capture time most, but it ended 5 ns after the step back and read only the loads up to 3 ns before its end, so that load was never read. capture_after_load_ps read 2423, 2570 and 2562 ps at tt, ss_hot and ss_cold, against 2451, 2596 and 2589 ps with the load read. The run now ends 4.5 ns after the step back, and its figures fail when no load after the last update is read. The demux input delays of the logic's constraints come from the corrected figures.
+
 Edge interpolator held while the code stepped
    With the extracted interpolator, pi_step stepped the data interpolator with the edge interpolator held still and read only clk_d and clk_db, and it found the narrowest pulse at 436.9 ps at tt and 438.5 ps at ss_cold. The logic updates both control sets at the same word clock edge, and the two interpolators share the clock buffers and the bias line. With both stepping and clk_e and clk_eb read as well, the narrowest pulse is 417.6 ps at tt and 411.3 ps at ss_cold, on clk_d after the data code goes from 0 to 30 while the edge code goes from 8 to 6. The same deck with the edge controls held reads 434.6 and 430.6 ps. The bench now steps both, and the row is still met.
 
