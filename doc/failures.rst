@@ -109,7 +109,7 @@ Clock-path sweep
 ----------------
 
 Codes read before the clock had settled
-   With all 32 codes stepped in one transient and 4 ns of settling after each update, ss_cold rejected code 7 because its delay still moved by 1.08 ps over the reading window. clk_d crept for several ns after an update while the c2mos coupling nodes followed. Each code then settled for 5 ns, and with the extracted interpolator 6 ns, because code 8 still moved by 1.01 ps over its window 5 ns after its update at ss_hot. The DC-coupled c2mos removed the creep (Clock crept after a code step), and each code now settles for 3 ns and is read over the next 2 ns. The 1 ps criterion stays.
+   With all 32 codes stepped in one transient and 4 ns of settling after each update, ss_cold rejected code 7 because its delay still moved by 1.08 ps over the reading window. clk_d crept for several ns after an update while the c2mos coupling nodes followed. Each code then settled for 5 ns, and with the extracted interpolator 6 ns, because code 8 still moved by 1.01 ps over its window 5 ns after its update at ss_hot. The DC-coupled c2mos removed the creep (Clock crept after a code step), and each code now settles for 3 ns and is read over the next 1 ns, one edge. The 1 ps criterion stays.
 
 Divider load counted twice
    The first clock-path deck loaded clk_d with a 35 fF stand-in that already held the divider's input, and the pi_step deck added the real divider on top. clk_d now carries the wire and the other flip-flop inputs as capacitors and the divider as transistors, which moved every code about 2 ps earlier at tt.
