@@ -14,12 +14,11 @@ sys.path.insert(0, str(ROOT))
 
 from boreal import flowreport  # noqa: E402
 
-# Two threads
-# The flow is the last bench of the lane's sign-off, so on a machine of 2 cores
-# it runs alone. Two threads took 1241 s of wall time and 2121 CPU s against
-# 1716 CPU s on one (flow bench at commit 2e917dd against bdd8e91), with the
-# same slack and violations at every corner.
-CORES = 2
+# One thread
+# The sign-off's budget counts CPU time. Two threads took 2121 CPU s and 1241 s
+# of wall time against 1716 CPU s and about 29 minutes on one (flow bench at
+# commit 2e917dd against bdd8e91), with the same slack and violations.
+CORES = 1
 FAMILY_CORNERS = ("ss_n40C_1v60", "ss_100C_1v60")
 
 
