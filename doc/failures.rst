@@ -216,6 +216,16 @@ Step candidates as three-operand sums
 ABC's area recovery up to the deepest cone
    ABC takes every start point at time zero and recovers area on any path shorter than its target, and when it can't reach the target, on any path shorter than its deepest cone. After the step candidates were shortened, that cone was the register port into the gain sums at 4 ns and the phase register into the code select at 3 ns (about 4.4 ns in ABC's own model), so shortening the RTL left the loop's slack where it was. ``flow/synth.tcl`` now maps for 3 ns. The step candidates read 1.698 ns before routing against 1.119 ns, for 1.7 % more cell area (``make sta``, commit bdd8e91 against 75f0706). The flow bench at commit bdd8e91 meets setup with 0.055 ns at ss_n40C_1v60 and 0.355 ns at ss_100C_1v60, the step candidates at 0.421 ns, with hold met and no routing violation (*Receiver logic*, Flow). Its detailed routing took 1352 CPU s against 893 s at commit 93d3c5e, 529 s of them on the last two violations.
 
+Flow's CPU against a spread placement
+   Detailed routing began from about 2,460 violations, most of them met1 shorts between two nets at the pins in the middle of a row, spread evenly over the core, and the flow bench took 1716 to 1853 CPU s on one thread. On the database after clock tree synthesis, the first iteration's count hardly moved with two access points a pin (pin access 2.7 times as long), fell to about 1,730 with met1 at 0.8 in global routing, and rose with the stock 0.2. Four runs of ``flow/flow.sh`` on one thread, each with the changes below from commit bfc6694, cut the CPU or failed before routing, and each missed a row:
+
+   * One site of padding on each side of every cell in global and detailed placement: 1,690 violations at the start and 1055 CPU s, but setup missed by 0.241 ns at ss_n40C_1v60 on ``vote_to_clk125``, from the second late flags through the vote to the edge phase register.
+   * The same padding with 35 % utilisation and a density of 0.55: global routing stopped on congestion (GRT-0116) after the repair on its routes.
+   * met1 at 0.8 in global routing: 1,844 violations and 1287 CPU s, setup missed by 0.126 ns at ss_n40C_1v60 from OVERRIDE_CODE to the edge phase register.
+   * met1 at 0.8 with the padding in detailed placement only: the hold repair after clock tree synthesis ended at -0.216 ns, and setup missed by 1.704 ns at ss_n40C_1v60 from d to the first early flags.
+
+   Each change moved the repair on the global routes, which ended between -0.36 and -1.10 ns on those routes' estimate against -0.194 ns, while the routed slack at ss_n40C_1v60 had 0.055 ns in hand. The flow now keeps the placement and the repair and routes the guides for detailed routing again with met1 at 0.8 (*Receiver logic*, Flow).
+
 Interpolator layout
 -------------------
 

@@ -276,7 +276,7 @@ Settings
      - The repair after clock tree synthesis meets setup on estimated wires that routing then exceeds.
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
      - 40 %, 0.6
-     - 30 % and 0.5 changed neither the router's violations nor its CPU in its first three iterations.
+     - The placement density sets how closely the cells stand, so 30 % and 0.5 changed neither the router's violations nor its CPU in its first three iterations. Spreading the cells further cost the setup slack at ss_n40C_1v60 (*Design failures*, Logic timing).
    * - ``CORE_MARGIN``
      - 10 µm
      - Keeps cells off the pins at the die's edge, where detailed routing got stuck on a few shorts.
@@ -289,6 +289,9 @@ Settings
    * - Pin access (``flow/pre_global_route.tcl``, ``flow/pre_detail_route.tcl``)
      - once, in detailed routing, one access point a pin
      - Detailed routing searches the pins again anyway, and antenna repair after global routing adds diodes that need the search.
+   * - Guides for detailed routing (``flow/pre_detail_route.tcl``)
+     - routed again after the repair, met1 0.8, met2 0.4, met3 to met5 0.2
+     - The repair keeps the routes that it was measured on. Detailed routing began from 1,826 violations against 2,464 with the guides of the repair. With met1 at 0.8 from the start, the repair came out differently and setup missed by 0.126 ns at ss_n40C_1v60.
 
 Pre-route timing
 ~~~~~~~~~~~~~~~~
@@ -344,7 +347,7 @@ Constraints
 Results
 ~~~~~~~
 
-The figures below come from the flow bench at commit bdd8e91 (``signoff sim signoff/lane.toml flow``). They are from the routed layout with OpenRCX parasitics. Detailed routing ends with no violation.
+The figures below come from the flow bench at commit 80bb81f (``signoff sim signoff/lane.toml flow``). They are from the routed layout with OpenRCX parasitics. Detailed routing ends with no violation.
 
 .. list-table::
    :header-rows: 1
@@ -355,19 +358,19 @@ The figures below come from the flow bench at commit bdd8e91 (``signoff sim sign
      - Hold slack, ns
      - Worst setup path
    * - ss_100C_1v60
-     - 0.355
-     - 0.212
+     - 0.335
+     - 0.195
      - deser.toggle to bbpd.first_early[0]
    * - ss_n40C_1v60
-     - 0.055
-     - 0.042
+     - 0.038
+     - 0.020
      - deser.toggle to deser.half_valid
    * - ff_n40C_1v95
-     - 1.560
-     - 0.064
+     - 1.567
+     - 0.062
      - d[5] to bbpd.first_late[6]
 
-Setup is met at every corner, so the flow_setup row is met. The worst hold check at both slow corners is the removal of reset from reset_125.rst_sync_n at loop_filter.step_down_held[9], and at ff_n40C_1v95 the path from bbpd.first_late[6] to bbpd.pair_early[10]. The table below gives each family's worst setup slack before routing (``make sta`` at the same commit), its target, and its routed slack in the same run. The targets are the ones that ``flow/families.toml`` holds from this run.
+Setup is met at every corner, so the flow_setup row is met. The worst hold check at both slow corners is the removal of reset from reset_125.rst_sync_n at pi_ctrl.offset_ahead_held[2], and at ff_n40C_1v95 the path from bbpd.first_late[6] to bbpd.pair_early[10]. The table below gives each family's worst setup slack before routing (``make sta`` at commit bdd8e91, the same RTL), its target, and its routed slack in the same run. The targets are the ones that ``flow/families.toml`` holds from the flow bench at commit bdd8e91, whose placement and repair this run shares.
 
 .. list-table::
    :header-rows: 1
@@ -381,75 +384,75 @@ Setup is met at every corner, so the flow_setup row is met. The worst hold check
    * - Reset synchronisers to the registers they release (``reset_release``)
      - -16.025
      - -18.304
-     - 2.579
-     - 2.813
+     - 2.588
+     - 2.819
    * - D and e to the early and late flags (clk250 and clk125) (``d_e_to_pairs``)
      - 0.362
      - 0.186
-     - 0.476
-     - 0.752
+     - 0.505
+     - 0.773
    * - D to the half-word and word registers (``d_to_words``)
      - 1.174
      - 0.365
-     - 1.109
-     - 1.254
+     - 1.117
+     - 1.264
    * - B-edge detection to the half-word and first pair registers (clk250) (``b_edge``)
      - 0.415
      - 0.660
-     - 0.055
-     - 0.355
+     - 0.038
+     - 0.335
    * - First half's flags to its pair counts (clk250 to clk125) (``first_pairs_copy``)
      - 1.235
      - 0.694
-     - 0.841
-     - 0.737
+     - 0.844
+     - 0.740
    * - Held pair counts and flags through the vote to the clk125 registers (``vote_to_clk125``)
      - 1.694
      - 1.550
-     - 0.444
-     - 0.608
+     - 0.453
+     - 0.597
    * - Register port to the loop (``register_port``)
      - 1.226
      - 0.977
-     - 0.549
-     - 0.848
+     - 0.516
+     - 0.827
    * - Sequencer into the gain and state (``sequencer``)
      - 2.171
      - 1.813
-     - 0.658
-     - 1.432
+     - 0.644
+     - 1.416
    * - Loop to the control sets (``loop_to_sets``)
      - 0.965
      - 1.080
-     - 0.185
-     - 0.818
+     - 0.053
+     - 0.627
    * - Loop registers to the phase, integral and step registers (``step_candidates``)
      - 1.698
      - 1.577
-     - 0.421
-     - 0.900
+     - 0.387
+     - 0.924
    * - PRBS7 checker (``prbs7``)
      - 2.056
      - 1.584
-     - 0.772
-     - 0.970
+     - 0.649
+     - 0.855
    * - Registers to the outputs (``outputs``)
      - 2.587
      - 2.062
-     - 0.825
-     - 1.230
+     - 0.820
+     - 1.231
    * - Every path that no family names (``other``)
      - 1.964
      - 1.807
-     - 0.457
-     - 0.745
+     - 0.290
+     - 0.729
 
-Every family meets setup after routing at both slow corners. Two have less than the 0.3 ns that the targets keep in hand. On ``b_edge`` the clk125 tree reaches the toggle register about 0.9 ns later than the clk250 tree reaches the half-word registers, so that path has about 3.1 ns of its 4 ns. Its logic is unchanged since commit 93d3c5e, where it read 0.081 ns. On ``loop_to_sets`` the worst routed path runs from OVERRIDE_CODE through the override's code delta to the edge phase register. The cells of sky130hd are about a quarter slower at ss_n40C_1v60 than at ss_100C_1v60 on the loop's paths.
+Every family meets setup after routing at both slow corners. Three have less than the 0.3 ns that the targets keep in hand. On ``b_edge`` the clk125 tree reaches the toggle register about 0.9 ns later than the clk250 tree reaches the half-word registers, so that path has about 3.1 ns of its 4 ns. Its logic is unchanged since commit 93d3c5e, where it read 0.081 ns. On ``loop_to_sets`` the worst routed path runs from the phase register to the edge phase register, and ``other`` holds the register port's read-back at 0.290 ns. The cells of sky130hd are about a quarter slower at ss_n40C_1v60 than at ss_100C_1v60 on the loop's paths.
 
 CPU
 ~~~
 
-The same run took 1716 CPU seconds on one core, on a machine of 8 cores that ran other jobs at the time. Its steps took:
+The same run took 1460 CPU seconds on one core, on a machine of 8 cores that ran another flow on one core at the time. Its steps took:
 
 .. list-table::
    :header-rows: 1
@@ -458,16 +461,16 @@ The same run took 1716 CPU seconds on one core, on a machine of 8 cores that ran
    * - Step
      - CPU s
    * - Floorplan and placement, with their repairs
-     - 86
+     - 69
    * - Clock tree synthesis and its repair
-     - 30
+     - 18
    * - Global routing and the repair on its routes
-     - 138
-   * - Detailed routing: pin access (103 s), routing to no violation (1209 s, of which 529 s went on the last two violations), and the checks after it
-     - 1352
+     - 102
+   * - Detailed routing: the guides routed again, pin access (73 s), routing to no violation (782 s, of which 368 s went on the last two violations), then antenna repair and a second pass (192 s)
+     - 1172
    * - Synthesis, extraction and timing at three corners, path families (the rest)
-     - 110
+     - 99
 
-Detailed routing varies the most between runs. The run at commit 93d3c5e took 1391 CPU s in all, 893 s of them in detailed routing, which needed antenna repair and a second pass there. ``flow/flow.sh`` on commit 75f0706 (ABC at 4 ns) took 1535 CPU s, 1157 s of them in detailed routing. The first RTL took 1949 CPU seconds with the earlier flow (global routing 276 s, detailed routing 1343 s). On that RTL the layer adjustment and one access point a pin brought global and detailed routing to 458 s with the same slack within 25 ps, and the revised RTL has about 45 % more cell area after routing (49,300 against 33,500 µm²). The revised RTL with the earlier flow took 3,421 CPU s (*Design failures*, Logic timing). The repair on the global routes works on the worst fifth of the violating endpoints (``TNS_END_PERCENT`` of 20).
+The run at commit bdd8e91 took 1716 CPU s, 1352 s of them in detailed routing, which began from 2,464 violations. ``flow/flow.sh`` with the settings of this run took 1345 CPU s beside other jobs, with the same figures. Detailed routing varies the most between runs, and it is not known in advance whether it ends on a few stubborn violations or needs antenna repair. The revised RTL with the earlier flow took 3,421 CPU s (*Design failures*, Logic timing). The repair on the global routes works on the worst fifth of the violating endpoints (``TNS_END_PERCENT`` of 20).
 
-The bench runs the flow with two threads (``NUM_CORES = 2``). The flow is the last bench of the lane's sign-off, and the planted faults wait for it, so on a CI machine of 2 cores it runs alone with the second core idle. With two threads the flow bench at commit 2e917dd took 2121 CPU s and 1241 s of elapsed time, with the same slack at every corner and no violation, against 1716 CPU s on one thread at commit bdd8e91. Earlier, detailed routing of one database took 1112 CPU s with two threads against 893 s with one, for 604 s of elapsed time against 895 s. The bench's time-out is set for a machine of 2 cores.
+The bench runs the flow on one thread (``NUM_CORES = 1``), because the sign-off's budget counts CPU time. With two threads the flow bench at commit 2e917dd took 2121 CPU s and 1241 s of elapsed time against 1716 CPU s and about 29 minutes on one thread at commit bdd8e91, with the same slack at every corner and no violation. Earlier, detailed routing of one database took 1112 CPU s with two threads against 893 s with one, for 604 s of elapsed time against 895 s. The flow is the last bench of the lane's sign-off, so on a CI machine of 2 cores the second core is left idle. The bench's time-out is set for a machine of 2 cores.
