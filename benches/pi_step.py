@@ -57,10 +57,11 @@ CLOCKS = {"clk_d": "ckd", "clk_db": "ckdb", "clk_e": "cke", "clk_eb": "ckeb"}
 # The c2mos outputs switch in about 40 ps, and ngspice does not shorten its
 # step across them on its own, so the step limit sets how well a clock edge
 # is placed. With 50 ps the pulses of a clock at a constant code scattered by
-# about 20 ps from cycle to cycle. Against 10 ps, 15 ps moved the narrowest
-# pulse by 0.1 ps at tt and 0.5 ps at ss_cold and took a sixth less CPU time.
-# make converge holds it against 7.5 ps.
-STEP_LIMIT_PS = 15.0
+# about 20 ps from cycle to cycle. With both interpolators stepping, 15 ps
+# read the narrowest pulse 1.9 ps wider than 7.5 ps at ss_cold (make converge
+# at commit 78ac787), so the limit is 10 ps, which make converge holds
+# against 5 ps.
+STEP_LIMIT_PS = 10.0
 
 
 def round_updates(codes):

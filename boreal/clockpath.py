@@ -51,7 +51,7 @@ MEASURE_NS = 1.0
 MEASURE_EDGES = 1
 GUARD_PS = 100.0
 CONTROL_EDGE_PS = 100.0
-TMAX_PS = 15.0
+TMAX_PS = 10.0
 
 # Solver settings of the clock-path decks
 # In the first 20 ns of the sweep at tt, these moved the clk_d crossings by at
@@ -59,7 +59,9 @@ TMAX_PS = 15.0
 # 10 ps moved every code delay of the sweep at tt by 0.34 ps on average and by
 # 0.08 ps more at most, and saved a third. A 20 ps limit moved them by 2.4 ps.
 # The sweep takes a time point about every 10 ps, so its CPU follows the step
-# limit, and 15 ps is held against 7.5 ps by make converge.
+# limit. 15 ps moved 18 code delays at tt by more than 1 ps against 7.5 ps,
+# and at ss_cold code 4 moved by 1.34 ps within its window (make converge at
+# commit 78ac787), so 10 ps stays.
 SPICE_OPTIONS = "klu vntol=1e-4 abstol=1e-9 chgtol=1e-13"
 
 # The kit's own ngspice settings, which signoff's deck runs use as well
