@@ -19,7 +19,7 @@ Every edge that reaches the interpolator is slowed on purpose:
 - Each unit's two steering gates have their own drivers, which rise through 16 kΩ and fall through 47 kΩ into about 25 fF. The gate being turned on leads the one being turned off, so a handover never leaves both switches off. It takes about 190 ps (10 to 90 %) even at ff_cold, the fastest corner. A plain RC on the gates handed a unit over in 19 to 40 ps and left both switches off for a moment.
 - A pair's sign changes only on the update after its weight has reached zero, so a step across a quadrant boundary takes two updates.
 
-Without the slow handover and the two-update rule, a code step that lands just after an output crossing can make a runt of up to 62.5 ps, which the divider counts (*Design review*, DR8). With them the pi bench finds every corner monotonic on the extracted interpolator, with the largest step between 37.3 and 41.9 ps (limit 50) and INL between 2.45 and 4.57° (limit 20). In the run at commit 1090de9 the pi_step bench, which then stepped the data interpolator only, by ±1 and ±2 at 32 instants of the cycle, found the narrowest clock pulse between 436.9 ps (tt) and 444.9 ps (ss_hot) (limit 400) with no divider slip. The bench now steps both interpolators at each update, as the logic does, and reads clk_e and clk_eb as well. At commit 5e6fc87 it reads 417.6 ps at tt and 411.3 ps at ss_cold with no slip, after the update that takes the data code from 0 to 30 and the edge code from 8 to 6 (*Design failures*, Edge interpolator held while the code stepped). In the runs before the DC-coupled c2mos, which read 402.8 ps at ss_cold, the narrowest pulses there follow the +1 step from code 6 to 7 that comes 1.5 ns after the -2 step from 8 to 6, and they are low pulses that start 0.19 to 0.28 ns after it.
+Without the slow handover and the two-update rule, a code step that lands just after an output crossing can make a runt of up to 62.5 ps, which the divider counts (*Design review*, DR8). With them the pi bench finds every corner monotonic on the extracted interpolator, with the largest step between 37.3 and 41.9 ps (limit 50) and INL between 2.45 and 4.57° (limit 20). In the run at commit 1090de9 the pi_step bench, which then stepped the data interpolator only, by ±1 and ±2 at 32 instants of the cycle, found the narrowest clock pulse between 436.9 ps (tt) and 444.9 ps (ss_hot) (limit 400) with no divider slip. The bench now steps both interpolators at each update, as the logic does, and reads clk_e and clk_eb as well, over 16 rounds at a 10 ps step limit. In the clean-clone run at commit 285830d it reads 418.7, 415.8, 409.3 and 433.4 ps at tt, ss_hot, ss_cold and ff_cold with no slip, after the update that takes the data code from 0 to 30 and the edge code from 8 to 6 (*Design failures*, Edge interpolator held while the code stepped). In the runs before the DC-coupled c2mos, which read 402.8 ps at ss_cold, the narrowest pulses there follow the +1 step from code 6 to 7 that comes 1.5 ns after the -2 step from 8 to 6, and they are low pulses that start 0.19 to 0.28 ns after it.
 
 The price is a clock that follows a new code slowly. The first edge of the interpolator output that has moved half a step comes 1.2 to 2.7 ns after the update, and the output settles within 0.4 ps about 3 ns after it. The c2mos adds its 0.20 to 0.41 ns of delay and, since it was DC coupled, no creep of its own, so the clock-path sweep reads each code 3 ns after its update (*Design failures*, Clock crept after a code step). The loop model takes the delay from the control register to the sampling clock from each corner's own clock-path run, so the loop figures below include it.
 
@@ -30,7 +30,7 @@ Loop delay sets the bang-bang dither and the tracking error, so the logic answer
 
 rx_logic therefore counts early minus late on each 8-bit half-word at clk250, and decodes the three possible next control sets (down, hold and up) in the clk125 cycle before the vote, so the vote only selects one. The pair counts are registered as the half-word enters, because the demux word settles only about 2 ns before the edge that takes it. An edge bit that enters at clk250 edge k reaches the control register at the clk125 edge that trails clk250 edge k+3 at the latest. The logic bench (``loop_latency`` case, RTL in Icarus) measures 4 clk250 cycles from edge bits entering to the new control set, the limit.
 
-The routed logic meets setup with 0.055 ns at ss_n40C_1v60 and 0.355 ns at ss_100C_1v60 (flow bench), after the loop path was revised, the step candidates were restructured and ABC was set to map for 3 ns (*Design failures*, Logic timing). The worst setup path runs from deser.toggle to deser.half_valid at ss_n40C_1v60, and *Receiver logic* (Flow) gives the slack of each path family.
+The routed logic meets setup with 0.107 ns at ss_n40C_1v60 and 0.442 ns at ss_100C_1v60 (flow bench in the clean-clone run at commit 285830d), after the loop path was revised, the step candidates were restructured and ABC was set to map for 3 ns (*Design failures*, Logic timing). The worst setup path runs from deser.toggle to bbpd.first_last at ss_n40C_1v60, and *Receiver logic* (Flow) gives the slack of each path family.
 
 The pair registers added one clk250 cycle to the loop, which went from 3 to 4 cycles, and the model's loop follows the RTL. The table compares the model bench of the clean-clone run at commit 0e9ba18, at a latency of 3, with that of the run at commit 91b1f40, at 4, both on the extracted interpolator. The clock-path figures are the same in both runs, and the other lines of the timing budget moved by at most 3.3 ps (the ISI at ss_hot, on the channel's new ladder), so the loop's tracking error carries nearly the whole change in margin.
 
@@ -390,7 +390,7 @@ What the drawn cell changes:
 Solver settings
 ---------------
 
-Every long transient runs with a step limit and tolerances chosen to save CPU. ``make converge`` holds each such bench against a run at half its step limit and a tenth of each tolerance that its deck sets (``solver_check=1``), at tt and ss_cold, and the sweep record *Convergence of the solver settings* gives the comparison of commit 1090de9.
+Every long transient runs with a step limit and tolerances chosen to save CPU. ``make converge`` holds each such bench against a run at half its step limit and a tenth of each tolerance that its deck sets (``solver_check=1``), at tt and ss_cold, and the sweep record *Convergence of the solver settings* gives the comparison of commit 145a9e4, in which every one of the 178 figures stayed within its tolerance.
 
 The lane's transient used to run at a 40 ps step limit with reltol 2e-3, vntol 1e-4, abstol 1e-9 and chgtol 1e-13. With these tolerances ngspice kept its long steps across the c2mos and demux edges of about 40 ps, so each edge landed between coarse points. Against its check at ss_cold, 40 ps moved the eye width by 37.4 ps (416.0 against 453.4 ps) and the data instant from the eye's highest point from 58 to -88 ps (*Design failures*, Lane step limit of 40 ps). The eye width of 416.0 ps at ss_cold in the run at commit 91b1f40 was therefore mostly the solver's, and the run at commit 1090de9 reads 453.8 ps there.
 
@@ -405,7 +405,7 @@ The lane's transient used to run at a 40 ps step limit with reltol 2e-3, vntol 1
    * - lane, step limit
      - 40 ps
      - 15 ps
-     - The check moves the eye height by at most 2.5 mV, the width by 0.9 ps and the data instant from the middle of the eye by 1 ps at tt and ss_cold. In the trial runs 20 ps moved the data instant from the eye's highest point at ss_cold by 132 ps.
+     - The check moves the eye height by at most 2.3 mV, the width by 0.9 ps and the data instant from the middle of the eye by 1 ps at tt and ss_cold. In the trial runs 20 ps moved the data instant from the eye's highest point at ss_cold by 132 ps.
    * - lane, eye's highest point
      - 5 ps grid
      - 1 ps grid
@@ -415,12 +415,20 @@ The lane's transient used to run at a 40 ps step limit with reltol 2e-3, vntol 1
      - from the middle of the eye as well
      - The eye's top has two shoulders within 0.1 mV of each other at ss_cold, and the highest point follows whichever is higher. The middle of the eye is set by its steep sides, and the check compares it (``sample_from_eye_middle_ps``).
    * - pi_step, step limit
-     - 10 ps
      - 15 ps
-     - The check moves the narrowest pulse by 0.1 ps at tt and 0.4 ps at ss_cold. In the trial runs 15 ps read within 0.5 ps of 10 ps for a sixth less CPU.
+     - 10 ps
+     - With both interpolators stepping, the check at 15 ps moved the narrowest pulse by 1.9 ps at ss_cold (make converge at commit 78ac787). At 10 ps it moves it by 0.2 ps at tt and ss_cold.
+   * - clock-path sweep, step limit
+     - 10 ps
+     - 10 ps
+     - A trial at 15 ps moved 18 code delays at tt by more than 1 ps against its check, and at ss_cold code 4 moved by 1.34 ps within its reading window, so the sweep failed (commit 78ac787). At 10 ps the check moves every code delay by at most 0.57 ps.
+   * - sampler_offset, threshold search
+     - 2 mV a cycle
+     - 2 mV a cycle, then 0.4 mV a cycle about the first result
+     - With the coarse ramp alone every threshold fell on its 2 mV grid, and one sample of five at ss_cold moved by a whole step against its check (5.97 against 4.04 mV, tolerance 0.5 mV, commit 1090de9). With the fine ramp the check moves each sample by at most 0.36 mV.
    * - demux, step limit
      - 10 ps
      - 20 ps
-     - The check moves the clk250 delay by 1.7 ps at tt and 2.6 ps at ss_cold. In the trial runs 40 ps moved it by 8.7 ps at ss_cold.
+     - The check moves the clk250 delay by 1.7 ps at tt and at ss_cold. In the trial runs 40 ps moved it by 8.7 ps at ss_cold.
 
-The moves in the check come from the sweep record, and the trial runs are recorded in *Design failures* (Solver settings) and in each bench's own comments. In the same record one sampler_offset mismatch sample of five at ss_cold moved by one 2 mV step of the deck's ramp (5.97 against 4.04 mV, tolerance 0.5 mV), because its threshold sits on the boundary between two steps, and every other figure stayed within its tolerance. The 15 ps step limit costs the lane CPU. Its transient took 2.53 CPU seconds a bit at tt in the run at commit 1090de9, against 0.96 in the run at commit 91b1f40. The trial runs put the step limit's share at about a fifth (464 against 380 CPU s at tt), and the rest of the rise was not traced. CPU time also varies between runs of the same decks: a clean-clone run of ``.ci/run`` at commit 86fbc91, stopped before it ended, gave the same lane figures for 839 CPU s at tt against 996 s.
+The moves in the check come from the sweep record, and the trial runs are recorded in *Design failures* (Solver settings) and in each bench's own comments. The 15 ps step limit costs the lane CPU. Its transient took 2.53 CPU seconds a bit at tt in the run at commit 1090de9, against 0.96 in the run at commit 91b1f40. The trial runs put the step limit's share at about a fifth (464 against 380 CPU s at tt), and the rest of the rise was not traced. CPU time also varies between runs of the same decks: a clean-clone run of ``.ci/run`` at commit 86fbc91, stopped before it ended, gave the same lane figures for 839 CPU s at tt against 996 s.

@@ -361,7 +361,7 @@ The register port runs on clk125. You must drive reg_addr, reg_wdata and reg_we 
 Results
 -------
 
-The extracted rows come from the clean-clone run of ``.ci/run`` at commit 1090de9 under ``taskset -c 0,1``, which ran the unit tests and then ``signoff run`` on ``signoff/lane.toml`` and ``signoff/pi.toml`` at all four corners. That run holds the drawn interpolator's extracted netlist (wiring capacitance, no wire resistance) in both positions of the lane and in every bench that holds it, the channel's present ladder, the loop latency of 4 clk250 cycles, the DC-coupled c2mos and the solver settings that ``make converge`` checks. The schematic rows come from the same benches with the schematic interpolator and its estimated wire loads, run once outside CI with ``signoff run signoff/lane.toml`` at an earlier commit, with the channel's earlier ladder, a loop latency of 3, the AC-coupled c2mos and the solver settings of the time. Every other transistor block is a schematic with kit devices, junction areas and estimated wire loads in both runs. The extracted rows are the product's figures. Note that signoff's own table marks the lane's rows "on the schematic", although the run's netlists hold the interpolator as Magic's extraction.
+The extracted rows come from the clean-clone run of ``.ci/run`` at commit 285830d under ``taskset -c 0,1``, which ran the unit tests and then ``signoff run`` on ``signoff/lane.toml`` and ``signoff/pi.toml`` at all four corners. That run holds the drawn interpolator's extracted netlist (wiring capacitance, no wire resistance) in both positions of the lane and in every bench that holds it, the channel's present ladder, the loop latency of 4 clk250 cycles, the DC-coupled c2mos and the solver settings that ``make converge`` checks. The schematic rows come from the same benches with the schematic interpolator and its estimated wire loads, run once outside CI with ``signoff run signoff/lane.toml`` at an earlier commit, with the channel's earlier ladder, a loop latency of 3, the AC-coupled c2mos and the solver settings of the time. Every other transistor block is a schematic with kit devices, junction areas and estimated wire loads in both runs. The extracted rows are the product's figures. Note that signoff's own table marks the lane's rows "on the schematic", although the run's netlists hold the interpolator as Magic's extraction.
 
 Lane
 ~~~~
@@ -470,10 +470,10 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
      - 12.30
    * -
      - extracted
-     - 11.16
-     - 9.27
-     - 9.40
-     - 13.36
+     - 11.04
+     - 9.16
+     - 9.30
+     - 13.23
    * - Pad to 16-bit word, ns (at most 40)
      - schematic
      - 12.06
@@ -514,7 +514,7 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
 Interpolator and clock path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of ±1 and ±2 landing at 32 instants of the cycle, with the divider), transistors. pi_step steps both interpolators at each update, the edge code 8 ahead of the data code, so in one run the data code crosses the Q sign change at the wrap and the edge code the I sign change at code 8, in steps of 1 and 2 both ways. Each round takes the data code through 31, 0, 31, 1, 31, 30, 0 and 30 and back to 31 in 12 updates 1.5 ns apart, and 32 rounds, each 31.25 ps later in the cycle, land every update at 32 instants. The bench reads the narrowest high and low pulse on clk_d, clk_db, clk_e and clk_eb, and the divider slips on clk_d. The narrowest pulse of the extracted run is read with pi_step's 15 ps step limit, and the schematic's with 10 ps. The last row belongs to the interpolator's own configuration, ``signoff run signoff/pi.toml``, in the same run. It judges the drawn cell, requires zero DRC errors and an LVS match, and has no schematic figure. Its bench, pi_cell, drives the cell from the lane's four clock buffers, each also loaded by the second interpolator held 8 codes ahead as in the lane, and reads each step at the cell's own output.
+Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of ±1 and ±2 landing at 16 instants of each half cycle, with the divider), transistors. pi_step steps both interpolators at each update, the edge code 8 ahead of the data code, so in one run the data code crosses the Q sign change at the wrap and the edge code the I sign change at code 8, in steps of 1 and 2 both ways. Each round takes the data code through 31, 0, 31, 1, 31, 30, 0 and 30 and back to 31 in 12 updates 1.5 ns apart, and 16 rounds, each 31.25 ps later in the cycle, land every update at 16 instants of half a cycle against clk_d and at the other 16 against clk_db, its complement. The bench reads the narrowest high and low pulse on clk_d, clk_db, clk_e and clk_eb, and the divider slips on clk_d. The narrowest pulse is read with pi_step's 10 ps step limit in both runs. The last row belongs to the interpolator's own configuration, ``signoff run signoff/pi.toml``, in the same run. It judges the drawn cell, requires zero DRC errors and an LVS match, and has no schematic figure. Its bench, pi_cell, drives the cell from the lane's four clock buffers, each also loaded by the second interpolator held 8 codes ahead as in the lane, and reads each step at the cell's own output.
 
 .. list-table::
    :header-rows: 1
@@ -547,8 +547,8 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
    * -
      - extracted
      - 3.50
-     - 4.57
-     - 2.94
+     - 4.64
+     - 3.00
      - 2.45
    * - Largest step, ps (at most 50)
      - schematic
@@ -558,8 +558,8 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - 39.8
    * -
      - extracted
-     - 39.3
-     - 41.9
+     - 39.4
+     - 42.2
      - 38.4
      - 37.3
    * - Narrowest clock pulse while the code steps, ps (at least 400)
@@ -570,10 +570,10 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - 464.3
    * -
      - extracted
-     - 436.9
-     - 444.9
-     - 438.5
-     - 443.1
+     - 418.7
+     - 415.8
+     - 409.3
+     - 433.4
    * - Divider slips while the code steps (0)
      - schematic
      - 0
@@ -591,31 +591,9 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - 39.8
      - 47.5
      - 42.1
-     - 39.7
+     - 39.6
 
-The pi_step rows of the table come from the earlier bench at commit 1090de9, which made two runs a corner (the data code through 7, 8, 7, 9, 7, 6, 8 and 6, and through 31, 0, 31 and 1) with the edge interpolator held still. The present bench has been run at tt and ss_cold only, with the interpolator extracted and the other blocks as schematics (``signoff sim signoff/lane.toml pi_step --corner tt -j 1``, and ``--corner ss_cold``, at commit 5e6fc87):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15
-
-   * - Figure
-     - tt
-     - ss_cold
-   * - Narrowest pulse on clk_d, clk_db, clk_e and clk_eb, ps
-     - 417.6, 418.8, 420.9, 422.1
-     - 411.3, 412.1, 431.7, 429.5
-   * - Divider slips on clk_d
-     - 0
-     - 0
-   * - CPU time, s
-     - 482
-     - 478
-   * - Narrowest pulse of the earlier bench at commit bfc6694, ps
-     - 436.9
-     - 438.5
-
-The narrowest pulses follow the update that takes the data code from 0 to 30 and the edge code from 8 to 6, within 1.5 ns of it or just after the +1 step that follows it 1.5 ns later. They are 19 to 27 ps narrower than the earlier bench read, because both interpolators now step at once. The same deck with the edge controls held at code 7, run once outside the bench, reads 434.6 ps at tt and 430.6 ps at ss_cold on clk_d, and even the held clk_e narrows to 463.8 and 447.8 ps there as the data code steps, so the two interpolators disturb each other through the clock buffers and the bias line that they share. The machine was shared with other simulations, and the CPU time of the same deck moved with their load (668, 554 and 482 s in three runs at tt). Run side by side at tt, the present bench took 554 CPU s and the earlier one 698 s, so one run with both interpolators saves about a fifth. It applies as many updates as the earlier sel_i run alone, which took 467 s of the 698, and the second c2mos and two more samplers cost the rest. Sixteen rounds would land each update at 16 instants of half a cycle, which are the other 16 against clk_db, and take 363 against 668 CPU s at tt, but they read single clocks up to 12.2 ps wider (clk_db at ss_cold), so the bench keeps 32.
+The pi_step rows come from the present bench, which steps both interpolators at once. The earlier bench, at commit 1090de9, made two runs a corner (the data code through 7, 8, 7, 9, 7, 6, 8 and 6, and through 31, 0, 31 and 1) with the edge interpolator held still, and read 436.9, 444.9, 438.5 and 443.1 ps at tt, ss_hot, ss_cold and ff_cold. The narrowest pulses now follow the update that takes the data code from 0 to 30 and the edge code from 8 to 6. They are narrower because the two interpolators disturb each other through the clock buffers and the bias line that they share: the same deck with the edge controls held at code 7, run once outside the bench at commit 5e6fc87, read 434.6 ps at tt and 430.6 ps at ss_cold on clk_d, and even the held clk_e narrowed to 463.8 and 447.8 ps there as the data code stepped. With 16 rounds the figure read 1.2 ps wider at tt than with 32 and the same at ss_cold, and single clocks moved by up to 12.2 ps, because each clock sees only half of the instants and its complement the other half (runs at commits 5e6fc87 and 16674e4, 15 ps step limit). The bench took 474 CPU s at tt in this run.
 
 Demux and divider
 ~~~~~~~~~~~~~~~~~
@@ -773,8 +751,8 @@ Bench model. The model is built at each corner from the model bench's own block 
    * -
      - extracted
      - 221.0
-     - 217.2
-     - 182.8
+     - 217.3
+     - 179.9
      - 177.4
    * - TJ = DJ + 14.07 RJrms, ps
      - schematic
@@ -784,10 +762,10 @@ Bench model. The model is built at each corner from the model bench's own block 
      - 285.5
    * -
      - extracted
-     - 337.3
-     - 359.2
-     - 308.3
-     - 302.4
+     - 337.4
+     - 359.5
+     - 305.5
+     - 302.6
    * - Margin to 500 ps, ps
      - schematic
      - 216.3
@@ -796,10 +774,10 @@ Bench model. The model is built at each corner from the model bench's own block 
      - 214.5
    * -
      - extracted
-     - 162.7
-     - 140.8
-     - 191.7
-     - 197.6
+     - 162.6
+     - 140.5
+     - 194.5
+     - 197.4
    * - Clock jitter from ``.noise`` over the slope, ps rms
      - schematic
      - 0.34
@@ -840,7 +818,7 @@ Bench model. The model is built at each corner from the model bench's own block 
 Pads, sampler and channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Bench term, transistors, in the run at commit 1090de9. The pads and the termination hold no interpolator, so these rows are schematic figures in either run.
+Bench term, transistors, in the run at commit 285830d. The pads and the termination hold no interpolator, so these rows are schematic figures in either run.
 
 .. list-table::
    :header-rows: 1
@@ -895,7 +873,7 @@ The sampler offset is judged at one point of the same run. Its deck loads the la
 Logic
 ~~~~~
 
-Bench logic, the RTL in Icarus under cocotb, and bench flow, the routed logic, both in the run at commit 1090de9. The logic bench's plant is the tt model that ``make plant`` kept in ``tests/cases/plant_tt.json`` at commit 0830d82, before the DC-coupled c2mos. No process corner bears on the logic bench's rows. The flow bench synthesises rx_logic to 5689 sky130_fd_sc_hd cells with 410 flip-flops and no latch, routes it with OpenROAD-flow-scripts and times the routed layout with OpenRCX parasitics at three of the kit's Liberty corners.
+Bench logic, the RTL in Icarus under cocotb, and bench flow, the routed logic, both in the run at commit 285830d. The logic bench's plant is the tt model that ``make plant`` kept in ``tests/cases/plant_tt.json`` at commit 0830d82, before the DC-coupled c2mos. No process corner bears on the logic bench's rows. The flow bench synthesises rx_logic to 5689 sky130_fd_sc_hd cells with 410 flip-flops and no latch, routes it with OpenROAD-flow-scripts and times the routed layout with OpenRCX parasitics at three of the kit's Liberty corners.
 
 .. list-table::
    :header-rows: 1
@@ -914,18 +892,18 @@ Bench logic, the RTL in Icarus under cocotb, and bench flow, the routed logic, b
    * - Worst time from the clk250 edge that takes a word's first half to the word register, ns
      - 4.060
    * - Worst setup slack of the routed logic at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate, ns (at least 0)
-     - 0.055
+     - 0.107
    * - Worst hold slack at the same corners, ns (at least 0)
-     - 0.042
+     - 0.075
    * - Detailed-routing violations (0)
      - 0
 
-In this run setup is met with 0.355 ns at ss_100C_1v60, 0.055 ns at ss_n40C_1v60 and 1.560 ns at ff_n40C_1v95, and hold with 0.212, 0.042 and 0.064 ns. The worst setup path runs from deser.toggle to deser.half_valid at ss_n40C_1v60, and the worst hold path from reset_125.rst_sync_n to loop_filter.step_down_held[9] at ss_n40C_1v60, the removal of reset. The flow bench at commit bdd8e91 gave the same slacks and worst paths, and *Receiver logic* (Flow) gives the slack of each path family.
+In this run setup is met with 0.442 ns at ss_100C_1v60, 0.107 ns at ss_n40C_1v60 and 1.660 ns at ff_n40C_1v95, and hold with 0.247, 0.110 and 0.075 ns. The worst setup path runs from deser.toggle to bbpd.first_last at ss_n40C_1v60, and the worst hold path from bbpd.first_late[4] to bbpd.pair_early_negated[6] at ff_n40C_1v95. The constraints take the demux words' input delays from the present demux (1.893 ns max, 1.404 ns min), and *Receiver logic* (Flow) gives the slack of each path family.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-Each fault is a patch in ``tests/faults/`` that ``signoff`` applies to a copy of the project, and the row named must fail on that copy. The results are those of the faults checks in the run at commit 1090de9.
+Each fault is a patch in ``tests/faults/`` that ``signoff`` applies to a copy of the project, and the row named must fail on that copy. The results are those of the faults checks in the run at commit 285830d.
 
 .. list-table::
    :header-rows: 1
@@ -983,11 +961,10 @@ The drawn interpolator, 93.0 × 120.5 µm, from the layout script's GDS (``make 
 Not met or not built
 --------------------
 
-The sign-off's pending list holds every item below at this commit. Its stretch rows gate nothing, and the other items keep the lane from a release. The figures are those of the run at commit 1090de9 unless another run is named.
+The sign-off's pending list holds every item below at this commit. Its stretch rows gate nothing, and the other items keep the lane from a release. The figures are those of the run at commit 285830d unless another run is named.
 
-- Every extracted figure takes the layout's wiring capacitance only. With wire resistance extracted too, in runs outside CI, the interpolator alone steps 34.5 to 48.2 ps (limit 50), but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against the limit of 400 (404.2 ps with capacitance only on the same rounds). Those runs were made before the DC-coupled c2mos, and with capacitance only the run at commit 1090de9 reads 438.5 ps at ss_cold over every round. The pulse row therefore holds only without resistance until the wire-resistance runs are repeated.
-- The sign-off run is over the 100 CPU minutes that a CI machine of 2 cores allows, and over 100 minutes of wall time on 2 cores. The run at commit 1090de9 took 243.5 CPU minutes (236.1 on the lane's configuration and 7.4 on the interpolator's) and 143.6 minutes of wall time under ``taskset -c 0,1``, most of it in pi_step (76.9 minutes over the four corners) and the lane (68.9), against 128.5 CPU minutes for the whole run at commit 91b1f40 on 8 cores. That run shared the machine with other simulations for most of its length, which raised the CPU time of the same decks by up to about a factor of 2.
-- One mismatch sample of five of the sampler offset deck moves by one 2 mV ramp step at ss_cold in the solver check of ``make converge`` (5.97 against 4.04 mV, tolerance 0.5 mV). The same sample reads 4.04 mV at 20 ps and 6.01 mV at 10 ps, so its threshold sits on the boundary between two ramp steps. The bench resolves the offset to one ramp step.
+- Every extracted figure takes the layout's wiring capacitance only. With wire resistance extracted too, in runs outside CI, the interpolator alone steps 34.5 to 48.2 ps (limit 50), but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against the limit of 400 (404.2 ps with capacitance only on the same rounds). Those runs were made before the DC-coupled c2mos, with the edge interpolator held. With capacitance only and both interpolators stepping, the run at commit 285830d reads 409.3 ps at ss_cold. The pulse row therefore holds only without resistance until the wire-resistance runs are repeated.
+- The sign-off run is over the 100 CPU minutes that a CI machine of 2 cores allows. The run at commit 285830d took 104.5 CPU minutes (99.8 on the lane's configuration and 4.7 on the interpolator's) and 62.5 minutes of wall time under ``taskset -c 0,1`` on an otherwise idle machine, most of it in the lane (30.0 minutes over the four corners), pi_step (29.9) and the flow (15.0).
 - The termination reads 42.1 Ω at ff_cold, 59.0 Ω at ss_hot and 55.4 Ω at ss_cold against the stretch range of 45 to 55 Ω. Only a trim of the poly legs can hold it over the resistor corners, and no trim is built.
 - The spread-spectrum estimate (stretch) runs 600 words around one turn of the triangular spread, starting in track with the integral preloaded. It is not a whole 30 µs period from lock, and it reads the floor that the estimate prints.
 - The lock time (stretch) is the worst of 32 start phases in the model, each run stopped where track begins plus LOCK_WORDS words. The RTL's own lock is run from 8 start phases only, in the logic bench (1.08 to 1.20 µs on the tt plant of ``make plant`` at commit 0830d82).

@@ -347,7 +347,7 @@ Constraints
 Results
 ~~~~~~~
 
-The figures below come from the flow bench at commit 80bb81f (``signoff sim signoff/lane.toml flow``). They are from the routed layout with OpenRCX parasitics. Detailed routing ends with no violation.
+The figures below come from the flow bench in the clean-clone run of ``.ci/run`` at commit 285830d, with the demux words' input delays of the present demux (1.893 ns max, 1.404 ns min). They are from the routed layout with OpenRCX parasitics. Detailed routing ends with no violation.
 
 .. list-table::
    :header-rows: 1
@@ -358,19 +358,19 @@ The figures below come from the flow bench at commit 80bb81f (``signoff sim sign
      - Hold slack, ns
      - Worst setup path
    * - ss_100C_1v60
-     - 0.335
-     - 0.195
+     - 0.442
+     - 0.247
      - deser.toggle to bbpd.first_early[0]
    * - ss_n40C_1v60
-     - 0.038
-     - 0.020
-     - deser.toggle to deser.half_valid
+     - 0.107
+     - 0.110
+     - deser.toggle to bbpd.first_last
    * - ff_n40C_1v95
-     - 1.567
-     - 0.062
-     - d[5] to bbpd.first_late[6]
+     - 1.660
+     - 0.075
+     - not printed by the bench
 
-Setup is met at every corner, so the flow_setup row is met. The worst hold check at both slow corners is the removal of reset from reset_125.rst_sync_n at pi_ctrl.offset_ahead_held[2], and at ff_n40C_1v95 the path from bbpd.first_late[6] to bbpd.pair_early[10]. The table below gives each family's worst setup slack before routing (``make sta`` at commit bdd8e91, the same RTL), its target, and its routed slack in the same run. The targets are the ones that ``flow/families.toml`` holds from the flow bench at commit bdd8e91, whose placement and repair this run shares.
+Setup is met at every corner, so the flow_setup row is met. The worst hold check of the three corners runs from bbpd.first_late[4] to bbpd.pair_early_negated[6] at ff_n40C_1v95. The table below gives each family's worst setup slack before routing (``make sta`` at commit bdd8e91, the same RTL, with the earlier input delays of 1.982 and 1.423 ns), its target, and its routed slack in this run. The targets are the ones that ``flow/families.toml`` holds from the flow bench at commit bdd8e91.
 
 .. list-table::
    :header-rows: 1
@@ -384,75 +384,75 @@ Setup is met at every corner, so the flow_setup row is met. The worst hold check
    * - Reset synchronisers to the registers they release (``reset_release``)
      - -16.025
      - -18.304
-     - 2.588
-     - 2.819
+     - 2.621
+     - 2.847
    * - D and e to the early and late flags (clk250 and clk125) (``d_e_to_pairs``)
      - 0.362
      - 0.186
-     - 0.505
-     - 0.773
+     - 0.636
+     - 0.883
    * - D to the half-word and word registers (``d_to_words``)
      - 1.174
      - 0.365
-     - 1.117
-     - 1.264
+     - 1.226
+     - 1.368
    * - B-edge detection to the half-word and first pair registers (clk250) (``b_edge``)
      - 0.415
      - 0.660
-     - 0.038
-     - 0.335
+     - 0.107
+     - 0.442
    * - First half's flags to its pair counts (clk250 to clk125) (``first_pairs_copy``)
      - 1.235
      - 0.694
-     - 0.844
-     - 0.740
+     - 1.593
+     - 1.674
    * - Held pair counts and flags through the vote to the clk125 registers (``vote_to_clk125``)
      - 1.694
      - 1.550
-     - 0.453
-     - 0.597
+     - 0.228
+     - 0.509
    * - Register port to the loop (``register_port``)
      - 1.226
      - 0.977
-     - 0.516
-     - 0.827
+     - 0.647
+     - 0.888
    * - Sequencer into the gain and state (``sequencer``)
      - 2.171
      - 1.813
-     - 0.644
-     - 1.416
+     - 0.882
+     - 1.463
    * - Loop to the control sets (``loop_to_sets``)
      - 0.965
      - 1.080
-     - 0.053
-     - 0.627
+     - 0.198
+     - 0.625
    * - Loop registers to the phase, integral and step registers (``step_candidates``)
      - 1.698
      - 1.577
-     - 0.387
-     - 0.924
+     - 0.287
+     - 0.890
    * - PRBS7 checker (``prbs7``)
      - 2.056
      - 1.584
-     - 0.649
-     - 0.855
+     - 0.551
+     - 0.950
    * - Registers to the outputs (``outputs``)
      - 2.587
      - 2.062
-     - 0.820
-     - 1.231
+     - 0.879
+     - 1.266
    * - Every path that no family names (``other``)
      - 1.964
      - 1.807
-     - 0.290
-     - 0.729
+     - 0.398
+     - 0.522
 
-Every family meets setup after routing at both slow corners. Three have less than the 0.3 ns that the targets keep in hand. On ``b_edge`` the clk125 tree reaches the toggle register about 0.9 ns later than the clk250 tree reaches the half-word registers, so that path has about 3.1 ns of its 4 ns. Its logic is unchanged since commit 93d3c5e, where it read 0.081 ns. On ``loop_to_sets`` the worst routed path runs from the phase register to the edge phase register, and ``other`` holds the register port's read-back at 0.290 ns. The cells of sky130hd are about a quarter slower at ss_n40C_1v60 than at ss_100C_1v60 on the loop's paths.
+Every family meets setup after routing at both slow corners. Four have less than the 0.3 ns that the targets keep in hand at ss_n40C_1v60: ``b_edge`` (0.107 ns), ``loop_to_sets`` (0.198), ``vote_to_clk125`` (0.228) and ``step_candidates`` (0.287). On ``b_edge`` the clk125 tree reaches the toggle register about 0.9 ns later than the clk250 tree reaches the half-word registers, so that path has about 3.1 ns of its 4 ns. Its logic is unchanged since commit 93d3c5e, where it read 0.081 ns. On ``loop_to_sets`` the worst routed path runs from the edge phase register to the edge control set. The flow bench at commit 80bb81f, with the earlier input delays, read 0.038 ns on ``b_edge`` and 0.053 ns on ``loop_to_sets``, so these margins move by tens of picoseconds from one placement to the next. The cells of sky130hd are about a quarter slower at ss_n40C_1v60 than at ss_100C_1v60 on the loop's paths.
 
 CPU
 ~~~
 
-The same run took 1460 CPU seconds on one core, on a machine of 8 cores that ran another flow on one core at the time. Its steps took:
+In the clean-clone run at commit 285830d the bench took 901 CPU s on one thread, 641 s of them in detailed routing, which began from 1,779 violations. The flow bench at commit 80bb81f, with the earlier input delays, took 1460 CPU seconds on one core, on a machine of 8 cores that ran another flow on one core at the time. Its steps took:
 
 .. list-table::
    :header-rows: 1
@@ -473,4 +473,4 @@ The same run took 1460 CPU seconds on one core, on a machine of 8 cores that ran
 
 The run at commit bdd8e91 took 1716 CPU s, 1352 s of them in detailed routing, which began from 2,464 violations. ``flow/flow.sh`` with the settings of this run took 1345 CPU s beside other jobs, with the same figures. Detailed routing varies the most between runs, and it is not known in advance whether it ends on a few stubborn violations or needs antenna repair. The revised RTL with the earlier flow took 3,421 CPU s (*Design failures*, Logic timing). The repair on the global routes works on the worst fifth of the violating endpoints (``TNS_END_PERCENT`` of 20).
 
-The bench runs the flow on one thread (``NUM_CORES = 1``), because the sign-off's budget counts CPU time. With two threads the flow bench at commit 2e917dd took 2121 CPU s and 1241 s of elapsed time against 1716 CPU s and about 29 minutes on one thread at commit bdd8e91, with the same slack at every corner and no violation. Earlier, detailed routing of one database took 1112 CPU s with two threads against 893 s with one, for 604 s of elapsed time against 895 s. The flow is the last bench of the lane's sign-off, so on a CI machine of 2 cores the second core is left idle. The bench's time-out is set for a machine of 2 cores.
+The bench runs the flow on one thread (``NUM_CORES = 1``), because the sign-off's budget counts CPU time. With two threads the flow bench at commit 2e917dd took 2121 CPU s and 1241 s of elapsed time against 1716 CPU s and about 29 minutes on one thread at commit bdd8e91, with the same slack at every corner and no violation. Earlier, detailed routing of one database took 1112 CPU s with two threads against 893 s with one, for 604 s of elapsed time against 895 s. The flow is the last bench of the lane's sign-off, so on a CI machine of 2 cores the second core is left idle for its 15 minutes. The bench's time-out is set for a machine of 2 cores.

@@ -26,7 +26,7 @@ The loop votes on each 8-bit half-word as it enters the logic and decodes the th
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 1090de9 under `taskset -c 0,1`: the unit tests and then `signoff run` on `signoff/lane.toml` and `signoff/pi.toml` at all four corners. Sign-off gives how far that run had gone when these figures were taken, its checks and its CPU time. The interpolator in both positions of the lane, and in every bench that holds it, is the drawn cell's extracted netlist (wiring capacitance, no wire resistance). The other transistor blocks are schematics with kit devices, junction areas and estimated wire loads. Note that signoff's own table marks the lane's rows "on the schematic", although the run's netlists hold the interpolator as Magic's extraction. Model rows come from the Python model built at each corner from the model bench's own block simulations in that run, and logic rows from the RTL in Icarus. *Changes forced by SKY130* puts the extracted cell's interpolator figures beside the schematic's, and the datasheet (*boreal-edge receiver lane*) gives the same results with their runs.
+The figures below come from the clean-clone run of `.ci/run` at commit 285830d under `taskset -c 0,1`, with an empty HOME, on an otherwise idle machine: the unit tests and then `signoff run` on `signoff/lane.toml` and `signoff/pi.toml` at all four corners. Sign-off gives how far that run had gone when these figures were taken, its checks and its CPU time. The interpolator in both positions of the lane, and in every bench that holds it, is the drawn cell's extracted netlist (wiring capacitance, no wire resistance). The other transistor blocks are schematics with kit devices, junction areas and estimated wire loads. Note that signoff's own table marks the lane's rows "on the schematic", although the run's netlists hold the interpolator as Magic's extraction. Model rows come from the Python model built at each corner from the model bench's own block simulations in that run, and logic rows from the RTL in Icarus. *Changes forced by SKY130* puts the extracted cell's interpolator figures beside the schematic's, and the datasheet (*boreal-edge receiver lane*) gives the same results with their runs.
 
 ### Lane (bench lane, transistors with the extracted interpolator)
 
@@ -43,14 +43,14 @@ The figures below come from the clean-clone run of `.ci/run` at commit 1090de9 u
 | Data instant from the middle of the eye, ps | -7.5 | -19.5 | 0.5 | -39.5 |
 | Data instant from the eye's highest point, ps | 106 | -69 | 43 | -25 |
 | Mean slicer-input differential, mV | 4.2 | 5.3 | 5.1 | 3.5 |
-| Energy of the analog lane, pJ/bit (at most 28 at tt) | 11.16 | 9.27 | 9.40 | 13.36 |
-| Pad to 4-bit demux word, ns | 5.987 | 6.121 | 6.168 | 5.875 |
+| Energy of the analog lane, pJ/bit (at most 28 at tt) | 11.04 | 9.16 | 9.30 | 13.23 |
+| Pad to 4-bit demux word, ns | 5.933 | 6.059 | 6.048 | 5.827 |
 | Pad to the clk250 edge that takes the word, ns | 8.049 | 8.210 | 8.191 | 7.918 |
 | Pad to 16-bit word, ns (at most 40), with the logic's 4.001 ns from the lock run | 12.05 | 12.21 | 12.19 | 11.92 |
 | Data and edge codes held by the logic in lock | 30, 6 | 25, 1 | 8, 16 | 1, 9 |
 | Codes the data code dithered over in lock | 28 to 31 | 24 to 27 | 6 to 9 | 0 to 3 |
 | First-cut placement's data code (same instants modulo 16) | 14 | 25 | 23 | 18 |
-| CPU seconds of the lane transient a bit | 2.53 | 2.25 | 2.59 | 2.94 |
+| CPU seconds of the lane transient a bit | 1.12 | 1.11 | 1.05 | 1.24 |
 
 The lane's codes come from the logic. At each corner the lane bench runs its own block simulations (pulse through pads, trace and front end, the clock path at all 32 codes, a timing run of the divider and demux, the sampler aperture and two `.noise` runs) and builds the model from them. It then trains rx_logic on that model in Icarus from reset with the transmitter's phase of the transistor lane, and runs the transistor lane with the data code that the logic holds most often in lock and that code plus 8 for the edge. The first-cut placement is printed beside it as a cross-check. The lane, model and pi benches share no results: each simulates the blocks that it needs at each corner, so a block deck runs once for every bench that uses it. The lane checks 256 bits at each corner, and ngspice's devices are noiseless in transient, so these runs prove no low error rate. The data instant is given from the middle of the eye, half way between the two offsets where the eye closes, because the eye's top is flat within about 1 mV over tens of picoseconds and its highest point moves with any small change (*Design failures*, Solver settings).
 
@@ -64,14 +64,14 @@ The eye plot comes from `signoff sim signoff/lane.toml lane --corner ss_hot,tt` 
 |---|---|---|---|---|
 | Jitter tolerance at 1 MHz for a BER estimate of 1e-12, UIpp (at least 1) | 1.562 | 1.625 | 1.594 | 1.594 |
 | Residual ISI, statistical eye at 1e-12, ps pp | 45.7 | 60.1 | 50.1 | 56.1 |
-| Loop tracking error at 1 UIpp and 1 MHz, ps pp | 221.0 | 217.2 | 182.8 | 177.4 |
-| Edge-to-data spacing error, ps pp | 5.2 | 6.6 | 7.9 | 4.9 |
+| Loop tracking error at 1 UIpp and 1 MHz, ps pp | 221.0 | 217.3 | 179.9 | 177.4 |
+| Edge-to-data spacing error, ps pp | 5.2 | 6.9 | 8.2 | 5.1 |
 | Edge samplers' offset over the crossing slope, ps pp | 18.4 | 15.1 | 13.4 | 25.2 |
-| Duty-cycle distortion, ps pp | 10.5 | 12.8 | 14.7 | 8.8 |
+| Duty-cycle distortion, ps pp | 10.6 | 12.7 | 14.5 | 8.8 |
 | Sampler aperture, ps | 29.9 | 38.5 | 32.8 | 23.7 |
 | Random jitter, ps rms | 0.47 | 0.64 | 0.47 | 0.45 |
-| TJ = DJ + 14.07 RJrms, ps | 337.3 | 359.2 | 308.3 | 302.4 |
-| Margin to 500 ps | 162.7 | 140.8 | 191.7 | 197.6 |
+| TJ = DJ + 14.07 RJrms, ps | 337.4 | 359.5 | 305.5 | 302.6 |
+| Margin to 500 ps | 162.6 | 140.5 | 194.5 | 197.4 |
 | Peak-distortion eye, mVppd and ps | 454.9, 454.7 | 620.5, 438.5 | 568.6, 449.0 | 331.4, 443.3 |
 | Statistical eye width at 1e-12, ps | 432.3 | 418.0 | 431.5 | 412.4 |
 | Slicer noise from `.noise`, mV rms | 0.94 | 1.08 | 0.94 | 0.79 |
@@ -79,20 +79,20 @@ The eye plot comes from `signoff sim signoff/lane.toml lane --corner ss_hot,tt` 
 | Lock time, worst of 32 start phases, us (stretch, at most 4) | 1.221 | 1.213 | 1.213 | 1.228 |
 | BER estimate while tracking a 0.5 % down-spread, log10 (stretch, at most -12) | -40 | -40 | -40 | -40 |
 
-The model's loop runs at the logic's latency of 4 clk250 cycles. Every BER estimate assumes the slicer noise and clock jitter of its corner as listed, a sampler offset of 30 mV at 3 sigma on its worse side (the specification's limit, not measured in the same run), and random data with the corner's ISI. -40 is the floor that the estimate prints. The loop's tracking error is the largest line of the timing budget, and the smallest margin is 140.8 ps, at ss_hot. Against the clean-clone run at commit 91b1f40, with the AC-coupled c2mos, the tracking error rose at tt (163.9 to 221.0 ps pp) and ff_cold (170.5 to 177.4) and fell at ss_hot (245.5 to 217.2) and ss_cold (227.5 to 182.8), so the smallest margin grew from 107.3 ps (*Changes forced by SKY130*, Loop latency).
+The model's loop runs at the logic's latency of 4 clk250 cycles. Every BER estimate assumes the slicer noise and clock jitter of its corner as listed, a sampler offset of 30 mV at 3 sigma on its worse side (the specification's limit, not measured in the same run), and random data with the corner's ISI. -40 is the floor that the estimate prints. The loop's tracking error is the largest line of the timing budget, and the smallest margin is 140.5 ps, at ss_hot. Against the clean-clone run at commit 91b1f40, with the AC-coupled c2mos, the tracking error rose at tt (163.9 to 221.0 ps pp) and ff_cold (170.5 to 177.4) and fell at ss_hot (245.5 to 217.3) and ss_cold (227.5 to 179.9), so the smallest margin grew from 107.3 ps (*Changes forced by SKY130*, Loop latency). Against the run at commit 1090de9, the sweep's new reading moved the code delays by up to 0.41 ps and the tracking error at ss_cold from 182.8 to 179.9 ps pp.
 
 ### Clock path, interpolator, sampler and pads (transistors, the interpolator extracted)
 
 | Row (limit) | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Interpolator monotonic over 32 codes, in the lane's clock path | pi | yes | yes | yes | yes |
-| Interpolator INL, degrees (at most 20) | pi | 3.50 | 4.57 | 2.94 | 2.45 |
-| Largest interpolator step, ps (at most 50) | pi | 39.3 | 41.9 | 38.4 | 37.3 |
+| Interpolator INL, degrees (at most 20) | pi | 3.50 | 4.64 | 3.00 | 2.45 |
+| Largest interpolator step, ps (at most 50) | pi | 39.4 | 42.2 | 38.4 | 37.3 |
 | Delay from the control register to the clock, ps | pi | 2513 | 3005 | 3043 | 2102 |
-| Largest step of the interpolator cell at its own output, driven from the lane's four clock buffers, ps (at most 50) | pi_cell | 39.8 | 47.5 | 42.1 | 39.7 |
-| Narrowest clock pulse while the code steps, ps (at least 400) | pi_step | 436.9 | 444.9 | 438.5 | 443.1 |
+| Largest step of the interpolator cell at its own output, driven from the lane's four clock buffers, ps (at most 50) | pi_cell | 39.8 | 47.5 | 42.1 | 39.6 |
+| Narrowest clock pulse while the code steps, ps (at least 400) | pi_step | 418.7 | 415.8 | 409.3 | 433.4 |
 | Divider slips while the code steps (0) | pi_step | 0 | 0 | 0 | 0 |
-| Sampler offset at 3 sigma, 30 mismatch samples, mV (at most 30), schematic | sampler_offset | 23.2 | | | |
+| Sampler offset at 3 sigma, 30 mismatch samples, mV (at most 30), schematic | sampler_offset | 22.2 | | | |
 | Trace loss at 1 GHz, pads excluded, dB (14.0 to 14.5), trace model | channel | 14.25 | | | |
 | Channel pulse against the inverse FFT of S21, % (at most 5), trace model | channel | 0.003 | | | |
 | Ladder against the distributed line up to 5 GHz, largest loss difference, dB, trace model | channel | 1.14 | | | |
@@ -145,7 +145,7 @@ Four longer sweeps run outside CI as make targets, and each keeps its table, its
 | `make grid` | tt, ss and ff bases (the corners tt, ss_hot and ff_cold with their resistor and capacitor corners) at 1.71, 1.80 and 1.89 V and -40, 0, 27, 85 and 125 °C | Schematics, and the extracted interpolator for the INL | CTLE peaking of both stages 9.38 to 16.18 dB, sampler clock to q at 5 mV 235.8 to 391.6 ps, interpolator INL 1.04 to 4.46° (at most 20). No condition failed. |
 | `make jtol` | The four corners, SJ at 0.1, 0.2, 0.5, 1, 2, 5, 10 and 20 MHz | Model, on the block runs of the same run, at commit cc2b5da (present ladder, loop latency 4) | 1.594 UIpp at 1 MHz at every corner (at least 1), 0.41 to 0.53 UIpp at 10 MHz. At 0.1 and 0.2 MHz every amplitude of the search passed, so the tolerance is at least 3.97 UIpp there. |
 | `make lane-long` | tt, 1016 PRBS7 bits sent and 1000 checked, at commit cc2b5da (present ladder, loop latency 4) | Transistors, the interpolator extracted | No bit error in 1000 bits and no edge error in 497 edge samples, eye height 464.8 mVppd (at least 120) and width 458.2 ps, 0.92 CPU seconds a bit. |
-| `make converge` | tt and ss_cold, each of lane, pi, pi_cell, pi_step, demux and five sampler_offset mismatch samples run as set and again at half its step limit with a tenth of each tolerance (`solver_check=1`), at commit 1090de9 | Transistors, the interpolator extracted | Every figure of lane, pi, pi_cell, pi_step and demux stayed within its tolerance (the eye height within 2.5 mV, pi_step's narrowest pulse within 0.4 ps). One sampler_offset sample at ss_cold moved by one 2 mV ramp step (5.97 against 4.04 mV, tolerance 0.5 mV), and the target failed on it. The figures are in the sweep record *Convergence of the solver settings*. |
+| `make converge` | tt and ss_cold, each of lane, pi, pi_cell, pi_step, demux and five sampler_offset mismatch samples run as set and again at half its step limit with a tenth of each tolerance (`solver_check=1`), at commit 145a9e4 | Transistors, the interpolator extracted | Every one of the 178 figures stayed within its tolerance: the eye height within 2.3 mV, the eye width and the data instant within 1 ps, the interpolator's code delays within 0.57 ps, pi_step's narrowest pulse within 0.2 ps and each sampler offset within 0.36 mV. The figures are in the sweep record *Convergence of the solver settings*. |
 
 The sampler figure is the clock-to-q delay of the StrongARM and its SR latch with 5 mV of differential input applied well before the clock edge (`vsmall` in the sampler timing testbench, off in CI). Its worst case is 391.6 ps at ss, 1.71 V and -40 °C, where the testbench's demux retimes the bit on the opposite clock phase 500 ps after the sampling edge. The jitter tolerance at other frequencies uses the same bisection, BER target and noise as the 1 MHz row, and below 1 MHz the loop runs long enough to see as many SJ periods as at 1 MHz.
 
@@ -161,7 +161,7 @@ The CPU and wall time of `make converge` are given in its own record, *Convergen
 
 The project is judged by `signoff`, a sign-off command installed on the design machines. The project needs it and does not contain it. `signoff run signoff/lane.toml` runs every bench of the lane at the corners tt, ss_hot, ss_cold and ff_cold and holds each figure to the specification's limits, which are locked in `signoff/lane.limits.toml`. `signoff run signoff/pi.toml` judges the drawn interpolator: DRC, LVS, extraction and its own bench at the same corners, against `signoff/pi.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not met yet and parts not built yet, each with its best figure or its reason.
 
-In the clean-clone run of `.ci/run` at commit 1090de9 under `taskset -c 0,1` with an empty HOME (1003 unit tests passed, CI exit 0) the two configurations ended as follows.
+In the clean-clone run of `.ci/run` at commit 285830d under `taskset -c 0,1` with an empty HOME (1044 unit tests passed, CI exit 0) the two configurations ended as follows.
 
 | Configuration | Verdict | Checks |
 |---|---|---|
@@ -185,29 +185,35 @@ With `--release` no failed item may stand open. No item of either configuration 
 
 | Row | Kind | Best figure or reason |
 |---|---|---|
-| pi_wire_resistance | binding (pi_min_pulse with wire resistance) | the lane takes the extraction's capacitance only. With wire resistance too, the narrowest clock pulse over pi_step's three worst rounds at ss_cold is 383.6 ps against 400, in runs made before the DC-coupled c2mos. With capacitance only, this run reads 438.5 ps at ss_cold over every round |
-| ci_cpu | CI budget | 243.5 CPU minutes and 143.6 minutes of wall time on 2 cores, against 100 and 100, in a run that shared the machine with other simulations |
-| sampler_offset_convergence | solver check | one mismatch sample of five at ss_cold moves by one 2 mV ramp step against the check's 0.5 mV |
+| pi_wire_resistance | binding (pi_min_pulse with wire resistance) | the lane takes the extraction's capacitance only. With wire resistance too, the narrowest clock pulse over pi_step's three worst rounds at ss_cold is 383.6 ps against 400, in runs made before the DC-coupled c2mos, with the edge interpolator held. With capacitance only and both interpolators stepping, this run reads 409.3 ps at ss_cold |
+| ci_cpu | CI budget | 104.5 CPU minutes against 100, in 62.5 minutes of wall time on 2 cores (limit 100, met) |
 | termination_trim | stretch | 42.1 to 59.0 ohm against 45 to 55, no trim built |
 | ssc_tracking | stretch | the estimate covers one turn of the spread from track, not a whole period from lock |
 | lock_time | stretch | the model's worst of 32 start phases, the RTL's own lock run from 8 only |
 
 Stretch rows gate no verdict, but they stand in the pending list until their parts are built. pi_wire_resistance is a finding on the extraction, not a locked row: the locked rows take the capacitance-only extraction, which `signoff` makes by default. flow_setup has left the list, because the routed logic now meets setup at every corner.
 
-The whole sign-off took 243.5 CPU minutes in this run, 236.1 on `signoff/lane.toml` and 7.4 on `signoff/pi.toml`, and `.ci/run` took 8618 s (143.6 minutes) of wall time on the two cores. Both are over the 100 minutes allowed, so ci_cpu stays open. The run shared the machine with `make converge` on five other cores for its first 70 minutes and with a trial of the flow bench on two more during the flow, and CPU time of the same deck depends on that load: pi_cell, which ran on an otherwise idle machine at the end, took 103 to 107 CPU s a corner here against 194 to 211 s in `make converge`, and the same lane decks took 757 to 923 CPU s a corner in an earlier run at commit 86fbc91 against 903 to 1163 s here. A run on an idle machine has not been made. By bench, from each bench's own printout (`total_cpu_s` of lane and model, `cpu_s` of pi, pi_step and pi_cell, the CPU line of logic and flow), the minutes are:
+The whole sign-off took 104.5 CPU minutes in this run, 99.8 on `signoff/lane.toml` and 4.7 on `signoff/pi.toml`, and `.ci/run` took 3748 s (62.5 minutes) of wall time on the two cores, with nothing else running on the machine. The wall time is within the 100 minutes allowed and the CPU time 4.5 minutes over, so ci_cpu stays open. By bench, from each bench's own printout (`total_cpu_s` of lane and model, `cpu_s` of pi, pi_step and pi_cell, the CPU line of logic and flow), the minutes are:
 
-| Bench | CPU minutes at commit 1090de9 | At commit 91b1f40 |
+| Bench | CPU minutes at commit 285830d | At commit 1090de9 |
 |---|---|---|
-| pi_step | 76.9 | 40.3 |
-| lane, its own block runs included | 68.9 | 29.1 |
-| flow | 30.9 | 17.5 |
-| model | 21.2 | 10.8 |
-| pi, the clock-path sweep | 15.3 | 6.9 |
-| pi_cell | 7.0 | 6.7 |
-| logic | 1.2 | about 5 with sampler_offset, the short decks and channel |
-| The planted faults, sampler_offset, the short decks and channel (the rest of the total) | 22.1 | 11 for the faults |
+| lane, its own block runs included | 30.0 | 68.9 |
+| pi_step | 29.9 | 76.9 |
+| flow | 15.0 | 30.9 |
+| model | 7.9 | 21.2 |
+| pi, the clock-path sweep | 5.6 | 15.3 |
+| pi_cell | 4.4 | 7.0 |
+| logic | 0.7 | 1.2 |
+| The planted faults, sampler_offset, the short decks and channel (the rest of the total) | 11.0 | 22.1 |
 
-Between the two runs the c2mos became a DC-coupled pair with a common-mode loop, the lane's step limit went from 40 to 15 ps and pi_step's from 10 to 15 ps, and CI moved from 8 cores to 2. The share of each was not measured. The flow is the last bench of the lane's sign-off and the planted faults wait for it, so in this run it ran alone on one core for about 29 minutes. It now runs with two threads (commit 1f41dce), which took 1241 s of elapsed time for 2121 CPU s with the same routed result. `signoff/pending` keeps the attempts made so far and what is left to try.
+The run at commit 1090de9 shared the machine with `make converge` on five other cores, which made the same decks take up to about twice the CPU, so the columns differ by more than the changes between them. Those changes are:
+
+- demux4 holds 100 devices in place of 196, with dynamic shift and word latches (lane transient 22 % less CPU at tt and 26 % at ss_cold, side by side).
+- pi_step makes one run a corner with both interpolators stepping, over 16 rounds, at a 10 ps step limit (474 CPU s at tt here).
+- The clock-path sweep reads each code over one edge, 4 ns a code, and the timing and aperture runs are shorter (the block runs together 13 % less CPU at tt, side by side).
+- The flow reroutes its guides with less met1 before detailed routing and runs on one thread.
+
+Detailed routing varies the most between runs of the flow: the same RTL and settings took 1338 to 1460 CPU s in runs outside CI, against 901 s here. The flow ran last and alone on one core for 15 minutes, while the other core waited. `signoff/pending` keeps the attempts made so far and what is left to try.
 
 ## Use
 
