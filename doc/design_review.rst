@@ -51,7 +51,7 @@ The plan was reviewed against the specification before any design work, by revie
      - high
      - A code step landing just after an output crossing can make a runt of up to 62.5 ps that the divider counts. A +2 step from code 7 flips sel_i while its pair still carries a unit.
      - A pair's sign changes only on the update after its weight reached zero, and each interpolator unit moves its current over at least 150 ps.
-     - The pi_step bench at every corner (rows pi_min_pulse and pi_slips): both interpolators step at each update, the edge code 8 ahead, with ±1 steps inside a quadrant and ±1 and ±2 steps across the wrap on the data code (31 to 1, 30 to 0) and across the I boundary on the edge code (6 to 8, 7 to 9 in two updates), each landing at 32 instants over the cycle. The narrowest pulse is read on clk_d, clk_db, clk_e and clk_eb. The two-update rule is in ``boreal.pistep.update_sequence``. The logic's unit tests compare rx_pi_ctrl with it on every ±1 and ±2 step from each of the 32 codes, and the logic bench checks every control step it sees. An edge-offset write moves the edge set 2 codes a word, so it never jumps across a boundary.
+     - The pi_step bench at every corner (rows pi_min_pulse and pi_slips): both interpolators step at each update, the edge code 8 ahead, with ±1 steps inside a quadrant and ±1 and ±2 steps across the wrap on the data code (31 to 1, 30 to 0) and across the I boundary on the edge code (6 to 8, 7 to 9 in two updates), each landing at 16 instants of half a cycle against clk_d and at the other 16 against clk_db. The narrowest pulse is read on clk_d, clk_db, clk_e and clk_eb. The two-update rule is in ``boreal.pistep.update_sequence``. The logic's unit tests compare rx_pi_ctrl with it on every ±1 and ±2 step from each of the 32 codes, and the logic bench checks every control step it sees. An edge-offset write moves the edge set 2 codes a word, so it never jumps across a boundary.
    * - DR9
      - high
      - ss at -40 °C, the highest-threshold point of the range, was judged by no row.
