@@ -143,9 +143,8 @@ def test_pulse_widths_skip_incomplete_pulses():
     assert low * 1e12 == pytest.approx([900], abs=0.5)
 
 
-@pytest.mark.parametrize("case", ["nan", "short", "flat", "one edge", "two edges", "backwards",
-                                  "level", "text"])
-def test_pulse_widths_reject_bad_input(case):
+def garbled_clock(case):
+    """The runt clock, its level, spoilt in one named way."""
     t, v = runt_clock()
     level = LEVEL
     if case == "nan":
@@ -161,10 +160,19 @@ def test_pulse_widths_reject_bad_input(case):
         v = digital(t, [1e-9, 2e-9])
     elif case == "backwards":
         t = t[::-1]
-    elif case == "level":
+    elif case == "no level":
         level = None
+    elif case == "text level":
+        level = "half"
     elif case == "text":
         v = ["high"] * len(t)
+    return t, v, level
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "flat", "one edge", "two edges", "backwards",
+                                  "no level", "text"])
+def test_pulse_widths_reject_bad_input(case):
+    t, v, level = garbled_clock(case)
     with pytest.raises(ValueError):
         pistep.pulse_widths(t, v, level)
 
@@ -172,7 +180,6 @@ def test_pulse_widths_reject_bad_input(case):
 def test_narrowest_pulses_find_the_runt_and_its_start():
     t, v = runt_clock()
     narrowest = pistep.narrowest_pulses(t, v, LEVEL)
-    print({kind: (round(w * 1e12, 1), round(s * 1e9, 3)) for kind, (w, s) in narrowest.items()})
     assert narrowest["high"][0] * 1e12 == pytest.approx(60, abs=0.5)
     assert narrowest["high"][1] * 1e9 == pytest.approx(1.95, abs=1e-3)
     assert narrowest["low"][0] * 1e12 == pytest.approx(200, abs=0.5)
@@ -198,23 +205,9 @@ def test_narrowest_pulses_pick_the_narrower_in_either_order(first, second):
     assert narrowest["high"][1] == pytest.approx(start, abs=1e-12)
 
 
-@pytest.mark.parametrize("case", ["nan", "short", "flat", "two edges", "backwards", "level"])
+@pytest.mark.parametrize("case", ["nan", "short", "flat", "two edges", "backwards", "text level"])
 def test_narrowest_pulses_reject_bad_input(case):
-    t, v = runt_clock()
-    level = LEVEL
-    if case == "nan":
-        v = v.copy()
-        v[100] = np.nan
-    elif case == "short":
-        t = t[:-1]
-    elif case == "flat":
-        v = np.full_like(t, VDD)
-    elif case == "two edges":
-        v = digital(t, [1e-9, 2e-9])
-    elif case == "backwards":
-        t = t[::-1]
-    elif case == "level":
-        level = "half"
+    t, v, level = garbled_clock(case)
     with pytest.raises(ValueError):
         pistep.narrowest_pulses(t, v, level)
 
