@@ -213,7 +213,7 @@ The run at commit 1090de9 shared the machine with `make converge` on five other 
 - The clock-path sweep reads each code over one edge, 4 ns a code, and the timing and aperture runs are shorter (the block runs together 13 % less CPU at tt, side by side).
 - The flow reroutes its guides with less met1 before detailed routing and runs on one thread.
 
-Detailed routing varies the most between runs of the flow: the same RTL and settings took 1338 to 1460 CPU s in runs outside CI, against 901 s here. The flow ran last and alone on one core for 15 minutes, while the other core waited. `signoff/pending` keeps the attempts made so far and what is left to try.
+A second clean-clone run at commit 4491598, which changed only a test file, also passed on both configurations, in 70.9 minutes of wall time and 113.4 CPU minutes (103.9 and 9.5), so the CPU time of the same commit moves by about 9 minutes from run to run. Detailed routing varies the most between runs of the flow: the same RTL and settings took 1338 to 1460 CPU s in runs outside CI, against 901 s here. The flow ran last and alone on one core for 15 minutes, while the other core waited. `signoff/pending` keeps the attempts made so far and what is left to try.
 
 ## Use
 
