@@ -59,9 +59,10 @@ CLOCKS = {"clk_d": "ckd", "clk_db": "ckdb", "clk_e": "cke", "clk_eb": "ckeb"}
 # is placed. With 50 ps the pulses of a clock at a constant code scattered by
 # about 20 ps from cycle to cycle. With both interpolators stepping, 15 ps
 # read the narrowest pulse 1.9 ps wider than 7.5 ps at ss_cold (make converge
-# at commit 78ac787), so the limit is 10 ps, which make converge holds
-# against 5 ps.
-STEP_LIMIT_PS = 10.0
+# at commit 78ac787). 12 ps reads it 0.7 ps narrower than 6 ps at ss_cold and
+# 0.1 ps at tt, within the 1 ps tolerance, with a sixth fewer time points
+# than 10 ps.
+STEP_LIMIT_PS = 12.0
 
 
 def round_updates(codes):

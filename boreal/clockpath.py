@@ -51,7 +51,7 @@ MEASURE_NS = 1.0
 MEASURE_EDGES = 1
 GUARD_PS = 100.0
 CONTROL_EDGE_PS = 100.0
-TMAX_PS = 10.0
+TMAX_PS = 11.0
 
 # Solver settings of the clock-path decks
 # In the first 20 ns of the sweep at tt, these moved the clk_d crossings by at
@@ -61,7 +61,10 @@ TMAX_PS = 10.0
 # The sweep takes a time point about every 10 ps, so its CPU follows the step
 # limit. 15 ps moved 18 code delays at tt by more than 1 ps against 7.5 ps,
 # and at ss_cold code 4 moved by 1.34 ps within its window (make converge at
-# commit 78ac787), so 10 ps stays.
+# commit 78ac787). 12 ps moved code 29 by 0.97 ps at tt and 1.0 ps at ss_cold,
+# at the 1 ps tolerance (a make converge run on commit f17b4d2, not kept).
+# 11 ps moves every code delay by at most 0.74 ps against 5.5 ps and takes
+# about a tenth fewer time points than 10 ps.
 SPICE_OPTIONS = "klu vntol=1e-4 abstol=1e-9 chgtol=1e-13"
 
 # The kit's own ngspice settings, which signoff's deck runs use as well

@@ -56,9 +56,13 @@ BITS_CHECKED = BITS_SENT - UNCHECKED_BITS
 # highest point by 2 ps at both corners, for 464 CPU s at tt against 380 s.
 # 20 ps moved the highest point at ss_cold by 132 ps, to the other shoulder
 # of the eye's top, and the two shoulders stand within 0.1 mV of each other
-# at 15 ps (3.2 mV at 10 ps).
+# at 15 ps (3.2 mV at 10 ps), so the check reads the data instant from the
+# middle of the eye. On that reading 20 ps moved the eye height at ss_cold by
+# 5.4 mV, over the 5 mV tolerance (a make converge run on commit f17b4d2, not
+# kept), and 18 ps moves it by 4.8 mV, the width by 0.9 ps and the instant by
+# 2.5 ps, with a sixth fewer time points than 15 ps.
 LANE_OPTIONS = "method=gear klu reltol=2e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13"
-LANE_TMAX_PS = 15
+LANE_TMAX_PS = 18
 
 # Sampling slot of each word bit, in quarter cycles of clk_d from its load
 # edge. Data even and edge odd retime on clk_db, the others on clk_d.

@@ -390,7 +390,7 @@ What the drawn cell changes:
 Solver settings
 ---------------
 
-Every long transient runs with a step limit and tolerances chosen to save CPU. ``make converge`` holds each such bench against a run at half its step limit and a tenth of each tolerance that its deck sets (``solver_check=1``), at tt and ss_cold, and the sweep record *Convergence of the solver settings* gives the comparison of commit 145a9e4, in which every one of the 178 figures stayed within its tolerance.
+Every long transient runs with a step limit and tolerances chosen to save CPU. ``make converge`` holds each such bench against a run at half its step limit and a tenth of each tolerance that its deck sets (``solver_check=1``), at tt and ss_cold, and the sweep record *Convergence of the solver settings* gives the comparison made on commit f17b4d2 with the present step limits, in which every one of the 178 figures stayed within its tolerance.
 
 The lane's transient used to run at a 40 ps step limit with reltol 2e-3, vntol 1e-4, abstol 1e-9 and chgtol 1e-13. With these tolerances ngspice kept its long steps across the c2mos and demux edges of about 40 ps, so each edge landed between coarse points. Against its check at ss_cold, 40 ps moved the eye width by 37.4 ps (416.0 against 453.4 ps) and the data instant from the eye's highest point from 58 to -88 ps (*Design failures*, Lane step limit of 40 ps). The eye width of 416.0 ps at ss_cold in the run at commit 91b1f40 was therefore mostly the solver's, and the run at commit 1090de9 reads 453.8 ps there.
 
@@ -404,8 +404,8 @@ The lane's transient used to run at a 40 ps step limit with reltol 2e-3, vntol 1
      - Reason
    * - lane, step limit
      - 40 ps
-     - 15 ps
-     - The check moves the eye height by at most 2.3 mV, the width by 0.9 ps and the data instant from the middle of the eye by 1 ps at tt and ss_cold. In the trial runs 20 ps moved the data instant from the eye's highest point at ss_cold by 132 ps.
+     - 18 ps
+     - The check moves the eye height by at most 4.8 mV, the width by 0.9 ps and the data instant from the middle of the eye by 2.5 ps at tt and ss_cold. 15 ps, the limit before, moved them by 2.3 mV, 0.9 ps and 1 ps for a sixth more time points. 20 ps moved the eye height at ss_cold by 5.4 mV (a make converge run on commit f17b4d2, not kept), and in earlier trial runs the data instant from the eye's highest point at ss_cold by 132 ps.
    * - lane, eye's highest point
      - 5 ps grid
      - 1 ps grid
@@ -416,12 +416,12 @@ The lane's transient used to run at a 40 ps step limit with reltol 2e-3, vntol 1
      - The eye's top has two shoulders within 0.1 mV of each other at ss_cold, and the highest point follows whichever is higher. The middle of the eye is set by its steep sides, and the check compares it (``sample_from_eye_middle_ps``).
    * - pi_step, step limit
      - 15 ps
+     - 12 ps
+     - With both interpolators stepping, the check at 15 ps moved the narrowest pulse by 1.9 ps at ss_cold (make converge at commit 78ac787). At 12 ps it moves it by 0.1 ps at tt and 0.7 ps at ss_cold, and at 10 ps, the limit before, by 0.2 ps at both.
+   * - clock-path decks, step limit
      - 10 ps
-     - With both interpolators stepping, the check at 15 ps moved the narrowest pulse by 1.9 ps at ss_cold (make converge at commit 78ac787). At 10 ps it moves it by 0.2 ps at tt and ss_cold.
-   * - clock-path sweep, step limit
-     - 10 ps
-     - 10 ps
-     - A trial at 15 ps moved 18 code delays at tt by more than 1 ps against its check, and at ss_cold code 4 moved by 1.34 ps within its reading window, so the sweep failed (commit 78ac787). At 10 ps the check moves every code delay by at most 0.57 ps.
+     - 11 ps
+     - A trial at 15 ps moved 18 code delays at tt by more than 1 ps against its check, and at ss_cold code 4 moved by 1.34 ps within its reading window, so the sweep failed (commit 78ac787). 12 ps moved code 29 by 1.0 ps at ss_cold, at the tolerance (a make converge run on commit f17b4d2, not kept). At 11 ps the check moves every code delay of the pi bench by at most 0.74 ps and of pi_cell by 0.39 ps, and at 10 ps by 0.57 and 0.22 ps. The timing run of the divider and demux takes the same limit.
    * - sampler_offset, threshold search
      - 2 mV a cycle
      - 2 mV a cycle, then 0.4 mV a cycle about the first result
@@ -431,4 +431,4 @@ The lane's transient used to run at a 40 ps step limit with reltol 2e-3, vntol 1
      - 20 ps
      - The check moves the clk250 delay by 1.7 ps at tt and at ss_cold. In the trial runs 40 ps moved it by 8.7 ps at ss_cold.
 
-The moves in the check come from the sweep record, and the trial runs are recorded in *Design failures* (Solver settings) and in each bench's own comments. The 15 ps step limit costs the lane CPU. Its transient took 2.53 CPU seconds a bit at tt in the run at commit 1090de9, against 0.96 in the run at commit 91b1f40. The trial runs put the step limit's share at about a fifth (464 against 380 CPU s at tt), and the rest of the rise was not traced. CPU time also varies between runs of the same decks: a clean-clone run of ``.ci/run`` at commit 86fbc91, stopped before it ended, gave the same lane figures for 839 CPU s at tt against 996 s.
+The moves in the check come from the sweep record, and the trial runs are recorded in *Design failures* (Solver settings) and in each bench's own comments. The lane, pi_step and clock-path limits were raised to 18, 12 and 11 ps to bring the sign-off run nearer its CPU budget. The 15 ps step limit cost the lane CPU. Its transient took 2.53 CPU seconds a bit at tt in the run at commit 1090de9, against 0.96 in the run at commit 91b1f40. The trial runs put the step limit's share at about a fifth (464 against 380 CPU s at tt), and the rest of the rise was not traced. CPU time also varies between runs of the same decks: a clean-clone run of ``.ci/run`` at commit 86fbc91, stopped before it ended, gave the same lane figures for 839 CPU s at tt against 996 s.

@@ -294,7 +294,7 @@ def test_timing_deck_holds_the_word_path_at_its_code():
     assert "Cin_div_ck" not in deck and "Cff_demux_ck " not in deck
     assert "wrdata out.txt " + " ".join(clockpath.TIMING_VECTORS) + "\n" in deck
     assert "let load = v(ld)" in deck
-    assert ".tran 1p 22600p 0 10p" in deck
+    assert ".tran 1p 22600p 0 11p" in deck
     # Code 18 holds two units on Q and steps to one at 10 ns and back at 18 ns
     assert "Vdw1 dw1 0 PWL(\n+ 0 {1*vdd}\n+ 10000.00p {1*vdd} 10100.00p {0*vdd}\n" \
            "+ 18000.00p {0*vdd} 18100.00p {1*vdd} )" in deck
@@ -318,7 +318,7 @@ def test_sweep_deck_holds_stand_ins_for_the_word_path():
     assert "Vdw0 dw0 0 PWL(\n+ 0 {0*vdd}" in deck
     assert "Vew7 ew7 0 PWL(\n+ 0 {1*vdd}" in deck
     plan = clockpath.sweep_plan()
-    assert f".tran 1p {plan[-1]['end_ps'] + clockpath.GUARD_PS:.0f}p 0 10p" in deck
+    assert f".tran 1p {plan[-1]['end_ps'] + clockpath.GUARD_PS:.0f}p 0 11p" in deck
 
 
 def test_clock_path_keeps_the_divider_for_the_step_bench():

@@ -418,7 +418,7 @@ def test_control_sources_ramp_each_change():
 def test_bench_deck_limits_the_step_to_place_the_clock_edges():
     deck, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt")
     tran = [line for line in deck.splitlines() if line.startswith(".tran")]
-    assert tran == [f".tran 5p {plan['stop_ps']:.0f}p 0 10p"]
+    assert tran == [f".tran 5p {plan['stop_ps']:.0f}p 0 12p"]
 
 
 def test_bench_deck_steps_and_loads_the_edge_clock():
