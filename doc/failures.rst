@@ -312,7 +312,7 @@ Two shoulders on the eye's top
    The eye dips by about 30 mV at the data instants, so its top has a shoulder on each side. At ss_cold with the 15 ps step limit they stand at 625.3 mV (42 ps before the instant) and 625.4 mV (88 ps after it), and at 20 ps the earlier one was higher, which moved the data instant from the eye's highest point by 132 ps against the check. The figure follows whichever shoulder is higher, so a change of a fraction of a millivolt anywhere in the lane can move it as far. At 10 ps the shoulders stand 3.2 mV apart. On the lane with the DC-coupled c2mos (commit 86fbc91, make converge's runs), the highest point at ss_cold read 43 ps at 15 ps and 36 ps in the check, a move of 7 ps against 3. The convergence check therefore reads the data instant from the middle of the eye (``sample_from_eye_middle_ps``), half way between the two offsets where the eye height falls to zero, which the steep sides of the eye set. That search spans a whole UI each side of the instant, because a data instant 100 ps from the middle clipped the earlier side at half a UI. The highest point is still printed, and no row holds either figure.
 
 Longer step limits against the CPU budget
-   To bring the sign-off run nearer its 100 CPU minutes, make converge ran on commit f17b4d2 with the lane at 20 ps, the clock-path decks at 12 ps and pi_step at 12 ps. The lane's eye height at ss_cold moved by 5.4 mV against its check (tolerance 5 mV), and the pi bench's code 29 by 0.97 ps at tt and 1.0 ps at ss_cold (tolerance 1 ps). The lane now runs at 18 ps and the clock-path decks at 11 ps, which a second run holds within every tolerance, and pi_step stays at 12 ps, which moved its narrowest pulse by 0.7 ps.
+   To bring the sign-off run nearer its 100 CPU minutes, make converge ran on commit f17b4d2 with the lane at 20 ps, the clock-path decks at 12 ps and pi_step at 12 ps. The lane's eye height at ss_cold moved by 5.4 mV against its check (tolerance 5 mV), and the pi bench's code 29 by 0.97 ps at tt and 1.0 ps at ss_cold (tolerance 1 ps). The lane now runs at 18 ps, the clock-path decks at 11 ps and pi_step at 12 ps, which a second run holds within every tolerance (pi_step's narrowest pulse moved by 0.7 ps at ss_cold in both runs).
 
 Device bypass and a tighter truncation tolerance
-   Trial runs of the first 40 ns of pi_step at tt, outside the bench. ngspice's ``bypass=1`` took a fifth less CPU, but moved the divider's clk250 edges by up to 31 ps against the run without it, so it is not used. ``trtol=1`` or ``trtol=2`` with a step limit of 20 to 50 ps took as much CPU as 10 ps or more, and moved clock edges by 3 to 13 ps against a 2.5 ps reference, where 10 ps moved them by 0.7 ps.
+   Trial runs of the first 40 ns of pi_step at tt, outside the bench. ngspice's ``bypass=1`` took a fifth less CPU, but moved the divider's clk250 edges by up to 31 ps against the run without it, so it is not used. ``trtol=1`` with a step limit of 20 or 50 ps took as much CPU as 10 ps and moved the clock edges by up to 3.6 and 13.4 ps against a run at 5 ps, where 10 ps moved them by 0.7 ps. ``trtol=2`` with 30 ps took 30 % less CPU but moved them by up to 9.2 ps.
