@@ -29,12 +29,20 @@ unit:
 # the runs start, on all cores.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Run one simulation at a time
+# Two simulations at once on the CI machine each took 1.15 to 1.5 times the CPU
+# of one alone: the lane at tt took 548 CPU s in the clean-clone run at commit
+# 8d7efec, two at a time, and 367 s in the same run's planted fault, alone.
+# The sign-off's budget is CPU time, and on 2 cores one at a time also fits
+# its wall-time limit.
+SIGNOFF_JOBS ?= 1
+
 signoff: layout
 	mkdir -p build
 	rm -f build/signoff_cpu.raw
 	status=0; \
 	for config in $(CONFIGS); do \
-	  /usr/bin/time -a -f "$$config %U %S" -o build/signoff_cpu.raw $(SIGNOFF) run $$config || status=1; \
+	  /usr/bin/time -a -f "$$config %U %S" -o build/signoff_cpu.raw $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || status=1; \
 	done; \
 	awk '/^signoff/ { printf "%s: %.1f CPU minutes\n", $$1, ($$2 + $$3) / 60; total += $$2 + $$3 } \
 	  END { printf "signoff_cpu_minutes = %.1f\n", total / 60 }' build/signoff_cpu.raw | tee build/signoff_cpu.txt; \
