@@ -361,7 +361,7 @@ The register port runs on clk125. You must drive reg_addr, reg_wdata and reg_we 
 Results
 -------
 
-The extracted rows come from the clean-clone run of ``.ci/run`` at commit 285830d under ``taskset -c 0,1``, which ran the unit tests and then ``signoff run`` on ``signoff/lane.toml`` and ``signoff/pi.toml`` at all four corners. That run holds the drawn interpolator's extracted netlist (wiring capacitance, no wire resistance) in both positions of the lane and in every bench that holds it, the channel's present ladder, the loop latency of 4 clk250 cycles, the DC-coupled c2mos and the solver settings that ``make converge`` checks. The schematic rows come from the same benches with the schematic interpolator and its estimated wire loads, run once outside CI with ``signoff run signoff/lane.toml`` at an earlier commit, with the channel's earlier ladder, a loop latency of 3, the AC-coupled c2mos and the solver settings of the time. Every other transistor block is a schematic with kit devices, junction areas and estimated wire loads in both runs. The extracted rows are the product's figures. Note that signoff's own table marks the lane's rows "on the schematic", although the run's netlists hold the interpolator as Magic's extraction.
+The extracted rows come from the clean-clone run of ``.ci/run`` at commit 5bab030 under ``taskset -c 0,1``, which ran the unit tests and then ``signoff run`` on ``signoff/lane.toml`` and ``signoff/pi.toml`` at all four corners. That run holds the drawn interpolator's extracted netlist (wiring capacitance, no wire resistance) in both positions of the lane and in every bench that holds it, the channel's present ladder, the loop latency of 4 clk250 cycles, the DC-coupled c2mos and the solver settings that ``make converge`` checks. The schematic rows come from the same benches with the schematic interpolator and its estimated wire loads, run once outside CI with ``signoff run signoff/lane.toml`` at an earlier commit, with the channel's earlier ladder, a loop latency of 3, the AC-coupled c2mos and the solver settings of the time. Every other transistor block is a schematic with kit devices, junction areas and estimated wire loads in both runs. The extracted rows are the product's figures. Note that signoff's own table marks the lane's rows "on the schematic", although the run's netlists hold the interpolator as Magic's extraction.
 
 Lane
 ~~~~
@@ -434,10 +434,10 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
      - 362.8
    * -
      - extracted
-     - 464.7
-     - 642.8
-     - 596.9
-     - 353.4
+     - 465.9
+     - 643.1
+     - 599.5
+     - 352.7
    * - Eye width, ps
      - schematic
      - 454.1
@@ -446,10 +446,10 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
      - 451.7
    * -
      - extracted
-     - 463.4
-     - 447.9
-     - 453.8
-     - 462.1
+     - 463.1
+     - 447.7
+     - 453.6
+     - 461.1
    * - Model against transistor eye width, % (at most 20)
      - schematic
      - 0.96
@@ -458,10 +458,10 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
      - 1.14
    * -
      - extracted
-     - 0.48
-     - 0.28
-     - 0.48
-     - 0.12
+     - 0.52
+     - 0.38
+     - 0.65
+     - 0.05
    * - Energy of the analog lane, pJ/bit (at most 28 at tt)
      - schematic
      - 10.31
@@ -484,7 +484,7 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
      - extracted
      - 12.05
      - 12.21
-     - 12.19
+     - 12.20
      - 11.92
    * - Data and edge codes held by the logic in lock
      - schematic
@@ -546,10 +546,10 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - 4.09
    * -
      - extracted
-     - 3.50
+     - 3.46
      - 4.64
-     - 3.00
-     - 2.45
+     - 2.98
+     - 2.56
    * - Largest step, ps (at most 50)
      - schematic
      - 34.1
@@ -558,10 +558,10 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - 39.8
    * -
      - extracted
-     - 39.4
-     - 42.2
+     - 39.5
+     - 42.3
      - 38.4
-     - 37.3
+     - 37.0
    * - Narrowest clock pulse while the code steps, ps (at least 400)
      - schematic
      - 446.6
@@ -570,10 +570,10 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - 464.3
    * -
      - extracted
-     - 418.7
-     - 415.8
-     - 409.3
-     - 433.4
+     - 418.5
+     - 415.6
+     - 408.8
+     - 432.8
    * - Divider slips while the code steps (0)
      - schematic
      - 0
@@ -590,10 +590,10 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - extracted
      - 39.8
      - 47.5
-     - 42.1
-     - 39.6
+     - 42.2
+     - 39.8
 
-The pi_step rows come from the present bench, which steps both interpolators at once. The earlier bench, at commit 1090de9, made two runs a corner (the data code through 7, 8, 7, 9, 7, 6, 8 and 6, and through 31, 0, 31 and 1) with the edge interpolator held still, and read 436.9, 444.9, 438.5 and 443.1 ps at tt, ss_hot, ss_cold and ff_cold. The narrowest pulses now follow the update that takes the data code from 0 to 30 and the edge code from 8 to 6. They are narrower because the two interpolators disturb each other through the clock buffers and the bias line that they share: the same deck with the edge controls held at code 7, run once outside the bench at commit 5e6fc87, read 434.6 ps at tt and 430.6 ps at ss_cold on clk_d, and even the held clk_e narrowed to 463.8 and 447.8 ps there as the data code stepped. With 16 rounds the figure read 1.2 ps wider at tt than with 32 and the same at ss_cold, and single clocks moved by up to 12.2 ps, because each clock sees only half of the instants and its complement the other half (runs at commits 5e6fc87 and 16674e4, 15 ps step limit). The bench took 474 CPU s at tt in this run.
+The pi_step rows come from the present bench, which steps both interpolators at once. The earlier bench, at commit 1090de9, made two runs a corner (the data code through 7, 8, 7, 9, 7, 6, 8 and 6, and through 31, 0, 31 and 1) with the edge interpolator held still, and read 436.9, 444.9, 438.5 and 443.1 ps at tt, ss_hot, ss_cold and ff_cold. The narrowest pulses now follow the update that takes the data code from 0 to 30 and the edge code from 8 to 6. They are narrower because the two interpolators disturb each other through the clock buffers and the bias line that they share: the same deck with the edge controls held at code 7, run once outside the bench at commit 5e6fc87, read 434.6 ps at tt and 430.6 ps at ss_cold on clk_d, and even the held clk_e narrowed to 463.8 and 447.8 ps there as the data code stepped. With 16 rounds the figure read 1.2 ps wider at tt than with 32 and the same at ss_cold, and single clocks moved by up to 12.2 ps, because each clock sees only half of the instants and its complement the other half (runs at commits 5e6fc87 and 16674e4, 15 ps step limit). The bench took 303 CPU s at tt in this run, at a 12 ps step limit.
 
 Demux and divider
 ~~~~~~~~~~~~~~~~~
@@ -750,10 +750,10 @@ Bench model. The model is built at each corner from the model bench's own block 
      - 164.3
    * -
      - extracted
-     - 221.0
-     - 217.3
-     - 179.9
-     - 177.4
+     - 221.1
+     - 217.4
+     - 200.9
+     - 171.7
    * - TJ = DJ + 14.07 RJrms, ps
      - schematic
      - 283.7
@@ -763,9 +763,9 @@ Bench model. The model is built at each corner from the model bench's own block 
    * -
      - extracted
      - 337.4
-     - 359.5
-     - 305.5
-     - 302.6
+     - 359.7
+     - 326.9
+     - 297.8
    * - Margin to 500 ps, ps
      - schematic
      - 216.3
@@ -775,9 +775,9 @@ Bench model. The model is built at each corner from the model bench's own block 
    * -
      - extracted
      - 162.6
-     - 140.5
-     - 194.5
-     - 197.4
+     - 140.3
+     - 173.1
+     - 202.2
    * - Clock jitter from ``.noise`` over the slope, ps rms
      - schematic
      - 0.34
@@ -818,7 +818,7 @@ Bench model. The model is built at each corner from the model bench's own block 
 Pads, sampler and channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Bench term, transistors, in the run at commit 285830d. The pads and the termination hold no interpolator, so these rows are schematic figures in either run.
+Bench term, transistors, in the run at commit 5bab030. The pads and the termination hold no interpolator, so these rows are schematic figures in either run.
 
 .. list-table::
    :header-rows: 1
@@ -873,7 +873,7 @@ The sampler offset is judged at one point of the same run. Its deck loads the la
 Logic
 ~~~~~
 
-Bench logic, the RTL in Icarus under cocotb, and bench flow, the routed logic, both in the run at commit 285830d. The logic bench's plant is the tt model that ``make plant`` kept in ``tests/cases/plant_tt.json`` at commit 0830d82, before the DC-coupled c2mos. No process corner bears on the logic bench's rows. The flow bench synthesises rx_logic to 5689 sky130_fd_sc_hd cells with 410 flip-flops and no latch, routes it with OpenROAD-flow-scripts and times the routed layout with OpenRCX parasitics at three of the kit's Liberty corners.
+Bench logic, the RTL in Icarus under cocotb, and bench flow, the routed logic, both in the run at commit 5bab030. The logic bench's plant is the tt model that ``make plant`` kept in ``tests/cases/plant_tt.json`` at commit 0830d82, before the DC-coupled c2mos. No process corner bears on the logic bench's rows. The flow bench synthesises rx_logic to 5689 sky130_fd_sc_hd cells with 410 flip-flops and no latch, routes it with OpenROAD-flow-scripts and times the routed layout with OpenRCX parasitics at three of the kit's Liberty corners.
 
 .. list-table::
    :header-rows: 1
@@ -961,10 +961,10 @@ The drawn interpolator, 93.0 × 120.5 µm, from the layout script's GDS (``make 
 Not met or not built
 --------------------
 
-The sign-off's pending list holds every item below at this commit. Its stretch rows gate nothing, and the other items keep the lane from a release. The figures are those of the run at commit 285830d unless another run is named.
+The sign-off's pending list holds every item below at this commit. Its stretch rows gate nothing, and the other items keep the lane from a release. The figures are those of the run at commit 5bab030 unless another run is named.
 
 - Every extracted figure takes the layout's wiring capacitance only. With wire resistance extracted too, in runs outside CI, the interpolator alone steps 34.5 to 48.2 ps (limit 50), but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against the limit of 400 (404.2 ps with capacitance only on the same rounds). Those runs were made before the DC-coupled c2mos, with the edge interpolator held. With capacitance only and both interpolators stepping, the run at commit 285830d reads 409.3 ps at ss_cold. The pulse row therefore holds only without resistance until the wire-resistance runs are repeated.
-- The sign-off run is over the 100 CPU minutes that a CI machine of 2 cores allows. The run at commit 285830d took 104.5 CPU minutes (99.8 on the lane's configuration and 4.7 on the interpolator's) and 62.5 minutes of wall time under ``taskset -c 0,1`` on an otherwise idle machine, most of it in the lane (30.0 minutes over the four corners), pi_step (29.9) and the flow (15.0).
+- The sign-off run fits the 100 CPU minutes and the 100 minutes of wall time that a CI machine of 2 cores allows, with little to spare. The run at commit 5bab030 took 97.3 CPU minutes and 97.1 minutes of wall time under ``taskset -c 0,1``, one simulation at a time, and CPU time varies by up to a third between runs of the same decks on this machine. ci_cpu is no longer in the pending list.
 - The termination reads 42.1 Ω at ff_cold, 59.0 Ω at ss_hot and 55.4 Ω at ss_cold against the stretch range of 45 to 55 Ω. Only a trim of the poly legs can hold it over the resistor corners, and no trim is built.
 - The spread-spectrum estimate (stretch) runs 600 words around one turn of the triangular spread, starting in track with the integral preloaded. It is not a whole 30 µs period from lock, and it reads the floor that the estimate prints.
 - The lock time (stretch) is the worst of 32 start phases in the model, each run stopped where track begins plus LOCK_WORDS words. The RTL's own lock is run from 8 start phases only, in the logic bench (1.08 to 1.20 µs on the tt plant of ``make plant`` at commit 0830d82).

@@ -347,7 +347,7 @@ Constraints
 Results
 ~~~~~~~
 
-The figures below come from the flow bench in the clean-clone run of ``.ci/run`` at commit 285830d, with the demux words' input delays of the present demux (1.893 ns max, 1.404 ns min). They are from the routed layout with OpenRCX parasitics. Detailed routing ends with no violation.
+The figures below come from the flow bench in the clean-clone run of ``.ci/run`` at commit 5bab030, with the demux words' input delays of the present demux (1.893 ns max, 1.404 ns min). They are from the routed layout with OpenRCX parasitics. Detailed routing ends with no violation.
 
 .. list-table::
    :header-rows: 1
@@ -452,7 +452,7 @@ Every family meets setup after routing at both slow corners. Four have less than
 CPU
 ~~~
 
-In the clean-clone run at commit 285830d the bench took 901 CPU s on one thread, 641 s of them in detailed routing, which began from 1,779 violations. The flow bench at commit 80bb81f, with the earlier input delays, took 1460 CPU seconds on one core, on a machine of 8 cores that ran another flow on one core at the time. Its steps took:
+In the clean-clone run at commit 5bab030 the bench took 1038 CPU s on one thread, and at commit 285830d 901 CPU s, 641 s of them in detailed routing, which began from 1,779 violations. Detailed routing ends with 4 antenna violations, and ORFS's repair after routing then runs pin access and detailed routing a second time, about 200 CPU s. A ratio margin of 10 or 20 % on the antenna repair after global routing did not spare that pass, because rerouting the guides before detailed routing drops the jumpers that repair inserts. The flow bench at commit 80bb81f, with the earlier input delays, took 1460 CPU seconds on one core, on a machine of 8 cores that ran another flow on one core at the time. Its steps took:
 
 .. list-table::
    :header-rows: 1

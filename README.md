@@ -26,7 +26,7 @@ The loop votes on each 8-bit half-word as it enters the logic and decodes the th
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 285830d under `taskset -c 0,1`, with an empty HOME, on an otherwise idle machine: the unit tests and then `signoff run` on `signoff/lane.toml` and `signoff/pi.toml` at all four corners. Sign-off gives how far that run had gone when these figures were taken, its checks and its CPU time. The interpolator in both positions of the lane, and in every bench that holds it, is the drawn cell's extracted netlist (wiring capacitance, no wire resistance). The other transistor blocks are schematics with kit devices, junction areas and estimated wire loads. Note that signoff's own table marks the lane's rows "on the schematic", although the run's netlists hold the interpolator as Magic's extraction. Model rows come from the Python model built at each corner from the model bench's own block simulations in that run, and logic rows from the RTL in Icarus. *Changes forced by SKY130* puts the extracted cell's interpolator figures beside the schematic's, and the datasheet (*boreal-edge receiver lane*) gives the same results with their runs.
+The figures below come from the clean-clone run of `.ci/run` at commit 5bab030 under `taskset -c 0,1`, with an empty HOME, on an otherwise idle machine: the unit tests and then `signoff run` on `signoff/lane.toml` and `signoff/pi.toml` at all four corners, one simulation at a time. Sign-off gives how far that run had gone when these figures were taken, its checks and its CPU time. The interpolator in both positions of the lane, and in every bench that holds it, is the drawn cell's extracted netlist (wiring capacitance, no wire resistance). The other transistor blocks are schematics with kit devices, junction areas and estimated wire loads. Note that signoff's own table marks the lane's rows "on the schematic", although the run's netlists hold the interpolator as Magic's extraction. Model rows come from the Python model built at each corner from the model bench's own block simulations in that run, and logic rows from the RTL in Icarus. *Changes forced by SKY130* puts the extracted cell's interpolator figures beside the schematic's, and the datasheet (*boreal-edge receiver lane*) gives the same results with their runs.
 
 ### Lane (bench lane, transistors with the extracted interpolator)
 
@@ -36,27 +36,27 @@ The figures below come from the clean-clone run of `.ci/run` at commit 285830d u
 | PRBS7 bits checked (at least 254) | 256 | 256 | 256 | 256 |
 | Edge errors between equal bits (0) | 0 | 0 | 0 | 0 |
 | Edge samples checked (at least 120) | 127 | 127 | 127 | 127 |
-| Eye height at the data instants, mVppd (at least 120) | 464.7 | 642.8 | 596.9 | 353.4 |
-| Eye width, ps | 463.4 | 447.9 | 453.8 | 462.1 |
-| Eye width of the model's superposed PRBS7 eye, ps (model) | 465.6 | 449.2 | 456.0 | 461.6 |
-| Model against transistor eye width, % (at most 20) | 0.48 | 0.28 | 0.48 | 0.12 |
-| Data instant from the middle of the eye, ps | -7.5 | -19.5 | 0.5 | -39.5 |
-| Data instant from the eye's highest point, ps | 106 | -69 | 43 | -25 |
+| Eye height at the data instants, mVppd (at least 120) | 465.9 | 643.1 | 599.5 | 352.7 |
+| Eye width, ps | 463.1 | 447.7 | 453.6 | 461.1 |
+| Eye width of the model's superposed PRBS7 eye, ps (model) | 465.5 | 449.5 | 456.5 | 461.4 |
+| Model against transistor eye width, % (at most 20) | 0.52 | 0.38 | 0.65 | 0.05 |
+| Data instant from the middle of the eye, ps | -9.0 | -20.5 | -0.5 | -41.0 |
+| Data instant from the eye's highest point, ps | 106 | -66 | 46 | -34 |
 | Mean slicer-input differential, mV | 4.2 | 5.3 | 5.1 | 3.5 |
 | Energy of the analog lane, pJ/bit (at most 28 at tt) | 11.04 | 9.16 | 9.30 | 13.23 |
-| Pad to 4-bit demux word, ns | 5.933 | 6.059 | 6.048 | 5.827 |
-| Pad to the clk250 edge that takes the word, ns | 8.049 | 8.210 | 8.191 | 7.918 |
-| Pad to 16-bit word, ns (at most 40), with the logic's 4.001 ns from the lock run | 12.05 | 12.21 | 12.19 | 11.92 |
+| Pad to 4-bit demux word, ns | 5.935 | 6.062 | 6.051 | 5.828 |
+| Pad to the clk250 edge that takes the word, ns | 8.052 | 8.214 | 8.195 | 7.921 |
+| Pad to 16-bit word, ns (at most 40), with the logic's 4.001 ns from the lock run | 12.05 | 12.21 | 12.20 | 11.92 |
 | Data and edge codes held by the logic in lock | 30, 6 | 25, 1 | 8, 16 | 1, 9 |
 | Codes the data code dithered over in lock | 28 to 31 | 24 to 27 | 6 to 9 | 0 to 3 |
 | First-cut placement's data code (same instants modulo 16) | 14 | 25 | 23 | 18 |
-| CPU seconds of the lane transient a bit | 1.12 | 1.11 | 1.05 | 1.24 |
+| CPU seconds of the lane transient a bit | 0.86 | 0.93 | 0.93 | 1.13 |
 
 The lane's codes come from the logic. At each corner the lane bench runs its own block simulations (pulse through pads, trace and front end, the clock path at all 32 codes, a timing run of the divider and demux, the sampler aperture and two `.noise` runs) and builds the model from them. It then trains rx_logic on that model in Icarus from reset with the transmitter's phase of the transistor lane, and runs the transistor lane with the data code that the logic holds most often in lock and that code plus 8 for the edge. The first-cut placement is printed beside it as a cross-check. The lane, model and pi benches share no results: each simulates the blocks that it needs at each corner, so a block deck runs once for every bench that uses it. The lane checks 256 bits at each corner, and ngspice's devices are noiseless in transient, so these runs prove no low error rate. The data instant is given from the middle of the eye, half way between the two offsets where the eye closes, because the eye's top is flat within about 1 mV over tens of picoseconds and its highest point moves with any small change (*Design failures*, Solver settings).
 
 ![Eye at ss_hot, extracted interpolator](doc/img/eye_ss_hot.png)
 
-The eye plot comes from `signoff sim signoff/lane.toml lane --corner ss_hot,tt` at commit 0830d82 (eye height 647 mVppd, width 430.3 ps), before the DC-coupled c2mos and the lane's 15 ps step limit, and it was not redrawn for this run. `make lane CORNER=ss_hot` redraws it.
+The eye plot comes from `signoff sim signoff/lane.toml lane --corner ss_hot,tt` at commit 0830d82 (eye height 647 mVppd, width 430.3 ps), before the DC-coupled c2mos and the lane's present step limit, and it was not redrawn for this run. `make lane CORNER=ss_hot` redraws it.
 
 ### Model (bench model, built on its own block runs with the extracted interpolator)
 
@@ -64,14 +64,14 @@ The eye plot comes from `signoff sim signoff/lane.toml lane --corner ss_hot,tt` 
 |---|---|---|---|---|
 | Jitter tolerance at 1 MHz for a BER estimate of 1e-12, UIpp (at least 1) | 1.562 | 1.625 | 1.594 | 1.594 |
 | Residual ISI, statistical eye at 1e-12, ps pp | 45.7 | 60.1 | 50.1 | 56.1 |
-| Loop tracking error at 1 UIpp and 1 MHz, ps pp | 221.0 | 217.3 | 179.9 | 177.4 |
-| Edge-to-data spacing error, ps pp | 5.2 | 6.9 | 8.2 | 5.1 |
+| Loop tracking error at 1 UIpp and 1 MHz, ps pp | 221.1 | 217.4 | 200.9 | 171.7 |
+| Edge-to-data spacing error, ps pp | 5.1 | 6.9 | 8.7 | 5.6 |
 | Edge samplers' offset over the crossing slope, ps pp | 18.4 | 15.1 | 13.4 | 25.2 |
-| Duty-cycle distortion, ps pp | 10.6 | 12.7 | 14.5 | 8.8 |
+| Duty-cycle distortion, ps pp | 10.6 | 12.8 | 14.4 | 9.2 |
 | Sampler aperture, ps | 29.9 | 38.5 | 32.8 | 23.7 |
 | Random jitter, ps rms | 0.47 | 0.64 | 0.47 | 0.45 |
-| TJ = DJ + 14.07 RJrms, ps | 337.4 | 359.5 | 305.5 | 302.6 |
-| Margin to 500 ps | 162.6 | 140.5 | 194.5 | 197.4 |
+| TJ = DJ + 14.07 RJrms, ps | 337.4 | 359.7 | 326.9 | 297.8 |
+| Margin to 500 ps | 162.6 | 140.3 | 173.1 | 202.2 |
 | Peak-distortion eye, mVppd and ps | 454.9, 454.7 | 620.5, 438.5 | 568.6, 449.0 | 331.4, 443.3 |
 | Statistical eye width at 1e-12, ps | 432.3 | 418.0 | 431.5 | 412.4 |
 | Slicer noise from `.noise`, mV rms | 0.94 | 1.08 | 0.94 | 0.79 |
@@ -86,11 +86,11 @@ The model's loop runs at the logic's latency of 4 clk250 cycles. Every BER estim
 | Row (limit) | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Interpolator monotonic over 32 codes, in the lane's clock path | pi | yes | yes | yes | yes |
-| Interpolator INL, degrees (at most 20) | pi | 3.50 | 4.64 | 3.00 | 2.45 |
-| Largest interpolator step, ps (at most 50) | pi | 39.4 | 42.2 | 38.4 | 37.3 |
+| Interpolator INL, degrees (at most 20) | pi | 3.46 | 4.64 | 2.98 | 2.56 |
+| Largest interpolator step, ps (at most 50) | pi | 39.5 | 42.3 | 38.4 | 37.0 |
 | Delay from the control register to the clock, ps | pi | 2513 | 3005 | 3043 | 2102 |
-| Largest step of the interpolator cell at its own output, driven from the lane's four clock buffers, ps (at most 50) | pi_cell | 39.8 | 47.5 | 42.1 | 39.6 |
-| Narrowest clock pulse while the code steps, ps (at least 400) | pi_step | 418.7 | 415.8 | 409.3 | 433.4 |
+| Largest step of the interpolator cell at its own output, driven from the lane's four clock buffers, ps (at most 50) | pi_cell | 39.8 | 47.5 | 42.2 | 39.8 |
+| Narrowest clock pulse while the code steps, ps (at least 400) | pi_step | 418.5 | 415.6 | 408.8 | 432.8 |
 | Divider slips while the code steps (0) | pi_step | 0 | 0 | 0 | 0 |
 | Sampler offset at 3 sigma, 30 mismatch samples, mV (at most 30), schematic | sampler_offset | 22.2 | | | |
 | Trace loss at 1 GHz, pads excluded, dB (14.0 to 14.5), trace model | channel | 14.25 | | | |
@@ -161,7 +161,7 @@ The CPU and wall time of `make converge` are given in its own record, *Convergen
 
 The project is judged by `signoff`, a sign-off command installed on the design machines. The project needs it and does not contain it. `signoff run signoff/lane.toml` runs every bench of the lane at the corners tt, ss_hot, ss_cold and ff_cold and holds each figure to the specification's limits, which are locked in `signoff/lane.limits.toml`. `signoff run signoff/pi.toml` judges the drawn interpolator: DRC, LVS, extraction and its own bench at the same corners, against `signoff/pi.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows not met yet and parts not built yet, each with its best figure or its reason.
 
-In the clean-clone run of `.ci/run` at commit 285830d under `taskset -c 0,1` with an empty HOME (1044 unit tests passed, CI exit 0) the two configurations ended as follows.
+In the clean-clone run of `.ci/run` at commit 5bab030 under `taskset -c 0,1` with an empty HOME (1044 unit tests passed, CI exit 0) the two configurations ended as follows.
 
 | Configuration | Verdict | Checks |
 |---|---|---|
@@ -186,34 +186,33 @@ With `--release` no failed item may stand open. No item of either configuration 
 | Row | Kind | Best figure or reason |
 |---|---|---|
 | pi_wire_resistance | binding (pi_min_pulse with wire resistance) | the lane takes the extraction's capacitance only. With wire resistance too, the narrowest clock pulse over pi_step's three worst rounds at ss_cold is 383.6 ps against 400, in runs made before the DC-coupled c2mos, with the edge interpolator held. With capacitance only and both interpolators stepping, this run reads 409.3 ps at ss_cold |
-| ci_cpu | CI budget | 104.5 CPU minutes against 100, in 62.5 minutes of wall time on 2 cores (limit 100, met) |
 | termination_trim | stretch | 42.1 to 59.0 ohm against 45 to 55, no trim built |
 | ssc_tracking | stretch | the estimate covers one turn of the spread from track, not a whole period from lock |
 | lock_time | stretch | the model's worst of 32 start phases, the RTL's own lock run from 8 only |
 
 Stretch rows gate no verdict, but they stand in the pending list until their parts are built. pi_wire_resistance is a finding on the extraction, not a locked row: the locked rows take the capacitance-only extraction, which `signoff` makes by default. flow_setup has left the list, because the routed logic now meets setup at every corner.
 
-The whole sign-off took 104.5 CPU minutes in this run, 99.8 on `signoff/lane.toml` and 4.7 on `signoff/pi.toml`, and `.ci/run` took 3748 s (62.5 minutes) of wall time on the two cores, with nothing else running on the machine. The wall time is within the 100 minutes allowed and the CPU time 4.5 minutes over, so ci_cpu stays open. By bench, from each bench's own printout (`total_cpu_s` of lane and model, `cpu_s` of pi, pi_step and pi_cell, the CPU line of logic and flow), the minutes are:
+The whole sign-off took 97.3 CPU minutes in this run, 92.1 on `signoff/lane.toml` and 5.2 on `signoff/pi.toml`, and `.ci/run` took 5827 s (97.1 minutes) of wall time on the two cores, with nothing else running on the machine. Both are within the 100 minutes allowed, by less than 3 minutes each. By bench, from each bench's own printout (`total_cpu_s` of lane and model, `cpu_s` of pi, pi_step and pi_cell, the CPU line of logic and flow), the minutes are:
 
-| Bench | CPU minutes at commit 285830d | At commit 1090de9 |
-|---|---|---|
-| lane, its own block runs included | 30.0 | 68.9 |
-| pi_step | 29.9 | 76.9 |
-| flow | 15.0 | 30.9 |
-| model | 7.9 | 21.2 |
-| pi, the clock-path sweep | 5.6 | 15.3 |
-| pi_cell | 4.4 | 7.0 |
-| logic | 0.7 | 1.2 |
-| The planted faults, sampler_offset, the short decks and channel (the rest of the total) | 11.0 | 22.1 |
+| Bench | CPU minutes at commit 5bab030, one at a time | At commit 8d7efec, two at a time | At commit 285830d, two at a time |
+|---|---|---|---|
+| lane, its own block runs included | 25.2 | 34.6 | 30.0 |
+| pi_step | 21.5 | 20.5 | 29.9 |
+| flow | 17.3 | 19.0 | 15.0 |
+| model | 7.8 | 8.6 | 7.9 |
+| pi, the clock-path sweep | 5.7 | 4.8 | 5.6 |
+| pi_cell | 4.8 | 4.2 | 4.4 |
+| logic | 1.1 | 0.9 | 0.7 |
+| The planted faults, sampler_offset, the short decks and channel (the rest of the total) | 13.9 | 11.6 | 11.0 |
+| Whole sign-off | 97.3 | 104.2 | 104.5 |
+| Wall time of `.ci/run`, minutes | 97.1 | 64.1 | 62.5 |
 
-The run at commit 1090de9 shared the machine with `make converge` on five other cores, which made the same decks take up to about twice the CPU, so the columns differ by more than the changes between them. Those changes are:
+Two changes brought the CPU time under 100 minutes:
 
-- demux4 holds 100 devices in place of 196, with dynamic shift and word latches (lane transient 22 % less CPU at tt and 26 % at ss_cold, side by side).
-- pi_step makes one run a corner with both interpolators stepping, over 16 rounds, at a 10 ps step limit (474 CPU s at tt here).
-- The clock-path sweep reads each code over one edge, 4 ns a code, and the timing and aperture runs are shorter (the block runs together 13 % less CPU at tt, side by side).
-- The flow reroutes its guides with less met1 before detailed routing and runs on one thread.
+- The lane's transient, the clock-path decks and pi_step run at step limits of 18, 11 and 12 ps in place of 15, 10 and 10 ps, which `make converge` holds within every tolerance (*Changes forced by SKY130*, Solver settings).
+- `make test` runs one simulation at a time. On this machine two simulations at once each took 1.15 to 1.5 times the CPU of one alone: the lane at tt took 548 CPU s two at a time in the run at commit 8d7efec and 367 s in the same run's planted fault, which ran alone, and 346 s in this run. One at a time also keeps CI within its wall time on 2 cores, but with little to spare, and the planted faults, which ran side by side before, now take 652 s of wall time one after another.
 
-A second clean-clone run at commit 4491598, which changed only a test file, also passed on both configurations, in 70.9 minutes of wall time and 113.4 CPU minutes (103.9 and 9.5), so the CPU time of the same commit moves by about 9 minutes from run to run. Detailed routing varies the most between runs of the flow: the same RTL and settings took 1338 to 1460 CPU s in runs outside CI, against 901 s here. The flow ran last and alone on one core for 15 minutes, while the other core waited. `signoff/pending` keeps the attempts made so far and what is left to try.
+CPU time varies from run to run of the same decks by up to a third on this machine (the pi bench at tt took 73.6 CPU s at commit 8d7efec and 91.0 s here), so a run can go over either limit. The run at commit 8d7efec, which differs from this one only in running two simulations at a time, passed on both configurations in 64.1 minutes of wall time and 104.2 CPU minutes. `signoff/pending` no longer holds ci_cpu, and the attempts made are kept in *Changes forced by SKY130* and in *Design failures*.
 
 ## Use
 
@@ -221,7 +220,7 @@ You need ngspice (45), the SKY130 kit under `$PDK_ROOT`, `signoff`, GNU make, Ic
 
 | Command | What it does |
 |---|---|
-| `make test` | Runs the unit tests, draws the interpolator, then `signoff run` whole on every configuration in `signoff/`, and prints the CPU time of each and of all. This is what CI runs. |
+| `make test` | Runs the unit tests, draws the interpolator, then `signoff run` whole on every configuration in `signoff/`, one simulation at a time (`SIGNOFF_JOBS`, 1 by default), and prints the CPU time of each and of all. This is what CI runs. |
 | `make lane` | Runs the whole lane at tt: block simulations, the model, the logic's lock case in Icarus, the transistor PRBS7 run and the comparison. It writes `doc/img/eye_tt.png`. `make lane CORNER=ss_hot` runs another corner. |
 | `make logic` | Runs the logic testbench (every `tests/logic/tb_*.py` case in Icarus under cocotb). |
 | `make plant` | Runs the model bench at tt, keeps its plant as `tests/cases/plant_tt.json` for the logic testbench, and redraws the bathtub and training plots. |
