@@ -33,8 +33,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Two simulations at once on the CI machine each took 1.15 to 1.5 times the CPU
 # of one alone: the lane at tt took 548 CPU s in the clean-clone run at commit
 # 8d7efec, two at a time, and 367 s in the same run's planted fault, alone.
-# The sign-off's budget is CPU time, and on 2 cores one at a time also fits
-# its wall-time limit.
+# The sign-off's budget is CPU time. On 2 cores one at a time also fitted the
+# 100 minutes of wall time, with under 3 minutes to spare (97.1 minutes in the
+# clean-clone run at commit 5bab030), so a slower machine may want 2 jobs.
 SIGNOFF_JOBS ?= 1
 
 signoff: layout
