@@ -138,16 +138,16 @@ The bathtub and training plots, and the logic testbench's plant in `tests/cases/
 
 ### Sweeps outside CI
 
-Four longer sweeps run outside CI as make targets, and each keeps its table, its CSV and the commit that made it in `doc/sweeps/`, failures included. The grid was made at commit c7268dc, before the present channel ladder and loop latency, which none of its figures depends on. The jitter-tolerance and long-lane sweeps were made at commit cc2b5da, before the DC-coupled c2mos and the lane's 15 ps step limit, and were not run again. Each target's collector (`boreal/sweeps.py`) reads the `name = value` lines of every run that `signoff sim` starts, records a condition that gave no value as failed with its reason, and fails the target after writing the results if any condition failed or missed a limit.
+Four longer sweeps run outside CI as make targets, and each keeps its table, its CSV and the commit that made it in `doc/sweeps/`, failures included. None of them was run again for the run under Results, and each is given at its own commit. The grid was made at commit c7268dc, before the present channel ladder and loop latency, which none of its figures depends on, and before the clock-path sweep carried the edge interpolator's c2mos and samplers, which its INL column may depend on. The jitter-tolerance and long-lane sweeps were made at commit cc2b5da, before the DC-coupled c2mos and the lane's present step limit. The jitter-tolerance sweep no longer matches the present model: it predates the search over four seeds and both edge offset signs at 4/512 UIpp, the edge clock path in the sweep, the clock jitter by stage and the aperture window in the budget. The convergence record was made before the clock-path sweep carried the edge clock path, so it does not cover the sweep's clk_e and clk_eb readings. Each target's collector (`boreal/sweeps.py`) reads the `name = value` lines of every run that `signoff sim` starts, records a condition that gave no value as failed with its reason, and fails the target after writing the results if any condition failed or missed a limit.
 
 | Target | Conditions | Made from | Result |
 |---|---|---|---|
 | `make grid` | tt, ss and ff bases (the corners tt, ss_hot and ff_cold with their resistor and capacitor corners) at 1.71, 1.80 and 1.89 V and -40, 0, 27, 85 and 125 °C | Schematics, and the extracted interpolator for the INL | CTLE peaking of both stages 9.38 to 16.18 dB, sampler clock to q at 5 mV 235.8 to 391.6 ps, interpolator INL 1.04 to 4.46° (at most 20). No condition failed. |
-| `make jtol` | The four corners, SJ at 0.1, 0.2, 0.5, 1, 2, 5, 10 and 20 MHz | Model, on the block runs of the same run, at commit cc2b5da (present ladder, loop latency 4) | 1.594 UIpp at 1 MHz at every corner (at least 1), 0.41 to 0.53 UIpp at 10 MHz. At 0.1 and 0.2 MHz every amplitude of the search passed, so the tolerance is at least 3.97 UIpp there. |
+| `make jtol` | The four corners, SJ at 0.1, 0.2, 0.5, 1, 2, 5, 10 and 20 MHz | Model, on the block runs of the same run, at commit cc2b5da (present ladder, loop latency 4), one noise seed, edge samplers at zero offset, 7 bisection steps of 1/32 UIpp | 1.594 UIpp at 1 MHz at every corner (at least 1), 0.41 to 0.53 UIpp at 10 MHz. At 0.1 and 0.2 MHz every amplitude of the search passed, so the tolerance is at least 3.97 UIpp there. These figures predate the present search and no longer match the model. |
 | `make lane-long` | tt, 1016 PRBS7 bits sent and 1000 checked, at commit cc2b5da (present ladder, loop latency 4) | Transistors, the interpolator extracted | No bit error in 1000 bits and no edge error in 497 edge samples, eye height 464.8 mVppd (at least 120) and width 458.2 ps, 0.92 CPU seconds a bit. |
-| `make converge` | tt and ss_cold, each of lane, pi, pi_cell, pi_step, demux and five sampler_offset mismatch samples run as set and again at half its step limit with a tenth of each tolerance (`solver_check=1`), on commit f17b4d2 with the step limits of the present commit (lane 18 ps, clock-path decks 11 ps, pi_step 12 ps) | Transistors, the interpolator extracted | Every one of the 178 figures stayed within its tolerance: the eye height within 4.8 mV (tolerance 5), the eye width within 0.9 ps, the data instant within 2.5 ps (tolerance 3), the interpolator's code delays within 0.74 ps, pi_step's narrowest pulse within 0.7 ps and each sampler offset within 0.36 mV. The figures are in the sweep record *Convergence of the solver settings*. |
+| `make converge` | tt and ss_cold, each of lane, pi, pi_cell, pi_step, demux and five sampler_offset mismatch samples run as set and again at half its step limit with a tenth of each tolerance (`solver_check=1`), on commit f17b4d2 with the step limits of the present commit (lane 18 ps, clock-path decks 11 ps, pi_step 12 ps), before the sweep carried the edge clock path | Transistors, the interpolator extracted | Every one of the 178 figures stayed within its tolerance: the eye height within 4.8 mV (tolerance 5), the eye width within 0.9 ps, the data instant within 2.5 ps (tolerance 3), the interpolator's code delays within 0.74 ps, pi_step's narrowest pulse within 0.7 ps and each sampler offset within 0.36 mV. The figures are in the sweep record *Convergence of the solver settings*. |
 
-The sampler figure is the clock-to-q delay of the StrongARM and its SR latch with 5 mV of differential input applied well before the clock edge (`vsmall` in the sampler timing testbench, off in CI). Its worst case is 391.6 ps at ss, 1.71 V and -40 °C, where the testbench's demux retimes the bit on the opposite clock phase 500 ps after the sampling edge. The jitter tolerance at other frequencies uses the same bisection, BER target and noise as the 1 MHz row, and below 1 MHz the loop runs long enough to see as many SJ periods as at 1 MHz.
+The sampler figure is the clock-to-q delay of the StrongARM and its SR latch with 5 mV of differential input applied well before the clock edge (`vsmall` in the sampler timing testbench, off in CI). Its worst case is 391.6 ps at ss, 1.71 V and -40 °C, where the testbench's demux retimes the bit on the opposite clock phase 500 ps after the sampling edge. `make jtol` now runs the 1 MHz row's search over four seeds and both offset signs at every frequency, and below 1 MHz the loop runs long enough to see as many SJ periods as at 1 MHz.
 
 | Target | CPU seconds | Wall seconds, 3 simulations at once |
 |---|---|---|
@@ -220,7 +220,7 @@ You need ngspice (45), the SKY130 kit under `$PDK_ROOT`, `signoff`, GNU make, Ic
 
 | Command | What it does |
 |---|---|
-| `make test` | Runs the unit tests, draws the interpolator, then `signoff run` whole on every configuration in `signoff/`, one simulation at a time (`SIGNOFF_JOBS`, 1 by default), and prints the CPU time of each and of all. This is what CI runs. |
+| `make test` | Runs the unit tests, draws the interpolator, then `signoff run` whole on every configuration in `signoff/`, as many simulations at once as the machine has cores (`SIGNOFF_JOBS`, `nproc` by default), and prints the CPU time of each and of all. This is what CI runs. |
 | `make lane` | Runs the whole lane at tt: block simulations, the model, the logic's lock case in Icarus, the transistor PRBS7 run and the comparison. It writes `doc/img/eye_tt.png`. `make lane CORNER=ss_hot` runs another corner. |
 | `make logic` | Runs the logic testbench (every `tests/logic/tb_*.py` case in Icarus under cocotb). |
 | `make plant` | Runs the model bench at tt, keeps its plant as `tests/cases/plant_tt.json` for the logic testbench, and redraws the bathtub and training plots. |
