@@ -156,6 +156,68 @@ if t250 lt 0 or tedge lt 0
   let failed = 1
 end
 
+* time the retimed bit against the first shift master's closing
+* Data even and edge odd retime on clk_db, so only edge even and data odd race
+* their own clk_d edge. The master closes when the later of ck_pos rising and
+* ck_neg falling crosses half the supply. One rise and one fall of each.
+let hold_ps = 1
+let hold_count = 0
+foreach way rise fall
+  let tbit = -1
+  let tpos = -1
+  let tneg = -1
+  meas tran tbit when v(xee.retime_late)=$&vhalf $way=1 td=20n > /dev/null
+  let tfrom = tbit - 600p
+  meas tran tpos when v(xee.ck_pos)=$&vhalf rise=1 td=$&tfrom > /dev/null
+  meas tran tneg when v(xee.ck_neg)=$&vhalf fall=1 td=$&tfrom > /dev/null
+  if tbit lt 0 or tpos lt 0 or tneg lt 0 or tpos gt tbit + 300p or tneg gt tbit + 300p
+    let failed = 1
+  else
+    let margin = tbit - tpos
+    if tneg gt tpos
+      let margin = tbit - tneg
+    end
+    if hold_count eq 0 or margin lt hold_ps
+      let hold_ps = margin
+    end
+    let hold_count = hold_count + 1
+  end
+  let tbit = -1
+  let tpos = -1
+  let tneg = -1
+  meas tran tbit when v(xdo.retime_late)=$&vhalf $way=1 td=20n > /dev/null
+  let tfrom = tbit - 600p
+  meas tran tpos when v(xdo.ck_pos)=$&vhalf rise=1 td=$&tfrom > /dev/null
+  meas tran tneg when v(xdo.ck_neg)=$&vhalf fall=1 td=$&tfrom > /dev/null
+  if tbit lt 0 or tpos lt 0 or tneg lt 0 or tpos gt tbit + 300p or tneg gt tbit + 300p
+    let failed = 1
+  else
+    let margin = tbit - tpos
+    if tneg gt tpos
+      let margin = tbit - tneg
+    end
+    if hold_count eq 0 or margin lt hold_ps
+      let hold_ps = margin
+    end
+    let hold_count = hold_count + 1
+  end
+end
+
+* time the divider's and the edge even demux's ck_pos on their ck_neg
+let tneg = -1
+let tpos = -1
+let tnegd = -1
+let tposd = -1
+meas tran tneg when v(xdiv.ck_neg)=$&vhalf fall=1 td=30n > /dev/null
+let tfrom = tneg - 200p
+meas tran tpos when v(xdiv.ck_pos)=$&vhalf rise=1 td=$&tfrom > /dev/null
+meas tran tnegd when v(xee.ck_neg)=$&vhalf fall=1 td=30n > /dev/null
+let tfrom = tnegd - 200p
+meas tran tposd when v(xee.ck_pos)=$&vhalf rise=1 td=$&tfrom > /dev/null
+if tneg lt 0 or tpos lt 0 or tnegd lt 0 or tposd lt 0
+  let failed = 1
+end
+
 * average the cells' supply over two 125 MHz cycles
 let iavg = 1
 meas tran iavg avg i(vdd) from=48n to=64n > /dev/null
@@ -174,6 +236,12 @@ else
   echo "ld_high_ns = $&ld_high_ns"
   echo "clk250_delay_ps = $&clk250_delay_ps"
   echo "i_avg_ua = $&i_avg_ua"
+  let hold_margin_ps = hold_ps*1e12
+  let div_skew_ps = (tpos - tneg)*1e12
+  let demux_skew_ps = (tposd - tnegd)*1e12
+  echo "hold_margin_ps = $&hold_margin_ps"
+  echo "div_skew_ps = $&div_skew_ps"
+  echo "demux_skew_ps = $&demux_skew_ps"
 end
 .endc
 

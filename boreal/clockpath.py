@@ -104,24 +104,33 @@ LEAST_LOADS = 2
 # so the word is read from 10 ns.
 WORD_START_NS = 10.0
 
-# Wire loads as in the clock hierarchy and the lane. The lane's clk_d also
-# drives the clock inputs of three more demuxes and two retiming inputs, and
-# clk_db one more retiming input, at about 5 fF each.
-LOADS = """Cw_ki ki vss 15f
-Cw_kib kib vss 15f
-Cw_kq kq vss 15f
-Cw_kqb kqb vss 15f
-Cw_pdp pdp vss 5f
-Cw_pdn pdn vss 5f
-Cw_pep pep vss 5f
-Cw_pen pen vss 5f
-Cw_clk_d clk_d vss 40f
-Cw_clk_db clk_db vss 30f
-Cff_clk_d clk_d vss 25f
-Cff_clk_db clk_db vss 5f"""
+# Clock wires
+# Every clock wire, the branches to each demux and divider clock input
+# included, comes from the file that rx_clocks and the lane include, so the
+# decks and the lane see the same wire on each clock.
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+CLOCK_WIRES = CELLS / "rx_clock_wires.sp"
+WIRES = "Xwires ki kib kq kqb nb_pi pdp pdn pep pen clk_d clk_db vss clock_wires"
+EDGE_WIRES = "Xedgewires clk_e clk_eb vss edge_clock_wires"
+WORD_WIRES = "Xwordwires ld vss word_clock_wires"
+
+# Clock inputs that a deck leaves out
+# Each clock input of clkdiv and demux4 is one minimum inverter (0.42/0.84 um
+# by 0.15 um). A charge run of the two cells at tt drew 2.9 fC into each
+# input per rising edge, or 1.6 fF, and each left-out input is a capacitor of
+# that size. Its wire is already in the clock wires. In the lane clk_d drives
+# the ck of four demuxes, the ckin of two and the divider, and clk_db the
+# ckin of two. No deck holds the three other demuxes.
+GATE = "1.6f"
+LANE_GATES = f"""Cg_demux_ck clk_d vss {GATE}
+Cg_demux_ck2 clk_d vss {GATE}
+Cg_demux_ck3 clk_d vss {GATE}
+Cg_demux_ckin clk_d vss {GATE}
+Cg_demux_ckin2 clk_d vss {GATE}
+Cg_demux_ckin3 clk_db vss {GATE}"""
 
 # The edge c2mos drives only the two edge samplers. The edge demuxes clock
-# on clk_d and clk_db, whose loads LOADS already holds. In the sweep this
+# on clk_d and clk_db, whose loads the clock wires already hold. In the sweep this
 # path adds 16 % to the transistors, 15 % to the equations and 7 % to the
 # Newton iterations. An 11.9 fF capacitor in place of each edge sampler
 # (21.3 fC a clock edge at tt) moved the edge delays by up to 0.33 ps at tt
@@ -130,9 +139,6 @@ EDGE_PATH = """* edge c2mos, and the edge samplers on clk_e and clk_eb
 Xce pep pen clk_e clk_eb vdd vss c2mos
 Xse sa_p sa_n clk_e se_p se_n vdd vss strongarm
 Xseb sa_p sa_n clk_eb seb_p seb_n vdd vss strongarm"""
-
-EDGE_LOADS = """Cw_clk_e clk_e vss 20f
-Cw_clk_eb clk_eb vss 20f"""
 
 WORD_CLOCK_LOADS = """Cl_clk250 clk250 vss 50f
 Cl_clk250b clk250b vss 50f
@@ -146,21 +152,15 @@ Cl_q1 q1 vss 15f
 Cl_q2 q2 vss 15f
 Cl_q3 q3 vss 15f"""
 
-DIVIDER_ONLY = """* divider, and the data-even demux's clock inputs as loads
+DIVIDER_ONLY = f"""* divider, and the data-even demux's clock inputs
 Xdiv clk_d clk500 clk250 clk250b clk125 ld vdd vss clkdiv
-Cff_demux_ck clk_d vss 5f
-Cff_demux_ckin clk_db vss 5f"""
+Cg_demux_ck0 clk_d vss {GATE}
+Cg_demux_ckin0 clk_db vss {GATE}"""
 
-# Each clock input of clkdiv and demux4 is one minimum inverter (0.42/0.84 um
-# by 0.15 um, 0.19 um2 of gate). A charge run of the two cells at tt drew
-# 2.9 fC into each input per rising edge, or 1.6 fF. Each stand-in adds its
-# stub of wire to reach the 5 fF that LOADS counts for the lane's other
-# demux clock inputs. This moved every code delay of the sweep at tt by
-# 2.1 ps.
-CLOCK_INPUTS = """* divider and data-even demux clock inputs as loads
-Cin_div_ck clk_d vss 5f
-Cff_demux_ck clk_d vss 5f
-Cff_demux_ckin clk_db vss 5f"""
+CLOCK_INPUTS = f"""* divider and data-even demux clock inputs
+Cg_div_ck clk_d vss {GATE}
+Cg_demux_ck0 clk_d vss {GATE}
+Cg_demux_ckin0 clk_db vss {GATE}"""
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|singular matrix|timestep too small|"
                    r"no such vector|unknown (subckt|model|parameter)", re.I | re.M)
@@ -291,9 +291,9 @@ Xbias vdd vss nb_ctle nb_pi rx_bias
 def clock_path(demux=True, divider=True, edge=False):
     """Clock buffers, both interpolators, the data c2mos and what clk_d drives in the lane.
 
-    Without demux, the data-even demux's two clock inputs become their 5 fF
-    stand-ins and q0..q3 are left out. Without divider too, the divider's
-    clock input becomes a stand-in as well. With edge, the edge c2mos and
+    Without demux, the data-even demux's two clock inputs become capacitors
+    of one gate and q0..q3 are left out. Without divider too, the divider's
+    clock input becomes one as well. With edge, the edge c2mos and
     what clk_e and clk_eb drive in the lane are added.
     """
     if demux and not divider:
@@ -302,10 +302,10 @@ def clock_path(demux=True, divider=True, edge=False):
         word_path = WORD_PATH
     else:
         word_path = DIVIDER_ONLY if divider else CLOCK_INPUTS
-    loads = f"{LOADS}\n{WORD_CLOCK_LOADS}" if divider else LOADS
+    wires = [WIRES] + ([EDGE_WIRES] if edge else []) + ([WORD_WIRES] if divider else [])
+    loads = f"{LANE_GATES}\n{WORD_CLOCK_LOADS}" if divider else LANE_GATES
     edge_path = f"\n\n{EDGE_PATH}" if edge else ""
-    if edge:
-        loads = f"{loads}\n{EDGE_LOADS}"
+    wire_lines = "\n".join(wires)
     weights = {prefix: " ".join(f"{prefix}w{j}" for j in range(8)) for prefix in "de"}
     return f"""* clock path
 Xbi cki ki vdd vss clkbuf
@@ -324,7 +324,11 @@ Xso sa_p sa_n clk_db so_p so_n vdd vss strongarm{edge_path}
 
 {word_path}
 
-* wire, flip-flop and logic loads
+* clock wires as in the lane
+.include {CLOCK_WIRES}
+{wire_lines}
+
+* the other demuxes' clock inputs, flip-flop and logic loads
 {loads}"""
 
 

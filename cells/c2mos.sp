@@ -69,4 +69,22 @@ XNk1 zb za vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps
 XPk1 zb za vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XNk2 za zb vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPk2 za zb vdd vdd sky130_fd_pr__pfet_01v8 W=7.5 L=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+
+* wire loads, 35 x 30 um cell, local metal at 0.15 fF/um
+Cw_bn bn vss 2.25f $ 15 um, tail copies and error amplifier
+Cw_tail tail vss 0.75f $ 5 um
+Cw_x x vss 1.5f $ 10 um, pair, loads and inverter gate
+Cw_y y vss 1.5f $ 10 um, pair, loads and inverter gate
+Cw_c c vss 1.2f $ 8 um
+Cw_vc vc vss 2.25f $ 15 um, to the capacitor
+Cw_cm cm vss 0.75f $ 5 um
+Cw_vm vm vss 0.45f $ 3 um
+Cw_e1 e1 vss 0.45f $ 3 um
+Cw_et et vss 0.3f $ 2 um
+Cw_ya ya vss 0.6f $ 4 um
+Cw_yb yb vss 0.6f $ 4 um
+Cw_za za vss 1.2f $ 8 um, cross-coupled and output gates
+Cw_zb zb vss 1.2f $ 8 um, cross-coupled and output gates
+Cw_out out vss 1.5f $ 10 um, output drains to the pin
+Cw_outb outb vss 1.5f $ 10 um, output drains to the pin
 .ends c2mos

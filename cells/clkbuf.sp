@@ -19,4 +19,9 @@ XP2 y x vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 XR1 y out vss sky130_fd_pr__res_high_po_0p69 l=6.1
 XR2 vdd out vss sky130_fd_pr__res_high_po_0p69 l=1.3
 XC1 out vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* wire loads, 20 x 15 um cell, local metal at 0.15 fF/um
+Cw_x x vss 0.45f $ 3 um
+Cw_y y vss 1.5f $ 10 um, driver to the resistor head
+Cw_out out vss 2.25f $ 15 um, resistors, capacitor and the pin
 .ends clkbuf

@@ -16,8 +16,8 @@ Xckbuf_mid_n ck_stage3 ck_stage2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 n
 Xckbuf_mid_p ck_stage3 ck_stage2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xckbuf_pos_n ck_pos ck_stage3 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four flops
 Xckbuf_pos_p ck_pos ck_stage3 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Cw_ck_neg ck_neg vss 3f
-Cw_ck_pos ck_pos vss 3f
+Cw_ck_neg ck_neg vss 3.9f $ 26 um, along the four flops
+Cw_ck_pos ck_pos vss 3.9f $ 26 um, along the four flops
 
 * Flops are static master-slave with clocked keepers.
 * The three state flops count through all eight states, so every power-up state lies
@@ -163,4 +163,66 @@ Xclk250b_buf2_p clk250b_stage2 clk250b_stage1 vdd vdd sky130_fd_pr__pfet_01v8 W=
 Xclk250b_buf3_n clk250b clk250b_stage2 vss vss sky130_fd_pr__nfet_01v8 W=3.78 L=0.15 nf=1 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ 70 fF, fanout of three
 Xclk250b_buf3_p clk250b clk250b_stage2 vdd vdd sky130_fd_pr__pfet_01v8 W=7.56 L=0.15 nf=1 ad=2.1924 as=2.1924 pd=15.7 ps=15.7
 
+* wire loads, two rows of 26 x 10 um, local metal at 0.15 fF/um
+Cw_ck_stage1 ck_stage1 vss 0.3f $ 2 um
+Cw_ck_stage2 ck_stage2 vss 0.6f $ 4 um, three gates
+Cw_ck_stage3 ck_stage3 vss 0.3f $ 2 um
+Cw_div2_master div2_master vss 0.3f $ 2 um
+Cw_div2_master_b div2_master_b vss 0.3f $ 2 um
+Cw_div2_slave div2_slave vss 0.3f $ 2 um
+Cw_div2_master_keep_p div2_master_keep_p vss 0.15f $ 1 um
+Cw_div2_master_keep_n div2_master_keep_n vss 0.15f $ 1 um
+Cw_div2_slave_keep_p div2_slave_keep_p vss 0.15f $ 1 um
+Cw_div2_slave_keep_n div2_slave_keep_n vss 0.15f $ 1 um
+Cw_div2_q div2_q vss 1.8f $ 12 um, down to the gate row
+Cw_div4_master div4_master vss 0.3f $ 2 um
+Cw_div4_master_b div4_master_b vss 0.3f $ 2 um
+Cw_div4_slave div4_slave vss 0.3f $ 2 um
+Cw_div4_master_keep_p div4_master_keep_p vss 0.15f $ 1 um
+Cw_div4_master_keep_n div4_master_keep_n vss 0.15f $ 1 um
+Cw_div4_slave_keep_p div4_slave_keep_p vss 0.15f $ 1 um
+Cw_div4_slave_keep_n div4_slave_keep_n vss 0.15f $ 1 um
+Cw_div4_q div4_q vss 1.8f $ 12 um, down to the gate row
+Cw_div8_master div8_master vss 0.3f $ 2 um
+Cw_div8_master_b div8_master_b vss 0.3f $ 2 um
+Cw_div8_slave div8_slave vss 0.3f $ 2 um
+Cw_div8_master_keep_p div8_master_keep_p vss 0.15f $ 1 um
+Cw_div8_master_keep_n div8_master_keep_n vss 0.15f $ 1 um
+Cw_div8_slave_keep_p div8_slave_keep_p vss 0.15f $ 1 um
+Cw_div8_slave_keep_n div8_slave_keep_n vss 0.15f $ 1 um
+Cw_div8_q div8_q vss 1.8f $ 12 um, down to the gate row
+Cw_load_master load_master vss 0.3f $ 2 um
+Cw_load_master_b load_master_b vss 0.3f $ 2 um
+Cw_load_slave load_slave vss 0.3f $ 2 um
+Cw_load_master_keep_p load_master_keep_p vss 0.15f $ 1 um
+Cw_load_master_keep_n load_master_keep_n vss 0.15f $ 1 um
+Cw_load_slave_keep_p load_slave_keep_p vss 0.15f $ 1 um
+Cw_load_slave_keep_n load_slave_keep_n vss 0.15f $ 1 um
+Cw_load_q load_q vss 1.8f $ 12 um, down to the gate row
+Cw_div2_qb div2_qb vss 1.5f $ 10 um, gate row and the div2 master
+Cw_div4_qb div4_qb vss 1.5f $ 10 um, gate row
+Cw_div8_qb div8_qb vss 1.5f $ 10 um, gate row
+Cw_div4_d div4_d vss 1.5f $ 10 um, up to the flop row
+Cw_div8_d div8_d vss 1.5f $ 10 um, up to the flop row
+Cw_load_d load_d vss 1.5f $ 10 um, up to the flop row
+Cw_div4_next_n1 div4_next_n1 vss 0.15f $ 1 um, series node
+Cw_div4_next_n3 div4_next_n3 vss 0.15f $ 1 um, series node
+Cw_div4_next_p div4_next_p vss 0.15f $ 1 um, series node
+Cw_div8_next_n1 div8_next_n1 vss 0.15f $ 1 um, series node
+Cw_div8_next_n2 div8_next_n2 vss 0.15f $ 1 um, series node
+Cw_div8_next_n4 div8_next_n4 vss 0.15f $ 1 um, series node
+Cw_div8_next_p1 div8_next_p1 vss 0.15f $ 1 um, series node
+Cw_div8_next_p5 div8_next_p5 vss 0.15f $ 1 um, series node
+Cw_load_next_p load_next_p vss 0.15f $ 1 um, series node
+Cw_clk500_stage1 clk500_stage1 vss 0.3f $ 2 um
+Cw_ld_stage1 ld_stage1 vss 0.3f $ 2 um
+Cw_clk250_stage1 clk250_stage1 vss 0.3f $ 2 um
+Cw_clk125_stage1 clk125_stage1 vss 0.3f $ 2 um
+Cw_clk250b_stage1 clk250b_stage1 vss 0.3f $ 2 um
+Cw_clk250b_stage2 clk250b_stage2 vss 0.3f $ 2 um
+Cw_clk500 clk500 vss 0.9f $ 6 um, to the cell edge
+Cw_ld ld vss 0.9f $ 6 um, to the cell edge
+Cw_clk250 clk250 vss 0.9f $ 6 um, to the cell edge
+Cw_clk250b clk250b vss 0.9f $ 6 um, to the cell edge
+Cw_clk125 clk125 vss 0.9f $ 6 um, to the cell edge
 .ends clkdiv

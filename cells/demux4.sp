@@ -17,8 +17,8 @@ Xckbuf_mid_n ck_stage3 ck_stage2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 n
 Xckbuf_mid_p ck_stage3 ck_stage2 vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xckbuf_pos_n ck_pos ck_stage3 vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ten pass gates, its old size for the phase timing
 Xckbuf_pos_p ck_pos ck_stage3 vdd vdd sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-Cw_ck_neg ck_neg vss 4f
-Cw_ck_pos ck_pos vss 4f
+Cw_ck_neg ck_neg vss 4f $ 27 um, ten pass gates
+Cw_ck_pos ck_pos vss 4f $ 27 um, ten pass gates
 
 * buffer ckin for one flop, minimum size
 Xckinbuf1_n ckin_stage1 ckin vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one small input on the clock
@@ -145,4 +145,53 @@ Xword3_pass_p shift2_master_b word_en_b word3_slave vdd sky130_fd_pr__pfet_01v8 
 Xout3_n q3 word3_slave vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xout3_p q3 word3_slave vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* wire loads, three rows of 40 x 7 um, local metal at 0.15 fF/um
+Cw_ck_stage1 ck_stage1 vss 0.3f $ 2 um
+Cw_ck_stage2 ck_stage2 vss 0.9f $ 6 um, three gates and the word nand
+Cw_ck_stage3 ck_stage3 vss 0.3f $ 2 um
+Cw_ckin_stage1 ckin_stage1 vss 0.3f $ 2 um
+Cw_ckin_stage2 ckin_stage2 vss 0.3f $ 2 um
+Cw_ckin_stage3 ckin_stage3 vss 0.3f $ 2 um
+Cw_ckin_neg ckin_neg vss 0.9f $ 6 um, one flop
+Cw_ckin_pos ckin_pos vss 0.9f $ 6 um, one flop
+Cw_ld_held ld_held vss 0.6f $ 4 um
+Cw_word_nand_mid word_nand_mid vss 0.15f $ 1 um, series node
+Cw_word_en_b word_en_b vss 2.25f $ 15 um, along the word latches
+Cw_word_en word_en vss 2.25f $ 15 um, along the word latches
+Cw_retime_master retime_master vss 0.3f $ 2 um
+Cw_retime_master_b retime_master_b vss 0.3f $ 2 um
+Cw_retime_slave retime_slave vss 0.3f $ 2 um
+Cw_retime_master_keep_p retime_master_keep_p vss 0.15f $ 1 um
+Cw_retime_master_keep_n retime_master_keep_n vss 0.15f $ 1 um
+Cw_retime_slave_keep_p retime_slave_keep_p vss 0.15f $ 1 um
+Cw_retime_slave_keep_n retime_slave_keep_n vss 0.15f $ 1 um
+Cw_retime_q retime_q vss 0.3f $ 2 um
+Cw_retime_delay retime_delay vss 0.3f $ 2 um
+Cw_retime_late retime_late vss 0.45f $ 3 um
+Cw_shift1_master shift1_master vss 0.3f $ 2 um
+Cw_shift1_master_b shift1_master_b vss 0.3f $ 2 um
+Cw_shift1_slave shift1_slave vss 0.3f $ 2 um
+Cw_shift1_q shift1_q vss 0.45f $ 3 um
+Cw_shift2_master shift2_master vss 0.3f $ 2 um
+Cw_shift2_master_b shift2_master_b vss 0.9f $ 6 um, and its word latch
+Cw_shift2_slave shift2_slave vss 0.3f $ 2 um
+Cw_shift2_q shift2_q vss 0.45f $ 3 um
+Cw_shift3_master shift3_master vss 0.3f $ 2 um
+Cw_shift3_master_b shift3_master_b vss 0.9f $ 6 um, and its word latch
+Cw_shift3_slave shift3_slave vss 0.3f $ 2 um
+Cw_shift3_q shift3_q vss 0.45f $ 3 um
+Cw_shift4_master shift4_master vss 0.3f $ 2 um
+Cw_shift4_master_b shift4_master_b vss 0.9f $ 6 um, and its word latch
+Cw_shift4_slave shift4_slave vss 0.3f $ 2 um
+Cw_shift4_q shift4_q vss 0.45f $ 3 um
+Cw_shift5_master shift5_master vss 0.3f $ 2 um
+Cw_shift5_master_b shift5_master_b vss 0.9f $ 6 um, and its word latch
+Cw_word0_slave word0_slave vss 0.3f $ 2 um
+Cw_word1_slave word1_slave vss 0.3f $ 2 um
+Cw_word2_slave word2_slave vss 0.3f $ 2 um
+Cw_word3_slave word3_slave vss 0.3f $ 2 um
+Cw_q0 q0 vss 0.75f $ 5 um, to the cell edge
+Cw_q1 q1 vss 0.75f $ 5 um, to the cell edge
+Cw_q2 q2 vss 0.75f $ 5 um, to the cell edge
+Cw_q3 q3 vss 0.75f $ 5 um, to the cell edge
 .ends demux4

@@ -34,4 +34,7 @@ xmnp nb_pi nb_pi vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 Cw_x x vss 2f
 Cw_y y vss 4f
 Cw_s s vss 2f
+Cw_t t vss 0.3f $ 2 um
+Cw_nb_ctle nb_ctle vss 1.5f $ 10 um, to the cell edge
+Cw_nb_pi nb_pi vss 1.5f $ 10 um, to the cell edge
 .ends rx_bias

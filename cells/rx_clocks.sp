@@ -21,17 +21,8 @@ xce pep pen clk_e clk_eb vdd vss c2mos
 * word clocks from clk_d
 xdiv clk_d clk500 clk250 clk250b clk125 ld vdd vss clkdiv
 
-* wire loads
-Cw_ki ki vss 15f
-Cw_kib kib vss 15f
-Cw_kq kq vss 15f
-Cw_kqb kqb vss 15f
-Cw_pdp pdp vss 5f
-Cw_pdn pdn vss 5f
-Cw_pep pep vss 5f
-Cw_pen pen vss 5f
-Cw_clk_d clk_d vss 40f
-Cw_clk_db clk_db vss 30f
-Cw_clk_e clk_e vss 20f
-Cw_clk_eb clk_eb vss 20f
+* wire loads, shared with the clock-path decks
+xwires ki kib kq kqb nb_pi pdp pdn pep pen clk_d clk_db vss clock_wires
+xedgewires clk_e clk_eb vss edge_clock_wires
+xwordwires ld vss word_clock_wires
 .ends rx_clocks

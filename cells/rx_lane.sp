@@ -1,5 +1,6 @@
 * Receiver lane
 .include rx_afe.sp
+.include rx_clock_wires.sp
 .include rx_clocks.sp
 .include rx_slice.sp
 
@@ -24,4 +25,5 @@ xeo slp sln clk_eb clk_db clk_d ld eo0 eo1 eo2 eo3 vdd vss rx_slice
 * wire loads
 Cw_slp slp vss 20f
 Cw_sln sln vss 20f
+Cw_nb_ctle nb_ctle vss 9f $ 60 um, rx_bias to both CTLE stages
 .ends rx_lane

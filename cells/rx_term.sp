@@ -37,4 +37,8 @@ xcvcm5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvcm8 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wire loads of the common mode, over the eight capacitors at 0.15 fF/um
+Cw_vcm vcm vss 19.5f $ 130 um, legs to two rows of four capacitors
+Cw_cmb cmb vss 1.2f $ 8 um
 .ends rx_term

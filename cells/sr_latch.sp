@@ -24,4 +24,14 @@ Xrp qb r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 Xrfp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirrors the set side
 Xrfn qb q rm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair
 Xrn rm r2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair
+
+* wire loads, 10 x 6 um cell, local metal at 0.15 fF/um
+Cw_s1 s1 vss 0.3f $ 2 um
+Cw_r1 r1 vss 0.3f $ 2 um
+Cw_s2 s2 vss 0.45f $ 3 um
+Cw_r2 r2 vss 0.45f $ 3 um
+Cw_sm sm vss 0.15f $ 1 um, shared diffusion
+Cw_rm rm vss 0.15f $ 1 um, shared diffusion
+Cw_q q vss 1.2f $ 8 um, cross-coupled gates and the pin
+Cw_qb qb vss 1.2f $ 8 um, cross-coupled gates and the pin
 .ends sr_latch

@@ -21,4 +21,11 @@ Xpop outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd
 Xpon outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ settles fully at ss_cold, no memory
 Xpxp xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small node
 Xpxn xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small node
+
+* wire loads, 12 x 8 um cell, local metal at 0.15 fF/um
+Cw_tail tail vss 0.45f $ 3 um
+Cw_xp xp vss 0.45f $ 3 um
+Cw_xn xn vss 0.45f $ 3 um
+Cw_outp outp vss 1.2f $ 8 um, cross-coupled gates and the pin
+Cw_outn outn vss 1.2f $ 8 um, cross-coupled gates and the pin
 .ends strongarm

@@ -291,7 +291,8 @@ def test_timing_deck_holds_the_word_path_at_its_code():
     assert deck.startswith("* Clock path timing at code 18\n")
     assert "Xdiv clk_d clk500 clk250 clk250b clk125 ld vdd vss clkdiv" in deck
     assert "Xdm clk125 clk_db clk_d ld q0 q1 q2 q3 vdd vss demux4" in deck
-    assert "Cin_div_ck" not in deck and "Cff_demux_ck " not in deck
+    assert "Cg_div_ck" not in deck and "Cg_demux_ck0 " not in deck
+    assert clockpath.WORD_WIRES in deck and clockpath.EDGE_WIRES not in deck
     assert "wrdata out.txt " + " ".join(clockpath.TIMING_VECTORS) + "\n" in deck
     assert "let load = v(ld)" in deck
     assert ".tran 1p 22600p 0 11p" in deck
@@ -307,11 +308,13 @@ def test_sweep_deck_holds_stand_ins_for_the_word_path():
     assert "Xsd sa_p sa_n clk_d sd_p sd_n vdd vss strongarm" in deck
     assert "Xso sa_p sa_n clk_db so_p so_n vdd vss strongarm" in deck
     assert " clkdiv" not in deck and " demux4" not in deck
-    assert "Cin_div_ck clk_d vss 5f" in deck
-    assert "Cff_demux_ck clk_d vss 5f" in deck
-    assert "Cff_demux_ckin clk_db vss 5f" in deck
+    assert "Cg_div_ck clk_d vss 1.6f" in deck
+    assert "Cg_demux_ck0 clk_d vss 1.6f" in deck
+    assert "Cg_demux_ckin0 clk_db vss 1.6f" in deck
     assert deck.count(" clkbuf\n") == 4
-    assert "Cff_clk_d clk_d vss 25f" in deck
+    assert "Cff_" not in deck and "Cw_" not in deck
+    assert f".include {clockpath.CLOCK_WIRES}\n{clockpath.WIRES}\n{clockpath.EDGE_WIRES}\n" in deck
+    assert clockpath.WORD_WIRES not in deck
     assert "wrdata out.txt ref ckd ckdb cke ckeb pid\n" in deck
     assert "let pid = v(pdp) - v(pdn)" in deck
     assert "let cke = v(clk_e)" in deck and "let ckeb = v(clk_eb)" in deck
@@ -319,7 +322,6 @@ def test_sweep_deck_holds_stand_ins_for_the_word_path():
     assert "Xce pep pen clk_e clk_eb vdd vss c2mos" in deck
     assert "Xse sa_p sa_n clk_e se_p se_n vdd vss strongarm" in deck
     assert "Xseb sa_p sa_n clk_eb seb_p seb_n vdd vss strongarm" in deck
-    assert "Cw_clk_e clk_e vss 20f" in deck and "Cw_clk_eb clk_eb vss 20f" in deck
     assert deck.count(" strongarm\n") == 4 and deck.count(" c2mos\n") == 2
     # Code 0 holds no unit on Q; the edge code starts at 8 with all eight
     assert "Vdw0 dw0 0 PWL(\n+ 0 {0*vdd}" in deck
@@ -331,7 +333,8 @@ def test_sweep_deck_holds_stand_ins_for_the_word_path():
 def test_clock_path_keeps_the_divider_for_the_step_bench():
     text = clockpath.clock_path(demux=False)
     assert "Xdiv clk_d clk500 clk250 clk250b clk125 ld vdd vss clkdiv" in text
-    assert " demux4" not in text and "Cin_div_ck" not in text
+    assert " demux4" not in text and "Cg_div_ck" not in text
+    assert "Cg_demux_ck0 clk_d vss 1.6f" in text and clockpath.WORD_WIRES in text
     with pytest.raises(ValueError):
         clockpath.clock_path(demux=True, divider=False)
 
@@ -795,3 +798,57 @@ def test_timing_run_that_ends_before_the_load_after_the_step_back_raises():
     t, vectors, plan = ideal_timing(stop_ns=21.0)[:3]
     with pytest.raises(ValueError, match="after the last update"):
         clockpath.timing_figures(t, vectors, VDD, plan)
+
+
+def lane_gate_count(text, node):
+    return sum(1 for line in text.splitlines() if line.startswith("Cg_") and line.split()[1] == node)
+
+
+def test_every_deck_counts_the_lane_clock_inputs_once():
+    # The lane's clk_d drives seven demux and divider clock inputs and clk_db two
+    for demux, divider in ((False, False), (False, True), (True, True)):
+        text = clockpath.clock_path(demux=demux, divider=divider)
+        cells_on_d = int(divider) + int(demux)
+        cells_on_db = int(demux)
+        assert lane_gate_count(text, "clk_d") + cells_on_d == 7
+        assert lane_gate_count(text, "clk_db") + cells_on_db == 2
+
+
+def subckt_instance_ports(text, name):
+    """Ports of the first instance of subckt name in a netlist text."""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and words[-1] == name:
+            return words[1:-1]
+    raise AssertionError(f"no instance of {name}")
+
+
+def test_lane_and_decks_share_the_clock_wires():
+    # rx_clocks and the lane take the wire file that the decks include
+    lane = (clockpath.CELLS / "rx_lane.sp").read_text()
+    clocks = (clockpath.CELLS / "rx_clocks.sp").read_text()
+    assert f".include {clockpath.CLOCK_WIRES.name}" in lane
+    assert "Cw_clk" not in clocks and "Cw_k" not in clocks
+    deck = clockpath.clock_path(edge=True)
+    for name in ("clock_wires", "edge_clock_wires", "word_clock_wires"):
+        assert subckt_instance_ports(clocks, name) == subckt_instance_ports(deck, name)
+
+
+def wire_total_ff(node):
+    """Sum of the named wire capacitors on node in the clock wire file, in fF."""
+    total = 0.0
+    for line in clockpath.CLOCK_WIRES.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("Cw_") and words[1] == node:
+            total += float(words[3].rstrip("f"))
+    return total
+
+
+def test_clock_wires_hold_each_branch():
+    # Trunk and every branch of clk_d and clk_db, one pair of edge clocks
+    text = clockpath.CLOCK_WIRES.read_text()
+    for name in ("Cw_clk_d_demux", "Cw_clk_d_retime", "Cw_clk_d_divider", "Cw_clk_db_retime"):
+        assert f"{name} " in text
+    assert wire_total_ff("clk_d") == pytest.approx(38.0)
+    assert wire_total_ff("clk_db") == pytest.approx(28.0)
+    assert wire_total_ff("clk_e") == pytest.approx(wire_total_ff("clk_eb"))

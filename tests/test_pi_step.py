@@ -424,8 +424,8 @@ def test_bench_deck_limits_the_step_to_place_the_clock_edges():
 def test_bench_deck_steps_and_loads_the_edge_clock():
     deck, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt", rounds=2)
     lines = deck.splitlines()
-    for line in ["Xce pep pen clk_e clk_eb vdd vss c2mos", "Cw_clk_e clk_e vss 20f",
-                 "Cw_clk_eb clk_eb vss 20f", "wrdata x.txt ckd ckdb cke ckeb div"]:
+    for line in ["Xce pep pen clk_e clk_eb vdd vss c2mos", "Xedgewires clk_e clk_eb vss edge_clock_wires",
+                 "wrdata x.txt ckd ckdb cke ckeb div"]:
         assert line in lines
     assert any(line.startswith("Xse ") and " clk_e " in line for line in lines)
     assert any(line.startswith("Xseb ") and " clk_eb " in line for line in lines)
