@@ -2,7 +2,7 @@
 
 * The lane, rx_clocks and every clock-path deck include this file, so the
 * benches see the same wire on each clock as the lane. Lengths follow the
-* floorplan of the lane in Floorplan and wire loads. Clock pairs take
+* floorplan of the lane in *Floorplan and wire loads*. Clock pairs take
 * 0.2 fF/um because each runs beside its complement, and other wires
 * 0.15 fF/um. Gates are not counted here.
 

@@ -93,6 +93,9 @@ Divider without keepers
 Bench comparison that never compared
    In an ngspice ``.control`` block, ``<`` and ``>`` inside ``let`` and ``if`` are taken as file redirection, so the first demux bench reported no errors without comparing. The bench uses ``lt`` and ``gt``, and a shifted, reversed or swapped word now shows as errors.
 
+Node names built from a loop variable
+   The demux bench's first hold measure looped over the edge even and data odd demuxes with ``foreach`` and wrote each node as ``v(x$name.retime_late)``. ngspice reads ``$name.retime_late`` as one variable name, so every measure failed and the bench printed no figures (demux bench at tt, commit 8d33a3f). The measures now name each demux's nodes in full.
+
 Lane bench
 ----------
 
@@ -113,6 +116,9 @@ Codes read before the clock had settled
 
 Divider load counted twice
    The first clock-path deck loaded clk_d with a 35 fF stand-in that already held the divider's input, and the pi_step deck added the real divider on top. clk_d now carries the wire and the other flip-flop inputs as capacitors and the divider as transistors, which moved every code about 2 ps earlier at tt.
+
+Clock inputs loaded differently in the decks and the lane
+   Each left-out demux and divider clock input of the clock-path decks was a 5 fF stand-in for its gate and a stub of wire, and clk_d carried 25 fF more for the other demuxes, while the lane had the gates and the trunk but no stub. The sweep measured the code table on about 82 fF of clk_d and the lane ran on about 58 fF (clk_d slope 26.4 V/ns in the sweep at tt, commit 8d33a3f). The clock wires, branches included, are now one file that the lane and the decks include, and a left-out input is one gate of 1.6 fF. The sweep at tt then read 32.6 V/ns, dcd -5.8 ps against -10.7, and the edge spacing error 12.4 ps against 19.1 (commit 5d5a964).
 
 Start-up longer than the first window
    With clipped-sine bench clocks and a 10 ps step limit, the timing run at ss_hot rejected its first code: clk_d starts toggling only about 4 ns after the operating point there, and its delay still moved by 1.23 ps between the edges at 6.4 and 7.4 ns. At ss_cold the second load after start-up, at 9.4 ns, still carried the operating point's word, so q3 did not change. The first code is now read from 8 ns and the word from 10 ns, which adds 2 ns to each clock-path run.
