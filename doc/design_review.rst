@@ -156,4 +156,4 @@ A design review of the landed lane read every cell, bench and model module, made
      - medium
      - c2mos, clkbuf, strongarm and sr_latch carried no wire loads, and clkdiv and demux4 only on ck_neg and ck_pos, although the demux's hold rests on its two delay inverters and the divider on a skew of 10 to 30 ps between ck_neg and ck_pos. rx_lane had no wire on the demux and divider clock inputs, while the clock-path decks added 5 fF stand-ins of wire and gate for them, so the code table was measured on about 82 fF of clk_d and the lane ran on about 58 fF.
      - Every internal and output node of every schematic leaf carries a named wire load, its length from the floorplan of *Floorplan and wire loads* at 0.15 fF/µm (the kit's Magic extraction rules for met1 and met2). The clock routes, with a branch to each demux and divider clock input, are in one file that rx_clocks, the lane and every clock-path deck include, and a deck keeps each left-out clock input as one gate (1.6 fF). clk_d now carries 38 fF of wire and seven clock inputs in the lane and in the decks alike. The demux bench prints the hold margin of the retimed bit against the first shift master's closing, and the skews of ck_pos on ck_neg in the divider and in the demux.
-     - ``tests/test_clockpath.py`` checks that the lane and the decks instantiate the same wire subcircuits, that each deck counts the seven clk_d and two clk_db clock inputs once, and the branch sums. Demux bench, schematics, before (commit 8d33a3f with the new measures) and after (commit 5d5a964): hold margin 78.6 to 104.0 ps at tt, 130.2 to 169.3 ps at ss_cold and 62.4 to 84.1 ps at ff_cold; divider skew 15.5 to 16.7, 26.9 to 29.1 and 19.7 to 19.8 ps; 64 words without error at each. Lane bench at tt, the interpolator extracted: eye height 465.9 to 463.9 mVppd, eye width 463.1 to 463.5 ps, latency 12.05 to 12.09 ns, data instant from the eye's middle -9 to 5 ps, no bit or edge error. The clock-path sweep at tt reads a clk_d slope of 32.6 V/ns against 26.4, dcd -5.8 ps against -10.7, code 0 at 667.3 ps against 662.6, INL 3.43 against 3.45 degrees and the largest step 39.1 against 39.4 ps.
+     - ``tests/test_clockpath.py`` checks that the lane and the decks instantiate the same wire subcircuits, that each deck counts the seven clk_d and two clk_db clock inputs once, and the branch sums. Demux bench, schematics, before (commit 8d33a3f with the new measures) and after (commit 5d5a964): hold margin 78.6 to 104.0 ps at tt, 130.2 to 169.3 ps at ss_cold and 62.4 to 84.1 ps at ff_cold; divider skew 15.5 to 16.7, 26.9 to 29.1 and 19.7 to 19.8 ps; 64 words without error at each. Lane bench at tt, the interpolator extracted: eye height 465.9 to 463.9 mVppd, eye width 463.1 to 463.5 ps, latency 12.05 to 12.09 ns, data instant from the eye's middle -9 to 5 ps, no bit or edge error. The clock-path sweep at tt reads a clk_d slope of 32.6 V/ns against 26.4, dcd -5.8 ps against -10.7, code 0 at 667.3 ps against 662.6, INL 3.43 against 3.45 degrees and the largest step 39.1 against 39.4 ps. pi_step at tt reads a narrowest clock pulse of 418.7 against 418.5 ps. At tt the lane bench took 174.5 CPU s against 167, the pi bench 43.6 against 37.2 and the demux bench 26.4 against 25.9, and the model bench 82.0 against 84.1. ss_hot, and pi_step, pi_cell and the lane at corners other than tt, were not run with the wires.
