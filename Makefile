@@ -136,7 +136,7 @@ crossed-table:
 	$(PYTHON) -m boreal.crossed $(CROSSED_CONFIG) build/crossed doc/sweeps/crossed \
 	  $(CROSSED_BENCHES) pi_step@$(CROSSED_STEP_CORNER)
 
-.PHONY: grid jtol lane-long
+.PHONY: grid jtol lane-long pi-step-full pi-step-rc
 
 # Longer sweeps, each recorded in doc/sweeps with the commit that ran it.
 # The collector fails the target when a condition gave no value or missed a
@@ -184,6 +184,38 @@ lane-long: layout
 	$(REVISION) > $(SWEEPS)/lane-long/revision
 	LANE_BITS=$(LANE_BITS) $(call sweep_sim,lane-long,lane,--corner tt)
 	$(PYTHON) -m boreal.sweeps lane-long $(SWEEPS)/lane-long doc/sweeps --corners tt --bits $(LANE_BITS)
+
+# pi_step with each round pattern at 16 rounds, so every boundary sees every
+# 31.25 ps of the cycle, where CI runs 8 of each
+PI_STEP_CORNERS := tt,ss_cold
+PI_STEP_ROUNDS := 16
+
+pi-step-full: layout
+	rm -rf $(SWEEPS)/pi-step-full
+	mkdir -p $(SWEEPS)/pi-step-full
+	$(REVISION) > $(SWEEPS)/pi-step-full/revision
+	echo $(SWEEP_JOBS) > $(SWEEPS)/pi-step-full/jobs
+	PI_STEP_ROUNDS=$(PI_STEP_ROUNDS) $(call sweep_sim,pi-step-full,pi_step,--corner $(PI_STEP_CORNERS))
+	$(PYTHON) -m boreal.sweeps pi-step-full $(SWEEPS)/pi-step-full doc/sweeps --corners $(PI_STEP_CORNERS) --rounds $(PI_STEP_ROUNDS)
+
+# pi_step's own rounds at ss_cold with the interpolator extracted twice, with
+# wiring capacitance only (the lane's) and with wire resistance too
+PI_STEP_RC_CORNERS := ss_cold
+PI_STEP_RC_CONFIG := signoff/wire_rc/wire_rc.toml
+
+# signoff sim of pi_step for the comparison: configuration, label
+pi_step_rc_sim = /usr/bin/time -a -f "$(2) %e %U %S" -o $(SWEEPS)/pi-step-rc/time.txt \
+	$(SIGNOFF) sim $(1) pi_step --corner $(PI_STEP_RC_CORNERS) -j 1 --out $(SWEEPS)/pi-step-rc/$(2) 2>&1 \
+	| tee $(SWEEPS)/pi-step-rc/$(2).log
+
+pi-step-rc: layout
+	rm -rf $(SWEEPS)/pi-step-rc
+	mkdir -p $(SWEEPS)/pi-step-rc
+	$(REVISION) > $(SWEEPS)/pi-step-rc/revision
+	echo 1 > $(SWEEPS)/pi-step-rc/jobs
+	$(call pi_step_rc_sim,$(CONFIG),c)
+	$(call pi_step_rc_sim,$(PI_STEP_RC_CONFIG),rc)
+	$(PYTHON) -m boreal.sweeps pi-step-rc $(SWEEPS)/pi-step-rc doc/sweeps --corners $(PI_STEP_RC_CORNERS) --rounds 8
 
 .PHONY: converge
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Interpolator code step bench."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -15,10 +16,17 @@ from boreal.clockpath import (CODES, EDGE_OFFSET_CODES, PERIOD_PS,  # noqa: E402
                               step_updates)
 from boreal.waves import read_wrdata  # noqa: E402
 
-# Data codes of one round, returning to the first. The edge code runs 8
-# ahead, so the data code crosses the Q sign change at the wrap and the edge
-# code the I sign change at 8, each by steps of 1 and 2 both ways.
-DATA_CODES = [31, 0, 31, 1, 31, 30, 0, 30]
+# Round patterns
+# Each pattern is a round of data codes returning to its first, with the
+# edge code 8 ahead. In b0_b8 the data code crosses the Q sign change at the
+# wrap and the edge code the I sign change at 8. b16_b24 is the same round
+# half a cycle on, where both signs change the other way. Together they cross
+# every quadrant boundary by steps of 1 and 2 both ways.
+PATTERNS = {
+    "b0_b8": [31, 0, 31, 1, 31, 30, 0, 30],
+    "b16_b24": [15, 16, 15, 17, 15, 14, 16, 14],
+}
+STEPS = (-2, -1, 1, 2)
 
 # Update timing
 # Updates come every 1.5 ns, faster than the word clock allows, to keep the
@@ -38,18 +46,20 @@ TAIL_PS = 4000.0
 DIVIDE_RATIO = 4
 
 # Rounds
-# A round lasts a whole number of clock cycles and each round starts
-# 31.25 ps later in the cycle than the last. Updates 1.5 ns apart land half
-# a cycle apart within a round, so over 16 rounds every update lands at 16
-# phases of half a cycle against clk_d and at the other 16 against clk_db,
-# its complement, and the pair sees every phase at 31.25 ps. The figure is
-# the narrowest pulse of both pairs. Against 32 rounds, which land every
-# update at 32 phases of each clock, 16 read it 1.2 ps wider at tt (418.8
-# against 417.6 ps) and the same at ss_cold (411.3 ps), in 363 against
-# 668 CPU s, with 0 slips. Single clocks moved by up to 12.2 ps (clk_db at
-# ss_cold), because each sees only half of the instants.
-ROUNDS = 16
-SWEEP_PS = 31.25
+# A round lasts a whole number of clock cycles, and each pattern runs in its
+# own simulation. Updates 1.5 ns apart land half a cycle apart within a round,
+# so a pattern whose rounds start HALF_CYCLE_PS / rounds later each time lands
+# every update at that spacing against clk_d and clk_db together. CI runs each
+# pattern over 8 rounds, 62.5 ps apart, with b16_b24 offset by 31.25 ps, so
+# each boundary alone sees 62.5 ps and the two patterns together every
+# 31.25 ps, in as many rounds as the single pattern took before. make
+# pi-step-full sets PI_STEP_ROUNDS=16 and runs every boundary at 31.25 ps.
+# With one pattern, 16 rounds read the narrowest pulse 1.2 ps wider than 32
+# at tt (418.8 against 417.6 ps) and the same at ss_cold (411.3 ps), with
+# 0 slips.
+ROUNDS = 8
+ROUNDS_VARIABLE = "PI_STEP_ROUNDS"
+HALF_CYCLE_PS = PERIOD_PS / 2
 
 CLOCKS = {"clk_d": "ckd", "clk_db": "ckdb", "clk_e": "cke", "clk_eb": "ckeb"}
 
@@ -65,6 +75,54 @@ CLOCKS = {"clk_d": "ckd", "clk_db": "ckdb", "clk_e": "cke", "clk_eb": "ckeb"}
 STEP_LIMIT_PS = 12.0
 
 
+def rounds_per_pattern(environ=None):
+    """Rounds of each pattern, from PI_STEP_ROUNDS when set."""
+    text = (os.environ if environ is None else environ).get(ROUNDS_VARIABLE, "").strip()
+    if not text:
+        return ROUNDS
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"{ROUNDS_VARIABLE} must be a whole number of rounds, got {text!r}")
+    return int(text)
+
+
+def edge_codes(codes):
+    return [(code + EDGE_OFFSET_CODES) % CODES for code in codes]
+
+
+def crossings(codes):
+    """Boundaries that a round crosses, as (interpolator, boundary, signed step).
+
+    A pair changes sign between codes b - 1 and b of a boundary b, so a step
+    crosses b when its path holds both.
+    """
+    found = set()
+    for interpolator, round_codes in (("data", list(codes)), ("edge", edge_codes(codes))):
+        for code_from, code_to in zip(round_codes, round_codes[1:] + round_codes[:1]):
+            step = pistep.code_step(code_from, code_to)
+            sign = 1 if step > 0 else -1
+            path = {(code_from + sign * k) % CODES for k in range(abs(step) + 1)}
+            for boundary in pistep.BOUNDARIES:
+                if step and {(boundary - 1) % CODES, boundary} <= path:
+                    found.add((interpolator, boundary, step))
+    return found
+
+
+def check_patterns(patterns):
+    """Raise ValueError unless the patterns cross every boundary by every step, with equal rounds."""
+    crossed = set().union(*(crossings(codes) for codes in patterns.values()))
+    missing = [f"{boundary} by {step:+d}" for boundary in pistep.BOUNDARIES for step in STEPS
+               if not any((name, boundary, step) in crossed for name in ("data", "edge"))]
+    if missing:
+        raise ValueError(f"no pattern crosses boundary {', '.join(missing)}")
+
+    # Rounds must be equal and last whole cycles to interleave
+    counts = {len(round_updates(codes)) for codes in patterns.values()}
+    if len(counts) != 1:
+        raise ValueError(f"patterns take {sorted(counts)} updates a round, which must be equal")
+    if (counts.pop() * UPDATE_PS) % PERIOD_PS:
+        raise ValueError("a round must last a whole number of clock cycles")
+
+
 def round_updates(codes):
     """Data and edge settings of one round, one pair per update."""
     updates = []
@@ -73,10 +131,16 @@ def round_updates(codes):
     return updates
 
 
-def update_times(count_per_round, rounds=ROUNDS):
-    """Update times in ps, each round delayed by one sweep step more than the last."""
-    return [FIRST_UPDATE_PS + (r * count_per_round + u) * UPDATE_PS + r * SWEEP_PS
-            for r in range(rounds) for u in range(count_per_round)]
+def round_phases(rounds, index, count):
+    """Start of each round of pattern index (of count) in ps, interleaved with the other patterns."""
+    spacing = HALF_CYCLE_PS / rounds
+    return [r * spacing + index * spacing / count for r in range(rounds)]
+
+
+def update_times(count_per_round, phases):
+    """Update times in ps, each round delayed by its phase."""
+    return [FIRST_UPDATE_PS + (r * count_per_round + u) * UPDATE_PS + phase
+            for r, phase in enumerate(phases) for u in range(count_per_round)]
 
 
 def landing_instants(times, count_per_round):
@@ -86,11 +150,11 @@ def landing_instants(times, count_per_round):
     return min(len(phase) for phase in phases)
 
 
-def bench_deck(codes, header, netlist, data_file, rounds=ROUNDS):
+def bench_deck(codes, header, netlist, data_file, phases):
     """Deck stepping both interpolators through the rounds, the edge code 8 ahead."""
     per_round = round_updates(codes)
-    updates = per_round * rounds
-    times = update_times(len(per_round), rounds)
+    updates = per_round * len(phases)
+    times = update_times(len(per_round), phases)
     stop_ps = times[-1] + TAIL_PS
     edge_start = (codes[0] + EDGE_OFFSET_CODES) % CODES
 
@@ -124,7 +188,7 @@ wrdata {data_file} ckd ckdb cke ckeb div
 .end
 """
     return deck, {"codes": list(codes), "per_round": per_round, "times": times,
-                  "updates": len(updates), "steps": len(codes) * rounds,
+                  "updates": len(updates), "steps": len(codes) * len(phases),
                   "instants": landing_instants(times, len(per_round)), "stop_ps": stop_ps}
 
 
@@ -164,13 +228,12 @@ def clock_figures(t, vectors, vdd, plan):
     return pulses, slips
 
 
-def run_bench(codes, header, netlist, vdd, work, rounds=ROUNDS):
-    """Simulate the rounds and return the figures."""
-    stem = "step"
-    data_file = work / f"{stem}.txt"
+def run_bench(name, codes, header, netlist, vdd, work, phases):
+    """Simulate the rounds of one pattern and return the figures."""
+    data_file = work / f"{name}.txt"
     data_file.unlink(missing_ok=True)
-    deck, plan = bench_deck(codes, Path(header).resolve(), Path(netlist).resolve(), data_file.name, rounds)
-    _, cpu = run_deck(deck, stem, work)
+    deck, plan = bench_deck(codes, Path(header).resolve(), Path(netlist).resolve(), data_file.name, phases)
+    _, cpu = run_deck(deck, name, work)
 
     # Read the run and check it reached the end
     t, vectors = read_wrdata(data_file, ["ckd", "ckdb", "cke", "ckeb", "div"])
@@ -180,31 +243,69 @@ def run_bench(codes, header, netlist, vdd, work, rounds=ROUNDS):
     return dict(plan, pulses=pulses, slips=slips, cpu_s=cpu)
 
 
+def boundary_pulses(results):
+    """Narrowest pulse in s at each boundary, on the clocks of the interpolator that crosses it."""
+    clocks = {"data": ("clk_d", "clk_db"), "edge": ("clk_e", "clk_eb")}
+    narrowest = {}
+    for result in results.values():
+        for interpolator, boundary, _ in crossings(result["codes"]):
+            width = min(width for (clock, _), (width, _) in result["pulses"].items()
+                        if clock in clocks[interpolator])
+            narrowest[boundary] = min(width, narrowest.get(boundary, width))
+    return narrowest
+
+
+def union_instants(results):
+    """Fewest distinct phases at which any one update lands, over every pattern together."""
+    count = len(next(iter(results.values()))["per_round"])
+    phases = [set() for _ in range(count)]
+    for result in results.values():
+        for k, at in enumerate(result["times"]):
+            phases[k % count].add(round(at % PERIOD_PS, 3))
+    return min(len(phase) for phase in phases)
+
+
 def main():
     # Read the corner's files from signoff
     try:
+        check_patterns(PATTERNS)
+        rounds = rounds_per_pattern()
         header, netlist, work, vdd = corner.corner_files("pi_step")
     except ValueError as error:
         print(f"pi_step bench: {error}", file=sys.stderr)
         return 2
 
-    # Step both interpolators over every instant
-    print(f"# {ROUNDS} rounds of data codes {DATA_CODES}, edge codes {EDGE_OFFSET_CODES} ahead", flush=True)
-    try:
-        result = run_bench(DATA_CODES, header, netlist, vdd, work)
-    except (ValueError, RuntimeError) as error:
-        print(f"pi_step bench failed: {error}", file=sys.stderr)
-        return 1
-    for (clock, kind), (width, place) in result["pulses"].items():
-        print(f"# {clock} narrowest {kind} {width * 1e12:.1f} ps {place}")
+    # Step both interpolators through each pattern in turn
+    results = {}
+    for index, (name, codes) in enumerate(PATTERNS.items()):
+        phases = round_phases(rounds, index, len(PATTERNS))
+        print(f"# {name}: {rounds} rounds of data codes {codes}, edge codes {edge_codes(codes)}, "
+              f"starting {phases[0]:g} ps and every {phases[1] - phases[0] if rounds > 1 else 0:g} ps "
+              f"further into the cycle", flush=True)
+        try:
+            results[name] = run_bench(name, codes, header, netlist, vdd, work, phases)
+        except (ValueError, RuntimeError) as error:
+            print(f"pi_step bench failed on {name}: {error}", file=sys.stderr)
+            return 1
+        for (clock, kind), (width, place) in results[name]["pulses"].items():
+            print(f"# {name} {clock} narrowest {kind} {width * 1e12:.1f} ps {place}")
 
     # Print the figures
-    print(f"min_pulse_ps = {min(width for width, _ in result['pulses'].values()) * 1e12:.1f}")
-    print(f"divider_slips = {result['slips']}")
-    print(f"steps_applied = {result['steps']}")
-    print(f"updates_applied = {result['updates']}")
-    print(f"instants = {result['instants']}")
-    print(f"cpu_s = {result['cpu_s']:.1f}")
+    boundaries = boundary_pulses(results)
+    for name, result in results.items():
+        print(f"min_pulse_{name}_ps = {min(width for width, _ in result['pulses'].values()) * 1e12:.1f}")
+    for boundary, width in sorted(boundaries.items()):
+        print(f"min_pulse_b{boundary}_ps = {width * 1e12:.1f}")
+    narrowest = min(width for result in results.values() for width, _ in result["pulses"].values())
+    print(f"min_pulse_ps = {narrowest * 1e12:.1f}")
+    print(f"divider_slips = {sum(result['slips'] for result in results.values())}")
+    print(f"boundaries_crossed = {len(boundaries)}")
+    print(f"rounds_per_pattern = {rounds}")
+    print(f"steps_applied = {sum(result['steps'] for result in results.values())}")
+    print(f"updates_applied = {sum(result['updates'] for result in results.values())}")
+    print(f"instants = {union_instants(results)}")
+    print(f"instants_per_boundary = {min(result['instants'] for result in results.values())}")
+    print(f"cpu_s = {sum(result['cpu_s'] for result in results.values()):.1f}")
     return 0
 
 

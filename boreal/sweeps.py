@@ -48,6 +48,19 @@ LANE_FIGURES = [
     ("total_cpu_s", "CPU seconds of the bench", None),
 ]
 
+# pi_step at every boundary: figure, heading, limit of the specification
+PI_STEP_BOUNDARIES = (0, 8, 16, 24)
+PI_STEP_FIGURES = [
+    ("min_pulse_ps", "Narrowest clock pulse, ps", ("min", 400)),
+    ("divider_slips", "Divider slips", ("max", 0)),
+    *[(f"min_pulse_b{boundary}_ps", f"Narrowest pulse at boundary {boundary}, ps", None)
+      for boundary in PI_STEP_BOUNDARIES],
+    ("boundaries_crossed", "Boundaries crossed", ("min", 4)),
+    ("rounds_per_pattern", "Rounds of each pattern", None),
+    ("instants_per_boundary", "Update phases at each boundary", None),
+    ("cpu_s", "CPU seconds of the bench", None),
+]
+
 
 def say(message):
     print(f"# {message}", flush=True)
@@ -232,6 +245,21 @@ def lane_rows(runs, text, corner, bits):
     return rows
 
 
+def pi_step_rows(runs, text, corners, rounds, label=""):
+    """pi_step's figures at each corner, checked for the rounds asked for."""
+    missing = f"no run reported, signoff printed last: {last_words(text)}"
+    rows = []
+    for corner in corners:
+        run = find_run(runs, "pi_step", corner, {})
+        for figure, heading, limit in PI_STEP_FIGURES:
+            value, status, reason = judge(run, figure, limit, missing)
+            if figure == "rounds_per_pattern" and value is not None and value != rounds:
+                status, reason = "failed", f"{rounds} rounds were asked for"
+            rows.append({"run": label, "corner": corner, "figure": figure, "heading": heading, "value": value,
+                         "limit": limit_text(limit), "status": status, "reason": reason})
+    return rows
+
+
 def read_times(path):
     """Wall and CPU seconds summed over the lines 'label wall user system' of /usr/bin/time."""
     path = Path(path)
@@ -375,6 +403,19 @@ def lane_markdown(rows, made, source, times):
     return "\n".join(lines)
 
 
+def pi_step_markdown(title, rows, made, source, times, jobs, note):
+    columns = list(dict.fromkeys((row["run"], row["corner"]) for row in rows))
+    heads = [" ".join(part for part in column if part) for column in columns]
+    lines = [f"# {title}", "", f"{made} {source}", "",
+             "| Figure (limit) | " + " | ".join(heads) + " |", "|---|" + "---|" * len(columns)]
+    for figure, heading, limit in PI_STEP_FIGURES:
+        found = {(row["run"], row["corner"]): row for row in rows if row["figure"] == figure}
+        shown_limit = f" ({limit_text(limit)})" if limit else ""
+        lines.append(f"| {heading}{shown_limit} | " + " | ".join(cell(found[column]) for column in columns) + " |")
+    lines += ["", note, "", time_line(times, jobs), ""]
+    return "\n".join(lines)
+
+
 def jtol_plot(rows, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -465,13 +506,47 @@ def lane_long(run_folder, out_folder, corner, bits):
     return rows
 
 
+PI_STEP_SOURCE = ("The figures come from the pi_step bench, with the drawn interpolator's extracted netlist in both "
+                  "positions and the other blocks of the clock path as schematics.")
+
+
+def pi_step_full(run_folder, out_folder, corners, rounds):
+    made, text, runs, times = bench_runs(run_folder, "pi-step-full", "pi_step")
+    source = PI_STEP_SOURCE + " The extraction holds wiring capacitance only."
+    note = (f"Each of the two round patterns ran {rounds} rounds in its own simulation, so every update lands at "
+            f"{2 * rounds} phases of the cycle on each interpolator's pair of clocks. The data interpolator "
+            f"crosses boundaries 0 and 16 and the edge interpolator 8 and 24, both stepping together.")
+    rows = pi_step_rows(runs, text, corners, rounds)
+    write(out_folder, "pi_step_full", csv_text(rows, [made.replace("`", ""), source]),
+          pi_step_markdown(f"pi_step at every boundary, {rounds} rounds", rows, made, source, times,
+                           read_jobs(Path(run_folder) / "jobs"), note))
+    return rows
+
+
+def pi_step_rc(run_folder, out_folder, corners, rounds):
+    """The same pi_step rounds with the extraction's capacitance only and with wire resistance too."""
+    run_folder = Path(run_folder)
+    made = made_line("pi-step-rc", (run_folder / "revision").read_text())
+    rows = []
+    for label, wanted in (("c", "capacitance only"), ("rc", "with wire resistance")):
+        text = (run_folder / f"{label}.log").read_text()
+        runs = load_runs(text, "pi_step", run_folder / label / "spec", ["pi"])
+        rows += pi_step_rows(runs, text, corners, rounds, wanted)
+    source = PI_STEP_SOURCE + " The two columns differ only in the interpolator's extraction."
+    note = (f"Both runs hold the bench's own rounds ({rounds} of each pattern), the same in each column.")
+    write(out_folder, "pi_step_rc", csv_text(rows, [made.replace("`", ""), source]),
+          pi_step_markdown("pi_step with and without wire resistance", rows, made, source,
+                           read_times(run_folder / "time.txt"), read_jobs(run_folder / "jobs"), note))
+    return rows
+
+
 def numbers(text):
     return [number(item) for item in text.split(",")]
 
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m boreal.sweeps")
-    parser.add_argument("sweep", choices=["grid", "jtol", "lane-long"])
+    parser.add_argument("sweep", choices=["grid", "jtol", "lane-long", "pi-step-full", "pi-step-rc"])
     parser.add_argument("run_folder")
     parser.add_argument("out_folder")
     parser.add_argument("--corners", type=lambda text: text.split(","), required=True)
@@ -479,8 +554,10 @@ def arguments(argv):
     parser.add_argument("--temp", type=numbers, help="grid temperatures, C")
     parser.add_argument("--hz", type=numbers, help="SJ frequencies of jtol")
     parser.add_argument("--bits", type=int, help="bits that lane-long sends")
+    parser.add_argument("--rounds", type=int, help="rounds of each pi_step pattern")
     args = parser.parse_args(argv)
-    needed = {"grid": ["vdd", "temp"], "jtol": ["hz"], "lane-long": ["bits"]}[args.sweep]
+    needed = {"grid": ["vdd", "temp"], "jtol": ["hz"], "lane-long": ["bits"],
+              "pi-step-full": ["rounds"], "pi-step-rc": ["rounds"]}[args.sweep]
     for name in needed:
         if getattr(args, name) is None:
             parser.error(f"{args.sweep} needs --{name}")
@@ -494,6 +571,10 @@ def main(argv):
             rows = grid(args.run_folder, args.out_folder, args.corners, args.vdd, [int(t) for t in args.temp])
         elif args.sweep == "jtol":
             rows = jtol_sweep(args.run_folder, args.out_folder, args.corners, [int(hz) for hz in args.hz])
+        elif args.sweep == "pi-step-full":
+            rows = pi_step_full(args.run_folder, args.out_folder, args.corners, args.rounds)
+        elif args.sweep == "pi-step-rc":
+            rows = pi_step_rc(args.run_folder, args.out_folder, args.corners, args.rounds)
         else:
             if len(args.corners) != 1:
                 raise ValueError("lane-long runs at one corner")

@@ -293,25 +293,71 @@ def test_divider_slips_reject_bad_input(case):
 
 # Bench plan
 
-def test_bench_round_holds_the_required_steps():
-    data = bench.DATA_CODES
-    edge = [(code + clockpath.EDGE_OFFSET_CODES) % 32 for code in data]
+A, B = bench.PATTERNS["b0_b8"], bench.PATTERNS["b16_b24"]
+
+
+def phases(rounds=2):
+    """Round starts 31.25 ps apart."""
+    return [31.25 * r for r in range(rounds)]
+
+
+@pytest.mark.parametrize("name", list(bench.PATTERNS))
+def test_each_pattern_steps_inside_a_quadrant_too(name):
+    codes = bench.PATTERNS[name]
     steps = set()
-    for codes in (data, edge):
-        steps |= set(zip(codes, codes[1:] + codes[:1]))
-    across = {(7, 8), (8, 7), (31, 0), (0, 31), (6, 8), (8, 6), (7, 9), (9, 7), (31, 1), (1, 31)}
+    for round_codes in (codes, bench.edge_codes(codes)):
+        steps |= set(zip(round_codes, round_codes[1:] + round_codes[:1]))
     inside = {(a, b) for a, b in steps if a // 8 == b // 8 and a % 8 and b % 8}
-    print(f"steps {sorted(steps)}")
-    assert across <= steps
+    print(f"{name} steps {sorted(steps)}")
     assert {b - a for a, b in inside} == {1, -1}
 
 
+def test_patterns_cross_every_boundary_both_ways_by_one_and_two():
+    crossed = set().union(*(bench.crossings(codes) for codes in bench.PATTERNS.values()))
+    print(sorted(crossed))
+    assert crossed == {(name, boundary, step) for name, boundary in
+                       (("data", 0), ("edge", 8), ("data", 16), ("edge", 24)) for step in STEPS}
+    bench.check_patterns(bench.PATTERNS)
+
+
+def test_crossing_needs_both_codes_beside_the_sign_change():
+    assert bench.crossings([1, 0]) == set()
+    assert bench.crossings([0, 2]) == set()
+    assert bench.crossings([31, 0]) == {("data", 0, 1), ("data", 0, -1), ("edge", 8, 1), ("edge", 8, -1)}
+    assert bench.crossings([7, 9]) == {("data", 8, 2), ("data", 8, -2), ("edge", 16, 2), ("edge", 16, -2)}
+    assert bench.crossings([22, 24]) == {("data", 24, 2), ("data", 24, -2), ("edge", 0, 2), ("edge", 0, -2)}
+
+
+@pytest.mark.parametrize("case", ["one pattern", "no step of 2", "one way", "unequal rounds", "half cycles"])
+def test_patterns_missing_a_boundary_or_a_step_fail(case):
+    patterns = dict(bench.PATTERNS)
+    if case == "one pattern":
+        del patterns["b16_b24"]
+    elif case == "no step of 2":
+        patterns["b16_b24"] = [15, 16, 15, 14, 16, 14]
+    elif case == "one way":
+        patterns["b0_b8"] = [31, 0, 1, 31, 30, 0, 30]
+    elif case == "unequal rounds":
+        patterns["b16_b24"] = [15, 16, 15, 17, 15, 14, 16, 14, 15, 14]
+    elif case == "half cycles":
+        patterns = {name: codes + [codes[-1] - 1] for name, codes in patterns.items()}
+    with pytest.raises(ValueError) as error:
+        bench.check_patterns(patterns)
+    print(error.value)
+
+
+def test_the_second_pattern_is_the_first_half_a_cycle_on():
+    assert B == [(code + 16) % 32 for code in A]
+    first, second = bench.round_updates(A), bench.round_updates(B)
+    assert len(first) == len(second) == 12
+    assert [(d["code"] + 16) % 32 for d, _ in first] == [d["code"] for d, _ in second]
+
+
 def test_bench_round_steps_both_interpolators_together():
-    updates = bench.round_updates(bench.DATA_CODES)
+    updates = bench.round_updates(A)
     print(f"{[(data['code'], edge['code']) for data, edge in updates]}")
     expected_data, expected_edge = [], []
-    codes = bench.DATA_CODES
-    for code_from, code_to in zip(codes, codes[1:] + codes[:1]):
+    for code_from, code_to in zip(A, A[1:] + A[:1]):
         expected_data += pistep.update_sequence(code_from, code_to)
         expected_edge += pistep.update_sequence((code_from + 8) % 32, (code_to + 8) % 32)
     assert [data for data, _ in updates] == expected_data
@@ -320,14 +366,33 @@ def test_bench_round_steps_both_interpolators_together():
     assert (updates[-1][0]["code"], updates[-1][1]["code"]) == (31, 7)
 
 
-@pytest.mark.parametrize("rounds,instants", [(32, 32), (16, 16)])
-def test_bench_updates_land_at_every_instant(rounds, instants):
-    count = len(bench.round_updates(bench.DATA_CODES))
-    times = bench.update_times(count, rounds)
-    assert len(times) == count * rounds
-    assert bench.landing_instants(times, count) == instants
-    assert bench.landing_instants(bench.update_times(count), count) == bench.ROUNDS
-    assert min(np.diff(times)) >= 1000
+def test_round_phases_interleave_the_patterns():
+    assert bench.round_phases(8, 0, 2) == [62.5 * r for r in range(8)]
+    assert bench.round_phases(8, 1, 2) == [31.25 + 62.5 * r for r in range(8)]
+    assert bench.round_phases(16, 0, 1) == [31.25 * r for r in range(16)]
+    assert bench.round_phases(16, 1, 2)[:2] == [15.625, 46.875]
+
+
+def test_update_times_delay_each_round_by_its_phase():
+    times = bench.update_times(2, [0.0, 62.5])
+    assert times == [5000.0, 6500.0, 8062.5, 9562.5]
+
+
+@pytest.mark.parametrize("rounds,each,union", [(8, 8, 16), (16, 16, 32)])
+def test_bench_updates_land_at_every_instant(rounds, each, union):
+    plans = {}
+    for index, (name, codes) in enumerate(bench.PATTERNS.items()):
+        _, plans[name] = bench.bench_deck(codes, "/h.spice", "/n.spice", "x.txt",
+                                          bench.round_phases(rounds, index, 2))
+        assert len(plans[name]["times"]) == 12 * rounds
+        assert plans[name]["instants"] == each
+        assert min(np.diff(plans[name]["times"])) >= 1000
+    assert bench.union_instants(plans) == union
+
+
+def test_ci_rounds_cost_no_more_updates_than_one_pattern_of_sixteen():
+    count = len(bench.round_updates(A))
+    assert bench.ROUNDS * len(bench.PATTERNS) * count == 16 * 12
 
 
 def test_bench_landing_counts_the_fewest_phases_of_any_update():
@@ -337,8 +402,35 @@ def test_bench_landing_counts_the_fewest_phases_of_any_update():
     assert bench.landing_instants([0.0, 1500.0, 3031.25, 4531.25], 2) == 2
 
 
+@pytest.mark.parametrize("text,rounds", [(None, 8), ("", 8), ("16", 16), (" 4 ", 4)])
+def test_rounds_come_from_the_variable(text, rounds):
+    environ = {} if text is None else {"PI_STEP_ROUNDS": text}
+    assert bench.rounds_per_pattern(environ) == rounds
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "8.5", "many"])
+def test_bad_round_counts_fail(text):
+    with pytest.raises(ValueError):
+        bench.rounds_per_pattern({"PI_STEP_ROUNDS": text})
+
+
+def pattern_result(codes, widths):
+    """A result whose narrowest pulse on each clock is given in ps."""
+    return {"codes": codes, "pulses": {(clock, "high"): (width * 1e-12, "") for clock, width in widths.items()}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_boundary_pulses_read_the_clocks_of_the_crossing_interpolator(order):
+    results = dict(list({
+        "b0_b8": pattern_result(A, {"clk_d": 450, "clk_db": 430, "clk_e": 470, "clk_eb": 480}),
+        "b16_b24": pattern_result(B, {"clk_d": 440, "clk_db": 460, "clk_e": 495, "clk_eb": 410}),
+    }.items())[::order])
+    found = {boundary: round(width * 1e12, 6) for boundary, width in bench.boundary_pulses(results).items()}
+    assert found == {0: 430, 8: 470, 16: 440, 24: 410}
+
+
 def test_pulse_place_names_the_round_and_update():
-    _, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt", rounds=2)
+    _, plan = bench.bench_deck(A, "/h.spice", "/n.spice", "x.txt", phases())
     place = bench.pulse_place((plan["times"][16] + 700.0) * 1e-12, plan)
     print(place)
     assert "0.70 ns after update 4 of round 1" in place
@@ -367,7 +459,7 @@ def bench_vectors(runt_clock_name=None):
 
 @pytest.mark.parametrize("clock", ["clk_d", "clk_db", "clk_e", "clk_eb"])
 def test_clock_figures_find_a_narrow_pulse_on_each_clock(clock):
-    _, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt", rounds=2)
+    _, plan = bench.bench_deck(A, "/h.spice", "/n.spice", "x.txt", phases())
     t, vectors = bench_vectors(bench.CLOCKS[clock])
     pulses, slips = bench.clock_figures(t, vectors, VDD, plan)
     narrowest = min(pulses, key=lambda key: pulses[key][0])
@@ -380,7 +472,7 @@ def test_clock_figures_find_a_narrow_pulse_on_each_clock(clock):
 
 
 def test_clock_figures_count_the_slips_on_clk_d():
-    _, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt", rounds=2)
+    _, plan = bench.bench_deck(A, "/h.spice", "/n.spice", "x.txt", phases())
     t, vectors = bench_vectors()
     assert bench.clock_figures(t, vectors, VDD, plan)[1] == 0
     _, ck, _ = divided_pair(extra_at=22.6e-9, stop=40e-9)
@@ -390,7 +482,7 @@ def test_clock_figures_count_the_slips_on_clk_d():
 
 @pytest.mark.parametrize("case", ["missing", "flat", "nan", "short"])
 def test_clock_figures_reject_a_missing_or_garbled_clock(case):
-    _, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt", rounds=2)
+    _, plan = bench.bench_deck(A, "/h.spice", "/n.spice", "x.txt", phases())
     t, vectors = bench_vectors()
     if case == "missing":
         del vectors["ckeb"]
@@ -416,13 +508,13 @@ def test_control_sources_ramp_each_change():
 
 
 def test_bench_deck_limits_the_step_to_place_the_clock_edges():
-    deck, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt")
+    deck, plan = bench.bench_deck(A, "/h.spice", "/n.spice", "x.txt", phases(8))
     tran = [line for line in deck.splitlines() if line.startswith(".tran")]
     assert tran == [f".tran 5p {plan['stop_ps']:.0f}p 0 12p"]
 
 
 def test_bench_deck_steps_and_loads_the_edge_clock():
-    deck, plan = bench.bench_deck(bench.DATA_CODES, "/h.spice", "/n.spice", "x.txt", rounds=2)
+    deck, plan = bench.bench_deck(A, "/h.spice", "/n.spice", "x.txt", phases())
     lines = deck.splitlines()
     for line in ["Xce pep pen clk_e clk_eb vdd vss c2mos", "Cw_clk_e clk_e vss 20f",
                  "Cw_clk_eb clk_eb vss 20f", "wrdata x.txt ckd ckdb cke ckeb div"]:
