@@ -245,3 +245,86 @@ def test_window_holds_as_many_periods_below_1_mhz(monkeypatch):
     for hz in (100_000, 1_000_000, 20_000_000):
         jtol.tolerance_at(params, 0.0, [-1.0, 1.0], [-20.0, -20.0], hz)
     assert set(windows) == {(100_000, 10_000), (1_000_000, 1000), (20_000_000, 1000)}
+
+
+# pi_step at every boundary
+
+PI_STEP_FIGURES = {"min_pulse_ps": 408.9, "divider_slips": 0, "min_pulse_b0_ps": 408.9, "min_pulse_b8_ps": 428.1,
+                   "min_pulse_b16_ps": 425.7, "min_pulse_b24_ps": 416.5, "boundaries_crossed": 4,
+                   "rounds_per_pattern": 16, "instants_per_boundary": 16, "cpu_s": 230.0}
+
+
+def pi_step_run(corner, **changes):
+    figures = {**PI_STEP_FIGURES, **changes}
+    return {"bench": "pi_step", "corner": corner, "conditions": {}, "figures": figures, "reason": None}
+
+
+def test_pi_step_rows_judge_the_limits_and_the_rounds():
+    runs = [pi_step_run("tt", min_pulse_ps=399.9), pi_step_run("ss_cold", divider_slips=1, rounds_per_pattern=8)]
+    rows = {(row["corner"], row["figure"]): row for row in sweeps.pi_step_rows(runs, "", ["tt", "ss_cold"], 16)}
+    assert rows[("tt", "min_pulse_ps")]["status"] == "missed"
+    assert rows[("ss_cold", "min_pulse_ps")]["status"] == "met"
+    assert rows[("tt", "divider_slips")]["status"] == "met"
+    assert rows[("ss_cold", "divider_slips")]["status"] == "missed"
+    assert rows[("tt", "rounds_per_pattern")]["status"] == "recorded"
+    assert rows[("ss_cold", "rounds_per_pattern")]["status"] == "failed"
+    assert rows[("tt", "min_pulse_b24_ps")]["value"] == pytest.approx(416.5)
+
+
+def test_pi_step_rows_fail_a_missing_boundary_or_run():
+    figures = dict(PI_STEP_FIGURES)
+    del figures["min_pulse_b16_ps"]
+    runs = [{"bench": "pi_step", "corner": "tt", "conditions": {}, "figures": figures, "reason": None},
+            pi_step_run("ss_hot", boundaries_crossed=2)]
+    rows = {(row["corner"], row["figure"]): row
+            for row in sweeps.pi_step_rows(runs, "pi_step ss_cold: timed out", ["tt", "ss_hot", "ss_cold"], 16)}
+    assert rows[("tt", "min_pulse_b16_ps")]["status"] == "failed"
+    assert rows[("ss_hot", "boundaries_crossed")]["status"] == "missed"
+    assert all(row["status"] == "failed" for (corner, _), row in rows.items() if corner == "ss_cold")
+
+
+def write_pi_step(folder, label, corners, figures):
+    """A pi_step printout and its run folders as signoff sim leaves them."""
+    lines = []
+    for corner in corners:
+        lines.append(f"pi_step {corner}: min_pulse_ps={figures['min_pulse_ps']}, divider_slips=0 and 12 more")
+        run = folder / label / "spec" / "pi_step" / corner
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+        (run / "cells.spice").write_text(EXTRACTED_PI)
+    (folder / f"{label}.log").write_text("\n".join(lines) + "\n")
+
+
+def test_pi_step_full_writes_its_files(tmp_path):
+    run = tmp_path / "run"
+    write_pi_step(run, "pi_step", ["tt", "ss_cold"], PI_STEP_FIGURES)
+    (run / "revision").write_text("abc1234\n")
+    (run / "jobs").write_text("2\n")
+    (run / "time.txt").write_text("pi_step 250 480 4\n")
+    code = sweeps.main(["pi-step-full", str(run), str(tmp_path / "out"), "--corners", "tt,ss_cold",
+                        "--rounds", "16"])
+    assert code == 0
+    table = (tmp_path / "out" / "pi_step_full.md").read_text()
+    print(table)
+    assert "commit abc1234" in table and "| Narrowest pulse at boundary 16, ps | 425.7 | 425.7 |" in table
+    assert "484 CPU seconds and 250 seconds of wall time, at most 2 simulations" in table
+    assert sweeps.main(["pi-step-full", str(run), str(tmp_path / "out"), "--corners", "tt,ss_cold",
+                        "--rounds", "8"]) == 1
+
+
+def test_pi_step_rc_puts_both_extractions_side_by_side(tmp_path):
+    run = tmp_path / "run"
+    write_pi_step(run, "c", ["ss_cold"], {**PI_STEP_FIGURES, "rounds_per_pattern": 8})
+    write_pi_step(run, "rc", ["ss_cold"], {**PI_STEP_FIGURES, "rounds_per_pattern": 8, "min_pulse_ps": 390.2})
+    (run / "revision").write_text("abc1234\n")
+    (run / "jobs").write_text("1\n")
+    (run / "time.txt").write_text("c 120 118 2\nrc 900 880 10\n")
+    code = sweeps.main(["pi-step-rc", str(run), str(tmp_path / "out"), "--corners", "ss_cold", "--rounds", "8"])
+    table = (tmp_path / "out" / "pi_step_rc.md").read_text()
+    print(table)
+    assert code == 1
+    assert "| capacitance only ss_cold | with wire resistance ss_cold |" in table
+    assert "| Narrowest clock pulse, ps (at least 400) | 408.9 | **390.2, missed** |" in table
+    (run / "rc.log").unlink()
+    assert sweeps.main(["pi-step-rc", str(run), str(tmp_path / "out"), "--corners", "ss_cold",
+                        "--rounds", "8"]) == 2
