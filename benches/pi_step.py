@@ -54,9 +54,12 @@ DIVIDE_RATIO = 4
 # each boundary alone sees 62.5 ps and the two patterns together every
 # 31.25 ps, in as many rounds as the single pattern took before. make
 # pi-step-full sets PI_STEP_ROUNDS=16 and runs every boundary at 31.25 ps.
-# With one pattern, 16 rounds read the narrowest pulse 1.2 ps wider than 32
-# at tt (418.8 against 417.6 ps) and the same at ss_cold (411.3 ps), with
-# 0 slips.
+# Against that run (commit dd9ebdd) the 8 rounds read the narrowest pulse
+# within 0.1 ps at tt and ss_cold (418.5 and 408.9 ps, at boundary 0) and
+# each boundary's own figure at most 1.3 ps wider (boundary 16 at ss_cold),
+# with 0 slips. The second simulation costs about 5 CPU s a corner more than
+# one pattern over 16 rounds, for its operating point and its 9 ns of start
+# and tail.
 ROUNDS = 8
 ROUNDS_VARIABLE = "PI_STEP_ROUNDS"
 HALF_CYCLE_PS = PERIOD_PS / 2

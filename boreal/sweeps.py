@@ -57,7 +57,7 @@ PI_STEP_FIGURES = [
       for boundary in PI_STEP_BOUNDARIES],
     ("boundaries_crossed", "Boundaries crossed", ("min", 4)),
     ("rounds_per_pattern", "Rounds of each pattern", None),
-    ("instants_per_boundary", "Update phases at each boundary", None),
+    ("instants_per_boundary", "Phases of each update against one clock", None),
     ("cpu_s", "CPU seconds of the bench", None),
 ]
 
@@ -345,8 +345,8 @@ def where(row):
 
 def time_line(times, jobs=3):
     wall, cpu = times
-    return (f"The target took {cpu:.0f} CPU seconds and {wall:.0f} seconds of wall time, "
-            f"at most {jobs} simulations at once.")
+    at_once = "one simulation at a time" if jobs == 1 else f"at most {jobs} simulations at once"
+    return f"The target took {cpu:.0f} CPU seconds and {wall:.0f} seconds of wall time, {at_once}."
 
 
 def read_jobs(path, default=3):

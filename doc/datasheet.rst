@@ -514,7 +514,7 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
 Interpolator and clock path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of ±1 and ±2 landing at 16 instants of each half cycle, with the divider), transistors. pi_step steps both interpolators at each update, the edge code 8 ahead of the data code, so in one run the data code crosses the Q sign change at the wrap and the edge code the I sign change at code 8, in steps of 1 and 2 both ways. Each round takes the data code through 31, 0, 31, 1, 31, 30, 0 and 30 and back to 31 in 12 updates 1.5 ns apart, and 16 rounds, each 31.25 ps later in the cycle, land every update at 16 instants of half a cycle against clk_d and at the other 16 against clk_db, its complement. The bench reads the narrowest high and low pulse on clk_d, clk_db, clk_e and clk_eb, and the divider slips on clk_d. The narrowest pulse is read with pi_step's 10 ps step limit in both runs. The last row belongs to the interpolator's own configuration, ``signoff run signoff/pi.toml``, in the same run. It judges the drawn cell, requires zero DRC errors and an LVS match, and has no schematic figure. Its bench, pi_cell, drives the cell from the lane's four clock buffers, each also loaded by the second interpolator held 8 codes ahead as in the lane, and reads each step at the cell's own output.
+Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of ±1 and ±2 across every quadrant boundary, with the divider), transistors. pi_step steps both interpolators at each update, the edge code 8 ahead of the data code, in two round patterns. In the first the data code crosses the Q sign change at the wrap and the edge code the I sign change at code 8. The second is the first half a cycle on, so the data code crosses 16 and the edge code 24. Each crossing is made in steps of 1 and 2 both ways. A round of the first pattern takes the data code through 31, 0, 31, 1, 31, 30, 0 and 30 and back to 31 in 12 updates 1.5 ns apart, and the second through 15, 16, 15, 17, 15, 14, 16 and 14. In ``signoff run`` each pattern runs 8 rounds in its own simulation, each round 62.5 ps later in the cycle than the last and the second pattern's 31.25 ps after the first's, so every boundary sees each update at 16 instants of the cycle on its clock pair and the two patterns together at 32. ``make pi-step-full`` runs 16 rounds of each at tt and ss_cold (*Sweeps*). The bench reads the narrowest high and low pulse on clk_d, clk_db, clk_e and clk_eb and the divider slips on clk_d, and prints the narrowest pulse at each boundary on the clock pair of the interpolator that crosses it. The narrowest pulse is read with pi_step's 10 ps step limit in both runs. The last row belongs to the interpolator's own configuration, ``signoff run signoff/pi.toml``, in the same run. It judges the drawn cell, requires zero DRC errors and an LVS match, and has no schematic figure. Its bench, pi_cell, drives the cell from the lane's four clock buffers, each also loaded by the second interpolator held 8 codes ahead as in the lane, and reads each step at the cell's own output.
 
 .. list-table::
    :header-rows: 1

@@ -129,6 +129,9 @@ Load after the step back left out of the timing run
 Edge interpolator held while the code stepped
    With the extracted interpolator, pi_step stepped the data interpolator with the edge interpolator held still and read only clk_d and clk_db, and it found the narrowest pulse at 436.9 ps at tt and 438.5 ps at ss_cold. The logic updates both control sets at the same word clock edge, and the two interpolators share the clock buffers and the bias line. With both stepping and clk_e and clk_eb read as well, the narrowest pulse is 417.6 ps at tt and 411.3 ps at ss_cold, on clk_d after the data code goes from 0 to 30 while the edge code goes from 8 to 6. The same deck with the edge controls held reads 434.6 and 430.6 ps. The bench now steps both, and the row is still met.
 
+Quadrant boundaries at 16 and 24 never crossed
+   pi_step's one round pattern took the data code across the wrap and the edge code across 8, so the sign changes at 16 and 24, where each pair's sign turns back, were never stepped across. The bench now adds the same round half a cycle on, in which the data code crosses 16 and the edge code 24. Each pattern runs 8 rounds in its own simulation, interleaved in phase, so the bench applies as many updates as before. At commit dd9ebdd the narrowest pulse at boundaries 16 and 24 reads 420.3 and 421.6 ps at tt and 425.7 and 416.5 ps at ss_cold, against 418.5 and 408.9 ps at boundary 0 (pi_step, extracted interpolator), so the row's figure still comes from the wrap.
+
 Model and logic
 ---------------
 
@@ -316,6 +319,9 @@ Longer step limits against the CPU budget
 
 Device bypass and a tighter truncation tolerance
    Trial runs of the first 40 ns of pi_step at tt, outside the bench. ngspice's ``bypass=1`` took a fifth less CPU, but moved the divider's clk250 edges by up to 31 ps against the run without it, so it is not used. ``trtol=1`` with a step limit of 20 or 50 ps took as much CPU as 10 ps and moved the clock edges by up to 3.6 and 13.4 ps against a run at 5 ps, where 10 ps moved them by 0.7 ps. ``trtol=2`` with 30 ps took 30 % less CPU but moved them by up to 9.2 ps.
+
+Both round patterns of pi_step in one simulation
+   To share one operating point and one start and tail, both round patterns were run as two copies of the clock path in one deck at tt. It took 150 CPU s against 118 s for two simulations of one pattern each, because the two copies' control edges, 31.25 ps apart, shorten each other's time steps. The bench runs each pattern on its own.
 
 
 Lane eye and latency
