@@ -963,7 +963,7 @@ Not met or not built
 
 The sign-off's pending list holds every item below at this commit. Its stretch rows gate nothing, and the other items keep the lane from a release. The figures are those of the run at commit 5bab030 unless another run is named.
 
-- Every extracted figure takes the layout's wiring capacitance only. With wire resistance extracted too, in runs outside CI, the interpolator alone steps 34.5 to 48.2 ps (limit 50), but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against the limit of 400 (404.2 ps with capacitance only on the same rounds). Those runs were made before the DC-coupled c2mos, with the edge interpolator held. With capacitance only and both interpolators stepping, the run at commit 285830d reads 409.3 ps at ss_cold. The pulse row therefore holds only without resistance until the wire-resistance runs are repeated.
+- Every extracted figure takes the layout's wiring capacitance only. On the same pi_step rounds at ss_cold, run outside CI with the interpolator extracted with wire resistance too, the narrowest clock pulse reads 391.6 ps against the limit of 400, where capacitance only reads 408.9 ps (``make pi-step-rc`` at commit dd9ebdd). The other corners were not run with resistance. In runs made before the DC-coupled c2mos the interpolator alone stepped 34.5 to 48.2 ps with resistance (limit 50). The pulse row therefore holds only without wire resistance.
 - The sign-off run fits the 100 CPU minutes and the 100 minutes of wall time that a CI machine of 2 cores allows, with little to spare. The run at commit 5bab030 took 97.3 CPU minutes and 97.1 minutes of wall time under ``taskset -c 0,1``, one simulation at a time, and CPU time varies by up to a third between runs of the same decks on this machine. ci_cpu is no longer in the pending list.
 - The termination reads 42.1 Ω at ff_cold, 59.0 Ω at ss_hot and 55.4 Ω at ss_cold against the stretch range of 45 to 55 Ω. Only a trim of the poly legs can hold it over the resistor corners, and no trim is built.
 - The spread-spectrum estimate (stretch) runs 600 words around one turn of the triangular spread, starting in track with the integral preloaded. It is not a whole 30 µs period from lock, and it reads the floor that the estimate prints.

@@ -152,3 +152,8 @@ A design review of the landed lane read every cell, bench and model module, made
      - At -5000 ppm (the bottom of the 0.5 % down-spread) locked asserts at about 1.2 µs and the loop then slips until about 3.4 µs while the integral builds, but the spread-spectrum estimate started in track with the integral preloaded and never saw it. *Receiver logic* said in two places that clk125 trails clk250 and in a third that it leads, and the eye plots' titles said PRBS7 whatever the pattern.
      - The spread-spectrum estimate runs from reset through a whole spread period after locked, and the model bench prints the slips after locked in that run and at a constant -5000 ppm. *Receiver logic* says that clk125 leads clk250 at the ports, as the divider's timing run reads (-14.65 ps at tt). The eye plot's title names the pattern read from the bits sent. Gains that settle the integral before locked (KI 6, LOCK_WORDS 384) are pending, because the routed logic missed setup with them (*Design failures*, Loop gains).
      - The model bench prints ``ssc_slip_ui_after_lock``, ``ppm_slip_ui_after_lock``, ``ppm_last_slip_after_lock_us`` and ``ppm_integral_settle_us`` at every corner, and ``tests/test_jtol.py`` counts slips on a known offset. ``ssc_tracking`` stands in ``signoff/pending`` with its figure. ``tests/test_lane_eye.py`` checks the pattern names.
+   * - R3-6
+     - medium
+     - pi_step stepped the data code across the wrap and the edge code across 8 only, so the sign changes at 16 and 24 were never stepped across. The pending row on wire resistance set a narrowest pulse over three rounds with resistance (383.6 ps, edge interpolator held, before the DC-coupled c2mos) against a figure with capacitance only from the whole run (409.3 ps), which were not the same rounds.
+     - The bench runs a second round pattern half a cycle on, so the data code crosses 16 and the edge code 24, both interpolators stepping by ±1 and ±2 both ways across every boundary. Each pattern runs 8 rounds in its own simulation with their phases interleaved, so every boundary sees each update at 16 instants of the cycle and the two together at 32, in as many updates as before. ``make pi-step-full`` runs 16 rounds of each at tt and ss_cold, and ``make pi-step-rc`` runs the bench's own rounds at ss_cold with capacitance only and with wire resistance. The pending row compares those two.
+     - Unit tests in ``tests/test_pi_step.py`` (each boundary crossed both ways by 1 and 2, a pattern set missing a boundary, a direction or a step size fails, interleaved update times, the narrowest pulse per boundary in both orders) and ``tests/test_sweeps.py``. At commit dd9ebdd pi_step reads 418.5 ps at tt and 408.9 ps at ss_cold (at least 400) with 0 slips, and boundaries 16 and 24 read 420.3 and 421.6 ps at tt and 425.7 and 416.5 ps at ss_cold. The 16-round record reads 418.5 and 408.8 ps. With wire resistance the same rounds at ss_cold read 391.6 ps, and ``pi_wire_resistance`` stays pending.

@@ -280,7 +280,7 @@ The drawn interpolator alone steps too far at ff_cold
    In ``signoff run signoff/pi.toml`` the extracted interpolator, driven by one clock buffer on each input, stepped 52.7 ps at ff_cold against the limit of 50, in the middle of each quadrant. In the lane each buffer drives both interpolators, so their edges are slower, and the same cell steps at most 43.3 ps. Three changes to the product were tried first. A larger output capacitor in the clock buffer slows the edge for one load: 10 µm square in place of 8.5 gave 35.8, 45.1, 39.5 and 45.4 ps at tt, ss_hot, ss_cold and ff_cold, but in the lane the slower edges narrowed the clock pulse after a code step at ss_cold to 378.7 ps (pi_step, limit 400). 11.5 µm gave 38.8 ps at ff_cold but 47.6 at ss_hot. With 10 µm and the c2mos feedback resistors halved the narrowest pulse was 392.9 ps over the three worst rounds, still short. The cause was the bench: no clock buffer of the lane drives one interpolator alone. The cell bench now hangs the second interpolator, held 8 codes ahead as in the lane, on the same four buffers, and the cell steps 39.5 ps at tt and 40.5 ps at ff_cold (``signoff sim signoff/pi.toml pi_cell --corner ff_cold,tt``). The buffer keeps 8.5 µm.
 
 Wire resistance narrows the clock pulse
-   The lane and both configurations take the extraction's wiring capacitance only. Extracted with wire resistance too, the interpolator alone steps 48.2 ps at ff_cold, within its limit, but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against 404.2 ps with capacitance only (limit 400). The extraction with resistance costs about 8 times the CPU of the cell. The lane stays on capacitance only, and the pending list carries the finding until the c2mos follows a code step faster.
+   The lane and both configurations take the extraction's wiring capacitance only. Extracted with wire resistance too, the interpolator alone steps 48.2 ps at ff_cold, within its limit, but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against 404.2 ps with capacitance only (limit 400). The extraction with resistance costs about 8 times the CPU of the cell. The lane stays on capacitance only, and the pending list carries the finding until the c2mos follows a code step faster. Those runs predate the DC-coupled c2mos and held the edge interpolator still. On the present bench, with both interpolators stepping across every quadrant boundary, the same rounds at ss_cold read 391.6 ps with wire resistance against 408.9 ps with capacitance only (``make pi-step-rc`` at commit dd9ebdd), on clk_d as the data code steps from 30 to 31.
 
 Crossed corners
 ---------------

@@ -138,7 +138,7 @@ The bathtub and training plots, and the logic testbench's plant in `tests/cases/
 
 ### Sweeps outside CI
 
-Four longer sweeps run outside CI as make targets, and each keeps its table, its CSV and the commit that made it in `doc/sweeps/`, failures included. None of them was run again for the run under Results, and each is given at its own commit. The grid was made at commit c7268dc, before the present channel ladder and loop latency, which none of its figures depends on, and before the clock-path sweep carried the edge interpolator's c2mos and samplers, which its INL column may depend on. The jitter-tolerance and long-lane sweeps were made at commit cc2b5da, before the DC-coupled c2mos and the lane's present step limit. The jitter-tolerance sweep no longer matches the present model: it predates the search over four seeds and both edge offset signs at 4/512 UIpp, the edge clock path in the sweep, the clock jitter by stage and the aperture window in the budget. The convergence record was made before the clock-path sweep carried the edge clock path, so it does not cover the sweep's clk_e and clk_eb readings. Each target's collector (`boreal/sweeps.py`) reads the `name = value` lines of every run that `signoff sim` starts, records a condition that gave no value as failed with its reason, and fails the target after writing the results if any condition failed or missed a limit.
+Six longer sweeps run outside CI as make targets, and each keeps its table, its CSV and the commit that made it in `doc/sweeps/`, failures included. None of them was run again for the run under Results, and each is given at its own commit. The grid was made at commit c7268dc, before the present channel ladder and loop latency, which none of its figures depends on, and before the clock-path sweep carried the edge interpolator's c2mos and samplers, which its INL column may depend on. The jitter-tolerance and long-lane sweeps were made at commit cc2b5da, before the DC-coupled c2mos and the lane's present step limit. The jitter-tolerance sweep no longer matches the present model: it predates the search over four seeds and both edge offset signs at 4/512 UIpp, the edge clock path in the sweep, the clock jitter by stage and the aperture window in the budget. The convergence record was made before the clock-path sweep carried the edge clock path, so it does not cover the sweep's clk_e and clk_eb readings, and before pi_step crossed the boundaries at 16 and 24. The two pi_step records were made at commit dd9ebdd. Each target's collector (`boreal/sweeps.py`) reads the `name = value` lines of every run that `signoff sim` starts, records a condition that gave no value as failed with its reason, and fails the target after writing the results if any condition failed or missed a limit.
 
 | Target | Conditions | Made from | Result |
 |---|---|---|---|
@@ -146,6 +146,8 @@ Four longer sweeps run outside CI as make targets, and each keeps its table, its
 | `make jtol` | The four corners, SJ at 0.1, 0.2, 0.5, 1, 2, 5, 10 and 20 MHz | Model, on the block runs of the same run, at commit cc2b5da (present ladder, loop latency 4), one noise seed, edge samplers at zero offset, 7 bisection steps of 1/32 UIpp | 1.594 UIpp at 1 MHz at every corner (at least 1), 0.41 to 0.53 UIpp at 10 MHz. At 0.1 and 0.2 MHz every amplitude of the search passed, so the tolerance is at least 3.97 UIpp there. These figures predate the present search and no longer match the model. |
 | `make lane-long` | tt, 1016 PRBS7 bits sent and 1000 checked, at commit cc2b5da (present ladder, loop latency 4) | Transistors, the interpolator extracted | No bit error in 1000 bits and no edge error in 497 edge samples, eye height 464.8 mVppd (at least 120) and width 458.2 ps, 0.92 CPU seconds a bit. |
 | `make converge` | tt and ss_cold, each of lane, pi, pi_cell, pi_step, demux and five sampler_offset mismatch samples run as set and again at half its step limit with a tenth of each tolerance (`solver_check=1`), on commit f17b4d2 with the step limits of the present commit (lane 18 ps, clock-path decks 11 ps, pi_step 12 ps), before the sweep carried the edge clock path | Transistors, the interpolator extracted | Every one of the 178 figures stayed within its tolerance: the eye height within 4.8 mV (tolerance 5), the eye width within 0.9 ps, the data instant within 2.5 ps (tolerance 3), the interpolator's code delays within 0.74 ps, pi_step's narrowest pulse within 0.7 ps and each sampler offset within 0.36 mV. The figures are in the sweep record *Convergence of the solver settings*. |
+| `make pi-step-full` | tt and ss_cold, pi_step with 16 rounds of each round pattern (`PI_STEP_ROUNDS=16`), so every quadrant boundary sees each update at 32 instants of the cycle, at commit dd9ebdd | Transistors, the interpolator extracted (wiring capacitance) | Narrowest clock pulse 418.5 ps at tt and 408.8 ps at ss_cold (at least 400), at boundary 0, and no divider slip. The narrowest pulse at 8, 16 and 24 is 419.2 to 428.1 ps. CI's 8 rounds read within 0.1 ps of the overall figure and at most 1.3 ps wider at any boundary. |
+| `make pi-step-rc` | ss_cold, pi_step's own 8 rounds of each pattern, once with the interpolator's wiring capacitance and once with wire resistance too (`signoff/wire_rc/wire_rc.toml`), at commit dd9ebdd | Transistors, the interpolator extracted both ways | Narrowest clock pulse 408.9 ps with capacitance only and **391.6 ps with wire resistance** (at least 400), no divider slip in either. The target fails on that figure, which stands in the pending list. |
 
 The sampler figure is the clock-to-q delay of the StrongARM and its SR latch with 5 mV of differential input applied well before the clock edge (`vsmall` in the sampler timing testbench, off in CI). Its worst case is 391.6 ps at ss, 1.71 V and -40 °C, where the testbench's demux retimes the bit on the opposite clock phase 500 ps after the sampling edge. `make jtol` now runs the 1 MHz row's search over four seeds and both offset signs at every frequency, and below 1 MHz the loop runs long enough to see as many SJ periods as at 1 MHz.
 
@@ -154,6 +156,8 @@ The sampler figure is the clock-to-q delay of the StrongARM and its SR latch wit
 | `make grid` | 7374 | 2620 |
 | `make jtol` | 846 | 439 |
 | `make lane-long` | 1130 | 1130 |
+| `make pi-step-full` | 461 | 462, one simulation at a time |
+| `make pi-step-rc` | 761 | 763, one simulation at a time |
 
 The CPU and wall time of `make converge` are given in its own record, *Convergence of the solver settings*.
 
@@ -185,7 +189,7 @@ With `--release` no failed item may stand open. No item of either configuration 
 
 | Row | Kind | Best figure or reason |
 |---|---|---|
-| pi_wire_resistance | binding (pi_min_pulse with wire resistance) | the lane takes the extraction's capacitance only. With wire resistance too, the narrowest clock pulse over pi_step's three worst rounds at ss_cold is 383.6 ps against 400, in runs made before the DC-coupled c2mos, with the edge interpolator held. With capacitance only and both interpolators stepping, this run reads 409.3 ps at ss_cold |
+| pi_wire_resistance | binding (pi_min_pulse with wire resistance) | the lane takes the extraction's capacitance only. On the same pi_step rounds at ss_cold, the narrowest clock pulse reads 391.6 ps with wire resistance against 408.9 ps with capacitance only (limit 400), in `make pi-step-rc` at commit dd9ebdd. The other corners were not run with resistance |
 | termination_trim | stretch | 42.1 to 59.0 ohm against 45 to 55, no trim built |
 | ssc_tracking | stretch | the estimate covers one turn of the spread from track, not a whole period from lock |
 | lock_time | stretch | the model's worst of 32 start phases, the RTL's own lock run from 8 only |
@@ -233,6 +237,8 @@ You need ngspice (45), the SKY130 kit under `$PDK_ROOT`, `signoff`, GNU make, Ic
 | `make jtol` | Runs the model bench at the four corners with the jitter tolerance at eight SJ frequencies from 100 kHz to 20 MHz, and writes `doc/sweeps/jtol.csv`, `jtol.md` and `jtol.png`. |
 | `make lane-long` | Runs the transistor lane at tt with 1016 PRBS7 bits sent and 1000 checked, and writes `doc/sweeps/lane_long.csv` and `lane_long.md`. |
 | `make converge` | Draws the interpolator and runs lane, pi, pi_cell, pi_step and demux at tt and ss_cold, then five sampler_offset mismatch samples, each as set and again with `solver_check=1` (half the step limit and a tenth of each tolerance that the deck sets), and writes `doc/sweeps/converge.csv` and `converge.md`. It is not part of CI. |
+| `make pi-step-full` | Runs pi_step at tt and ss_cold with 16 rounds of each round pattern, and writes `doc/sweeps/pi_step_full.csv` and `pi_step_full.md`. |
+| `make pi-step-rc` | Runs pi_step at ss_cold with the interpolator extracted with capacitance only and with wire resistance too, and writes `doc/sweeps/pi_step_rc.csv` and `pi_step_rc.md`. |
 | `make layout` | Draws the interpolator with Magic from `layout/pi.tcl` into `build/layout/pi.gds` and prints Magic's DRC count. |
 | `make layout-plot` | Draws the interpolator and redraws `doc/img/pi_layout.png` with KLayout's Python module (`$PYTHON_EXE`). |
 
