@@ -57,9 +57,9 @@ DIVIDE_RATIO = 4
 # Against that run (commit dd9ebdd) the 8 rounds read the narrowest pulse
 # within 0.1 ps at tt and ss_cold (418.5 and 408.9 ps, at boundary 0) and
 # each boundary's own figure at most 1.3 ps wider (boundary 16 at ss_cold),
-# with 0 slips. The second simulation costs about 5 CPU s a corner more than
-# one pattern over 16 rounds, for its operating point and its 9 ns of start
-# and tail.
+# with 0 slips. The second simulation adds an operating point and 9 ns of
+# start and tail, about 5 CPU s a corner, which the four corners did not
+# show against one pattern over 16 rounds (451 against 450 CPU s).
 ROUNDS = 8
 ROUNDS_VARIABLE = "PI_STEP_ROUNDS"
 HALF_CYCLE_PS = PERIOD_PS / 2

@@ -156,4 +156,4 @@ A design review of the landed lane read every cell, bench and model module, made
      - medium
      - pi_step stepped the data code across the wrap and the edge code across 8 only, so the sign changes at 16 and 24 were never stepped across. The pending row on wire resistance set a narrowest pulse over three rounds with resistance (383.6 ps, edge interpolator held, before the DC-coupled c2mos) against a figure with capacitance only from the whole run (409.3 ps), which were not the same rounds.
      - The bench runs a second round pattern half a cycle on, so the data code crosses 16 and the edge code 24, both interpolators stepping by ±1 and ±2 both ways across every boundary. Each pattern runs 8 rounds in its own simulation with their phases interleaved, so every boundary sees each update at 16 instants of the cycle and the two together at 32, in as many updates as before. ``make pi-step-full`` runs 16 rounds of each at tt and ss_cold, and ``make pi-step-rc`` runs the bench's own rounds at ss_cold with capacitance only and with wire resistance. The pending row compares those two.
-     - Unit tests in ``tests/test_pi_step.py`` (each boundary crossed both ways by 1 and 2, a pattern set missing a boundary, a direction or a step size fails, interleaved update times, the narrowest pulse per boundary in both orders) and ``tests/test_sweeps.py``. At commit dd9ebdd pi_step reads 418.5 ps at tt and 408.9 ps at ss_cold (at least 400) with 0 slips, and boundaries 16 and 24 read 420.3 and 421.6 ps at tt and 425.7 and 416.5 ps at ss_cold. The 16-round record reads 418.5 and 408.8 ps. With wire resistance the same rounds at ss_cold read 391.6 ps, and ``pi_wire_resistance`` stays pending.
+     - Unit tests in ``tests/test_pi_step.py`` (each boundary crossed both ways by 1 and 2, a pattern set missing a boundary, a direction or a step size fails, interleaved update times, the narrowest pulse per boundary in both orders) and ``tests/test_sweeps.py``. At commit dd9ebdd pi_step reads 418.5 ps at tt and 408.9 ps at ss_cold (at least 400) with 0 slips, and boundaries 16 and 24 read 420.3 and 421.6 ps at tt and 425.7 and 416.5 ps at ss_cold. At ss_hot boundary 24 sets the figure at 411.8 ps, where the earlier bench read 415.6 ps, and ff_cold reads 432.8 ps. Over the four corners the bench took 451 CPU s against 450 s before. The 16-round record reads 418.5 and 408.8 ps. With wire resistance the same rounds at ss_cold read 391.6 ps, and ``pi_wire_resistance`` stays pending.

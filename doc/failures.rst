@@ -130,7 +130,7 @@ Edge interpolator held while the code stepped
    With the extracted interpolator, pi_step stepped the data interpolator with the edge interpolator held still and read only clk_d and clk_db, and it found the narrowest pulse at 436.9 ps at tt and 438.5 ps at ss_cold. The logic updates both control sets at the same word clock edge, and the two interpolators share the clock buffers and the bias line. With both stepping and clk_e and clk_eb read as well, the narrowest pulse is 417.6 ps at tt and 411.3 ps at ss_cold, on clk_d after the data code goes from 0 to 30 while the edge code goes from 8 to 6. The same deck with the edge controls held reads 434.6 and 430.6 ps. The bench now steps both, and the row is still met.
 
 Quadrant boundaries at 16 and 24 never crossed
-   pi_step's one round pattern took the data code across the wrap and the edge code across 8, so the sign changes at 16 and 24, where each pair's sign turns back, were never stepped across. The bench now adds the same round half a cycle on, in which the data code crosses 16 and the edge code 24. Each pattern runs 8 rounds in its own simulation, interleaved in phase, so the bench applies as many updates as before. At commit dd9ebdd the narrowest pulse at boundaries 16 and 24 reads 420.3 and 421.6 ps at tt and 425.7 and 416.5 ps at ss_cold, against 418.5 and 408.9 ps at boundary 0 (pi_step, extracted interpolator), so the row's figure still comes from the wrap.
+   pi_step's one round pattern took the data code across the wrap and the edge code across 8, so the sign changes at 16 and 24, where each pair's sign turns back, were never stepped across. The bench now adds the same round half a cycle on, in which the data code crosses 16 and the edge code 24. Each pattern runs 8 rounds in its own simulation, interleaved in phase, so the bench applies as many updates as before. At commit dd9ebdd the narrowest pulse at boundaries 16 and 24 reads 420.3 and 421.6 ps at tt and 425.7 and 416.5 ps at ss_cold, against 418.5 and 408.9 ps at boundary 0 (pi_step, extracted interpolator). At ss_hot the figure moves to boundary 24, on clk_e as the edge code goes from 24 to 22, and reads 411.8 ps against 415.6 ps before. The row is still met at every corner (432.8 ps at ff_cold).
 
 Model and logic
 ---------------
