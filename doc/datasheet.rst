@@ -514,7 +514,7 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
 Interpolator and clock path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of ±1 and ±2 landing at 16 instants of each half cycle, with the divider), transistors. pi_step steps both interpolators at each update, the edge code 8 ahead of the data code, so in one run the data code crosses the Q sign change at the wrap and the edge code the I sign change at code 8, in steps of 1 and 2 both ways. Each round takes the data code through 31, 0, 31, 1, 31, 30, 0 and 30 and back to 31 in 12 updates 1.5 ns apart, and 16 rounds, each 31.25 ps later in the cycle, land every update at 16 instants of half a cycle against clk_d and at the other 16 against clk_db, its complement. The bench reads the narrowest high and low pulse on clk_d, clk_db, clk_e and clk_eb, and the divider slips on clk_d. The narrowest pulse is read with pi_step's 10 ps step limit in both runs. The last row belongs to the interpolator's own configuration, ``signoff run signoff/pi.toml``, in the same run. It judges the drawn cell, requires zero DRC errors and an LVS match, and has no schematic figure. Its bench, pi_cell, drives the cell from the lane's four clock buffers, each also loaded by the second interpolator held 8 codes ahead as in the lane, and reads each step at the cell's own output.
+Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of ±1 and ±2 across every quadrant boundary, with the divider), transistors. pi_step steps both interpolators at each update, the edge code 8 ahead of the data code, in two round patterns. In the first the data code crosses the Q sign change at the wrap and the edge code the I sign change at code 8. The second is the first half a cycle on, so the data code crosses 16 and the edge code 24. Each crossing is made in steps of 1 and 2 both ways. A round of the first pattern takes the data code through 31, 0, 31, 1, 31, 30, 0 and 30 and back to 31 in 12 updates 1.5 ns apart, and the second through 15, 16, 15, 17, 15, 14, 16 and 14. In ``signoff run`` each pattern runs 8 rounds in its own simulation, each round 62.5 ps later in the cycle than the last and the second pattern's 31.25 ps after the first's, so every boundary sees each update at 16 instants of the cycle on its clock pair and the two patterns together at 32. ``make pi-step-full`` runs 16 rounds of each at tt and ss_cold (*Sweeps*). The bench reads the narrowest high and low pulse on clk_d, clk_db, clk_e and clk_eb and the divider slips on clk_d, and prints the narrowest pulse at each boundary on the clock pair of the interpolator that crosses it. The narrowest pulse is read with pi_step's 10 ps step limit in both runs. The last row belongs to the interpolator's own configuration, ``signoff run signoff/pi.toml``, in the same run. It judges the drawn cell, requires zero DRC errors and an LVS match, and has no schematic figure. Its bench, pi_cell, drives the cell from the lane's four clock buffers, each also loaded by the second interpolator held 8 codes ahead as in the lane, and reads each step at the cell's own output.
 
 .. list-table::
    :header-rows: 1
@@ -963,7 +963,7 @@ Not met or not built
 
 The sign-off's pending list holds every item below at this commit. Its stretch rows gate nothing, and the other items keep the lane from a release. The figures are those of the run at commit 5bab030 unless another run is named.
 
-- Every extracted figure takes the layout's wiring capacitance only. With wire resistance extracted too, in runs outside CI, the interpolator alone steps 34.5 to 48.2 ps (limit 50), but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against the limit of 400 (404.2 ps with capacitance only on the same rounds). Those runs were made before the DC-coupled c2mos, with the edge interpolator held. With capacitance only and both interpolators stepping, the run at commit 285830d reads 409.3 ps at ss_cold. The pulse row therefore holds only without resistance until the wire-resistance runs are repeated.
+- Every extracted figure takes the layout's wiring capacitance only. On the same pi_step rounds at ss_cold, run outside CI with the interpolator extracted with wire resistance too, the narrowest clock pulse reads 391.6 ps against the limit of 400, where capacitance only reads 408.9 ps (``make pi-step-rc`` at commit dd9ebdd). The other corners were not run with resistance. In runs made before the DC-coupled c2mos the interpolator alone stepped 34.5 to 48.2 ps with resistance (limit 50). The pulse row therefore holds only without wire resistance.
 - The sign-off run fits the 100 CPU minutes and the 100 minutes of wall time that a CI machine of 2 cores allows, with little to spare. The run at commit 5bab030 took 97.3 CPU minutes and 97.1 minutes of wall time under ``taskset -c 0,1``, one simulation at a time, and CPU time varies by up to a third between runs of the same decks on this machine. ci_cpu is no longer in the pending list.
 - The termination reads 42.1 Ω at ff_cold, 59.0 Ω at ss_hot and 55.4 Ω at ss_cold against the stretch range of 45 to 55 Ω. Only a trim of the poly legs can hold it over the resistor corners, and no trim is built.
 - The spread-spectrum estimate (stretch) runs 600 words around one turn of the triangular spread, starting in track with the integral preloaded. It is not a whole 30 µs period from lock, and it reads the floor that the estimate prints.

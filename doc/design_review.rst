@@ -157,3 +157,8 @@ A design review of the landed lane read every cell, bench and model module, made
      - c2mos, clkbuf, strongarm and sr_latch carried no wire loads, and clkdiv and demux4 only on ck_neg and ck_pos, although the demux's hold rests on its two delay inverters and the divider on a skew of 10 to 30 ps between ck_neg and ck_pos. rx_lane had no wire on the demux and divider clock inputs, while the clock-path decks added 5 fF stand-ins of wire and gate for them, so the code table was measured on about 82 fF of clk_d and the lane ran on about 58 fF.
      - Every internal and output node of every schematic leaf carries a named wire load, its length from the floorplan of *Floorplan and wire loads* at 0.15 fF/µm (the kit's Magic extraction rules for met1 and met2). The clock routes, with a branch to each demux and divider clock input, are in one file that rx_clocks, the lane and every clock-path deck include, and a deck keeps each left-out clock input as one gate (1.6 fF). clk_d now carries 38 fF of wire and seven clock inputs in the lane and in the decks alike. The demux bench prints the hold margin of the retimed bit against the first shift master's closing, and the skews of ck_pos on ck_neg in the divider and in the demux.
      - ``tests/test_clockpath.py`` checks that the lane and the decks instantiate the same wire subcircuits, that each deck counts the seven clk_d and two clk_db clock inputs once, and the branch sums. Demux bench, schematics, before (commit 8d33a3f with the new measures) and after (commit 5d5a964): hold margin 78.6 to 104.0 ps at tt, 130.2 to 169.3 ps at ss_cold and 62.4 to 84.1 ps at ff_cold; divider skew 15.5 to 16.7, 26.9 to 29.1 and 19.7 to 19.8 ps; 64 words without error at each. Lane bench at tt, the interpolator extracted: eye height 465.9 to 463.9 mVppd, eye width 463.1 to 463.5 ps, latency 12.05 to 12.09 ns, data instant from the eye's middle -9 to 5 ps, no bit or edge error. The clock-path sweep at tt reads a clk_d slope of 32.6 V/ns against 26.4, dcd -5.8 ps against -10.7, code 0 at 667.3 ps against 662.6, INL 3.43 against 3.45 degrees and the largest step 39.1 against 39.4 ps. pi_step at tt reads a narrowest clock pulse of 418.7 against 418.5 ps. At tt the lane bench took 174.5 CPU s against 167, the pi bench 43.6 against 37.2 and the demux bench 26.4 against 25.9, and the model bench 82.0 against 84.1. ss_hot, and pi_step, pi_cell and the lane at corners other than tt, were not run with the wires.
+   * - R3-6
+     - medium
+     - pi_step stepped the data code across the wrap and the edge code across 8 only, so the sign changes at 16 and 24 were never stepped across. The pending row on wire resistance set a narrowest pulse over three rounds with resistance (383.6 ps, edge interpolator held, before the DC-coupled c2mos) against a figure with capacitance only from the whole run (409.3 ps), which were not the same rounds.
+     - The bench runs a second round pattern half a cycle on, so the data code crosses 16 and the edge code 24, both interpolators stepping by ±1 and ±2 both ways across every boundary. Each pattern runs 8 rounds in its own simulation with their phases interleaved, so every boundary sees each update at 16 instants of the cycle and the two together at 32, in as many updates as before. ``make pi-step-full`` runs 16 rounds of each at tt and ss_cold, and ``make pi-step-rc`` runs the bench's own rounds at ss_cold with capacitance only and with wire resistance. The pending row compares those two.
+     - Unit tests in ``tests/test_pi_step.py`` (each boundary crossed both ways by 1 and 2, a pattern set missing a boundary, a direction or a step size fails, interleaved update times, the narrowest pulse per boundary in both orders) and ``tests/test_sweeps.py``. At commit dd9ebdd pi_step reads 418.5 ps at tt and 408.9 ps at ss_cold (at least 400) with 0 slips, and boundaries 16 and 24 read 420.3 and 421.6 ps at tt and 425.7 and 416.5 ps at ss_cold. At ss_hot boundary 24 sets the figure at 411.8 ps, where the earlier bench read 415.6 ps, and ff_cold reads 432.8 ps. Over the four corners the bench took 451 CPU s against 450 s before. The 16-round record reads 418.5 and 408.8 ps. With wire resistance the same rounds at ss_cold read 391.6 ps, and ``pi_wire_resistance`` stays pending.

@@ -135,6 +135,9 @@ Load after the step back left out of the timing run
 Edge interpolator held while the code stepped
    With the extracted interpolator, pi_step stepped the data interpolator with the edge interpolator held still and read only clk_d and clk_db, and it found the narrowest pulse at 436.9 ps at tt and 438.5 ps at ss_cold. The logic updates both control sets at the same word clock edge, and the two interpolators share the clock buffers and the bias line. With both stepping and clk_e and clk_eb read as well, the narrowest pulse is 417.6 ps at tt and 411.3 ps at ss_cold, on clk_d after the data code goes from 0 to 30 while the edge code goes from 8 to 6. The same deck with the edge controls held reads 434.6 and 430.6 ps. The bench now steps both, and the row is still met.
 
+Quadrant boundaries at 16 and 24 never crossed
+   pi_step's one round pattern took the data code across the wrap and the edge code across 8, so the sign changes at 16 and 24, where each pair's sign turns back, were never stepped across. The bench now adds the same round half a cycle on, in which the data code crosses 16 and the edge code 24. Each pattern runs 8 rounds in its own simulation, interleaved in phase, so the bench applies as many updates as before. At commit dd9ebdd the narrowest pulse at boundaries 16 and 24 reads 420.3 and 421.6 ps at tt and 425.7 and 416.5 ps at ss_cold, against 418.5 and 408.9 ps at boundary 0 (pi_step, extracted interpolator). At ss_hot the figure moves to boundary 24, on clk_e as the edge code goes from 24 to 22, and reads 411.8 ps against 415.6 ps before. The row is still met at every corner (432.8 ps at ff_cold).
+
 Model and logic
 ---------------
 
@@ -283,7 +286,7 @@ The drawn interpolator alone steps too far at ff_cold
    In ``signoff run signoff/pi.toml`` the extracted interpolator, driven by one clock buffer on each input, stepped 52.7 ps at ff_cold against the limit of 50, in the middle of each quadrant. In the lane each buffer drives both interpolators, so their edges are slower, and the same cell steps at most 43.3 ps. Three changes to the product were tried first. A larger output capacitor in the clock buffer slows the edge for one load: 10 µm square in place of 8.5 gave 35.8, 45.1, 39.5 and 45.4 ps at tt, ss_hot, ss_cold and ff_cold, but in the lane the slower edges narrowed the clock pulse after a code step at ss_cold to 378.7 ps (pi_step, limit 400). 11.5 µm gave 38.8 ps at ff_cold but 47.6 at ss_hot. With 10 µm and the c2mos feedback resistors halved the narrowest pulse was 392.9 ps over the three worst rounds, still short. The cause was the bench: no clock buffer of the lane drives one interpolator alone. The cell bench now hangs the second interpolator, held 8 codes ahead as in the lane, on the same four buffers, and the cell steps 39.5 ps at tt and 40.5 ps at ff_cold (``signoff sim signoff/pi.toml pi_cell --corner ff_cold,tt``). The buffer keeps 8.5 µm.
 
 Wire resistance narrows the clock pulse
-   The lane and both configurations take the extraction's wiring capacitance only. Extracted with wire resistance too, the interpolator alone steps 48.2 ps at ff_cold, within its limit, but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against 404.2 ps with capacitance only (limit 400). The extraction with resistance costs about 8 times the CPU of the cell. The lane stays on capacitance only, and the pending list carries the finding until the c2mos follows a code step faster.
+   The lane and both configurations take the extraction's wiring capacitance only. Extracted with wire resistance too, the interpolator alone steps 48.2 ps at ff_cold, within its limit, but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against 404.2 ps with capacitance only (limit 400). The extraction with resistance costs about 8 times the CPU of the cell. The lane stays on capacitance only, and the pending list carries the finding until the c2mos follows a code step faster. Those runs predate the DC-coupled c2mos and held the edge interpolator still. On the present bench, with both interpolators stepping across every quadrant boundary, the same rounds at ss_cold read 391.6 ps with wire resistance against 408.9 ps with capacitance only (``make pi-step-rc`` at commit dd9ebdd), on clk_d as the data code steps from 30 to 31.
 
 Crossed corners
 ---------------
@@ -322,6 +325,9 @@ Longer step limits against the CPU budget
 
 Device bypass and a tighter truncation tolerance
    Trial runs of the first 40 ns of pi_step at tt, outside the bench. ngspice's ``bypass=1`` took a fifth less CPU, but moved the divider's clk250 edges by up to 31 ps against the run without it, so it is not used. ``trtol=1`` with a step limit of 20 or 50 ps took as much CPU as 10 ps and moved the clock edges by up to 3.6 and 13.4 ps against a run at 5 ps, where 10 ps moved them by 0.7 ps. ``trtol=2`` with 30 ps took 30 % less CPU but moved them by up to 9.2 ps.
+
+Both round patterns of pi_step in one simulation
+   To share one operating point and one start and tail, both round patterns were run as two copies of the clock path in one deck at tt. It took 150 CPU s against 118 s for two simulations of one pattern each, because the two copies' control edges, 31.25 ps apart, shorten each other's time steps. The bench runs each pattern on its own.
 
 
 Lane eye and latency
