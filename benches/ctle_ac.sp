@@ -48,6 +48,12 @@ let pair_i_ma = -1000 * (i(vdd1) + i(vdd2))
 let tail_v = min(min(v(x1.sp), v(x1.sn)), min(v(x2.sp), v(x2.sn)))
 print out_cm_v pair_out_cm_v i_stage_ma pair_i_ma tail_v
 
+* report the tails' saturation margins and the bias current
+let ctle1_tail_sat_margin_mv = 1000 * min(v(x1.sp) - @m.x1.xmtp.msky130_fd_pr__nfet_01v8[vdsat], v(x1.sn) - @m.x1.xmtn.msky130_fd_pr__nfet_01v8[vdsat])
+let ctle2_tail_sat_margin_mv = 1000 * min(v(x2.sp) - @m.x2.xmtp.msky130_fd_pr__nfet_01v8[vdsat], v(x2.sn) - @m.x2.xmtn.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_ua = 1e6 * @m.xbias.xmnc.msky130_fd_pr__nfet_01v8[id]
+print ctle1_tail_sat_margin_mv ctle2_tail_sat_margin_mv bias_ua
+
 * read the gains against the pad differential
 ac dec 50 100k 20g
 let stage = db((v(midp) - v(midn)) / (v(padp) - v(padn)))

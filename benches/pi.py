@@ -21,7 +21,7 @@ def main():
     # Step through every code in one run and reduce the phases of both interpolators
     print("# clock path, all 32 codes in one run, the edge code 8 ahead", flush=True)
     try:
-        clocks = clockpath.sweep(header, netlist, work, vdd)
+        clocks = clockpath.sweep(header, netlist, work, vdd, saturation=True)
         delays = clocks["code_delay_s"] * 1e12
         edge_delays = clocks["edge_code_delay_s"] * 1e12
         figures = clockpath.phase_figures(delays)
@@ -54,6 +54,9 @@ def main():
     print(f"edge_delay_code0_ps = {edge_delays[0]:.2f}")
     print(f"edge_dcd_ps = {clocks['edge_dcd_s'] * 1e12:.2f}")
     print(f"edge_spacing_error_ps = {spacing * 1e12:.2f}")
+    for name, margin in clocks["sat_margin_v"].items():
+        print(f"{name}_sat_margin_mv = {margin * 1e3:.1f}")
+        print(f"{name}_step_sat_margin_mv = {clocks['step_sat_margin_v'][name] * 1e3:.1f}")
     print(f"cpu_s = {clocks['cpu_s']:.1f}")
     return 0
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from boreal import solver
+from boreal import headroom, solver
 from boreal.waves import crossings, finite_array, finite_number, read_wrdata, waveform
 
 CODES = 32
@@ -421,8 +421,12 @@ VECTOR_NODES = {"ref": "v(cki_s)", "ckd": "v(clk_d)", "ckdb": "v(clk_db)", "cke"
 
 
 def stepped_deck(title, header, netlist, data_file, entries, stop_ps, names, word_path, tmax_ps=TMAX_PS,
-                 edge=False):
-    """A clock path transient that applies the updates of entries from the first entry's code."""
+                 edge=False, probes=None, before_run=""):
+    """A clock path transient that applies the updates of entries from the first entry's code.
+
+    probes maps more vector names to expressions, and before_run holds
+    control lines for the operating point ahead of the transient.
+    """
     from boreal.pistep import setting
 
     updates = [u for entry in entries for u in entry["updates"]]
@@ -431,7 +435,8 @@ def stepped_deck(title, header, netlist, data_file, entries, stop_ps, names, wor
     controls = "\n".join([
         control_sources("d", setting(first), [d for _, d, _ in updates], times),
         control_sources("e", setting((first + EDGE_OFFSET_CODES) % CODES), [e for _, _, e in updates], times)])
-    vectors = "\n".join(f"let {name} = {VECTOR_NODES[name]}" for name in names)
+    expressions = dict({name: VECTOR_NODES[name] for name in names}, **(probes or {}))
+    vectors = "\n".join(f"let {name} = {expression}" for name, expression in expressions.items())
     return f"""* {title}
 
 {prologue(header, netlist)}
@@ -448,19 +453,21 @@ def stepped_deck(title, header, netlist, data_file, entries, stop_ps, names, wor
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+{before_run}
 run
 {vectors}
-wrdata {data_file} {" ".join(names)}
+wrdata {data_file} {" ".join(expressions)}
 .endc
 .end
 """
 
 
-def sweep_deck(header, netlist, data_file, tmax_ps=TMAX_PS):
+def sweep_deck(header, netlist, data_file, tmax_ps=TMAX_PS, probes=None, before_run=""):
     """One transient that steps both interpolators through all 32 codes, each into its c2mos and samplers."""
     plan = sweep_plan()
     return stepped_deck("Clock path sweep over 32 codes", header, netlist, data_file, plan,
-                        plan[-1]["end_ps"] + GUARD_PS, SWEEP_VECTORS, False, tmax_ps, edge=True)
+                        plan[-1]["end_ps"] + GUARD_PS, SWEEP_VECTORS, False, tmax_ps, edge=True,
+                        probes=probes, before_run=before_run)
 
 
 def timing_deck(header, netlist, data_file, plan=None, tmax_ps=TMAX_PS):
@@ -600,13 +607,38 @@ def simulate_stepped(header, netlist, work, stem, deck_of, names, stop_ps):
     return t, vectors, cpu
 
 
-def sweep(header, netlist, work, vdd):
-    """Simulate the sweep and return the clock path's figures (SI units)."""
+def sweep(header, netlist, work, vdd, saturation=False):
+    """Simulate the sweep and return the clock path's figures (SI units).
+
+    With saturation, the worst Vds - Vdsat of the interpolator mirrors and
+    the c2mos tail and load supply is added, read from the devices that the
+    netlist holds: sat_margin_v over each code's settled window and
+    step_sat_margin_v over the whole run, code steps included.
+    """
     vdd = finite_number(vdd, "vdd")
     plan = sweep_plan()
-    t, vectors, cpu = simulate_stepped(header, netlist, work, "sweep", sweep_deck, SWEEP_VECTORS,
+    if not saturation:
+        t, vectors, cpu = simulate_stepped(header, netlist, work, "sweep", sweep_deck, SWEEP_VECTORS,
+                                           plan[-1]["end_ps"] + GUARD_PS)
+        return dict(sweep_figures(t, vectors, vdd, plan), cpu_s=cpu)
+
+    # Probe every tail and mirror, vdsat at the operating point and Vds over the run
+    if not netlist or not Path(netlist).is_file():
+        raise ValueError(f"netlist file {netlist!r} is missing")
+    entries = headroom.plan(Path(netlist).read_text())
+    probes = {f"hr{k}": entry["vds"] for k, entry in enumerate(entries)}
+
+    def deck(h, n, data):
+        return sweep_deck(h, n, data, probes=probes, before_run=headroom.op_lines(entries))
+
+    t, vectors, cpu = simulate_stepped(header, netlist, work, "sweep", deck, SWEEP_VECTORS + list(probes),
                                        plan[-1]["end_ps"] + GUARD_PS)
-    return dict(sweep_figures(t, vectors, vdd, plan), cpu_s=cpu)
+    vdsat = headroom.read_vdsat((Path(work) / "sweep.log").read_text(), entries)
+    settled = [(entry["start_ps"] * 1e-12, entry["end_ps"] * 1e-12) for entry in plan]
+    stepping = [(plan[0]["start_ps"] * 1e-12, t[-1])]
+    return dict(sweep_figures(t, vectors, vdd, plan), cpu_s=cpu,
+                sat_margin_v=headroom.margins(t, vectors, entries, vdsat, settled),
+                step_sat_margin_v=headroom.margins(t, vectors, entries, vdsat, stepping))
 
 
 def timing(header, netlist, work, vdd):
