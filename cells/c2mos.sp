@@ -9,11 +9,11 @@
 * start-up disturbs the loop. out follows inp, and outb follows inn.
 
 * bias
-* 15 kohm into the diode gives about 45 uA at tt
+* 15 kohm into the diode gives about 42 uA at tt
 XRb vdd bn vss sky130_fd_pr__res_high_po_0p35 l=15
 * L=0.5 so the copies hold their current over the tail's headroom
 XNb bn bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 7 copies, about 310 uA at tt
+* 7 copies, about 295 uA at tt
 XNt tail bn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
 
 * input pair

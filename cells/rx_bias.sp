@@ -27,10 +27,10 @@ xmps x nb_ctle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 * outputs, 100 uA each at tt
 * The loop follows the poly corner, so each output gives about 89 to 92 uA at
 * ss_hot and ss_cold and 113 uA at ff_cold.
-xmpc nb_ctle y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15.2 l=0.5 nf=4 ad=2.204 as=3.306 pd=16.36 ps=24.54 $ 0.95 of mpp, the CTLE diode's lower gate gives it 0.2 V more drop
-xmpp nb_pi y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice mp1
+xmpc nb_ctle y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15.2 l=0.5 nf=4 ad=2.204 as=3.306 pd=16.36 ps=24.54 $ 0.95 of twice mp1, the wide CTLE diode below gives it more drop
+xmpp nb_pi y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15.6 l=0.5 nf=4 ad=2.262 as=3.393 pd=16.76 ps=25.14 $ 0.975 of twice mp1, the short diode below gives it more drop
 xmnc nb_ctle nb_ctle vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ three 4 um fingers, low Vdsat for the CTLE tails
-xmnp nb_pi nb_pi vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias convention
+xmnp nb_pi nb_pi vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=0.5 like the interpolator's unit mirrors
 
 * wire loads
 Cw_x x vss 2f

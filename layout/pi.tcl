@@ -92,7 +92,7 @@ devcell pi_p042 sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 guard 0 botc 0}
 devcell pi_n1 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 guard 0 botc 0}
 devcell pi_p2 sky130_fd_pr__pfet_01v8 {w 2 l 0.15 guard 0 botc 0}
 devcell pi_n4 sky130_fd_pr__nfet_01v8 {w 4 l 0.15 guard 0 botc 0}
-devcell pi_mirror sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 2 guard 0 botc 0}
+devcell pi_mirror sky130_fd_pr__nfet_01v8 {w 5 l 0.5 nf 2 guard 0 botc 0}
 devcell pi_r15 sky130_fd_pr__res_high_po_0p35 {l 15 guard 0}
 devcell pi_r45 sky130_fd_pr__res_high_po_0p35 {l 45 guard 0}
 devcell pi_r5 sky130_fd_pr__res_high_po_5p73 {l 5 guard 0}
@@ -278,9 +278,13 @@ proc unit {k} {
 
     # unit mirror, turned so its gate contacts face the bias rail
     place pi_mirror $xc [expr {$yMir - 0.155}] 180
-    via1 [expr {$xc - 0.645}] $yNbias h
-    via1 [expr {$xc + 0.645}] $yNbias h
+    via1 [expr {$xc - 0.395}] $yNbias h
+    via1 [expr {$xc + 0.395}] $yNbias h
     via1 $xc $yMir
+
+    # jog each drain strip out to the switch column above it
+    rect m1 [expr {$xc - 1.405}] [expr {$yMir + 2.2}] [expr {$xc - 0.675}] [expr {$yMir + 2.5}]
+    rect m1 [expr {$xc + 0.675}] [expr {$yMir + 2.2}] [expr {$xc + 1.405}] [expr {$yMir + 2.5}]
 
     # steering switches right under the tail buses they feed, which keeps the
     # tails short and their capacitance, which slows each handover, small
@@ -321,7 +325,7 @@ for {set j 0} {$j < 9} {incr j} {
 
 # Array rails: vdd, bias, vss, tails, and the capacitor plates' vss strap
 hwire m2 1.9 [expr {$width - 1.9}] $yVdd 0.7
-hwire m2 0.15 [expr {[unitx 8] + 0.645}] $yNbias 0.3
+hwire m2 0.15 [expr {[unitx 8] + 0.395}] $yNbias 0.3
 hwire m2 0.3 [expr {$width - 0.3}] $yMir 0.3
 via1 0.3 $yMir
 via1 [expr {$width - 0.3}] $yMir
