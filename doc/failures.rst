@@ -33,6 +33,18 @@ Bias loop oscillated
 Second operating point of the bias
    Widening the mirror pfets created a stable state that drew about 1.8 mA. A w=1.5 l=1 device in series with the feedback transistor caps its current and removes that state. A search with forced node voltages at each corner found no other.
 
+Tails short of their current and out of saturation at ss_hot
+   The CTLE tails (40 µm over a 4 µm diode) drew 0.94 mA at tt against 1 mA, because they sit at a Vds of 0.44 V while the diode sits at 1.04 V, and at ss_hot the first stage's tails sat 50 mV below Vdsat (ctle_ac at commit 8d33a3f). A tail of 84 µm over an 8 µm diode left the stages 38.5 and 42.6 mV above Vdsat at ss_hot, short of 50 mV (operating-point deck of the schematic cells, not kept). The diode is now 12 µm and each tail 124 µm, 10.3 times the diode, which gives 1.00 mA at tt and 95 mV of margin at ss_hot (ctle_ac at commit f103f75).
+
+Wider bias diode pulled its reference copy up
+   With the 12 µm CTLE diode, nb_ctle sits 0.2 V lower and the reference's pfet copy above it gave 105 µA at tt in place of 100 µA (operating-point deck, not kept). That copy is now 15.2 µm wide against 16 µm. The interpolator's copy got the same trim (15.6 µm) when its diode went to L = 0.5 µm.
+
+Interpolator mirror headroom from outside the cell
+   The unit mirrors' drains settled 37 mV below Vdsat at ss_hot (pi bench, extracted interpolator, commit f436b0a). The clkbuf output cannot give them room, because its high level is the supply and the pair's sources follow the high side. Raising the low level only raises the crossing by half as much, and the 90 mV needed would have halved the clock swing. A weaker nb_pi would have cut the unit current. The mirrors and their bias diode are now drawn at L = 0.5 µm, which keeps the cell's rows and lowers Vdsat from 0.43 to 0.31 V at ss_hot.
+
+Unit mirrors leave saturation during a handover
+   While a unit hands its current from one pair to the other, its drain falls for a moment, and at ss_hot the mirror's Vds dips 29 mV below Vdsat (``pi_mirror_step_sat_margin_mv``, pi bench at commit f103f75, extracted interpolator). The settled margin there is 71 mV. The dip is not repaired and stands in ``signoff/pending``.
+
 Sampler
 -------
 
