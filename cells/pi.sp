@@ -55,7 +55,7 @@ XCn outn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * off and takes 190 ps (10 to 90 %) at ff_cold, so a code step makes no runt.
 * unit 0
 * mirror, W=10 L=0.5 against the W=4 L=0.5 bias diode; the short length
-* keeps Vdsat 75 mV under the drain at ss_hot
+* keeps the drain about 70 mV above Vdsat at ss_hot
 XNm0 u0 nb vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
 * complement of w, minimum size
 XNw0 wn0 w0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

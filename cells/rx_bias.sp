@@ -25,7 +25,7 @@ xcx2 x vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6 $ 0.38 pF
 xmps x nb_ctle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard vt, off once nb_ctle is up
 
 * outputs, 100 uA each at tt
-* The loop follows the poly corner, so each output gives about 89 to 92 uA at
+* The loop follows the poly corner, so each output gives about 90 to 92 uA at
 * ss_hot and ss_cold and 113 uA at ff_cold.
 xmpc nb_ctle y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15.2 l=0.5 nf=4 ad=2.204 as=3.306 pd=16.36 ps=24.54 $ 0.95 of twice mp1, the wide CTLE diode below gives it more drop
 xmpp nb_pi y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15.6 l=0.5 nf=4 ad=2.262 as=3.393 pd=16.76 ps=25.14 $ 0.975 of twice mp1, the short diode below gives it more drop
