@@ -155,5 +155,5 @@ A design review of the landed lane read every cell, bench and model module, made
    * - R3-4
      - medium
      - The bias currents sat below their comments, and the slow corners left tails out of saturation. The CTLE tails drew 0.94 mA at tt against 1 mA (0.77 mA at ss_hot), and at ss_hot the first stage's tails sat 50 mV below Vdsat (ctle_ac at commit 8d33a3f, schematic). The interpolator's unit mirrors settled 37 mV below Vdsat at ss_hot (pi bench at commit f436b0a, extracted interpolator).
-     - The CTLE bias diode is 12 µm and each tail 124 µm, 10.3 times the diode, which lowers Vdsat and makes up the current that the tail's lower Vds loses. The unit mirrors and their bias diode are drawn at L = 0.5 µm, which lowers their Vdsat from 0.43 to 0.31 V at ss_hot within the cell's rows. The reference's output copies are trimmed to 15.2 and 15.6 µm so that each gives 100 µA at tt (90.2, 92.1 and 113.4 µA at ss_hot, ss_cold and ff_cold). The tails now draw 1.00 mA at tt, which raises the pair's peaking from 13.08 to 14.07 dB and lowers its output common mode from 1.297 to 1.270 V (1.200 to 1.153 V at ss_hot), and the afe_pulse eye falls from 430.0 to 420.2 mV at tt.
+     - The CTLE bias diode is 12 µm and each tail 124 µm, 10.3 times the diode, which lowers Vdsat and makes up the current that the tail's lower Vds loses. The unit mirrors and their bias diode are drawn at L = 0.5 µm, which lowers their Vdsat from 0.43 to 0.31 V at ss_hot within the cell's rows. The reference's output copies are trimmed to 15.2 and 15.6 µm so that each gives 100 µA at tt (90.2, 92.1 and 113.4 µA at ss_hot, ss_cold and ff_cold). The tails now draw 1.00 mA at tt, which raises the pair's peaking from 13.08 to 14.07 dB and lowers its output common mode from 1.297 to 1.270 V (1.200 to 1.153 V at ss_hot), and the afe_pulse eye falls from 430.0 to 420.2 mV at tt. The lane at tt reads an eye height of 451.5 mVppd against 465.9 and 11.36 pJ/bit against 11.04 (lane bench, schematic lane with the extracted interpolator, commits f103f75 and 8d33a3f), and pi_step's narrowest pulse reads 409.3 ps against 408.8 at ss_cold and 413.8 against 415.6 at ss_hot.
      - ctle_ac prints ``ctle1_tail_sat_margin_mv`` and ``ctle2_tail_sat_margin_mv`` from each tail's own operating point. The pi bench prints the worst Vds − Vdsat of the unit mirrors of both interpolators and of the c2mos tail and load supply, with Vdsat read at the operating point from the devices that the extracted netlist holds and Vds over every code's settled window (``tests/test_headroom.py``). Rows of the lane configuration hold each at 50 mV or more. At commit f103f75 the smallest are 95 and 107 mV for the CTLE stages, 71 mV for the mirrors, 99 mV for the c2mos tail and 66 mV for its load supply, all at ss_hot. During a handover the mirrors still dip 29 mV below Vdsat at ss_hot, which stands in ``signoff/pending``. ``signoff run signoff/pi.toml`` passes DRC, LVS and its rows.
