@@ -100,3 +100,18 @@ def test_empty_window_fails():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(ValueError, match="no samples"):
         headroom.margins(t, {"hr0": t}, [{"figure": "a"}], [[0.1]], [(2e-9, 3e-9)])
+
+
+# Sweep deck
+def test_sweep_deck_runs_the_operating_point_first_and_writes_the_probes():
+    print("checking the sweep deck with probes")
+    from boreal import clockpath
+
+    entries = headroom.plan(NETLIST, [("pi_mirror", "xpd", "pi", "nb", "u2", "vss")])
+    deck = clockpath.sweep_deck("h.spice", "n.spice", "sweep.txt", probes={"hr0": entries[0]["vds"]},
+                                before_run=headroom.op_lines(entries))
+    control = deck[deck.index(".control"):]
+    assert control.index("print vdsat_1") < control.index("\nrun\n")
+    assert "let hr0 = v(xpd.u2)" in control
+    assert control.rstrip().splitlines()[-3].startswith("wrdata sweep.txt ref ckd")
+    assert control.rstrip().splitlines()[-3].endswith(" hr0")
