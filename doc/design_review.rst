@@ -162,3 +162,8 @@ A design review of the landed lane read every cell, bench and model module, made
      - pi_step stepped the data code across the wrap and the edge code across 8 only, so the sign changes at 16 and 24 were never stepped across. The pending row on wire resistance set a narrowest pulse over three rounds with resistance (383.6 ps, edge interpolator held, before the DC-coupled c2mos) against a figure with capacitance only from the whole run (409.3 ps), which were not the same rounds.
      - The bench runs a second round pattern half a cycle on, so the data code crosses 16 and the edge code 24, both interpolators stepping by ±1 and ±2 both ways across every boundary. Each pattern runs 8 rounds in its own simulation with their phases interleaved, so every boundary sees each update at 16 instants of the cycle and the two together at 32, in as many updates as before. ``make pi-step-full`` runs 16 rounds of each at tt and ss_cold, and ``make pi-step-rc`` runs the bench's own rounds at ss_cold with capacitance only and with wire resistance. The pending row compares those two.
      - Unit tests in ``tests/test_pi_step.py`` (each boundary crossed both ways by 1 and 2, a pattern set missing a boundary, a direction or a step size fails, interleaved update times, the narrowest pulse per boundary in both orders) and ``tests/test_sweeps.py``. At commit dd9ebdd pi_step reads 418.5 ps at tt and 408.9 ps at ss_cold (at least 400) with 0 slips, and boundaries 16 and 24 read 420.3 and 421.6 ps at tt and 425.7 and 416.5 ps at ss_cold. At ss_hot boundary 24 sets the figure at 411.8 ps, where the earlier bench read 415.6 ps, and ff_cold reads 432.8 ps. Over the four corners the bench took 451 CPU s against 450 s before. The 16-round record reads 418.5 and 408.8 ps. With wire resistance the same rounds at ss_cold read 391.6 ps, and ``pi_wire_resistance`` stays pending.
+   * - R3-4
+     - medium
+     - The bias currents sat below their comments, and the slow corners left tails out of saturation. The CTLE tails drew 0.94 mA at tt against 1 mA (0.77 mA at ss_hot), and at ss_hot the first stage's tails sat 50 mV below Vdsat (ctle_ac at commit 8d33a3f, schematic). The interpolator's unit mirrors settled 37 mV below Vdsat at ss_hot (pi bench at commit f436b0a, extracted interpolator).
+     - The CTLE bias diode is 12 µm and each tail 124 µm, 10.3 times the diode, which lowers Vdsat and makes up the current that the tail's lower Vds loses. The unit mirrors and their bias diode are drawn at L = 0.5 µm, which lowers their Vdsat from 0.43 to 0.31 V at ss_hot within the cell's rows. The reference's output copies are trimmed to 15.2 and 15.6 µm so that each gives 100 µA at tt (90.2, 92.1 and 113.4 µA at ss_hot, ss_cold and ff_cold). The tails now draw 1.00 mA at tt, which raises the pair's peaking from 13.08 to 14.07 dB and lowers its output common mode from 1.297 to 1.270 V (1.200 to 1.153 V at ss_hot), and the afe_pulse eye falls from 430.0 to 420.2 mV at tt. The lane at tt reads an eye height of 451.5 mVppd against 465.9 and 11.36 pJ/bit against 11.04 (lane bench, schematic lane with the extracted interpolator, commits f103f75 and 8d33a3f), and pi_step's narrowest pulse reads 409.3 ps against 408.8 at ss_cold and 413.8 against 415.6 at ss_hot.
+     - ctle_ac prints ``ctle1_tail_sat_margin_mv`` and ``ctle2_tail_sat_margin_mv`` from each tail's own operating point. The pi bench prints the worst Vds − Vdsat of the unit mirrors of both interpolators and of the c2mos tail and load supply, with Vdsat read at the operating point from the devices that the extracted netlist holds and Vds over every code's settled window (``tests/test_headroom.py``). Rows of the lane configuration hold each at 50 mV or more. At commit f103f75 the smallest are 95 and 107 mV for the CTLE stages, 71 mV for the mirrors, 99 mV for the c2mos tail and 66 mV for its load supply, all at ss_hot. During a handover the mirrors still dip 29 mV below Vdsat at ss_hot, which stands in ``signoff/pending``. ``signoff run signoff/pi.toml`` passes DRC, LVS and its rows.
