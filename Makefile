@@ -185,6 +185,26 @@ lane-long: layout
 	LANE_BITS=$(LANE_BITS) $(call sweep_sim,lane-long,lane,--corner tt)
 	$(PYTHON) -m boreal.sweeps lane-long $(SWEEPS)/lane-long doc/sweeps --corners tt --bits $(LANE_BITS)
 
+.PHONY: pi-mismatch
+
+# Drawn interpolator on fixed mismatch seeds at ss_hot, outside CI, where its
+# largest step reads highest. Every seed is held to the cell's limits.
+PI_MISMATCH_CONFIG := signoff/mismatch/pi_mismatch.toml
+PI_MISMATCH_CORNER := ss_hot
+PI_MISMATCH_SAMPLES := 30
+PI_MISMATCH_JOBS := 2
+
+pi-mismatch: layout
+	rm -rf $(SWEEPS)/pi-mismatch
+	mkdir -p $(SWEEPS)/pi-mismatch
+	$(REVISION) > $(SWEEPS)/pi-mismatch/revision
+	echo $(PI_MISMATCH_JOBS) > $(SWEEPS)/pi-mismatch/jobs
+	/usr/bin/time -a -f "pi_cell %e %U %S" -o $(SWEEPS)/pi-mismatch/time.txt \
+	  $(SIGNOFF) sim $(PI_MISMATCH_CONFIG) pi_cell --corner $(PI_MISMATCH_CORNER) --samples $(PI_MISMATCH_SAMPLES) \
+	  -j $(PI_MISMATCH_JOBS) --out $(SWEEPS)/pi-mismatch/pi_cell 2>&1 | tee $(SWEEPS)/pi-mismatch/pi_cell.log
+	$(PYTHON) -m boreal.sweeps pi-mismatch $(SWEEPS)/pi-mismatch doc/sweeps --corners $(PI_MISMATCH_CORNER) \
+	  --samples $(PI_MISMATCH_SAMPLES)
+
 .PHONY: converge
 
 # Convergence of the solver settings, outside CI. Each bench that carries a

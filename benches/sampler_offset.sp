@@ -2,9 +2,11 @@
 
 * include
 * The sign-off tool supplies the models, the mismatch seed and the cells.
+.include ../cells/rx_afe.sp
 
 * parameters
-* rsrc stands for the CTLE's poly load, which drives the sampler inputs.
+* rsrc stands for the CTLE's poly load, which drives the sampler inputs. vcm
+* is replaced by the front end's output common mode before the ramps.
 .param vcm=1.25 vcenter=0 vramp=0.06 tramp0=8n tramp1=38n tramp2=41n tramp3=71n tstop=74n
 .param rsrc=500 period=1n
 .param solver_check=0
@@ -54,6 +56,13 @@ Cdm_ck clk 0 1f
 Cdm_ckin clk_b 0 1f
 Cw_q q 0 8f
 
+* front end, whose output common mode sets vcm
+* The pads float on the termination's divider, as behind the lane's AC
+* coupling. Its outputs drive nothing, so its own offset stays out of the
+* figure and its mismatch moves only the common mode.
+Xbias vdd 0 nb_ctle nb_pi rx_bias
+Xafe padp padn slp sln nb_ctle vdd 0 rx_afe
+
 * measures
 * Output on a uniform 40 ps grid, so that the decisions can be read by index.
 * The grid is also the step limit, and solver_check=1 halves it. Against 20 ps,
@@ -63,6 +72,13 @@ Cw_q q 0 8f
 .option interp
 .control
 set num_threads=1
+
+* take the common mode from the front end's operating point
+op
+let vcm_v = (v(slp) + v(sln)) / 2
+echo "vcm_v = $&vcm_v"
+alterparam vcm = $&vcm_v
+reset
 
 * Search twice, at 2 mV a cycle over 60 mV and then at 0.4 mV a cycle over
 * 12 mV about the first result. With the coarse ramp alone every threshold
