@@ -215,10 +215,13 @@ def offset_assumption(params):
     """How the edge samplers' offset enters the tolerance, as text."""
     offset = params["sampler_offset_3sigma_v"]
     source = params["sampler_offset_source"]
-    return (f"edge samplers at {offset * 1e3:.3g} mV ({source}, the specification's limit at 3 sigma "
-            f"untrimmed), both signs run at every amplitude and the worse one kept, seeds "
-            f"{', '.join(str(seed) for seed in SEEDS)} each passing, {SJ_PERIODS} SJ periods and at least "
-            f"{WINDOW_WORDS} words a window")
+    what = {"assumed": "assumed, the specification's limit at 3 sigma untrimmed",
+            "measured": "measured at 3 sigma untrimmed over the corner's mismatch samples"}
+    if source not in what:
+        raise ValueError(f"sampler offset source {source!r} is neither assumed nor measured")
+    return (f"edge samplers at {offset * 1e3:.3g} mV ({what[source]}), both signs run at every amplitude and "
+            f"the worse one kept, seeds {', '.join(str(seed) for seed in SEEDS)} each passing, {SJ_PERIODS} SJ "
+            f"periods and at least {WINDOW_WORDS} words a window")
 
 
 def sweep_frequencies(environ=None):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from boreal import budget, jtol, noise, pda, placement, plant, prbs, stateye, tx
+from boreal import budget, jtol, noise, offset as sampler_offset, pda, placement, plant, prbs, stateye, tx
 
 UI = 500e-12
 OFFSET_3SIGMA_V = 0.03
@@ -27,7 +27,7 @@ def report(figures):
 
 
 def noise_figures(cfg, blocks):
-    """Slicer and clock path noise from .noise at the corner, and the offset assumed."""
+    """Slicer and clock path noise from .noise at the corner, with the specification's offset limit."""
     folder = cfg["dir"] / "noise"
     say("noise of the front end and the sampler at the slicer input")
     slicer = noise.slicer_noise(cfg["header"], cfg["netlist"], folder, blocks["aperture_window_s"])
@@ -55,8 +55,28 @@ def noise_figures(cfg, blocks):
     }
 
 
-def build_plant(cfg, blocks):
+def offset_figures(cfg, samples=sampler_offset.SAMPLES):
+    """Sampler offset at 3 sigma over the sampler offset row's seeds at the corner."""
+    say(f"sampler offset testbench on mismatch seeds 1 to {samples}")
+    offsets, common_modes, cpu = sampler_offset.measure(cfg["header"], cfg["netlist"], cfg["dir"] / "offset",
+                                                        samples)
+    mean, sigma, worst = sampler_offset.three_sigma(offsets)
+    report({
+        "sampler_offset_mean_mv": mean,
+        "sampler_offset_sigma_mv": sigma,
+        "sampler_offset_used_mv": worst,
+        "sampler_offset_vcm_v": sum(common_modes) / len(common_modes),
+        "sampler_offset_cpu_s": cpu,
+    })
+    say(f"sampler offset {worst:.4g} mV, the larger side of mean and 3 sigma over mismatch seeds 1 to {samples} "
+        f"of the sampler offset testbench at {cfg['corner']}")
+    return {"sampler_offset_3sigma_v": worst * 1e-3, "sampler_offset_source": "measured"}
+
+
+def build_plant(cfg, blocks, measure_offset=False):
     figures = noise_figures(cfg, blocks)
+    if measure_offset:
+        figures.update(offset_figures(cfg))
     params = plant.build(blocks, figures)
     plant.save(params, cfg["dir"] / "plant.json")
     return params, figures
@@ -164,7 +184,10 @@ def analyse(params, report_line=say):
                  f"{tolerance.runs} loop runs, worse edge offset at jtol_uipp {signs}, {failed}, {edges}, "
                  f"{assumed}"),
         "offset": (f"sampler offset {offset * 1e3:.3g} mV at 3 sigma, {params['sampler_offset_source']}"
-                   + (" (not measured in this run)" if params["sampler_offset_source"] == "assumed" else "")),
+                   + (" (not measured in this run)" if params["sampler_offset_source"] == "assumed" else
+                      f" over the sampler offset testbench's mismatch seeds 1 to {sampler_offset.SAMPLES} at "
+                      f"{params['corner']}")
+                   + ", in both the BER estimate and the edge samplers of the jitter tolerance"),
     }
     return figures, notes, {"delays": delays, "ber_log10": ber_log10, "lock_delay": lock_delay}
 
@@ -175,7 +198,7 @@ def run(cfg, blocks, entry):
         raise ValueError(f"entry must be model or lane, got {entry!r}")
     cfg = dict(cfg, dir=Path(cfg["dir"]))
     cfg["dir"].mkdir(parents=True, exist_ok=True)
-    params, figures = build_plant(cfg, blocks)
+    params, figures = build_plant(cfg, blocks, measure_offset=entry == "model")
     say(f"slicer noise {figures['sigma_v_slicer_v'] * 1e3:.3g} mV rms, interpolator noise "
         f"{figures['sigma_v_clock_v'] * 1e3:.3g} mV rms, clock jitter {figures['sigma_t_clock_s'] * 1e12:.3g} ps rms")
     if entry == "lane":

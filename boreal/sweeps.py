@@ -48,6 +48,16 @@ LANE_FIGURES = [
     ("total_cpu_s", "CPU seconds of the bench", None),
 ]
 
+# Interpolator mismatch: figure, heading, limit of the drawn cell
+PI_MISMATCH_FIGURES = [
+    ("step_max_ps", "Largest step, ps", ("max", 50.0)),
+    ("inl_deg", "INL, deg", ("max", 20.0)),
+    ("monotonic", "Monotonic", ("min", 1.0)),
+    ("step_min_ps", "Smallest step, ps", None),
+]
+MISMATCH_ON = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", re.M | re.I)
+SEED = re.compile(r"^\.option\b.*?\bseed\s*=\s*(\d+)", re.M | re.I)
+
 
 def say(message):
     print(f"# {message}", flush=True)
@@ -465,13 +475,121 @@ def lane_long(run_folder, out_folder, corner, bits):
     return rows
 
 
+def sample_run(folder, seed):
+    """Figures of one mismatch sample of the drawn cell, or the reason it gave none."""
+    folder = Path(folder)
+    log, header, cells = (folder / name for name in ("command.log", "header.spice", "cells.spice"))
+    for path in (log, header, cells):
+        if not path.is_file():
+            return None, f"no {path.name} in {folder}"
+    text = header.read_text()
+    if not MISMATCH_ON.search(text):
+        return None, "the run's header does not switch mismatch on"
+    seeds = SEED.findall(text)
+    if seeds != [str(seed)]:
+        return None, f"the run's header sets seed {', '.join(seeds) or 'none'}, where {seed} was wanted"
+    if set(EXTRACTED.findall(cells.read_text())) != {"pi"}:
+        return None, "the run does not hold the extracted interpolator alone"
+    figures = read_figures(log.read_text())
+    if not figures:
+        return None, f"no figures, the log ends: {last_words(log.read_text())}"
+    return figures, None
+
+
+def pi_mismatch_rows(spec_folder, corner, samples):
+    """One row for each seed of the drawn cell's mismatch run, each figure judged against the cell's limits."""
+    rows = []
+    for seed in range(1, samples + 1):
+        figures, reason = sample_run(Path(spec_folder) / "pi_cell" / f"{corner}_sample_{seed}", seed)
+        row = {"corner": corner, "seed": seed}
+        problems = []
+        for figure, _, limit in PI_MISMATCH_FIGURES:
+            value, status, why = judge({"figures": figures, "reason": reason}, figure, limit, reason)
+            row[figure] = value
+            if status in ("failed", "missed"):
+                problems.append((status, why if status == "failed" else f"{figure} {why}"))
+        failed = [why for status, why in problems if status == "failed"]
+        row["status"] = "failed" if failed else "missed" if problems else "met"
+        row["reason"] = "; ".join(dict.fromkeys(why for _, why in problems))
+        rows.append(row)
+    return rows
+
+
+def spread_line(rows, figure, unit):
+    values = [row[figure] for row in rows if row[figure] is not None]
+    if len(values) < 2:
+        return f"{figure}: fewer than two values"
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    high = max(rows, key=lambda row: -math.inf if row[figure] is None else row[figure])
+    low = min(rows, key=lambda row: math.inf if row[figure] is None else row[figure])
+    return (f"{shown(low[figure])} {unit} (seed {low['seed']}) to {shown(high[figure])} {unit} "
+            f"(seed {high['seed']}), mean {shown(mean)} {unit}, sigma {shown(sigma, 3)} {unit}")
+
+
+def rst_table(heads, body):
+    widths = [max(len(text) for text in column) for column in zip(heads, *body)]
+    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
+
+    def line(cells):
+        return "| " + " | ".join(text.ljust(width) for text, width in zip(cells, widths)) + " |"
+    lines = [rule, line(heads), rule.replace("-", "=")]
+    for cells in body:
+        lines += [line(cells), rule]
+    return lines
+
+
+def pi_mismatch_rst(rows, made, source, times, jobs):
+    corner = rows[0]["corner"]
+    title = f"Interpolator mismatch at {corner}"
+    failed = [row for row in rows if row["status"] == "failed"]
+    missed = [row for row in rows if row["status"] == "missed"]
+    lines = [".. Written by python3 -m boreal.sweeps pi-mismatch from the runs of make pi-mismatch. Do not edit.", "",
+             title, "=" * len(title), "",
+             f"The drawn interpolator runs on {len(rows)} fixed mismatch seeds at {corner}, where its largest "
+             f"step reads highest without mismatch. {made} {source}", "",
+             f"The largest step runs from {spread_line(rows, 'step_max_ps', 'ps')}. The INL runs from "
+             f"{spread_line(rows, 'inl_deg', 'deg')}. Every seed must hold the cell's limits (largest step at "
+             f"most 50 ps, INL at most 20 deg, monotonic). {len(failed)} of {len(rows)} seeds failed to give a "
+             f"value and {len(missed)} missed a limit.", ""]
+    for row in failed + missed:
+        lines.append(f"- seed {row['seed']}: {row['status']}, {row['reason']}")
+    if failed or missed:
+        lines.append("")
+    heads = ["Seed"] + [heading for _, heading, _ in PI_MISMATCH_FIGURES] + ["Status"]
+    body = []
+    for row in rows:
+        values = ["" if row[figure] is None else shown(row[figure]) for figure, _, _ in PI_MISMATCH_FIGURES]
+        body.append([str(row["seed"])] + values + [row["status"]])
+    lines += rst_table(heads, body)
+    lines += ["", time_line(times, jobs), ""]
+    return "\n".join(lines)
+
+
+def pi_mismatch(run_folder, out_folder, corner, samples):
+    run_folder = Path(run_folder)
+    made = made_line("pi-mismatch", (run_folder / "revision").read_text())
+    source = ("The interpolator is the drawn cell's extracted netlist (wiring capacitance), driven by the clock "
+              "buffer and loaded by c2mos as schematics, in the pi_cell bench.")
+    rows = pi_mismatch_rows(run_folder / "pi_cell" / "spec", corner, samples)
+    times = read_times(run_folder / "time.txt")
+    jobs = read_jobs(run_folder / "jobs")
+    out_folder = Path(out_folder)
+    out_folder.mkdir(parents=True, exist_ok=True)
+    header = [made.replace("`", "") + " Written by python3 -m boreal.sweeps pi-mismatch.", source]
+    (out_folder / "pi_mismatch.csv").write_text(csv_text(rows, header))
+    (out_folder / "pi_mismatch.rst").write_text(pi_mismatch_rst(rows, made, source, times, jobs))
+    say(f"wrote {out_folder / 'pi_mismatch'}.csv and .rst")
+    return rows
+
+
 def numbers(text):
     return [number(item) for item in text.split(",")]
 
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m boreal.sweeps")
-    parser.add_argument("sweep", choices=["grid", "jtol", "lane-long"])
+    parser.add_argument("sweep", choices=["grid", "jtol", "lane-long", "pi-mismatch"])
     parser.add_argument("run_folder")
     parser.add_argument("out_folder")
     parser.add_argument("--corners", type=lambda text: text.split(","), required=True)
@@ -479,8 +597,10 @@ def arguments(argv):
     parser.add_argument("--temp", type=numbers, help="grid temperatures, C")
     parser.add_argument("--hz", type=numbers, help="SJ frequencies of jtol")
     parser.add_argument("--bits", type=int, help="bits that lane-long sends")
+    parser.add_argument("--samples", type=int, help="mismatch seeds of pi-mismatch")
     args = parser.parse_args(argv)
-    needed = {"grid": ["vdd", "temp"], "jtol": ["hz"], "lane-long": ["bits"]}[args.sweep]
+    needed = {"grid": ["vdd", "temp"], "jtol": ["hz"], "lane-long": ["bits"],
+              "pi-mismatch": ["samples"]}[args.sweep]
     for name in needed:
         if getattr(args, name) is None:
             parser.error(f"{args.sweep} needs --{name}")
@@ -494,6 +614,10 @@ def main(argv):
             rows = grid(args.run_folder, args.out_folder, args.corners, args.vdd, [int(t) for t in args.temp])
         elif args.sweep == "jtol":
             rows = jtol_sweep(args.run_folder, args.out_folder, args.corners, [int(hz) for hz in args.hz])
+        elif args.sweep == "pi-mismatch":
+            if len(args.corners) != 1 or args.samples < 2:
+                raise ValueError("pi-mismatch runs at one corner and at least two seeds")
+            rows = pi_mismatch(args.run_folder, args.out_folder, args.corners[0], args.samples)
         else:
             if len(args.corners) != 1:
                 raise ValueError("lane-long runs at one corner")

@@ -245,3 +245,84 @@ def test_window_holds_as_many_periods_below_1_mhz(monkeypatch):
     for hz in (100_000, 1_000_000, 20_000_000):
         jtol.tolerance_at(params, 0.0, [-1.0, 1.0], [-20.0, -20.0], hz)
     assert set(windows) == {(100_000, 10_000), (1_000_000, 1000), (20_000_000, 1000)}
+
+
+# Interpolator mismatch
+
+def pi_sample(folder, seed, log, mismatch=True, cells=EXTRACTED_PI, header_seed=None):
+    run = folder / "pi_cell" / "spec" / "pi_cell" / f"ss_hot_sample_{seed}"
+    run.mkdir(parents=True, exist_ok=True)
+    switch = 1 if mismatch else 0
+    (run / "header.spice").write_text(f"* ss_hot\n.param MC_MM_SWITCH={switch}\n"
+                                      f".option seed={header_seed or seed} reltol=1e-3\n")
+    (run / "cells.spice").write_text(cells)
+    (run / "command.log").write_text(log)
+
+
+def pi_log(step, inl, monotonic=1):
+    return f"# code  0:  464.70 ps\nmonotonic = {monotonic}\ninl_deg = {inl}\nstep_max_ps = {step}\nstep_min_ps = 19.5\n"
+
+
+def pi_mismatch_folder(tmp_path):
+    folder = tmp_path / "run"
+    pi_sample(folder, 1, pi_log(47.8, 7.2))
+    pi_sample(folder, 2, pi_log(50.4, 9.1))
+    pi_sample(folder, 3, pi_log(48.0, 8.0, monotonic=0))
+    pi_sample(folder, 4, "pi_cell bench failed: the sweep stopped at 12.3 ns\n")
+    pi_sample(folder, 5, pi_log(47.0, 6.0), mismatch=False)
+    pi_sample(folder, 6, pi_log(47.0, 6.0), header_seed=9)
+    pi_sample(folder, 7, pi_log(47.0, 6.0), cells=SCHEMATICS)
+    pi_sample(folder, 8, pi_log(46.5, 25.0))
+    (folder / "revision").write_text("abc1234\n")
+    (folder / "jobs").write_text("2\n")
+    (folder / "time.txt").write_text("pi_cell 420.5 830.1 9.2\n")
+    return folder
+
+
+def test_pi_mismatch_judges_every_seed(tmp_path):
+    folder = pi_mismatch_folder(tmp_path)
+    rows = {row["seed"]: row for row in sweeps.pi_mismatch_rows(folder / "pi_cell" / "spec", "ss_hot", 9)}
+    assert rows[1]["status"] == "met" and rows[1]["step_max_ps"] == pytest.approx(47.8)
+    assert rows[2]["status"] == "missed" and "step_max_ps above 50" in rows[2]["reason"]
+    assert rows[3]["status"] == "missed" and "monotonic below 1" in rows[3]["reason"]
+    assert rows[4]["status"] == "failed" and "sweep stopped" in rows[4]["reason"]
+    assert rows[5]["status"] == "failed" and "mismatch" in rows[5]["reason"]
+    assert rows[6]["status"] == "failed" and "seed 9" in rows[6]["reason"]
+    assert rows[7]["status"] == "failed" and "extracted" in rows[7]["reason"]
+    assert rows[8]["status"] == "missed" and "inl_deg above 20" in rows[8]["reason"]
+    assert rows[9]["status"] == "failed" and "no command.log" in rows[9]["reason"]
+
+
+def test_pi_mismatch_writes_record_and_fails_the_target(tmp_path):
+    folder = pi_mismatch_folder(tmp_path)
+    out = tmp_path / "out"
+    code = sweeps.main(["pi-mismatch", str(folder), str(out), "--corners", "ss_hot", "--samples", "9"])
+    assert code == 1
+    text = (out / "pi_mismatch.rst").read_text()
+    assert text.startswith(".. Written by python3 -m boreal.sweeps pi-mismatch")
+    assert "commit abc1234" in text
+    assert "46.5 ps (seed 8) to 50.4 ps (seed 2)" in text
+    assert "6 (seed 5)" not in text
+    assert "- seed 4: failed" in text and "- seed 2: missed" in text
+    assert "5 of 9 seeds failed to give a value and 3 missed a limit" in text
+    assert "at most 2 simulations at once" in text
+    body = (out / "pi_mismatch.csv").read_text().splitlines()
+    assert body[0].startswith("# Made by make pi-mismatch at commit abc1234")
+    assert body[2].startswith("corner,seed,step_max_ps,inl_deg,monotonic,step_min_ps,status,reason")
+    assert len(body) == 3 + 9
+
+
+def test_pi_mismatch_all_met_passes(tmp_path):
+    folder = tmp_path / "run"
+    for seed, (step, inl) in enumerate([(47.8, 7.2), (48.2, 8.7)], start=1):
+        pi_sample(folder, seed, pi_log(step, inl))
+    (folder / "revision").write_text("abc1234\n")
+    (folder / "time.txt").write_text("pi_cell 60 55 1\n")
+    out = tmp_path / "out"
+    assert sweeps.main(["pi-mismatch", str(folder), str(out), "--corners", "ss_hot", "--samples", "2"]) == 0
+    assert "47.8 ps (seed 1) to 48.2 ps (seed 2)" in (out / "pi_mismatch.rst").read_text()
+
+
+def test_pi_mismatch_needs_samples(tmp_path):
+    with pytest.raises(SystemExit):
+        sweeps.arguments(["pi-mismatch", "a", "b", "--corners", "ss_hot"])
