@@ -48,6 +48,9 @@ Offset read on an upward ramp only
 Offset sigma of 9 mV
    The kit scales mismatch up with a geometry factor (1.8 for a 2/0.15 device). The input pair became 4.8/0.25 in two fingers and the cross-coupled NMOS 3/0.15 in two fingers, for a sigma of 6.9 mV over 30 samples.
 
+Front end switched off by .if after its operating point
+   The offset bench reads the front end's output common mode at its operating point, and the front end then stays in both transients, which takes a sample from about 1.7 to 2.8 CPU seconds at tt. Putting the front end inside ``.if``/``.endif`` on a parameter that ``alterparam`` clears before the ramps voids the run, because ngspice then fails on the kit's own parameters (undefined ``crdlm1``, ``rrdl`` and others). The front end stays in the deck.
+
 Clock path
 ----------
 

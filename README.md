@@ -145,6 +145,7 @@ Four longer sweeps run outside CI as make targets, and each keeps its table, its
 | `make grid` | tt, ss and ff bases (the corners tt, ss_hot and ff_cold with their resistor and capacitor corners) at 1.71, 1.80 and 1.89 V and -40, 0, 27, 85 and 125 °C | Schematics, and the extracted interpolator for the INL | CTLE peaking of both stages 9.38 to 16.18 dB, sampler clock to q at 5 mV 235.8 to 391.6 ps, interpolator INL 1.04 to 4.46° (at most 20). No condition failed. |
 | `make jtol` | The four corners, SJ at 0.1, 0.2, 0.5, 1, 2, 5, 10 and 20 MHz | Model, on the block runs of the same run, at commit cc2b5da (present ladder, loop latency 4), one noise seed, edge samplers at zero offset, 7 bisection steps of 1/32 UIpp | 1.594 UIpp at 1 MHz at every corner (at least 1), 0.41 to 0.53 UIpp at 10 MHz. At 0.1 and 0.2 MHz every amplitude of the search passed, so the tolerance is at least 3.97 UIpp there. These figures predate the present search and no longer match the model. |
 | `make lane-long` | tt, 1016 PRBS7 bits sent and 1000 checked, at commit cc2b5da (present ladder, loop latency 4) | Transistors, the interpolator extracted | No bit error in 1000 bits and no edge error in 497 edge samples, eye height 464.8 mVppd (at least 120) and width 458.2 ps, 0.92 CPU seconds a bit. |
+| `make pi-mismatch` | ss_hot, 30 fixed mismatch seeds, at commit d73879b | The interpolator extracted, the clock buffer and c2mos as schematics | Largest step 45.58 to 52.12 ps (at most 50), mean 48.89 ps and sigma 1.47 ps, over 50 ps at 5 of the 30 seeds, every one at a quadrant handover. INL 6.44 to 17.01° (at most 20), monotonic at every seed. The figures are in the sweep record *Interpolator mismatch at ss_hot*. |
 | `make converge` | tt and ss_cold, each of lane, pi, pi_cell, pi_step, demux and five sampler_offset mismatch samples run as set and again at half its step limit with a tenth of each tolerance (`solver_check=1`), on commit f17b4d2 with the step limits of the present commit (lane 18 ps, clock-path decks 11 ps, pi_step 12 ps), before the sweep carried the edge clock path | Transistors, the interpolator extracted | Every one of the 178 figures stayed within its tolerance: the eye height within 4.8 mV (tolerance 5), the eye width within 0.9 ps, the data instant within 2.5 ps (tolerance 3), the interpolator's code delays within 0.74 ps, pi_step's narrowest pulse within 0.7 ps and each sampler offset within 0.36 mV. The figures are in the sweep record *Convergence of the solver settings*. |
 
 The sampler figure is the clock-to-q delay of the StrongARM and its SR latch with 5 mV of differential input applied well before the clock edge (`vsmall` in the sampler timing testbench, off in CI). Its worst case is 391.6 ps at ss, 1.71 V and -40 °C, where the testbench's demux retimes the bit on the opposite clock phase 500 ps after the sampling edge. `make jtol` now runs the 1 MHz row's search over four seeds and both offset signs at every frequency, and below 1 MHz the loop runs long enough to see as many SJ periods as at 1 MHz.
@@ -233,6 +234,7 @@ You need ngspice (45), the SKY130 kit under `$PDK_ROOT`, `signoff`, GNU make, Ic
 | `make jtol` | Runs the model bench at the four corners with the jitter tolerance at eight SJ frequencies from 100 kHz to 20 MHz, and writes `doc/sweeps/jtol.csv`, `jtol.md` and `jtol.png`. |
 | `make lane-long` | Runs the transistor lane at tt with 1016 PRBS7 bits sent and 1000 checked, and writes `doc/sweeps/lane_long.csv` and `lane_long.md`. |
 | `make converge` | Draws the interpolator and runs lane, pi, pi_cell, pi_step and demux at tt and ss_cold, then five sampler_offset mismatch samples, each as set and again with `solver_check=1` (half the step limit and a tenth of each tolerance that the deck sets), and writes `doc/sweeps/converge.csv` and `converge.md`. It is not part of CI. |
+| `make pi-mismatch` | Draws the interpolator and runs its pi_cell bench (the drawn cell extracted) on 30 fixed mismatch seeds at ss_hot, two simulations at a time, with every seed held to the cell's limits, and writes `doc/sweeps/pi_mismatch.csv` and `pi_mismatch.rst`. It takes about 14 CPU minutes and is not part of CI. |
 | `make layout` | Draws the interpolator with Magic from `layout/pi.tcl` into `build/layout/pi.gds` and prints Magic's DRC count. |
 | `make layout-plot` | Draws the interpolator and redraws `doc/img/pi_layout.png` with KLayout's Python module (`$PYTHON_EXE`). |
 
