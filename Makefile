@@ -217,6 +217,26 @@ pi-step-rc: layout
 	$(call pi_step_rc_sim,$(PI_STEP_RC_CONFIG),rc)
 	$(PYTHON) -m boreal.sweeps pi-step-rc $(SWEEPS)/pi-step-rc doc/sweeps --corners $(PI_STEP_RC_CORNERS) --rounds 8
 
+.PHONY: pi-mismatch
+
+# Drawn interpolator on fixed mismatch seeds at ss_hot, outside CI, where its
+# largest step reads highest. Every seed is held to the cell's limits.
+PI_MISMATCH_CONFIG := signoff/mismatch/pi_mismatch.toml
+PI_MISMATCH_CORNER := ss_hot
+PI_MISMATCH_SAMPLES := 30
+PI_MISMATCH_JOBS := 2
+
+pi-mismatch: layout
+	rm -rf $(SWEEPS)/pi-mismatch
+	mkdir -p $(SWEEPS)/pi-mismatch
+	$(REVISION) > $(SWEEPS)/pi-mismatch/revision
+	echo $(PI_MISMATCH_JOBS) > $(SWEEPS)/pi-mismatch/jobs
+	/usr/bin/time -a -f "pi_cell %e %U %S" -o $(SWEEPS)/pi-mismatch/time.txt \
+	  $(SIGNOFF) sim $(PI_MISMATCH_CONFIG) pi_cell --corner $(PI_MISMATCH_CORNER) --samples $(PI_MISMATCH_SAMPLES) \
+	  -j $(PI_MISMATCH_JOBS) --out $(SWEEPS)/pi-mismatch/pi_cell 2>&1 | tee $(SWEEPS)/pi-mismatch/pi_cell.log
+	$(PYTHON) -m boreal.sweeps pi-mismatch $(SWEEPS)/pi-mismatch doc/sweeps --corners $(PI_MISMATCH_CORNER) \
+	  --samples $(PI_MISMATCH_SAMPLES)
+
 .PHONY: converge
 
 # Convergence of the solver settings, outside CI. Each bench that carries a

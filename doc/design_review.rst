@@ -167,3 +167,8 @@ A design review of the landed lane read every cell, bench and model module, made
      - The bias currents sat below their comments, and the slow corners left tails out of saturation. The CTLE tails drew 0.94 mA at tt against 1 mA (0.77 mA at ss_hot), and at ss_hot the first stage's tails sat 50 mV below Vdsat (ctle_ac at commit 8d33a3f, schematic). The interpolator's unit mirrors settled 37 mV below Vdsat at ss_hot (pi bench at commit f436b0a, extracted interpolator).
      - The CTLE bias diode is 12 µm and each tail 124 µm, 10.3 times the diode, which lowers Vdsat and makes up the current that the tail's lower Vds loses. The unit mirrors and their bias diode are drawn at L = 0.5 µm, which lowers their Vdsat from 0.43 to 0.31 V at ss_hot within the cell's rows. The reference's output copies are trimmed to 15.2 and 15.6 µm so that each gives 100 µA at tt (90.2, 92.1 and 113.4 µA at ss_hot, ss_cold and ff_cold). The tails now draw 1.00 mA at tt, which raises the pair's peaking from 13.08 to 14.07 dB and lowers its output common mode from 1.297 to 1.270 V (1.200 to 1.153 V at ss_hot), and the afe_pulse eye falls from 430.0 to 420.2 mV at tt. The lane at tt reads an eye height of 451.5 mVppd against 465.9 and 11.36 pJ/bit against 11.04 (lane bench, schematic lane with the extracted interpolator, commits f103f75 and 8d33a3f), and pi_step's narrowest pulse reads 409.3 ps against 408.8 at ss_cold and 413.8 against 415.6 at ss_hot.
      - ctle_ac prints ``ctle1_tail_sat_margin_mv`` and ``ctle2_tail_sat_margin_mv`` from each tail's own operating point. The pi bench prints the worst Vds − Vdsat of the unit mirrors of both interpolators and of the c2mos tail and load supply, with Vdsat read at the operating point from the devices that the extracted netlist holds and Vds over every code's settled window (``tests/test_headroom.py``). Rows of the lane configuration hold each at 50 mV or more. At commit f103f75 the smallest are 95 and 107 mV for the CTLE stages, 71 mV for the mirrors, 99 mV for the c2mos tail and 66 mV for its load supply, all at ss_hot. During a handover the mirrors still dip 29 mV below Vdsat at ss_hot, which stands in ``signoff/pending``. ``signoff run signoff/pi.toml`` passes DRC, LVS and its rows.
+   * - R3-3
+     - high
+     - The sampler offset ran 30 samples at tt only with the input common mode fixed at 1.25 V, while the front end's output common mode is 1.30 V at tt, 1.20 V at ss_hot, 1.21 V at ss_cold and 1.41 V at ff_cold. The model assumed 30 mV of offset at 3 sigma without measuring it. The drawn interpolator had no mismatch run, and its largest step without mismatch comes within 2.7 ps of 50 ps at ss_hot.
+     - The offset testbench holds the bias and the front end with the pads on the termination's divider, reads the front end's output common mode at the operating point and ramps the sampler about it (``vcm_v``). The row ``sampler_offset_corners`` in ``signoff/lane.toml`` runs its 30 samples at every corner. The model bench runs the same testbench on the same seeds 1 to 30 at its corner and takes the larger side of mean and 3 sigma (``sampler_offset_used_mv``) into both the BER estimate and the edge samplers of the jitter tolerance. ``make pi-mismatch`` runs the drawn cell's bench on 30 fixed seeds at ss_hot and records every seed.
+     - ``signoff sim signoff/lane.toml sampler_offset`` at each corner (commit d73879b, schematics): 22.30, 23.05, 21.43 and 23.03 mV at 3 sigma at tt, ss_hot, ss_cold and ff_cold, sigma 6.93, 7.14, 6.63 and 7.13 mV, against 22.23, 23.26, 22.34 and 21.59 mV at 1.25 V. The StrongARM draws the same mismatch as before at each seed, and the front end's mismatch moves the common mode by 12 to 16 mV rms. The model bench at tt reads 22.30 mV, the row's own figure. ``make pi-mismatch`` (commit d73879b, extracted cell) reads 45.58 to 52.12 ps, over 50 ps at 5 of 30 seeds, each at a quadrant handover, and INL 6.44 to 17.01°. The cell's margin is pending as ``pi_step_mismatch``. Unit tests in ``tests/test_offset.py`` and ``tests/test_sweeps.py``.
