@@ -37,15 +37,25 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # 5bab030. The CPU minutes are still printed and recorded.
 SIGNOFF_JOBS ?= $(shell nproc)
 
+# Run the configurations side by side
+# One after the other, the interpolator's configuration waited for the lane's
+# last long bench while a core stood idle. Each run prints into its own log,
+# which is shown when all have ended.
 signoff: layout
 	mkdir -p build
-	rm -f build/signoff_cpu.raw
-	status=0; \
+	rm -f build/signoff_cpu_*.raw build/signoff_*.log
+	status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  /usr/bin/time -a -f "$$config %U %S" -o build/signoff_cpu.raw $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/signoff_$$name.log"; \
+	  /usr/bin/time -f "$$config %U %S" -o build/signoff_cpu_$$name.raw \
+	    $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) > build/signoff_$$name.log 2>&1 & \
+	  pids="$$pids $$!"; \
 	done; \
-	awk '/^signoff/ { printf "%s: %.1f CPU minutes\n", $$1, ($$2 + $$3) / 60; total += $$2 + $$3 } \
-	  END { printf "signoff_cpu_minutes = %.1f\n", total / 60 }' build/signoff_cpu.raw | tee build/signoff_cpu.txt; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
+	cat build/signoff_cpu_*.raw | awk '/^signoff/ { printf "%s: %.1f CPU minutes\n", $$1, ($$2 + $$3) / 60; total += $$2 + $$3 } \
+	  END { printf "signoff_cpu_minutes = %.1f\n", total / 60 }' | tee build/signoff_cpu.txt; \
 	exit $$status
 
 plots:
