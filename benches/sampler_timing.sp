@@ -2,6 +2,7 @@
 
 * include
 * The sign-off tool supplies the models and the cells.
+.include ../cells/rx_afe.sp
 
 * parameters
 * tdel places the input step against the clock edge at tedge (positive is later).
@@ -11,10 +12,11 @@
 * (the time the input must hold) between the 90 % and 10 % points. The window
 * includes the step's 20 ps ramp and the source's RC. With search=0 the deck
 * runs one step and prints its decision, for a script that does the search
-* itself. rsrc stands for the CTLE's poly load. A vsmall above 0 adds one run
-* that times the decision at that input, for sweeps. With current=0 the
-* search skips the supply current run, for a script that reads the aperture
-* alone.
+* itself. rsrc stands for the CTLE's poly load. vcm is replaced by the front
+* end's output common mode before the first transient. A vsmall above 0 adds
+* one run that times the decision at that input, for sweeps. With current=0
+* the search skips the supply current run, for a script that reads the
+* aperture alone.
 .param vcm=1.25 vstep=0.02 share=0.5 vtoggle=0 tdel=0 search=1 vsmall=0 current=1
 .param rsrc=500 period=1n tedge=1.35n tbuf=50p
 .csparam supply={vdd}
@@ -60,6 +62,12 @@ Cw_outn outn 0 3f
 Xdm q clk_b clk 0 d0 d1 d2 d3 vdd 0 demux4
 Cw_q q 0 8f
 
+* front end, whose output common mode sets vcm
+* The pads float on the termination's divider, as behind the lane's AC
+* coupling. It runs from vdd, so the DUT's supply current leaves it out.
+Xbias vdd 0 nb_ctle nb_pi rx_bias
+Xafe padp padn slp sln nb_ctle vdd 0 rx_afe
+
 * measures
 .control
 set num_threads=1
@@ -100,6 +108,13 @@ let x_late = 0
 let clk_to_q_ps = 0
 let early = lo
 let tsmall = -1
+
+* take the common mode from the front end's operating point
+op
+let vcm_v = (v(slp) + v(sln)) / 2
+echo "vcm_v = $&vcm_v"
+alterparam vcm = $&vcm_v
+reset
 
 * Pass 0 bisects the aperture at share 0.5 between an early step (one) and a
 * late step (zero), 11 runs to within 1 ps. Pass 1 (share 0.9) and pass 2

@@ -14,13 +14,20 @@ SEARCH_PS = 200
 # 18 % of the deck's time steps at tt and which the aperture does not use. The
 # aperture came out the same to 0.001 ps at tt, ss_hot and ss_cold.
 CURRENT_ON, CURRENT_OFF = "current=1", "current=0"
+FRONT_END = ".include ../cells/rx_afe.sp"
 
 
 def deck_text(header, netlist):
-    """The timing testbench with the corner's models and cells included, without its current run."""
+    """The timing testbench with the corner's models and cells included, its front end from the project, without its current run."""
     lines = DECK.read_text().splitlines()
     if not lines or not lines[0].startswith("*"):
         raise ValueError(f"{DECK} has no title line")
+
+    # Include the front end by its full path
+    found = [k for k, line in enumerate(lines) if line.strip() == FRONT_END]
+    if len(found) != 1:
+        raise ValueError(f"{DECK} has {len(found)} lines '{FRONT_END}', expected one")
+    lines[found[0]] = f".include {ROOT / 'cells' / 'rx_afe.sp'}"
 
     # Switch the current run off
     found = [k for k, line in enumerate(lines) if line.startswith(".param ") and CURRENT_ON in line.split()]

@@ -48,6 +48,33 @@ def test_deck_without_the_current_switch_fails(tmp_path, monkeypatch):
         sampler.deck_text("/h.spice", "/c.spice")
 
 
+def test_deck_includes_the_front_end_by_full_path():
+    lines = sampler.deck_text("/h.spice", "/c.spice").splitlines()
+    assert f".include {sampler.ROOT / 'cells' / 'rx_afe.sp'}" in lines
+    assert sampler.FRONT_END not in lines
+    assert (sampler.ROOT / "cells" / "rx_afe.sp").is_file()
+
+
+@pytest.mark.parametrize("change", [lambda text: text.replace(sampler.FRONT_END + "\n", ""),
+                                    lambda text: text.replace(sampler.FRONT_END, sampler.FRONT_END + "\n" + sampler.FRONT_END)])
+def test_deck_without_one_front_end_include_fails(tmp_path, monkeypatch, change):
+    deck = tmp_path / "sampler_timing.sp"
+    deck.write_text(change(sampler.DECK.read_text()))
+    monkeypatch.setattr(sampler, "DECK", deck)
+    with pytest.raises(ValueError, match="rx_afe"):
+        sampler.deck_text("/h.spice", "/c.spice")
+
+
+def test_common_mode_is_set_before_the_first_transient():
+    control = sampler.DECK.read_text().split(".control", 1)[1]
+    print("the operating point, the printout and the new vcm come before any tran")
+    first_tran = re.search(r"^\s*tran\s", control, re.M).start()
+    operating_point = re.search(r"^\s*op\s*$", control, re.M).start()
+    assert operating_point < control.index("let vcm_v = (v(slp) + v(sln)) / 2") < first_tran
+    assert control.index('echo "vcm_v = $&vcm_v"') < first_tran
+    assert control.index("alterparam vcm = $&vcm_v\nreset") < first_tran
+
+
 def test_window_is_read_in_seconds():
     log = "aperture_ps = 29.9\naperture_window_ps = 56.24\nclk_to_q_ps = 262.4\n"
     assert sampler.parse_window(log) == pytest.approx(56.24e-12)
