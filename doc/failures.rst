@@ -304,7 +304,7 @@ Wire resistance narrows the clock pulse
    The lane and both configurations take the extraction's wiring capacitance only. Extracted with wire resistance too, the interpolator alone steps 48.2 ps at ff_cold, within its limit, but with that netlist in both positions of the lane the narrowest clock pulse over pi_step's three worst rounds at ss_cold reads 383.6 ps against 404.2 ps with capacitance only (limit 400). The extraction with resistance costs about 8 times the CPU of the cell. The lane stays on capacitance only, and the pending list carries the finding until the c2mos follows a code step faster. Those runs predate the DC-coupled c2mos and held the edge interpolator still. On the present bench, with both interpolators stepping across every quadrant boundary, the same rounds at ss_cold read 391.6 ps with wire resistance against 408.9 ps with capacitance only (``make pi-step-rc`` at commit dd9ebdd), on clk_d as the data code steps from 30 to 31.
 
 Longer unit mirrors did not restore the step's spread
-   Moving the unit mirrors from L = 1 µm to 0.5 µm raised the share of 30 mismatch seeds whose largest step exceeds 50 ps at ss_hot from 5 to 11 (``make pi-mismatch``, extracted interpolator). The mirrors were then drawn at L = 1 µm with twice the width, four 5 µm fingers against a W = 8 µm, L = 1 µm bias diode, which keeps the ratio of 2.5. The cell passes DRC, LVS and its rows in ``signoff run signoff/pi.toml`` at commit e275c72. The same run of ``make pi-mismatch`` at that commit reads a largest step of 45.77 to 52.82 ps, mean 49.87 ps and sigma 1.51 ps, with 16 of 30 seeds over 50 ps, against a mean of 49.69 ps, sigma 1.65 ps and 11 seeds at commit db22ce3. The spread barely moved, so the unit mirrors are not the main source of the step's mismatch, and the mean rose. The headroom fell too. The pi bench at ss_hot (``signoff sim signoff/lane.toml pi``, extracted interpolator) reads 60 mV of settled Vds less Vdsat on both interpolators' mirrors at commit e275c72 against 71 mV at commit f103f75, and 38.7 mV below Vdsat during a handover against 29.0 mV. The mirrors stay at L = 0.5 µm.
+   Between commits d73879b and db22ce3, which moved the unit mirrors from L = 1 µm to 0.5 µm and trimmed the reference's outputs to 100 µA, the number of 30 mismatch seeds whose largest step exceeds 50 ps at ss_hot rose from 5 to 11 (``make pi-mismatch``, extracted interpolator). The mirrors were then drawn at L = 1 µm with twice the width, four 5 µm fingers against a W = 8 µm, L = 1 µm bias diode, which keeps the ratio of 2.5. The cell passes DRC, LVS and its rows in ``signoff run signoff/pi.toml`` at commit e275c72. The same run of ``make pi-mismatch`` at that commit reads a largest step of 45.77 to 52.82 ps, mean 49.87 ps and sigma 1.51 ps, with 16 of 30 seeds over 50 ps, against a mean of 49.69 ps, sigma 1.65 ps and 11 seeds at commit db22ce3. The spread barely moved, so the unit mirrors are not the main source of the step's mismatch, and the mean rose. The headroom fell too. The pi bench at ss_hot (``signoff sim signoff/lane.toml pi``, extracted interpolator) reads 60 mV of settled Vds less Vdsat on both interpolators' mirrors at commit e275c72 against 71 mV at commit f103f75, and 38.7 mV below Vdsat during a handover against 29.0 mV. The mirrors stay at L = 0.5 µm.
 
 Crossed corners
 ---------------
