@@ -171,4 +171,4 @@ A design review of the landed lane read every cell, bench and model module, made
      - high
      - The sampler offset ran 30 samples at tt only with the input common mode fixed at 1.25 V, while the front end's output common mode is 1.30 V at tt, 1.20 V at ss_hot, 1.21 V at ss_cold and 1.41 V at ff_cold. The model assumed 30 mV of offset at 3 sigma without measuring it. The drawn interpolator had no mismatch run, and its largest step without mismatch comes within 2.7 ps of 50 ps at ss_hot.
      - The offset testbench holds the bias and the front end with the pads on the termination's divider, reads the front end's output common mode at the operating point and ramps the sampler about it (``vcm_v``). The row ``sampler_offset_corners`` in ``signoff/lane.toml`` runs its 30 samples at every corner. The model bench runs the same testbench on the same seeds 1 to 30 at its corner and takes the larger side of mean and 3 sigma (``sampler_offset_used_mv``) into both the BER estimate and the edge samplers of the jitter tolerance. ``make pi-mismatch`` runs the drawn cell's bench on 30 fixed seeds at ss_hot and records every seed. The sampler timing testbench, from which the model takes the aperture and its window, searches at the same common mode.
-     - ``signoff sim signoff/lane.toml sampler_offset`` at each corner (commit d73879b, schematics): 22.30, 23.05, 21.43 and 23.03 mV at 3 sigma at tt, ss_hot, ss_cold and ff_cold, sigma 6.93, 7.14, 6.63 and 7.13 mV, against 22.23, 23.26, 22.34 and 21.59 mV at 1.25 V. The StrongARM draws the same mismatch as before at each seed, and the front end's mismatch moves the common mode by 12 to 16 mV rms. The model bench at tt reads 22.30 mV, the row's own figure. ``make pi-mismatch`` (commit d73879b, extracted cell) reads 45.58 to 52.12 ps, over 50 ps at 5 of 30 seeds, each at a quadrant handover, and INL 6.44 to 17.01°. The cell's margin is pending as ``pi_step_mismatch``. The sampler timing testbench (commit b96b0c1, schematics) reads the common mode as 1.270, 1.153, 1.182 and 1.386 V and the aperture window as 58.24, 77.30, 65.91 and 46.83 ps at tt, ss_hot, ss_cold and ff_cold, against 58.21, 67.76, 60.11 and 52.55 ps at 1.25 V, and the model bench at ss_hot loses 9.5 ps of budget margin to it (74.0 to 64.5 ps) with the jitter tolerance unchanged at 1.461 UIpp. Unit tests in ``tests/test_offset.py``, ``tests/test_sampler.py`` and ``tests/test_sweeps.py``.
+     - ``signoff sim signoff/lane.toml sampler_offset`` at each corner (commit d73879b, schematics): 22.30, 23.05, 21.43 and 23.03 mV at 3 sigma at tt, ss_hot, ss_cold and ff_cold, sigma 6.93, 7.14, 6.63 and 7.13 mV, against 22.23, 23.26, 22.34 and 21.59 mV at 1.25 V. The StrongARM draws the same mismatch as before at each seed, and the front end's mismatch moves the common mode by 12 to 16 mV rms. The model bench at tt reads 22.30 mV, the row's own figure. ``make pi-mismatch`` (commit d73879b, extracted cell) reads 45.58 to 52.12 ps, over 50 ps at 5 of 30 seeds, each at a quadrant handover, and INL 6.44 to 17.01°. With the unit mirrors at L = 0.5 µm for headroom (R3-4) it reads 45.96 to 53.01 ps, over 50 ps at 11 of 30 seeds (commit db22ce3), and mirrors drawn at L = 1 µm with twice the width did not narrow the spread (*Design failures*, Extracted interpolator). The cell's margin is pending as ``pi_step_mismatch``. The sampler timing testbench (commit b96b0c1, schematics) reads the common mode as 1.270, 1.153, 1.182 and 1.386 V and the aperture window as 58.24, 77.30, 65.91 and 46.83 ps at tt, ss_hot, ss_cold and ff_cold, against 58.21, 67.76, 60.11 and 52.55 ps at 1.25 V, and the model bench at ss_hot loses 9.5 ps of budget margin to it (74.0 to 64.5 ps) with the jitter tolerance unchanged at 1.461 UIpp. Unit tests in ``tests/test_offset.py``, ``tests/test_sampler.py`` and ``tests/test_sweeps.py``.
