@@ -111,7 +111,7 @@ The plan was reviewed against the specification before any design work, by revie
 Third review of the landed lane
 -------------------------------
 
-A design review of the landed lane read every cell, bench and model module, made short confirming runs on the schematic cells, and ran the lane and the model on cases that the benches had not seen. Its findings on the model and the benches are below (R3-1, R3-2, R3-5, R3-8 to R3-10), and their figures come from the benches named in each entry, on a schematic lane with the extracted interpolator. The findings on the circuits' own margins (R3-3, R3-4, R3-6 and R3-7) join this table with their repairs.
+A design review of the landed lane read every cell, bench and model module, made short confirming runs on the schematic cells, and ran the lane and the model on cases that the benches had not seen. Its findings are below, those on the model and the benches (R3-1, R3-2, R3-5 and R3-8 to R3-10) and those on the circuits' own margins (R3-3, R3-4, R3-6 and R3-7). Their figures come from the benches named in each entry, on a schematic lane with the extracted interpolator.
 
 .. list-table::
    :header-rows: 1
@@ -132,11 +132,31 @@ A design review of the landed lane read every cell, bench and model module, made
      - The jitter tolerance was one bisection of 7 steps on one noise seed with the edge samplers at zero offset, so every result was a multiple of 1/32 UIpp. Of seeds 1 to 8, three failed at 1.594 UIpp, and the BER estimate was held at a floor of 1e-40 where the bathtub underflowed.
      - An amplitude passes only when each of seeds 1 to 4 passes with both edge samplers at +30 mV and at -30 mV (the specification's limit for the untrimmed offset), over at least 8 SJ periods, and the search resolves 4/512 UIpp. A seed's tolerance is the highest amplitude known to pass below the lowest known to fail, because the pass is not monotone near the loop's slew limit. The bathtub and every BER average are sums of logarithms, with no floor.
      - Unit tests in ``tests/test_jtol.py`` and ``tests/test_stateye.py`` (resolution, the every-seed rule with each seed the failing one, the worse offset sign in both orders, log10 of Q(20), Q(40) and Q(60)). The model bench prints ``jtol_uipp`` (worst over the seeds), ``jtol_uipp_best`` and ``jtol_seed_spread_uipp`` at every corner, and the jtol row holds the worst.
+   * - R3-3
+     - high
+     - The sampler offset ran 30 samples at tt only with the input common mode fixed at 1.25 V, while the front end's output common mode is 1.30 V at tt, 1.20 V at ss_hot, 1.21 V at ss_cold and 1.41 V at ff_cold. The model assumed 30 mV of offset at 3 sigma without measuring it. The drawn interpolator had no mismatch run, and its largest step without mismatch comes within 2.7 ps of 50 ps at ss_hot.
+     - The offset testbench holds the bias and the front end with the pads on the termination's divider, reads the front end's output common mode at the operating point and ramps the sampler about it (``vcm_v``). The row ``sampler_offset_corners`` in ``signoff/lane.toml`` runs its 30 samples at every corner. The model bench runs the same testbench on the same seeds 1 to 30 at its corner and takes the larger side of mean and 3 sigma (``sampler_offset_used_mv``) into both the BER estimate and the edge samplers of the jitter tolerance. ``make pi-mismatch`` runs the drawn cell's bench on 30 fixed seeds at ss_hot and records every seed. The sampler timing testbench, from which the model takes the aperture and its window, searches at the same common mode.
+     - ``signoff sim signoff/lane.toml sampler_offset`` at each corner (commit d73879b, schematics): 22.30, 23.05, 21.43 and 23.03 mV at 3 sigma at tt, ss_hot, ss_cold and ff_cold, sigma 6.93, 7.14, 6.63 and 7.13 mV, against 22.23, 23.26, 22.34 and 21.59 mV at 1.25 V. The StrongARM draws the same mismatch as before at each seed, and the front end's mismatch moves the common mode by 12 to 16 mV rms. The model bench at tt reads 22.30 mV, the row's own figure. ``make pi-mismatch`` (commit d73879b, extracted cell) reads 45.58 to 52.12 ps, over 50 ps at 5 of 30 seeds, each at a quadrant handover, and INL 6.44 to 17.01°. With the unit mirrors at L = 0.5 µm for headroom (R3-4) it reads 45.96 to 53.01 ps, over 50 ps at 11 of 30 seeds (commit db22ce3), and mirrors drawn at L = 1 µm with twice the width did not narrow the spread (*Design failures*, Extracted interpolator). The cell's margin is pending as ``pi_step_mismatch``. The sampler timing testbench (commit b96b0c1, schematics) reads the common mode as 1.270, 1.153, 1.182 and 1.386 V and the aperture window as 58.24, 77.30, 65.91 and 46.83 ps at tt, ss_hot, ss_cold and ff_cold, against 58.21, 67.76, 60.11 and 52.55 ps at 1.25 V, and the model bench at ss_hot loses 9.5 ps of budget margin to it (74.0 to 64.5 ps) with the jitter tolerance unchanged at 1.461 UIpp. Unit tests in ``tests/test_offset.py``, ``tests/test_sampler.py`` and ``tests/test_sweeps.py``.
+   * - R3-4
+     - medium
+     - The bias currents sat below their comments, and the slow corners left tails out of saturation. The CTLE tails drew 0.94 mA at tt against 1 mA (0.77 mA at ss_hot), and at ss_hot the first stage's tails sat 50 mV below Vdsat (ctle_ac at commit 8d33a3f, schematic). The interpolator's unit mirrors settled 37 mV below Vdsat at ss_hot (pi bench at commit f436b0a, extracted interpolator).
+     - The CTLE bias diode is 12 µm and each tail 124 µm, 10.3 times the diode, which lowers Vdsat and makes up the current that the tail's lower Vds loses. The unit mirrors and their bias diode are drawn at L = 0.5 µm, which lowers their Vdsat from 0.43 to 0.31 V at ss_hot within the cell's rows. The reference's output copies are trimmed to 15.2 and 15.6 µm so that each gives 100 µA at tt (90.2, 92.1 and 113.4 µA at ss_hot, ss_cold and ff_cold). The tails now draw 1.00 mA at tt, which raises the pair's peaking from 13.08 to 14.07 dB and lowers its output common mode from 1.297 to 1.270 V (1.200 to 1.153 V at ss_hot), and the afe_pulse eye falls from 430.0 to 420.2 mV at tt. The lane at tt reads an eye height of 451.5 mVppd against 465.9 and 11.36 pJ/bit against 11.04 (lane bench, schematic lane with the extracted interpolator, commits f103f75 and 8d33a3f), and pi_step's narrowest pulse reads 409.3 ps against 408.8 at ss_cold and 413.8 against 415.6 at ss_hot.
+     - ctle_ac prints ``ctle1_tail_sat_margin_mv`` and ``ctle2_tail_sat_margin_mv`` from each tail's own operating point. The pi bench prints the worst Vds − Vdsat of the unit mirrors of both interpolators and of the c2mos tail and load supply, with Vdsat read at the operating point from the devices that the extracted netlist holds and Vds over every code's settled window (``tests/test_headroom.py``). Rows of the lane configuration hold each at 50 mV or more. At commit f103f75 the smallest are 95 and 107 mV for the CTLE stages, 71 mV for the mirrors, 99 mV for the c2mos tail and 66 mV for its load supply, all at ss_hot. During a handover the mirrors still dip 29 mV below Vdsat at ss_hot, which stands in ``signoff/pending``. ``signoff run signoff/pi.toml`` passes DRC, LVS and its rows.
    * - R3-5
      - medium
      - The clock noise deck replaced the clkbuf drivers by ideal sources and read at the interpolator output, so clkbuf and c2mos noise were missing. The slicer noise deck held every sampler in precharge. The budget counted the sampler's aperture delay (24 to 39 ps) as deterministic jitter, although data and edge samplers share it and the loop absorbs it.
      - The clkbuf, the interpolator and the c2mos input pair are each read by ``.noise`` at their own crossing and divided by their own slope from the same corner's runs, and the three add root-sum-square. The StrongARM's input-referred noise in its integration phase is added to the front end's over the band that its sampling window sets. The budget's aperture line is the 10 to 90 % width of the sampling function, measured on the sampler timing testbench and named ``aperture_window``.
      - Unit tests in ``tests/test_noise.py``, ``tests/test_sampler.py`` and ``tests/test_budget.py``. The noise deck checks its source resistors against 4kTR on every run. The model bench prints ``rj_clkbuf_ps``, ``rj_pi_ps``, ``rj_c2mos_ps``, ``noise_frontend_mv``, ``noise_sampler_mv`` and ``aperture_window_ps`` at every corner. The c2mos inverters behind its input pair are not counted, because at the DC crossing they sit balanced and ``.noise`` there has no meaning.
+   * - R3-6
+     - medium
+     - pi_step stepped the data code across the wrap and the edge code across 8 only, so the sign changes at 16 and 24 were never stepped across. The pending row on wire resistance set a narrowest pulse over three rounds with resistance (383.6 ps, edge interpolator held, before the DC-coupled c2mos) against a figure with capacitance only from the whole run (409.3 ps), which were not the same rounds.
+     - The bench runs a second round pattern half a cycle on, so the data code crosses 16 and the edge code 24, both interpolators stepping by ±1 and ±2 both ways across every boundary. Each pattern runs 8 rounds in its own simulation with their phases interleaved, so every boundary sees each update at 16 instants of the cycle and the two together at 32, in as many updates as before. ``make pi-step-full`` runs 16 rounds of each at tt and ss_cold, and ``make pi-step-rc`` runs the bench's own rounds at ss_cold with capacitance only and with wire resistance. The pending row compares those two.
+     - Unit tests in ``tests/test_pi_step.py`` (each boundary crossed both ways by 1 and 2, a pattern set missing a boundary, a direction or a step size fails, interleaved update times, the narrowest pulse per boundary in both orders) and ``tests/test_sweeps.py``. At commit dd9ebdd pi_step reads 418.5 ps at tt and 408.9 ps at ss_cold (at least 400) with 0 slips, and boundaries 16 and 24 read 420.3 and 421.6 ps at tt and 425.7 and 416.5 ps at ss_cold. At ss_hot boundary 24 sets the figure at 411.8 ps, where the earlier bench read 415.6 ps, and ff_cold reads 432.8 ps. Over the four corners the bench took 451 CPU s against 450 s before. The 16-round record reads 418.5 and 408.8 ps. With wire resistance the same rounds at ss_cold read 391.6 ps, and ``pi_wire_resistance`` stays pending.
+   * - R3-7
+     - medium
+     - c2mos, clkbuf, strongarm and sr_latch carried no wire loads, and clkdiv and demux4 only on ck_neg and ck_pos, although the demux's hold rests on its two delay inverters and the divider on a skew of 10 to 30 ps between ck_neg and ck_pos. rx_lane had no wire on the demux and divider clock inputs, while the clock-path decks added 5 fF stand-ins of wire and gate for them, so the code table was measured on about 82 fF of clk_d and the lane ran on about 58 fF.
+     - Every internal and output node of every schematic leaf carries a named wire load, its length from the floorplan of *Floorplan and wire loads* at 0.15 fF/µm (the kit's Magic extraction rules for met1 and met2). The clock routes, with a branch to each demux and divider clock input, are in one file that rx_clocks, the lane and every clock-path deck include, and a deck keeps each left-out clock input as one gate (1.6 fF). clk_d now carries 38 fF of wire and seven clock inputs in the lane and in the decks alike. The demux bench prints the hold margin of the retimed bit against the first shift master's closing, and the skews of ck_pos on ck_neg in the divider and in the demux.
+     - ``tests/test_clockpath.py`` checks that the lane and the decks instantiate the same wire subcircuits, that each deck counts the seven clk_d and two clk_db clock inputs once, and the branch sums. Demux bench, schematics, before (commit 8d33a3f with the new measures) and after (commit 5d5a964): hold margin 78.6 to 104.0 ps at tt, 130.2 to 169.3 ps at ss_cold and 62.4 to 84.1 ps at ff_cold; divider skew 15.5 to 16.7, 26.9 to 29.1 and 19.7 to 19.8 ps; 64 words without error at each. Lane bench at tt, the interpolator extracted: eye height 465.9 to 463.9 mVppd, eye width 463.1 to 463.5 ps, latency 12.05 to 12.09 ns, data instant from the eye's middle -9 to 5 ps, no bit or edge error. The clock-path sweep at tt reads a clk_d slope of 32.6 V/ns against 26.4, dcd -5.8 ps against -10.7, code 0 at 667.3 ps against 662.6, INL 3.43 against 3.45 degrees and the largest step 39.1 against 39.4 ps. pi_step at tt reads a narrowest clock pulse of 418.7 against 418.5 ps. At tt the lane bench took 174.5 CPU s against 167, the pi bench 43.6 against 37.2 and the demux bench 26.4 against 25.9, and the model bench 82.0 against 84.1. ss_hot, and pi_step, pi_cell and the lane at corners other than tt, were not run with the wires.
    * - R3-8
      - low
      - The pad-to-word rows took the median delay from a load edge to the demux outputs (311.2 ps at tt, where the slowest output took 328.8 ps), and the lane added the lock run's word time of 4.001 ns where the logic bench reads 4.060 ns.
@@ -152,23 +172,3 @@ A design review of the landed lane read every cell, bench and model module, made
      - At -5000 ppm (the bottom of the 0.5 % down-spread) locked asserts at about 1.2 µs and the loop then slips until about 3.4 µs while the integral builds, but the spread-spectrum estimate started in track with the integral preloaded and never saw it. *Receiver logic* said in two places that clk125 trails clk250 and in a third that it leads, and the eye plots' titles said PRBS7 whatever the pattern.
      - The spread-spectrum estimate runs from reset through a whole spread period after locked, and the model bench prints the slips after locked in that run and at a constant -5000 ppm. *Receiver logic* says that clk125 leads clk250 at the ports, as the divider's timing run reads (-14.65 ps at tt). The eye plot's title names the pattern read from the bits sent. Gains that settle the integral before locked (KI 6, LOCK_WORDS 384) are pending, because the routed logic missed setup with them (*Design failures*, Loop gains).
      - The model bench prints ``ssc_slip_ui_after_lock``, ``ppm_slip_ui_after_lock``, ``ppm_last_slip_after_lock_us`` and ``ppm_integral_settle_us`` at every corner, and ``tests/test_jtol.py`` counts slips on a known offset. ``ssc_tracking`` stands in ``signoff/pending`` with its figure. ``tests/test_lane_eye.py`` checks the pattern names.
-   * - R3-7
-     - medium
-     - c2mos, clkbuf, strongarm and sr_latch carried no wire loads, and clkdiv and demux4 only on ck_neg and ck_pos, although the demux's hold rests on its two delay inverters and the divider on a skew of 10 to 30 ps between ck_neg and ck_pos. rx_lane had no wire on the demux and divider clock inputs, while the clock-path decks added 5 fF stand-ins of wire and gate for them, so the code table was measured on about 82 fF of clk_d and the lane ran on about 58 fF.
-     - Every internal and output node of every schematic leaf carries a named wire load, its length from the floorplan of *Floorplan and wire loads* at 0.15 fF/µm (the kit's Magic extraction rules for met1 and met2). The clock routes, with a branch to each demux and divider clock input, are in one file that rx_clocks, the lane and every clock-path deck include, and a deck keeps each left-out clock input as one gate (1.6 fF). clk_d now carries 38 fF of wire and seven clock inputs in the lane and in the decks alike. The demux bench prints the hold margin of the retimed bit against the first shift master's closing, and the skews of ck_pos on ck_neg in the divider and in the demux.
-     - ``tests/test_clockpath.py`` checks that the lane and the decks instantiate the same wire subcircuits, that each deck counts the seven clk_d and two clk_db clock inputs once, and the branch sums. Demux bench, schematics, before (commit 8d33a3f with the new measures) and after (commit 5d5a964): hold margin 78.6 to 104.0 ps at tt, 130.2 to 169.3 ps at ss_cold and 62.4 to 84.1 ps at ff_cold; divider skew 15.5 to 16.7, 26.9 to 29.1 and 19.7 to 19.8 ps; 64 words without error at each. Lane bench at tt, the interpolator extracted: eye height 465.9 to 463.9 mVppd, eye width 463.1 to 463.5 ps, latency 12.05 to 12.09 ns, data instant from the eye's middle -9 to 5 ps, no bit or edge error. The clock-path sweep at tt reads a clk_d slope of 32.6 V/ns against 26.4, dcd -5.8 ps against -10.7, code 0 at 667.3 ps against 662.6, INL 3.43 against 3.45 degrees and the largest step 39.1 against 39.4 ps. pi_step at tt reads a narrowest clock pulse of 418.7 against 418.5 ps. At tt the lane bench took 174.5 CPU s against 167, the pi bench 43.6 against 37.2 and the demux bench 26.4 against 25.9, and the model bench 82.0 against 84.1. ss_hot, and pi_step, pi_cell and the lane at corners other than tt, were not run with the wires.
-   * - R3-6
-     - medium
-     - pi_step stepped the data code across the wrap and the edge code across 8 only, so the sign changes at 16 and 24 were never stepped across. The pending row on wire resistance set a narrowest pulse over three rounds with resistance (383.6 ps, edge interpolator held, before the DC-coupled c2mos) against a figure with capacitance only from the whole run (409.3 ps), which were not the same rounds.
-     - The bench runs a second round pattern half a cycle on, so the data code crosses 16 and the edge code 24, both interpolators stepping by ±1 and ±2 both ways across every boundary. Each pattern runs 8 rounds in its own simulation with their phases interleaved, so every boundary sees each update at 16 instants of the cycle and the two together at 32, in as many updates as before. ``make pi-step-full`` runs 16 rounds of each at tt and ss_cold, and ``make pi-step-rc`` runs the bench's own rounds at ss_cold with capacitance only and with wire resistance. The pending row compares those two.
-     - Unit tests in ``tests/test_pi_step.py`` (each boundary crossed both ways by 1 and 2, a pattern set missing a boundary, a direction or a step size fails, interleaved update times, the narrowest pulse per boundary in both orders) and ``tests/test_sweeps.py``. At commit dd9ebdd pi_step reads 418.5 ps at tt and 408.9 ps at ss_cold (at least 400) with 0 slips, and boundaries 16 and 24 read 420.3 and 421.6 ps at tt and 425.7 and 416.5 ps at ss_cold. At ss_hot boundary 24 sets the figure at 411.8 ps, where the earlier bench read 415.6 ps, and ff_cold reads 432.8 ps. Over the four corners the bench took 451 CPU s against 450 s before. The 16-round record reads 418.5 and 408.8 ps. With wire resistance the same rounds at ss_cold read 391.6 ps, and ``pi_wire_resistance`` stays pending.
-   * - R3-4
-     - medium
-     - The bias currents sat below their comments, and the slow corners left tails out of saturation. The CTLE tails drew 0.94 mA at tt against 1 mA (0.77 mA at ss_hot), and at ss_hot the first stage's tails sat 50 mV below Vdsat (ctle_ac at commit 8d33a3f, schematic). The interpolator's unit mirrors settled 37 mV below Vdsat at ss_hot (pi bench at commit f436b0a, extracted interpolator).
-     - The CTLE bias diode is 12 µm and each tail 124 µm, 10.3 times the diode, which lowers Vdsat and makes up the current that the tail's lower Vds loses. The unit mirrors and their bias diode are drawn at L = 0.5 µm, which lowers their Vdsat from 0.43 to 0.31 V at ss_hot within the cell's rows. The reference's output copies are trimmed to 15.2 and 15.6 µm so that each gives 100 µA at tt (90.2, 92.1 and 113.4 µA at ss_hot, ss_cold and ff_cold). The tails now draw 1.00 mA at tt, which raises the pair's peaking from 13.08 to 14.07 dB and lowers its output common mode from 1.297 to 1.270 V (1.200 to 1.153 V at ss_hot), and the afe_pulse eye falls from 430.0 to 420.2 mV at tt. The lane at tt reads an eye height of 451.5 mVppd against 465.9 and 11.36 pJ/bit against 11.04 (lane bench, schematic lane with the extracted interpolator, commits f103f75 and 8d33a3f), and pi_step's narrowest pulse reads 409.3 ps against 408.8 at ss_cold and 413.8 against 415.6 at ss_hot.
-     - ctle_ac prints ``ctle1_tail_sat_margin_mv`` and ``ctle2_tail_sat_margin_mv`` from each tail's own operating point. The pi bench prints the worst Vds − Vdsat of the unit mirrors of both interpolators and of the c2mos tail and load supply, with Vdsat read at the operating point from the devices that the extracted netlist holds and Vds over every code's settled window (``tests/test_headroom.py``). Rows of the lane configuration hold each at 50 mV or more. At commit f103f75 the smallest are 95 and 107 mV for the CTLE stages, 71 mV for the mirrors, 99 mV for the c2mos tail and 66 mV for its load supply, all at ss_hot. During a handover the mirrors still dip 29 mV below Vdsat at ss_hot, which stands in ``signoff/pending``. ``signoff run signoff/pi.toml`` passes DRC, LVS and its rows.
-   * - R3-3
-     - high
-     - The sampler offset ran 30 samples at tt only with the input common mode fixed at 1.25 V, while the front end's output common mode is 1.30 V at tt, 1.20 V at ss_hot, 1.21 V at ss_cold and 1.41 V at ff_cold. The model assumed 30 mV of offset at 3 sigma without measuring it. The drawn interpolator had no mismatch run, and its largest step without mismatch comes within 2.7 ps of 50 ps at ss_hot.
-     - The offset testbench holds the bias and the front end with the pads on the termination's divider, reads the front end's output common mode at the operating point and ramps the sampler about it (``vcm_v``). The row ``sampler_offset_corners`` in ``signoff/lane.toml`` runs its 30 samples at every corner. The model bench runs the same testbench on the same seeds 1 to 30 at its corner and takes the larger side of mean and 3 sigma (``sampler_offset_used_mv``) into both the BER estimate and the edge samplers of the jitter tolerance. ``make pi-mismatch`` runs the drawn cell's bench on 30 fixed seeds at ss_hot and records every seed. The sampler timing testbench, from which the model takes the aperture and its window, searches at the same common mode.
-     - ``signoff sim signoff/lane.toml sampler_offset`` at each corner (commit d73879b, schematics): 22.30, 23.05, 21.43 and 23.03 mV at 3 sigma at tt, ss_hot, ss_cold and ff_cold, sigma 6.93, 7.14, 6.63 and 7.13 mV, against 22.23, 23.26, 22.34 and 21.59 mV at 1.25 V. The StrongARM draws the same mismatch as before at each seed, and the front end's mismatch moves the common mode by 12 to 16 mV rms. The model bench at tt reads 22.30 mV, the row's own figure. ``make pi-mismatch`` (commit d73879b, extracted cell) reads 45.58 to 52.12 ps, over 50 ps at 5 of 30 seeds, each at a quadrant handover, and INL 6.44 to 17.01°. With the unit mirrors at L = 0.5 µm for headroom (R3-4) it reads 45.96 to 53.01 ps, over 50 ps at 11 of 30 seeds (commit db22ce3), and mirrors drawn at L = 1 µm with twice the width did not narrow the spread (*Design failures*, Extracted interpolator). The cell's margin is pending as ``pi_step_mismatch``. The sampler timing testbench (commit b96b0c1, schematics) reads the common mode as 1.270, 1.153, 1.182 and 1.386 V and the aperture window as 58.24, 77.30, 65.91 and 46.83 ps at tt, ss_hot, ss_cold and ff_cold, against 58.21, 67.76, 60.11 and 52.55 ps at 1.25 V, and the model bench at ss_hot loses 9.5 ps of budget margin to it (74.0 to 64.5 ps) with the jitter tolerance unchanged at 1.461 UIpp. Unit tests in ``tests/test_offset.py``, ``tests/test_sampler.py`` and ``tests/test_sweeps.py``.
