@@ -19,7 +19,7 @@ Every edge that reaches the interpolator is slowed on purpose:
 - Each unit's two steering gates have their own drivers, which rise through 16 kΩ and fall through 47 kΩ into about 25 fF. The gate being turned on leads the one being turned off, so a handover never leaves both switches off. It takes about 190 ps (10 to 90 %) even at ff_cold, the fastest corner. A plain RC on the gates handed a unit over in 19 to 40 ps and left both switches off for a moment.
 - A pair's sign changes only on the update after its weight has reached zero, so a step across a quadrant boundary takes two updates.
 
-Without the slow handover and the two-update rule, a code step that lands just after an output crossing can make a runt of up to 62.5 ps, which the divider counts (*Design review*, DR8). With them the pi bench finds every corner monotonic on the extracted interpolator, with the largest step between 37.3 and 41.9 ps (limit 50) and INL between 2.45 and 4.57° (limit 20). In the run at commit 1090de9 the pi_step bench, which then stepped the data interpolator only, by ±1 and ±2 at 32 instants of the cycle, found the narrowest clock pulse between 436.9 ps (tt) and 444.9 ps (ss_hot) (limit 400) with no divider slip. The bench now steps both interpolators at each update, as the logic does, and reads clk_e and clk_eb as well, over 16 rounds at a 10 ps step limit. In the clean-clone run at commit 285830d it reads 418.7, 415.8, 409.3 and 433.4 ps at tt, ss_hot, ss_cold and ff_cold with no slip, after the update that takes the data code from 0 to 30 and the edge code from 8 to 6 (*Design failures*, Edge interpolator held while the code stepped). In the runs before the DC-coupled c2mos, which read 402.8 ps at ss_cold, the narrowest pulses there follow the +1 step from code 6 to 7 that comes 1.5 ns after the -2 step from 8 to 6, and they are low pulses that start 0.19 to 0.28 ns after it.
+Without the slow handover and the two-update rule, a code step that lands just after an output crossing can make a runt of up to 62.5 ps, which the divider counts (*Design review*, DR8). With them the pi bench finds every corner monotonic on the extracted interpolator, with the largest step between 37.3 and 41.9 ps (limit 50) and INL between 2.45 and 4.57° (limit 20). In the run at commit 1090de9 the pi_step bench, which then stepped the data interpolator only, by ±1 and ±2 at 32 instants of the cycle, found the narrowest clock pulse between 436.9 ps (tt) and 444.9 ps (ss_hot) (limit 400) with no divider slip. The bench now steps both interpolators at each update, as the logic does, and reads clk_e and clk_eb as well, over 16 rounds. In the clean-clone run at commit 285830d, at a 10 ps step limit, it read 418.7, 415.8, 409.3 and 433.4 ps at tt, ss_hot, ss_cold and ff_cold with no slip, after the update that takes the data code from 0 to 30 and the edge code from 8 to 6 (*Design failures*, Edge interpolator held while the code stepped). It now also crosses the sign changes at 16 and 24 in a second round pattern, and each pattern runs 8 rounds in its own simulation. In the clean-clone run at commit 1dabc77, at the present 12 ps step limit, it reads 418.4, 408.8, 406.7 and 432.6 ps at tt, ss_hot, ss_cold and ff_cold with no divider slip. The narrowest pulses follow the update from data code 0 to 30 (edge 8 to 6) at tt and ff_cold and the update from 16 to 14 (edge 24 to 22) on clk_e at ss_hot. At ss_cold the narrowest is a high pulse of clk_d that starts 0.03 ns after the update from 30 to 31 (edge 6 to 7). In the runs before the DC-coupled c2mos, which read 402.8 ps at ss_cold, the narrowest pulses there follow the +1 step from code 6 to 7 that comes 1.5 ns after the -2 step from 8 to 6, and they are low pulses that start 0.19 to 0.28 ns after it.
 
 The price is a clock that follows a new code slowly. The first edge of the interpolator output that has moved half a step comes 1.2 to 2.7 ns after the update, and the output settles within 0.4 ps about 3 ns after it. The c2mos adds its 0.20 to 0.41 ns of delay and, since it was DC coupled, no creep of its own, so the clock-path sweep reads each code 3 ns after its update (*Design failures*, Clock crept after a code step). The loop model takes the delay from the control register to the sampling clock from each corner's own clock-path run, so the loop figures below include it.
 
@@ -30,7 +30,7 @@ Loop delay sets the bang-bang dither and the tracking error, so the logic answer
 
 rx_logic therefore counts early minus late on each 8-bit half-word at clk250, and decodes the three possible next control sets (down, hold and up) in the clk125 cycle before the vote, so the vote only selects one. The pair counts are registered as the half-word enters, because the demux word settles only about 2 ns before the edge that takes it. An edge bit that enters at clk250 edge k reaches the control register at the clk125 edge that trails clk250 edge k+3 at the latest. The logic bench (``loop_latency`` case, RTL in Icarus) measures 4 clk250 cycles from edge bits entering to the new control set, the limit.
 
-The routed logic meets setup with 0.107 ns at ss_n40C_1v60 and 0.442 ns at ss_100C_1v60 (flow bench in the clean-clone run at commit 285830d), after the loop path was revised, the step candidates were restructured and ABC was set to map for 3 ns (*Design failures*, Logic timing). The worst setup path runs from deser.toggle to bbpd.first_last at ss_n40C_1v60, and *Receiver logic* (Flow) gives the slack of each path family.
+The routed logic meets setup with 0.107 ns at ss_n40C_1v60 and 0.442 ns at ss_100C_1v60 (flow bench in the clean-clone runs at commits 285830d and 1dabc77, which read the same slacks), after the loop path was revised, the step candidates were restructured and ABC was set to map for 3 ns (*Design failures*, Logic timing). The worst setup path runs from deser.toggle to bbpd.first_last at ss_n40C_1v60, and *Receiver logic* (Flow) gives the slack of each path family.
 
 The pair registers added one clk250 cycle to the loop, which went from 3 to 4 cycles, and the model's loop follows the RTL. The table compares the model bench of the clean-clone run at commit 0e9ba18, at a latency of 3, with that of the run at commit 91b1f40, at 4, both on the extracted interpolator. The clock-path figures are the same in both runs, and the other lines of the timing budget moved by at most 3.3 ps (the ISI at ss_hot, on the channel's new ladder), so the loop's tracking error carries nearly the whole change in margin.
 
@@ -198,7 +198,9 @@ With 31.25 ps codes that land 1.1 to 1.4 words after the sample they answer, the
      - 1/128 code a vote
      - The integral, held within ±511, carries up to 2 codes a word, which covers a 0.5 % down-spread (about 1.3 codes a word)
 
-The model's loop, bit-true to the RTL with its latency of 4 clk250 cycles, gives a tracking error at 1 UIpp and 1 MHz of 221.0, 217.2, 182.8 and 177.4 ps pp at tt, ss_hot, ss_cold and ff_cold. Every corner exceeds the 170 ps budget, by 51.0, 47.2, 12.8 and 7.4 ps, and the margins to 500 ps are 162.7, 140.8, 191.7 and 197.6 ps. Jitter tolerance at 1 MHz is 1.562 to 1.625 UIpp (limit 1), and the worst lock time over 32 start phases is 1.213 to 1.228 µs. In the lane's lock runs of rx_logic on each corner's model, the data code dithers over 4 codes at every corner (28 to 31 at tt, 24 to 27 at ss_hot, 6 to 9 at ss_cold and 0 to 3 at ff_cold).
+The model's loop, bit-true to the RTL with its latency of 4 clk250 cycles, gives a tracking error at 1 UIpp and 1 MHz of 219.9, 233.3, 199.9 and 191.4 ps pp at tt, ss_hot, ss_cold and ff_cold in the clean-clone run at commit 1dabc77. Every corner exceeds the 170 ps budget, by 49.9, 63.3, 29.9 and 21.4 ps. The margins to 500 ps are 125.8, 64.5, 122.7 and 158.5 ps, against 162.7, 140.8, 191.7 and 197.6 ps in the run at commit 1090de9. Most of that loss is in other lines of the budget. The aperture window (46.8 to 77.3 ps) now stands where the aperture delay stood (23.7 to 38.5 ps in the run at commit 5bab030), and the edge-to-data spacing takes the edge interpolator's own code table, 21.7 to 33.7 ps pp (*Design review*, R3-1 and R3-5). The tracking error itself fell by 1.1 ps pp at tt and rose by 16.1, 17.1 and 14.0 ps pp at ss_hot, ss_cold and ff_cold. Jitter tolerance at 1 MHz, the worst of seeds 1 to 4 with the edge samplers at plus and minus the offset measured at the corner (21.3 to 22.9 mV), is 1.461 to 1.562 UIpp (limit 1), and the worst lock time over 32 start phases is 1.213 to 1.229 µs. In the lane's lock runs of rx_logic on each corner's model, the data code dithers over 4 codes at tt, ss_hot and ss_cold (28 to 31, 23 to 26 and 6 to 9) and over 3 at ff_cold (1 to 3).
+
+KI also sets how fast the integral takes up a frequency offset, and at 2 it is slow against LOCK_WORDS. From reset at a constant -5000 ppm, the bottom of the 0.5 % down-spread, locked asserts at 1.15 to 1.26 µs, but the integral stays within 10 % of the value that the offset needs only from 3.66 to 4.86 µs on, and the loop slips 10 to 21 UI after locked. Over a whole spread period after locked, the BER estimate reads -3.28 to -2.90 against the stretch limit of -12. KI at 6 with LOCK_WORDS at 384 settles the integral before locked and leaves no slip after it in the model, but with those reset values the routed logic missed setup by 0.304 ns at ss_n40C_1v60. The reset values therefore stay at KI 2 and LOCK_WORDS 128, and the spread-spectrum row stays open (*Design failures*, Loop gains).
 
 Schematic to extracted
 ----------------------
@@ -431,4 +433,4 @@ The lane's transient used to run at a 40 ps step limit with reltol 2e-3, vntol 1
      - 20 ps
      - The check moves the clk250 delay by 1.7 ps at tt and at ss_cold. In the trial runs 40 ps moved it by 8.7 ps at ss_cold.
 
-The moves in the check come from the sweep record, and the trial runs are recorded in *Design failures* (Solver settings) and in each bench's own comments. The lane, pi_step and clock-path limits were raised to 18, 12 and 11 ps to bring the sign-off run nearer its CPU budget. The 15 ps step limit cost the lane CPU. Its transient took 2.53 CPU seconds a bit at tt in the run at commit 1090de9, against 0.96 in the run at commit 91b1f40. The trial runs put the step limit's share at about a fifth (464 against 380 CPU s at tt), and the rest of the rise was not traced. CPU time also varies between runs of the same decks: a clean-clone run of ``.ci/run`` at commit 86fbc91, stopped before it ended, gave the same lane figures for 839 CPU s at tt against 996 s.
+The moves in the check come from the sweep record, and the trial runs are recorded in *Design failures* (Solver settings) and in each bench's own comments. The lane, pi_step and clock-path limits were raised to 18, 12 and 11 ps when CI's budget was the sign-off run's CPU time. The budget is now the wall time of CI, and the CPU minutes are only recorded, but the limits stay where ``make converge`` holds them. The 15 ps step limit cost the lane CPU. Its transient took 2.53 CPU seconds a bit at tt in the run at commit 1090de9, against 0.96 in the run at commit 91b1f40. The trial runs put the step limit's share at about a fifth (464 against 380 CPU s at tt), and the rest of the rise was not traced. CPU time also varies between runs of the same decks: a clean-clone run of ``.ci/run`` at commit 86fbc91, stopped before it ended, gave the same lane figures for 839 CPU s at tt against 996 s.

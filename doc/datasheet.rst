@@ -361,12 +361,12 @@ The register port runs on clk125. You must drive reg_addr, reg_wdata and reg_we 
 Results
 -------
 
-The extracted rows come from the clean-clone run of ``.ci/run`` at commit 5bab030 under ``taskset -c 0,1``, which ran the unit tests and then ``signoff run`` on ``signoff/lane.toml`` and ``signoff/pi.toml`` at all four corners. That run holds the drawn interpolator's extracted netlist (wiring capacitance, no wire resistance) in both positions of the lane and in every bench that holds it, the channel's present ladder, the loop latency of 4 clk250 cycles, the DC-coupled c2mos and the solver settings that ``make converge`` checks. The schematic rows come from the same benches with the schematic interpolator and its estimated wire loads, run once outside CI with ``signoff run signoff/lane.toml`` at an earlier commit, with the channel's earlier ladder, a loop latency of 3, the AC-coupled c2mos and the solver settings of the time. Every other transistor block is a schematic with kit devices, junction areas and estimated wire loads in both runs. The extracted rows are the product's figures. Note that signoff's own table marks the lane's rows "on the schematic", although the run's netlists hold the interpolator as Magic's extraction.
+The extracted rows come from the clean-clone run of ``.ci/run`` at commit 1dabc77 under ``taskset -c 0,1``, with an empty HOME, which ran the unit tests and then ``signoff run`` on ``signoff/lane.toml`` and ``signoff/pi.toml`` at all four corners, the two configurations side by side and each with as many simulations at once as the machine has cores (two). That run holds the drawn interpolator's extracted netlist (wiring capacitance, no wire resistance) in both positions of the lane and in every bench that holds it, the channel's present ladder, the loop latency of 4 clk250 cycles, the DC-coupled c2mos, the solver settings that ``make converge`` checks, the clock-path sweep with the edge interpolator's own c2mos and samplers, the present bias currents and the named wire loads of *Floorplan and wire loads*, and the present model's noise, measured sampler offset, jitter-tolerance search and BER estimates. The schematic rows come from the same benches with the schematic interpolator and its estimated wire loads, run once outside CI with ``signoff run signoff/lane.toml`` at an earlier commit, with the channel's earlier ladder, a loop latency of 3, the AC-coupled c2mos, the solver settings, bias currents and wire estimates of the time and the model of the time (described under Model). Every other transistor block is a schematic with kit devices and junction areas in both runs. The extracted rows are the product's figures. Note that signoff's own table marks the lane's rows "on the schematic", although the run's netlists hold the interpolator as Magic's extraction. ``.ci/run`` took 2285 s (38.1 minutes) of wall time against the 90 minutes allowed on 2 cores, and the sign-off took 68.7 CPU minutes. ``signoff/pi.toml`` ended SIGNOFF PASS, and ``signoff/lane.toml`` SIGNOFF OPEN on the six calibration rows alone (Not met or not built).
 
 Lane
 ~~~~
 
-Bench lane, transistors. At each corner the bench runs its own block simulations, trains rx_logic on the corner's model in Icarus and runs the transistor lane on the codes that the logic holds in lock. The pad-to-word row adds the logic's 4.001 ns from that lock run. The lane checks 256 bits at each corner and ngspice's devices are noiseless in transient, so these runs prove no low error rate.
+Bench lane, transistors. At each corner the bench runs its own block simulations, trains rx_logic on the corner's model in Icarus and runs the transistor lane on the codes that the logic holds in lock. Both eye widths are searched a whole UI each side of the data instants. The pad-to-word row takes the slowest demux output after the load edge and adds the worse of two word times of the logic, the lock run's and that of the logic bench's word cases run in Icarus at the corner's own clk125 skew (4.001 ns at every corner in the extracted run, where the word cases and the lock run agree). The schematic run took the median demux output and the lock run's word time alone. The lane checks 256 bits at each corner and ngspice's devices are noiseless in transient, so these runs prove no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -434,10 +434,10 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
      - 362.8
    * -
      - extracted
-     - 465.9
-     - 643.1
-     - 599.5
-     - 352.7
+     - 460.7
+     - 566.7
+     - 551.8
+     - 360.4
    * - Eye width, ps
      - schematic
      - 454.1
@@ -446,10 +446,10 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
      - 451.7
    * -
      - extracted
-     - 463.1
-     - 447.7
-     - 453.6
-     - 461.1
+     - 458.7
+     - 439.3
+     - 447.2
+     - 457.7
    * - Model against transistor eye width, % (at most 20)
      - schematic
      - 0.96
@@ -458,10 +458,10 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
      - 1.14
    * -
      - extracted
-     - 0.52
-     - 0.38
-     - 0.65
-     - 0.05
+     - 0.77
+     - 0.47
+     - 0.99
+     - 1.13
    * - Energy of the analog lane, pJ/bit (at most 28 at tt)
      - schematic
      - 10.31
@@ -470,10 +470,10 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
      - 12.30
    * -
      - extracted
-     - 11.04
-     - 9.16
-     - 9.30
-     - 13.23
+     - 11.48
+     - 9.73
+     - 9.69
+     - 13.76
    * - Pad to 16-bit word, ns (at most 40)
      - schematic
      - 12.06
@@ -482,10 +482,10 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
      - 11.96
    * -
      - extracted
-     - 12.05
-     - 12.21
-     - 12.20
-     - 11.92
+     - 12.06
+     - 12.27
+     - 12.25
+     - 11.99
    * - Data and edge codes held by the logic in lock
      - schematic
      - 30, 6
@@ -494,10 +494,10 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
      - 3, 11
    * -
      - extracted
-     - 30, 6
+     - 29, 5
      - 25, 1
      - 8, 16
-     - 1, 9
+     - 2, 10
    * - Codes the data code dithered over in lock
      - schematic
      - 29 to 0
@@ -507,14 +507,14 @@ Bench lane, transistors. At each corner the bench runs its own block simulations
    * -
      - extracted
      - 28 to 31
-     - 24 to 27
+     - 23 to 26
      - 6 to 9
-     - 0 to 3
+     - 1 to 3
 
 Interpolator and clock path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of ±1 and ±2 across every quadrant boundary, with the divider), transistors. pi_step steps both interpolators at each update, the edge code 8 ahead of the data code, in two round patterns. In the first the data code crosses the Q sign change at the wrap and the edge code the I sign change at code 8. The second is the first half a cycle on, so the data code crosses 16 and the edge code 24. Each crossing is made in steps of 1 and 2 both ways. A round of the first pattern takes the data code through 31, 0, 31, 1, 31, 30, 0 and 30 and back to 31 in 12 updates 1.5 ns apart, and the second through 15, 16, 15, 17, 15, 14, 16 and 14. In ``signoff run`` each pattern runs 8 rounds in its own simulation, each round 62.5 ps later in the cycle than the last and the second pattern's 31.25 ps after the first's, so every boundary sees each update at 16 instants of the cycle on its clock pair and the two patterns together at 32. ``make pi-step-full`` runs 16 rounds of each at tt and ss_cold (*Sweeps*). The bench reads the narrowest high and low pulse on clk_d, clk_db, clk_e and clk_eb and the divider slips on clk_d, and prints the narrowest pulse at each boundary on the clock pair of the interpolator that crosses it. The narrowest pulse is read with pi_step's 10 ps step limit in both runs. The last row belongs to the interpolator's own configuration, ``signoff run signoff/pi.toml``, in the same run. It judges the drawn cell, requires zero DRC errors and an LVS match, and has no schematic figure. Its bench, pi_cell, drives the cell from the lane's four clock buffers, each also loaded by the second interpolator held 8 codes ahead as in the lane, and reads each step at the cell's own output.
+Benches pi (both interpolators' clock paths swept over all 32 codes, the edge code 8 ahead) and pi_step (code steps of ±1 and ±2 across every quadrant boundary, with the divider), transistors. pi_step steps both interpolators at each update, the edge code 8 ahead of the data code, in two round patterns. In the first the data code crosses the Q sign change at the wrap and the edge code the I sign change at code 8. The second is the first half a cycle on, so the data code crosses 16 and the edge code 24. Each crossing is made in steps of 1 and 2 both ways. A round of the first pattern takes the data code through 31, 0, 31, 1, 31, 30, 0 and 30 and back to 31 in 12 updates 1.5 ns apart, and the second through 15, 16, 15, 17, 15, 14, 16 and 14. In ``signoff run`` each pattern runs 8 rounds in its own simulation, each round 62.5 ps later in the cycle than the last and the second pattern's 31.25 ps after the first's, so every boundary sees each update at 16 instants of the cycle on its clock pair and the two patterns together at 32. ``make pi-step-full`` runs 16 rounds of each at tt and ss_cold (*Sweeps*). The bench reads the narrowest high and low pulse on clk_d, clk_db, clk_e and clk_eb and the divider slips on clk_d, and prints the narrowest pulse at each boundary on the clock pair of the interpolator that crosses it. The extracted rows read the narrowest pulse at pi_step's present 12 ps step limit, and the schematic rows with the bench and step limit of their time. The pi bench's clock path holds the four clock buffers and both interpolators, each with its c2mos and its two StrongARMs, and the lane's wire loads, and it reads clk_d, clk_db, clk_e and clk_eb at every code. The edge rows come from that sweep in the extracted run only. The last row belongs to the interpolator's own configuration, ``signoff run signoff/pi.toml``, in the same run. It judges the drawn cell, requires zero DRC errors and an LVS match, and has no schematic figure. Its bench, pi_cell, drives the cell from the lane's four clock buffers, each also loaded by the second interpolator held 8 codes ahead as in the lane, and reads each step at the cell's own output.
 
 .. list-table::
    :header-rows: 1
@@ -546,10 +546,10 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - 4.09
    * -
      - extracted
-     - 3.46
-     - 4.64
-     - 2.98
-     - 2.56
+     - 3.81
+     - 4.76
+     - 3.47
+     - 2.16
    * - Largest step, ps (at most 50)
      - schematic
      - 34.1
@@ -558,10 +558,52 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - 39.8
    * -
      - extracted
-     - 39.5
-     - 42.3
-     - 38.4
-     - 37.0
+     - 40.1
+     - 42.5
+     - 39.3
+     - 36.5
+   * - Edge interpolator monotonic over 32 codes
+     - extracted
+     - yes
+     - yes
+     - yes
+     - yes
+   * - Edge interpolator INL, degrees
+     - extracted
+     - 3.83
+     - 4.91
+     - 3.63
+     - 2.41
+   * - Edge interpolator's largest step, ps
+     - extracted
+     - 40.2
+     - 41.9
+     - 39.3
+     - 36.5
+   * - Delay from the control register to the clock, ps
+     - schematic
+     - 2216
+     - 2644
+     - 2635
+     - 1957
+   * -
+     - extracted
+     - 2492
+     - 3010
+     - 3046
+     - 2105
+   * - Duty-cycle distortion of clk_d and of clk_e, ps
+     - extracted
+     - -5.8, 0.6
+     - -7.0, 1.3
+     - -8.4, 2.1
+     - -5.1, 1.2
+   * - Largest distance of clk_e (code c+8) from a quarter cycle after clk_d (code c), ps
+     - extracted
+     - 12.5
+     - 15.5
+     - 16.8
+     - 10.8
    * - Narrowest clock pulse while the code steps, ps (at least 400)
      - schematic
      - 446.6
@@ -570,10 +612,16 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - 464.3
    * -
      - extracted
-     - 418.5
-     - 415.6
+     - 418.4
      - 408.8
-     - 432.8
+     - 406.7
+     - 432.6
+   * - Narrowest pulse at boundaries 0, 8, 16 and 24, ps
+     - extracted
+     - 418.4, 420.8, 419.8, 420.6
+     - 411.4, 418.1, 419.9, 408.8
+     - 406.7, 425.5, 422.3, 412.5
+     - 439.3, 432.6, 434.1, 439.8
    * - Divider slips while the code steps (0)
      - schematic
      - 0
@@ -588,12 +636,90 @@ Benches pi (the clock path swept over all 32 codes) and pi_step (code steps of �
      - 0
    * - Largest step of the drawn interpolator at its own output, driven from the lane's clock buffers, ps (at most 50)
      - extracted
-     - 39.8
-     - 47.5
-     - 42.2
-     - 39.8
+     - 40.7
+     - 47.9
+     - 43.1
+     - 39.4
 
-The pi_step rows come from the present bench, which steps both interpolators at once. The earlier bench, at commit 1090de9, made two runs a corner (the data code through 7, 8, 7, 9, 7, 6, 8 and 6, and through 31, 0, 31 and 1) with the edge interpolator held still, and read 436.9, 444.9, 438.5 and 443.1 ps at tt, ss_hot, ss_cold and ff_cold. The narrowest pulses now follow the update that takes the data code from 0 to 30 and the edge code from 8 to 6. They are narrower because the two interpolators disturb each other through the clock buffers and the bias line that they share: the same deck with the edge controls held at code 7, run once outside the bench at commit 5e6fc87, read 434.6 ps at tt and 430.6 ps at ss_cold on clk_d, and even the held clk_e narrowed to 463.8 and 447.8 ps there as the data code stepped. With 16 rounds the figure read 1.2 ps wider at tt than with 32 and the same at ss_cold, and single clocks moved by up to 12.2 ps, because each clock sees only half of the instants and its complement the other half (runs at commits 5e6fc87 and 16674e4, 15 ps step limit). The bench took 303 CPU s at tt in this run, at a 12 ps step limit.
+The pi_step rows come from the present bench, which steps both interpolators at once. The earlier bench, at commit 1090de9, made two runs a corner (the data code through 7, 8, 7, 9, 7, 6, 8 and 6, and through 31, 0, 31 and 1) with the edge interpolator held still, and read 436.9, 444.9, 438.5 and 443.1 ps at tt, ss_hot, ss_cold and ff_cold. In the extracted run the narrowest pulses follow the update that takes the data code from 0 to 30 and the edge code from 8 to 6 at tt and ff_cold, and the update from 16 to 14 (edge 24 to 22) on clk_e at ss_hot. At ss_cold the narrowest is a high pulse of clk_d that starts 0.03 ns after the update from 30 to 31 (edge 6 to 7). The pulses are narrower than those of the earlier bench because the two interpolators disturb each other through the clock buffers and the bias line that they share: the same deck with the edge controls held at code 7, run once outside the bench at commit 5e6fc87, read 434.6 ps at tt and 430.6 ps at ss_cold on clk_d, and even the held clk_e narrowed to 463.8 and 447.8 ps there as the data code stepped. With 16 rounds the figure read 1.2 ps wider at tt than with 32 and the same at ss_cold, and single clocks moved by up to 12.2 ps, because each clock sees only half of the instants and its complement the other half (runs at commits 5e6fc87 and 16674e4, 15 ps step limit). In the extracted run the bench took 141.1, 129.4, 128.5 and 129.7 CPU s at tt, ss_hot, ss_cold and ff_cold for both patterns, at a 12 ps step limit.
+
+Headroom
+~~~~~~~~
+
+Benches ctle_ac and pi, transistors, in the extracted run. Each row gives the smallest Vds less Vdsat of the devices named (Vsd less \|Vdsat\| for the c2mos load supply), with Vdsat read at the operating point from the devices that the netlist holds. ctle_ac reads each CTLE stage's two tails at the operating point. The pi bench reads the unit mirrors of both interpolators and the data c2mos's tail and load supply over every code's settled window of its sweep, and again over the whole sweep, code steps included. The settled rows are locked at 50 mV or more, and no locked row judges the figures with the code steps. The schematic run had no headroom figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (limit)
+     - Window
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - First CTLE stage's tails, mV (at least 50)
+     - operating point
+     - 213.4
+     - 94.6
+     - 146.2
+     - 328.5
+   * - Second CTLE stage's tails, mV (at least 50)
+     - operating point
+     - 277.4
+     - 106.7
+     - 185.9
+     - 443.3
+   * - Data interpolator's unit mirrors, mV (at least 50 settled)
+     - settled
+     - 246.2
+     - 71.6
+     - 190.3
+     - 425.0
+   * -
+     - code steps
+     - 69.4
+     - -29.0
+     - 37.8
+     - 175.7
+   * - Edge interpolator's unit mirrors, mV (at least 50 settled)
+     - settled
+     - 246.1
+     - 71.7
+     - 190.2
+     - 425.1
+   * -
+     - code steps
+     - 69.8
+     - -27.2
+     - 37.7
+     - 175.5
+   * - Data c2mos tail, mV (at least 50 settled)
+     - settled
+     - 220.6
+     - 98.9
+     - 172.4
+     - 297.8
+   * -
+     - code steps
+     - 220.3
+     - 98.9
+     - 172.4
+     - 291.1
+   * - Data c2mos load supply, mV (at least 50 settled)
+     - settled
+     - 136.9
+     - 66.3
+     - 264.7
+     - 162.3
+   * -
+     - code steps
+     - 134.7
+     - 65.4
+     - 263.0
+     - 160.8
+
+Every settled row is met, the closest being the c2mos load supply at ss_hot (66.3 mV) and both interpolators' mirrors there (71.6 and 71.7 mV). While the code steps, the unit mirrors of both interpolators leave saturation at ss_hot, by 29.0 mV on the data interpolator and 27.2 mV on the edge one, and keep 37.8 and 37.7 mV at ss_cold. That figure stands in the pending list (Not met or not built).
 
 Demux and divider
 ~~~~~~~~~~~~~~~~~
@@ -718,7 +844,9 @@ The lane bench (``signoff sim signoff/lane.toml lane --corner CORNER -j 1``) ran
 Model
 ~~~~~
 
-Bench model. The model is built at each corner from the model bench's own block simulations (the pulse through pads, trace and front end, the clock path at all 32 codes, the sampler aperture and two ``.noise`` runs), so its schematic rows rest on the schematic interpolator and its extracted rows on the extracted one. The schematic rows were taken with a loop latency of 3 clk250 cycles and the AC-coupled c2mos, and the extracted rows with the present 4 and the DC-coupled c2mos, so the loop's rows differ by more than the interpolator (*Changes forced by SKY130*, Loop latency). In CI the jitter tolerance is computed at 1 MHz only, one point a corner. Every BER estimate assumes the corner's slicer noise from ``.noise`` (0.94, 1.08, 0.94 and 0.79 mV rms at tt, ss_hot, ss_cold and ff_cold in the extracted run), the clock jitter in the table, a sampler offset of 30 mV at 3 sigma on its worse side (the specification's limit, not measured in the same run) and random data with the corner's ISI. -40 is the floor that the estimate prints.
+Bench model. The model is built at each corner from the model bench's own block simulations (the pulse through pads, trace and front end, both interpolators' clock paths at all 32 codes, the sampler aperture and window, the ``.noise`` runs and the sampler offset testbench on mismatch seeds 1 to 30), so its schematic rows rest on the schematic interpolator and its extracted rows on the extracted one. The schematic rows were taken with a loop latency of 3 clk250 cycles, the AC-coupled c2mos and the model of that time, and the extracted rows with the present 4, the DC-coupled c2mos and the present model, so the two differ by more than the interpolator (*Changes forced by SKY130*, Loop latency). The model of the schematic run gave the edge interpolator the data code table, read clock jitter at the interpolator output only, counted the aperture delay in the budget, assumed a sampler offset of 30 mV at 3 sigma (the specification's limit), searched the jitter tolerance on one noise seed in steps of 1/32 UIpp with the edge samplers at zero offset, held every BER estimate at a floor of -40 and ran the spread-spectrum estimate from track over one turn of the spread. The rows that the present model alone gives have no schematic figure.
+
+In CI the jitter tolerance is computed at 1 MHz only. An amplitude passes only when each of seeds 1 to 4 keeps the BER estimate at or below 1e-12 with both edge samplers at plus the corner's sampler offset and again at minus it, over at least 8 SJ periods (1000 words at 1 MHz). The search tries 4 UIpp and then bisects to 4/512 UIpp, and the row gives the worst seed. The sampler offset is measured in the same bench, which runs the sampler offset testbench on mismatch seeds 1 to 30 at its corner and at the front end's output common mode, and takes the larger side of mean and 3 sigma (``sampler_offset_used_mv``). Every BER estimate assumes that offset on its worse side, the corner's slicer noise and clock jitter in the table and random data with the corner's ISI. The estimates are log10 figures with no floor. Clock jitter is the root-sum-square of the clkbuf, interpolator and c2mos terms, each read by ``.noise`` at its own crossing and divided by its own slope, and slicer noise adds the StrongARM's input-referred noise in its integration phase to the front end's. The budget's aperture line is the aperture window, the 10 to 90 % width of the sampling function from the sampler timing testbench at the front end's common mode, in place of the aperture delay, which data and edge samplers share and the loop absorbs.
 
 .. list-table::
    :header-rows: 1
@@ -739,9 +867,21 @@ Bench model. The model is built at each corner from the model bench's own block 
    * -
      - extracted
      - 1.562
-     - 1.625
-     - 1.594
-     - 1.594
+     - 1.461
+     - 1.523
+     - 1.531
+   * - Jitter tolerance, best seed and spread over seeds 1 to 4, UIpp
+     - extracted
+     - 1.570, 0.008
+     - 1.500, 0.039
+     - 1.555, 0.031
+     - 1.562, 0.031
+   * - Sampler offset taken into the model, larger side of mean and 3 sigma over seeds 1 to 30, mV
+     - extracted
+     - 22.25
+     - 22.66
+     - 21.27
+     - 22.87
    * - Loop tracking error at 1 UIpp and 1 MHz, ps pp
      - schematic
      - 170.9
@@ -750,10 +890,46 @@ Bench model. The model is built at each corner from the model bench's own block 
      - 164.3
    * -
      - extracted
-     - 221.1
-     - 217.4
-     - 200.9
-     - 171.7
+     - 219.9
+     - 233.3
+     - 199.9
+     - 191.4
+   * - Residual ISI, statistical eye at 1e-12, ps pp
+     - extracted
+     - 44.1
+     - 64.1
+     - 52.1
+     - 51.0
+   * - Edge-to-data spacing error, ps pp
+     - extracted
+     - 24.9
+     - 31.0
+     - 33.7
+     - 21.7
+   * - Edge samplers' offset over the crossing slope, ps pp
+     - extracted
+     - 13.2
+     - 11.1
+     - 9.4
+     - 18.2
+   * - Duty-cycle distortion, ps pp
+     - extracted
+     - 5.8
+     - 7.0
+     - 8.4
+     - 5.1
+   * - Sampler aperture window (10 to 90 %), ps
+     - extracted
+     - 58.2
+     - 77.3
+     - 65.9
+     - 46.8
+   * - Random jitter, ps rms
+     - extracted
+     - 0.57
+     - 0.83
+     - 0.56
+     - 0.52
    * - TJ = DJ + 14.07 RJrms, ps
      - schematic
      - 283.7
@@ -762,10 +938,10 @@ Bench model. The model is built at each corner from the model bench's own block 
      - 285.5
    * -
      - extracted
-     - 337.4
-     - 359.7
-     - 326.9
-     - 297.8
+     - 374.2
+     - 435.5
+     - 377.3
+     - 341.5
    * - Margin to 500 ps, ps
      - schematic
      - 216.3
@@ -774,10 +950,10 @@ Bench model. The model is built at each corner from the model bench's own block 
      - 214.5
    * -
      - extracted
-     - 162.6
-     - 140.3
-     - 173.1
-     - 202.2
+     - 125.8
+     - 64.5
+     - 122.7
+     - 158.5
    * - Clock jitter from ``.noise`` over the slope, ps rms
      - schematic
      - 0.34
@@ -786,10 +962,34 @@ Bench model. The model is built at each corner from the model bench's own block 
      - 0.33
    * -
      - extracted
-     - 0.37
-     - 0.58
-     - 0.42
-     - 0.30
+     - 0.47
+     - 0.77
+     - 0.51
+     - 0.35
+   * - Clock jitter of clkbuf, interpolator and c2mos, ps rms
+     - extracted
+     - 0.11, 0.33, 0.31
+     - 0.17, 0.53, 0.54
+     - 0.11, 0.38, 0.31
+     - 0.08, 0.27, 0.22
+   * - Slicer noise of the front end and the sampler, mV rms
+     - extracted
+     - 0.96, 0.59
+     - 1.06, 0.75
+     - 0.98, 0.48
+     - 0.82, 0.50
+   * - Slicer noise, total, mV rms
+     - extracted
+     - 1.13
+     - 1.29
+     - 1.09
+     - 0.96
+   * - BER estimate at the lock point, log10
+     - extracted
+     - -6073
+     - -7303
+     - -1.005e4
+     - -4752
    * - Lock time, worst of 32 start phases, µs (stretch, at most 4)
      - schematic
      - 1.172
@@ -799,7 +999,7 @@ Bench model. The model is built at each corner from the model bench's own block 
    * -
      - extracted
      - 1.221
-     - 1.213
+     - 1.229
      - 1.213
      - 1.228
    * - BER estimate while tracking a 0.5 % down-spread, log10 (stretch, at most -12)
@@ -810,15 +1010,41 @@ Bench model. The model is built at each corner from the model bench's own block 
      - -40
    * -
      - extracted
-     - -40
-     - -40
-     - -40
-     - -40
+     - -3.28
+     - -2.91
+     - -2.90
+     - -3.18
+   * - UI slipped after locked in that run, and the last slip after locked, µs
+     - extracted
+     - 5, 0.92
+     - 6, 0.98
+     - 6, 1.25
+     - 5, 0.88
+   * - From reset at -5000 ppm: locked, µs
+     - extracted
+     - 1.26
+     - 1.15
+     - 1.15
+     - 1.15
+   * - At -5000 ppm: UI slipped after locked, and the last slip after locked, µs
+     - extracted
+     - 10, 1.56
+     - 13, 1.74
+     - 21, 2.87
+     - 15, 2.14
+   * - At -5000 ppm: integral within 10 % of the value that the offset needs from, µs
+     - extracted
+     - 3.66
+     - 3.76
+     - 4.86
+     - 4.12
+
+The spread-spectrum row runs from reset at the slowest point of the spread, with the integral cleared, through the whole 30.3 µs period of a 0.5 % down-spread at 33 kHz after locked asserts. Locked asserts while the integral is still building, and the loop slips 5 or 6 UI after it, so the estimate reads -3.28 to -2.90 against the stretch limit of -12. The schematic run's figure came from 600 words about one turn of the spread, started in track with the integral preloaded, and sat on the floor of -40 that the estimate then had. The smallest margin to 500 ps is 64.5 ps at ss_hot, where the aperture window (77.3 ps), the ISI (64.1 ps pp) and the tracking error (233.3 ps pp) are all at their largest.
 
 Pads, sampler and channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Bench term, transistors, in the run at commit 5bab030. The pads and the termination hold no interpolator, so these rows are schematic figures in either run.
+Benches term and sampler_offset, transistors, in the extracted run. The pads, the termination and the sampler hold no interpolator, so these rows are schematic figures in either run.
 
 .. list-table::
    :header-rows: 1
@@ -842,8 +1068,28 @@ Bench term, transistors, in the run at commit 5bab030. The pads and the terminat
      - 59.0
      - 55.4
      - 42.1
+   * - Sampler offset at 3 sigma, mean less and plus 3 sigma over 30 mismatch samples, mV (within ±30)
+     - schematic
+     - -22.3, 19.3
+     - -22.7, 19.4
+     - -21.3, 18.2
+     - -22.9, 19.6
+   * - Mean and sigma of the 30 samples, mV
+     - schematic
+     - -1.49, 6.92
+     - -1.62, 7.01
+     - -1.56, 6.57
+     - -1.62, 7.08
+   * - Front end's output common mode at the sampler, mean of the 30 samples, V
+     - schematic
+     - 1.273
+     - 1.156
+     - 1.187
+     - 1.390
 
-The sampler offset is judged at one point of the same run. Its deck loads the latch with the demux's input pass gates and clock inverters, 1 fF each, in place of the whole demux4, which moved four mismatch samples at each of tt, ss_cold and ff_cold by under 0.05 mV and runs each sample about nine times faster (runs at commit 4d8c0a2, recorded in the deck). The channel rows come from its channel bench, on the ladder whose share of L and C is sized to the loss angles, and the lane and model rows above are on that ladder too.
+The sampler offset runs its 30 mismatch samples at every corner (the row sampler_offset_corners, where the locked row sampler_offset holds tt alone on the same samples). Its testbench holds the bias and the front end with the pads on the termination's divider, reads the front end's output common mode at the operating point and ramps the sampler about it, so each sample is read at its own common mode with the front end's mismatch in it. The deck loads the latch with the demux's input pass gates and clock inverters, 1 fF each, in place of the whole demux4, which moved four mismatch samples at each of tt, ss_cold and ff_cold by under 0.05 mV and runs each sample about nine times faster (runs at commit 4d8c0a2, recorded in the deck). The sampler timing testbench, from which the model takes the aperture and its window, searches at the same common mode. The model bench runs the same testbench on the same seeds at its corner and takes the same figure (Model).
+
+The channel rows come from the channel bench of the extracted run, on the ladder whose share of L and C is sized to the loss angles, and the lane and model rows above are on that ladder too.
 
 .. list-table::
    :header-rows: 1
@@ -853,10 +1099,6 @@ The sampler offset is judged at one point of the same run. Its deck loads the la
      - Bench
      - From
      - Value
-   * - Sampler offset at 3 sigma, 30 mismatch samples at tt, mV (at most 30)
-     - sampler_offset
-     - schematic
-     - 23.2
    * - Trace loss at 1 GHz, pads excluded, dB (14.0 to 14.5)
      - channel
      - trace model
@@ -873,7 +1115,7 @@ The sampler offset is judged at one point of the same run. Its deck loads the la
 Logic
 ~~~~~
 
-Bench logic, the RTL in Icarus under cocotb, and bench flow, the routed logic, both in the run at commit 5bab030. The logic bench's plant is the tt model that ``make plant`` kept in ``tests/cases/plant_tt.json`` at commit 0830d82, before the DC-coupled c2mos. No process corner bears on the logic bench's rows. The flow bench synthesises rx_logic to 5689 sky130_fd_sc_hd cells with 410 flip-flops and no latch, routes it with OpenROAD-flow-scripts and times the routed layout with OpenRCX parasitics at three of the kit's Liberty corners.
+Bench logic, the RTL in Icarus under cocotb, and bench flow, the routed logic, both in the extracted run (commit 1dabc77). The logic bench's plant is the tt model that ``make plant`` kept in ``tests/cases/plant_tt.json`` at commit 5f11912, with the edge clock path in the sweep, before the model took the measured sampler offset, the present bias currents and the named wire loads. No process corner bears on the logic bench's rows. The flow bench synthesises rx_logic to 5689 sky130_fd_sc_hd cells with 410 flip-flops and no latch, routes it with OpenROAD-flow-scripts and times the routed layout with OpenRCX parasitics at three of the kit's Liberty corners.
 
 .. list-table::
    :header-rows: 1
@@ -898,12 +1140,12 @@ Bench logic, the RTL in Icarus under cocotb, and bench flow, the routed logic, b
    * - Detailed-routing violations (0)
      - 0
 
-In this run setup is met with 0.442 ns at ss_100C_1v60, 0.107 ns at ss_n40C_1v60 and 1.660 ns at ff_n40C_1v95, and hold with 0.247, 0.110 and 0.075 ns. The worst setup path runs from deser.toggle to bbpd.first_last at ss_n40C_1v60, and the worst hold path from bbpd.first_late[4] to bbpd.pair_early_negated[6] at ff_n40C_1v95. The constraints take the demux words' input delays from the present demux (1.893 ns max, 1.404 ns min), and *Receiver logic* (Flow) gives the slack of each path family.
+In the extracted run setup is met with 0.442 ns at ss_100C_1v60, 0.107 ns at ss_n40C_1v60 and 1.660 ns at ff_n40C_1v95, and hold with 0.247, 0.110 and 0.075 ns. The worst setup path runs from deser.toggle to bbpd.first_last at ss_n40C_1v60, and the worst hold path from bbpd.first_late[4] to bbpd.pair_early_negated[6] at ff_n40C_1v95. The constraints take the demux words' input delays from the present demux (1.893 ns max, 1.404 ns min), and *Receiver logic* (Flow) gives the slack of each path family.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-Each fault is a patch in ``tests/faults/`` that ``signoff`` applies to a copy of the project, and the row named must fail on that copy. The results are those of the faults checks in the run at commit 285830d.
+Each fault is a patch in ``tests/faults/`` that ``signoff`` applies to a copy of the project, and the row named must fail on that copy. The results are those of the faults checks in the extracted run (commit 1dabc77).
 
 .. list-table::
    :header-rows: 1
@@ -938,12 +1180,12 @@ Loss of the trace model with and without the 200 fF pads, from an ngspice AC run
 .. image:: img/channel_loss.png
    :alt: Channel loss against frequency
 
-Eye at the slicer input at ss_hot, the slow corner, with the extracted interpolator in both positions, from the lane bench at ss_hot. The plot comes from ``signoff sim signoff/lane.toml lane --corner ss_hot,tt`` at commit 0830d82 (647 mVppd, 430.3 ps), before the DC-coupled c2mos and the lane's 15 ps step limit, and was not redrawn for the run under Results. ``make lane CORNER=ss_hot`` redraws it.
+Eye at the slicer input at ss_hot, the slow corner, with the extracted interpolator in both positions, from the lane bench at ss_hot. The plot comes from ``signoff sim signoff/lane.toml lane --corner ss_hot,tt`` at commit 0830d82 (647 mVppd, 430.3 ps), before the DC-coupled c2mos, the lane's present step limit, the present bias currents and the named wire loads, and was not redrawn for the run under Results (566.7 mVppd and 439.3 ps there). ``make lane CORNER=ss_hot`` redraws it.
 
 .. image:: img/eye_ss_hot.png
    :alt: Eye at the slicer input at ss_hot, extracted interpolator
 
-Bathtub of the statistical eye at tt with and without the 30 mV sampler offset, from the model bench at tt (``make plant`` at commit 0830d82, the model built on block simulations with the extracted interpolator, on the present ladder and loop, before the DC-coupled c2mos).
+Bathtub of the statistical eye at tt with and without the 30 mV sampler offset, from the model bench at tt (``make plant`` at commit 5f11912, the model built on block simulations with the extracted interpolator). That run predates the measured sampler offset, which the model now takes in place of the 30 mV limit, the present bias currents and the named wire loads, and the plot was not redrawn for the run under Results. Its axis stops at -40, and the estimate itself has no floor.
 
 .. image:: img/bathtub_tt.png
    :alt: Bathtub at tt
@@ -961,10 +1203,12 @@ The drawn interpolator, 93.0 × 120.5 µm, from the layout script's GDS (``make 
 Not met or not built
 --------------------
 
-The sign-off's pending list holds every item below at this commit. Its stretch rows gate nothing, and the other items keep the lane from a release. The figures are those of the run at commit 5bab030 unless another run is named.
+The sign-off's pending list holds every item below at this commit. Its stretch rows gate nothing, and the other items keep the lane from a release. The figures are those of the extracted run at commit 1dabc77 unless another run is named.
 
-- Every extracted figure takes the layout's wiring capacitance only. On the same pi_step rounds at ss_cold, run outside CI with the interpolator extracted with wire resistance too, the narrowest clock pulse reads 391.6 ps against the limit of 400, where capacitance only reads 408.9 ps (``make pi-step-rc`` at commit dd9ebdd). The other corners were not run with resistance. In runs made before the DC-coupled c2mos the interpolator alone stepped 34.5 to 48.2 ps with resistance (limit 50). The pulse row therefore holds only without wire resistance.
-- The sign-off run fits the 100 CPU minutes and the 100 minutes of wall time that a CI machine of 2 cores allows, with little to spare. The run at commit 5bab030 took 97.3 CPU minutes and 97.1 minutes of wall time under ``taskset -c 0,1``, one simulation at a time, and CPU time varies by up to a third between runs of the same decks on this machine. ci_cpu is no longer in the pending list.
-- The termination reads 42.1 Ω at ff_cold, 59.0 Ω at ss_hot and 55.4 Ω at ss_cold against the stretch range of 45 to 55 Ω. Only a trim of the poly legs can hold it over the resistor corners, and no trim is built.
-- The spread-spectrum estimate (stretch) runs 600 words around one turn of the triangular spread, starting in track with the integral preloaded. It is not a whole 30 µs period from lock, and it reads the floor that the estimate prints.
+- Every extracted figure takes the layout's wiring capacitance only. On the same pi_step rounds at ss_cold, run outside CI with the interpolator extracted with wire resistance too, the narrowest clock pulse reads 391.6 ps against the limit of 400, where capacitance only reads 408.9 ps (``make pi-step-rc`` at commit dd9ebdd, before the named wire loads and the present bias currents). The other corners were not run with resistance. In runs made before the DC-coupled c2mos the interpolator alone stepped 34.5 to 48.2 ps with resistance (limit 50). The pulse row therefore holds only without wire resistance. With capacitance only the extracted run reads 406.7 ps at ss_cold.
+- The drawn interpolator's largest step does not hold its limit under mismatch. Over 30 fixed mismatch seeds at ss_hot, ``make pi-mismatch`` at commit db22ce3 reads 45.96 to 53.01 ps (limit 50), mean 49.69 ps and sigma 1.65 ps, with 11 of the 30 seeds over 50 ps. Unit mirrors drawn at L = 1 µm with twice the width left the spread as it was (16 of 30 over at commit e275c72), so the mirrors are not its main source, and the cell's steps are still to be reworked. Without mismatch the extracted run reads 47.9 ps at ss_hot (pi_cell).
+- While the code steps, the interpolators' unit mirrors leave saturation at ss_hot, by 29.0 mV on the data interpolator and 27.2 mV on the edge one (pi bench). Settled, they keep 71.6 and 71.7 mV there, which the locked rows hold at 50 mV or more. No locked row judges the figure during steps.
+- Six rows locked beyond the specification judge a sampler offset calibration that is not built yet: the residual offset after calibration over 30 mismatch samples (cal_offset, within ±5 mV at 3 sigma), calibrations that fail (cal_failures, none), the trim's reach (cal_reach, at least 45 mV), its largest step (cal_step, at most 3 mV), its monotonicity (cal_monotonic) and the trim wiring in the lane (cal_trim_wiring, no bit in the wrong place). The samplers have no offset trim and the logic no calibration, so the sampler_cal bench and the lane's trim inputs do not exist, and each item fails in every sign-off run and stands in the pending list with that reason.
+- The termination reads 42.1 Ω at ff_cold, 59.0 Ω at ss_hot and 55.4 Ω at ss_cold against the stretch range of 45 to 55 Ω (49.9 Ω at tt). Only a trim of the poly legs can hold it over the resistor corners, and no trim is built. Outside CI, the crossed corners of ``make crossed`` (commit 80f940b) read 41.9 to 59.2 Ω.
+- The spread-spectrum estimate (stretch) reads -3.28 to -2.90 over the four corners against -12, because locked asserts while the integral is still building and the loop slips 5 or 6 UI after it. KI at 6 with LOCK_WORDS at 384 leaves no slip after locked in the model, but the routed logic then missed setup by 0.304 ns at ss_n40C_1v60, so the reset values stay at KI 2 and LOCK_WORDS 128 (*Design failures*, Loop gains).
 - The lock time (stretch) is the worst of 32 start phases in the model, each run stopped where track begins plus LOCK_WORDS words. The RTL's own lock is run from 8 start phases only, in the logic bench (1.08 to 1.20 µs on the tt plant of ``make plant`` at commit 0830d82).
