@@ -4,11 +4,12 @@ import math
 import re
 from pathlib import Path
 
+from boreal import sampler
 from boreal.clockpath import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "sampler_offset.sp"
-FRONT_END = ".include ../cells/rx_afe.sp"
+FRONT_END = sampler.FRONT_END
 SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.M | re.I)
 SEED = re.compile(r"^(\.option\b.*?\bseed\s*=\s*)(\S+)", re.M | re.I)
 FIGURE = {name: re.compile(rf"^{name} = (\S+)\s*$", re.M) for name in ("offset_mv", "vcm_v")}
@@ -31,15 +32,8 @@ def sample_header(text, seed):
 
 
 def deck_text(header, netlist):
-    """The offset testbench with the given header and cells included, its front end from the project."""
-    lines = DECK.read_text().splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise ValueError(f"{DECK} has no title line")
-    found = [k for k, line in enumerate(lines) if line.strip() == FRONT_END]
-    if len(found) != 1:
-        raise ValueError(f"{DECK} has {len(found)} lines '{FRONT_END}', expected one")
-    lines[found[0]] = f".include {ROOT / 'cells' / 'rx_afe.sp'}"
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    """The offset testbench at the corner of header."""
+    return sampler.with_corner(sampler.testbench_lines(DECK), header, netlist)
 
 
 def parse_run(log):

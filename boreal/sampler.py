@@ -17,24 +17,33 @@ CURRENT_ON, CURRENT_OFF = "current=1", "current=0"
 FRONT_END = ".include ../cells/rx_afe.sp"
 
 
-def deck_text(header, netlist):
-    """The timing testbench with the corner's models and cells included, its front end from the project, without its current run."""
-    lines = DECK.read_text().splitlines()
+def testbench_lines(deck):
+    """Lines of a sampler testbench, its front end included by full path."""
+    lines = Path(deck).read_text().splitlines()
     if not lines or not lines[0].startswith("*"):
-        raise ValueError(f"{DECK} has no title line")
-
-    # Include the front end by its full path
+        raise ValueError(f"{deck} has no title line")
     found = [k for k, line in enumerate(lines) if line.strip() == FRONT_END]
     if len(found) != 1:
-        raise ValueError(f"{DECK} has {len(found)} lines '{FRONT_END}', expected one")
+        raise ValueError(f"{deck} has {len(found)} lines '{FRONT_END}', expected one")
     lines[found[0]] = f".include {ROOT / 'cells' / 'rx_afe.sp'}"
+    return lines
+
+
+def with_corner(lines, header, netlist):
+    """Deck text with the corner's models and cells included under the title."""
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
+def deck_text(header, netlist):
+    """The timing testbench at the corner of header, without its current run."""
+    lines = testbench_lines(DECK)
 
     # Switch the current run off
     found = [k for k, line in enumerate(lines) if line.startswith(".param ") and CURRENT_ON in line.split()]
     if len(found) != 1:
         raise ValueError(f"{DECK} has {len(found)} .param lines that set {CURRENT_ON}, expected one")
     lines[found[0]] = " ".join(CURRENT_OFF if word == CURRENT_ON else word for word in lines[found[0]].split())
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    return with_corner(lines, header, netlist)
 
 
 def parse_figure(log, name):
