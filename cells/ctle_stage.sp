@@ -8,8 +8,8 @@ xmin outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25
 * split tails, 1 mA each at tt
 * 10.3 times the bias diode makes up the current that the tail's lower Vds
 * loses. The width holds Vds above Vdsat by 90 mV at ss_hot.
-xmtp sp nb vss vss sky130_fd_pr__nfet_01v8 w=124 l=1 nf=31 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 4 um fingers like the bias diode
-xmtn sn nb vss vss sky130_fd_pr__nfet_01v8 w=124 l=1 nf=31 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ 4 um fingers like the bias diode
+xmtp sp nb vss vss sky130_fd_pr__nfet_01v8 w=124 l=1 nf=31 ad=17.4 as=18.56 pd=128.7 ps=137.28 $ 4 um fingers like the bias diode
+xmtn sn nb vss vss sky130_fd_pr__nfet_01v8 w=124 l=1 nf=31 ad=17.4 as=18.56 pd=128.7 ps=137.28 $ 4 um fingers like the bias diode
 
 * degeneration
 xrs sp sn vss sky130_fd_pr__res_high_po_1p41 l=2 $ about 740 ohm, sets about 0 dB at DC
