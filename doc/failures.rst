@@ -39,6 +39,9 @@ Tails short of their current and out of saturation at ss_hot
 Wider bias diode pulled its reference copy up
    With the 12 µm CTLE diode, nb_ctle sits 0.2 V lower and the reference's pfet copy above it gave 105 µA at tt in place of 100 µA (operating-point deck, not kept). That copy is now 15.2 µm wide against 16 µm. The interpolator's copy got the same trim (15.6 µm) when its diode went to L = 0.5 µm.
 
+Tail junctions written as if both sides had 16 strips
+   The widened CTLE tails (31 fingers of 4 µm) first gave the drain the source's area and perimeter, 18.56 µm² and 137.28 µm, although an odd finger count leaves the drain 15 strips and the source 16. The drain on sp is now 17.4 µm² and 128.7 µm. The runs under Results were made before the correction, and the clean-clone run after it is named in the README.
+
 Interpolator mirror headroom from outside the cell
    The unit mirrors' drains settled 37 mV below Vdsat at ss_hot (pi bench, extracted interpolator, commit f436b0a). The clkbuf output cannot give them room, because its high level is the supply and the pair's sources follow the high side. Raising the low level only raises the crossing by half as much, and the 90 mV needed would have halved the clock swing. A weaker nb_pi would have cut the unit current. The mirrors and their bias diode are now drawn at L = 0.5 µm, which keeps the cell's rows and lowers Vdsat from 0.43 to 0.31 V at ss_hot.
 
