@@ -28,6 +28,8 @@ The loop votes on each 8-bit half-word as it enters the logic and decodes the th
 
 The figures below come from the clean-clone run of `.ci/run` at commit 1dabc77 under `taskset -c 0,1`, with an empty HOME: the unit tests, then `signoff run` on `signoff/lane.toml` and `signoff/pi.toml` at all four corners. The two configurations ran side by side, each with as many simulations at once as the machine has cores (two). Sign-off gives the verdicts, checks and time of that run. The interpolator in both positions of the lane, and in every bench that holds it, is the drawn cell's extracted netlist (wiring capacitance, no wire resistance). The other transistor blocks are schematics with kit devices, junction areas and the named wire loads of *Floorplan and wire loads*. Note that signoff's own table marks the lane's rows "on the schematic", although the run's netlists hold the interpolator as Magic's extraction. Model rows come from the Python model built at each corner from the model bench's own block simulations in that run, and logic rows from the RTL in Icarus. *Changes forced by SKY130* puts the extracted cell's interpolator figures beside the schematic's, and the datasheet (*boreal-edge receiver lane*) gives the same results with their runs.
 
+Two corrections followed that run: the CTLE tails' drain junction, which had been written with the source's area (*Design failures*, Tail junctions written as if both sides had 16 strips), and one reader of the sampler testbenches for the offset and timing decks. A second clean-clone run of `.ci/run` at commit d175d59, the same way, exited 0 in 2310 s (38.5 minutes) of wall time and 70.1 CPU minutes, with the same verdicts (lane OPEN on the six calibration rows only, 35 of 41 items, faults 3 of 3; interpolator PASS). Its eye heights differ from the tables below by at most 0.3 mV (460.4, 566.7, 551.8 and 360.2 mVppd), and its jitter tolerance, narrowest clock pulse, latency, energy and headroom rows are the same as the tables' to the digits printed.
+
 ### Lane (bench lane, transistors with the extracted interpolator)
 
 | Row (limit) | tt | ss_hot | ss_cold | ff_cold |
